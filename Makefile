@@ -24,6 +24,7 @@ lane-behavioural:
 
 plots:
 	$(PYTHON) benches/plot_channel.py
+	$(PYTHON) benches/plot_eye.py $(CORNER)
 
 clean:
 	rm -rf build

@@ -53,8 +53,11 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - Boost switches at the CTLE emitters see more than 1.32 V across a thin gate, and a
        thick-oxide switch has little Vgs at ss_cold.
      - overstress, or boost lost when slow
-     - Thick-oxide switches driven from vcc through a static level shifter and sized at
-       ss_cold. The lane bench also probes |Vgs| and |Vds| of every thin-oxide MOS.
+     - The boost capacitors are coupled to the emitters through MIM capacitors, and their
+       switch nodes are held at vss through rhigh, so thin-oxide switches with vdd on the gate
+       work with no body effect and no level shifter. A thick-oxide switch at the emitters
+       was tried and needed about 600 um at ss_cold. The lane bench also probes |Vgs| and
+       |Vds| of every thin-oxide MOS.
      - ``benches/blocks/ctle_ac.sp`` at ss_cold and ff_cold (peaking per code), and
        ``soa_warnings``.
    * - R6

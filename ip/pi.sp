@@ -17,18 +17,20 @@ xq1 ci_n i_p tail_i vss npn13G2 Nx=1    $ 1.5 mA, l2 base
 xq2 ci_p i_n tail_i vss npn13G2 Nx=1
 xq3 bi_n vcas ci_n vss npn13G2 Nx=1    $ cascode keeps the l2 pair's vce near 0.7 V
 xq4 bi_p vcas ci_p vss npn13G2 Nx=1
-xr1 vcc bi_p vss rppd w=2u l=2u    $ 0.4 V at 1.5 mA, common mode vcc - 0.2 V
-xr2 vcc bi_n vss rppd w=2u l=2u
-xc1 bi_p bi_n cap_cmim w=8u l=8u    $ 96 fF across the load slows the edges toward a triangle
+xr0 vcc top_i vss rppd w=4u l=1.5u    $ 0.15 V shared drop lowers the core emitters, so the sign switches keep vds under 1.32 V at ff_cold
+xr1 top_i bi_p vss rppd w=2u l=2u    $ 0.4 V at 1.5 mA
+xr2 top_i bi_n vss rppd w=2u l=2u
+xc1 bi_p bi_n cap_cmim w=11.5u l=11.5u    $ 200 fF across the load makes a near-triangle of about 0.15 Vpp a side at 8 GHz
 
 * q input buffer
 xq5 cq_n q_p tail_q vss npn13G2 Nx=1    $ as the i buffer
 xq6 cq_p q_n tail_q vss npn13G2 Nx=1
 xq7 bq_n vcas cq_n vss npn13G2 Nx=1
 xq8 bq_p vcas cq_p vss npn13G2 Nx=1
-xr3 vcc bq_p vss rppd w=2u l=2u
-xr4 vcc bq_n vss rppd w=2u l=2u
-xc2 bq_p bq_n cap_cmim w=8u l=8u
+xr00 vcc top_q vss rppd w=4u l=1.5u
+xr3 top_q bq_p vss rppd w=2u l=2u
+xr4 top_q bq_n vss rppd w=2u l=2u
+xc2 bq_p bq_n cap_cmim w=11.5u l=11.5u
 
 * core pairs, the minus pairs with crossed collectors
 xq9 out_n bi_p ei_plus vss npn13G2 Nx=2    $ up to 4 mA, 2 mA a finger
@@ -43,14 +45,14 @@ xr5 vcc out_p vss rppd w=4u l=1.1u    $ 85 ohm with contacts, 0.35 Vpp on an axi
 xr6 vcc out_n vss rppd w=4u l=1.1u
 
 * sign switches
-xm1 ei_plus quad0_n n_i vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 4 mA at 100 uA/um, low vgs leaves the units their headroom
+xm1 ei_plus quad0_n n_i vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 4 mA at 100 uA/um, wide for the units' headroom at ss_cold
 xm2 ei_minus quad0 n_i vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm3 eq_plus quad1_n n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm4 eq_minus quad1 n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
-xr7 ei_plus n_i vss rhigh w=0.5u l=37u    $ 100 kohm keeps the idle pair's emitter low so the open switch stays under 1.32 V
-xr8 ei_minus n_i vss rhigh w=0.5u l=37u
-xr9 eq_plus n_q vss rhigh w=0.5u l=37u
-xr10 eq_minus n_q vss rhigh w=0.5u l=37u
+xr7 ei_plus n_i vss rhigh w=0.5u l=18.5u    $ 50 kohm keeps the idle pair's emitter low so the open switch stays under 1.32 V
+xr8 ei_minus n_i vss rhigh w=0.5u l=18.5u
+xr9 eq_plus n_q vss rhigh w=0.5u l=18.5u
+xr10 eq_minus n_q vss rhigh w=0.5u l=18.5u
 xmk1 n_i ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper holds n_i near its working level when every unit is on q
 xmk2 n_q ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper for n_q
 xm5 quad0_n quad0 vdd vdd sg13_lv_pmos w=1u l=0.13u    $ static select, minimum inverter

@@ -83,8 +83,15 @@ def test_phase_from_crossings():
     assert picode.phase_from_crossings(outputs, references, period) == pytest.approx(14.4)
     # crossings just either side of the reference average to 0, not 180
     outputs = [124.9, 250.1]
-    assert picode.phase_from_crossings(outputs, references, period) % 360 == pytest.approx(0.0, abs=1e-9) or \
-        picode.phase_from_crossings(outputs, references, period) == pytest.approx(360.0, abs=1e-9)
+    phase = picode.phase_from_crossings(outputs, references, period)
+    assert min(phase, 360.0 - phase) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_reference_raises():
+    with pytest.raises(ValueError):
+        picode.phase_from_crossings([600.0], [0.0, 125.0], 125.0)
+    with pytest.raises(ValueError):
+        picode.phase_from_crossings([], [0.0], 125.0)
 
 
 def test_one_backward_step_and_known_inl():

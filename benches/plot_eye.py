@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from vicinal import raw
+
+UI = 62.5e-12
+
+
+def main(corner="tt"):
+    folder = ROOT / "build" / "lane" / corner / "lane"
+    data = raw.read_raw(folder / "lane.raw")
+    time_axis = data["time"]
+    values = data["v(xlane.smp_p)"] - data["v(xlane.smp_n)"]
+    clock = data["v(xlane.ckd_p)"] - data["v(xlane.ckd_n)"]
+
+    # fold on the data clock's rising crossings over the counted window
+    start = time_axis[-1] - 512 * UI
+    rising = np.nonzero((clock[:-1] < 0) & (clock[1:] >= 0) & (time_axis[:-1] > start))[0]
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    grid = np.linspace(-UI, UI, 201)
+    for index in rising[:-1]:
+        centre = time_axis[index]
+        axis.plot(grid * 1e12, np.interp(centre + grid, time_axis, values) * 1e3, color="tab:blue", alpha=0.08, lw=0.8)
+    axis.axvline(0, color="black", lw=0.6)
+    axis.set_xlabel("time from the data clock's rising crossing (ps)")
+    axis.set_ylabel("sampler input (mV differential)")
+    axis.set_title(f"eye at the sampler input, schematic, {corner}\n(benches/lane.py, 512 counted bits)", fontsize=9)
+    figure.tight_layout()
+    out = ROOT / "doc" / f"eye_{corner}.png"
+    figure.savefig(out)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))
