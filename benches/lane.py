@@ -22,13 +22,34 @@ CLOCK_START = 100e-12
 SETTLE = 2e-9
 LEAVES = ["rx_term", "ctle", "clkbuf", "pi", "sampler", "div2", "dmx12"]
 SOA_LIMIT = 1.32
-BOOST_CODES = range(8)
+# codes 0 to 2 leave the eye nearly closed at every corner, so the sweep starts at 3
+BOOST_CODES = range(3, 8)
 
 # The operating point of the larger decks sometimes fails when the kit's hbt self-heating node
 # goes to NaN in the first newton steps. Which remedy works differs from deck to deck, so each
 # deck is tried with the plain solver, then with 1 nS of gmin (far below any current that
 # matters here), then with an operating point found by a 1 us transient in 1 ns steps.
 OPERATING_POINT = ["", ".option gmin=1e-9\n", ".control\noptran 0 0 0 1n 1u 0\n.endc\n"]
+
+
+def rename_supply(body):
+    """The deck's top-level vdd net, renamed outside every subcircuit.
+
+    With the header's .param vdd, ngspice's parameter substitution turned the node vdd into a
+    separate, undriven node {vdd} inside the cells two levels below the deck, which left the
+    CTLE boost drivers and the interpolator's inverters unpowered in the lane.
+    """
+    lines, inside = [], False
+    for line in body.split("\n"):
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        if not inside:
+            line = re.sub(r"\bvdd\b", "vdd_supply", line)
+        if keyword == ".ends":
+            inside = False
+        lines.append(line)
+    return "\n".join(lines)
 
 
 class Corner:
@@ -63,6 +84,7 @@ class Corner:
         self.states = {}
 
     def deck(self, title, body, attempt=0):
+        body = rename_supply(body)
         return f"* {title}\n{self.header}{OPERATING_POINT[attempt]}{self.netlist}{body}\n.end\n"
 
     def simulate(self, title, body, folder, name):

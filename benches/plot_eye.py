@@ -16,9 +16,9 @@ from vicinal import raw
 UI = 62.5e-12
 
 
-def main(corner="tt"):
-    folder = ROOT / "build" / "lane" / corner / "lane"
-    data = raw.read_raw(folder / "lane.raw")
+def main(corner="tt", path=None):
+    path = Path(path) if path else ROOT / "build" / "lane" / corner / "lane" / "lane.raw"
+    data = raw.read_raw(path)
     time_axis = data["time"]
     values = data["v(xlane.smp_p)"] - data["v(xlane.smp_n)"]
     clock = data["v(xlane.ckd_p)"] - data["v(xlane.ckd_n)"]

@@ -113,3 +113,13 @@ With the I and Q clocks held at opposite levels for the operating point, one HBT
 started about 28 K hotter than the other (2.5 mW into 11 kK/W for one finger), which shows
 as an offset that decays with the 5 ns thermal time constant. The bench clocks start at their
 middle level and ramp into the first edge.
+
+## Supply node taken for a parameter
+
+In the lane deck, ngspice's parameter substitution turned the node `vdd` inside the cells two
+levels below the deck into a separate, undriven node `{vdd}`, because the corner header also
+defines `.param vdd`. The CTLE boost drivers and the interpolator's inverters were left
+unpowered, so the lane ran with no boost, its eye at the sampler input was closed, and the
+data clock sat 12 ps from its characterised phase. A single cell at the top level, or one
+level down, was not affected. The lane bench renames the deck's top-level supply net to
+`vdd_supply`.
