@@ -323,11 +323,17 @@ def aperture(corner):
         return offsets[flips[0]], offsets[flips[0] + 1]
 
     coarse = np.arange(-24e-12, 25e-12, 3e-12)
-    captured, _ = aperture_pass(corner, coarse, "aperture_coarse")
+    captured, pin_delay = aperture_pass(corner, coarse, "aperture_coarse")
     early, late = flip(coarse, captured)
-    fine = np.linspace(early, late, 16)
-    captured, pin_delay = aperture_pass(corner, fine, "aperture_fine")
-    early, late = flip(fine, captured)
+    # the fine pass overlaps its neighbours by a coarse step, because a latch that only just
+    # resolved in one deck can miss in the other; its flip, if clean, refines the coarse one
+    fine = np.linspace(early - 3e-12, late + 3e-12, 19)
+    captured, fine_delay = aperture_pass(corner, fine, "aperture_fine")
+    try:
+        early, late = flip(fine, captured)
+        pin_delay = fine_delay
+    except RuntimeError as error:
+        print(f"aperture: fine pass kept the coarse flip ({error})", file=sys.stderr)
     return (early + late) / 2 - pin_delay
 
 
@@ -522,7 +528,7 @@ def lane_run(corner, sent, boost, code, count_bits):
 
     devices = thin_oxide_probes(corner)
     saves = ["v(xlane.smp_p)", "v(xlane.smp_n)", "v(xlane.ckd_p)", "v(xlane.ckd_n)", "i(vvcc)", "i(vvdd)"]
-    saves += [f"v({name}_{side})" for name in outputs[:4] for side in "pn"]
+    saves += [f"v({name}_{side})" for name in outputs[:4] + ["ck2g"] for side in "pn"]
     probed = sorted({node for device in devices for node in device[1:] if node != "0"})
     stop = TX_START + len(sent) * UI
     text = ".control\nset num_threads=1\nset filetype=binary\n"
@@ -540,18 +546,20 @@ def cell_ports(corner, name):
 
 
 def decide_outputs(data, start, stop):
-    """Bits of the four data outputs at one common instant in each 250 ps word of four bits."""
-    period = 4 * UI
+    """Bits of the four data outputs at every edge of the 2 GHz clock that the next stage uses.
+
+    The next demux stage captures all four outputs on both edges of ck2g, so the bench decides
+    them there too, and a word is whatever that stage would see.
+    """
     time_axis = data["time"]
+    clock = data["v(ck2g_p)"] - data["v(ck2g_n)"]
+    instants = np.sort(np.concatenate([wave.crossings(time_axis, clock, 0.0, +1),
+                                       wave.crossings(time_axis, clock, 0.0, -1)]))
+    instants = instants[(instants > start) & (instants < stop)]
+    if len(instants) < 2 or np.any(np.abs(np.diff(instants) - 4 * UI) > UI / 2):
+        raise RuntimeError(f"the 2 GHz clock does not toggle every {4 * UI * 1e12:.0f} ps in the counted window")
     outputs = [data[f"v(d4g{index}_p)"] - data[f"v(d4g{index}_n)"] for index in range(4)]
-    count = int((stop - start) / period)
-    best = None
-    for phase in np.arange(0.0, period, 2.5e-12):
-        instants = start + phase + period * np.arange(count)
-        margin = min(np.min(np.abs(wave.sample(time_axis, values, instants))) for values in outputs)
-        if best is None or margin > best[0]:
-            best = (margin, instants)
-    margin, instants = best
+    margin = min(np.min(np.abs(wave.sample(time_axis, values, instants))) for values in outputs)
     streams = [list(wave.decide(time_axis, values, instants)) for values in outputs]
     return streams, margin
 
