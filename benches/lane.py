@@ -384,20 +384,6 @@ def probe_lines(devices):
     return "\n".join(lines) + "\n"
 
 
-def divider_start(corner, names=("xlane.xdiv1", "xlane.xdiv2", "xlane.xdiv3")):
-    """Initial guesses for the dividers' latches.
-
-    The behavioural latch has an exact balanced equilibrium that a noiseless run never leaves,
-    so its dividers are started by .ic. The transistor dividers are left to the operating
-    point, because an .ic there drove the kit's HBT self-heating node to NaN and the operating
-    point failed, and a running clock kicks them out of balance within a few periods.
-    """
-    if not corner.behavioural:
-        return ""
-    lines = [f".ic v({name}.xmaster.x)=0.3 v({name}.xslave.x)=0.3" for name in names]
-    return "\n".join(lines) + "\n"
-
-
 # input pins of each leaf block and the level each one is held at for the block's own
 # operating point; other pins are outputs, supplies or the bias input
 DATA_PINS = {"pad_p": 0.1, "pad_n": -0.1, "in_p": 0.05, "in_n": -0.05, "d_p": 0.05, "d_n": -0.05}
@@ -478,8 +464,11 @@ def nodesets(corner, body, levels, cache):
     """Initial guesses for every node of every leaf block, from each block's own operating point.
 
     The large decks' operating point fails from the default guess of zero (the kit's HBT
-    self-heating node goes to NaN), and converges from a guess near the solution.
+    self-heating node goes to NaN), and converges from a guess near the solution. The
+    behavioural stand-ins need none.
     """
+    if corner.behavioural:
+        return ""
     guesses = {}
     later = []
     for path, cell, nets in leaf_instances(corner, body):
@@ -510,7 +499,7 @@ def lane_run(corner, sent, boost, code, count_bits):
     mapping["vss"] = "0"
     ib_pins = [port for port in ports if port.startswith("ib_")]
     body = corner.channel + corner.lane + supplies(corner) + bench_clocks(corner)
-    body += ".option warn=1 maxwarns=20\n" + divider_start(corner)
+    body += ".option warn=1 maxwarns=20\n"
     body += transmitter(corner, sent)
     body += "xch tx_p tx_n pad_p pad_n 0 channel\n"
     body += "xlane " + " ".join(mapping[port] for port in ports) + " rx_lane\n"

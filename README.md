@@ -38,16 +38,21 @@ estimated wire loads. None is from the model or an extracted layout yet. A trans
 
 | figure | value | limit | run | source |
 |---|---|---|---|---|
-| bit errors at the four 4 Gb/s outputs, tt | RESULT_ERRORS in RESULT_BITS bits | 0 | `benches/lane.py` at tt | schematic |
-| inner eye height at the sampler input, tt | RESULT_EYE mVppd | at least 80 | `benches/lane.py` at tt | schematic |
-| sampling instant from the eye centre, tt | RESULT_OFFSET ps | | `benches/lane.py` at tt | schematic |
-| HBT and thin-oxide SOA breaches over the lane run, tt | RESULT_SOA | 0 | `benches/lane.py` at tt | schematic |
+| bit errors at the four 4 Gb/s outputs, tt | 0 in 512 bits | 0 | `signoff run`, bench `lane` at tt | schematic |
+| inner eye height at the sampler input, tt | 753 mVppd | at least 80 | `signoff run`, bench `lane` at tt | schematic |
+| sampling instant from the eye centre, tt | 7.8 ps | | `signoff run`, bench `lane` at tt | schematic |
+| HBT and thin-oxide SOA breaches over the lane run, tt | 0 (412 thin-oxide devices probed) | 0 | `signoff run`, bench `lane` at tt | schematic |
+| lane power on both supplies, tt, with its eight next-stage loads | 424 mW | | `signoff run`, bench `lane` at tt | schematic |
 | differential return loss, 10 MHz to 8 GHz, worst corner | 11.6 dB (ss_hot) | at least 8 | `benches/rl.sp` | schematic |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
 | interpolator INL, 128 codes, tt | 3.0 deg | at most 15 | `benches/blocks/pi_sweep.py` | schematic |
 
+`doc/eye_tt.png` shows the eye at the sampler input from that run, folded on the data
+clock's rising crossings, and `doc/channel.png` the channel's loss and pulse response.
+
 The figures of the other corners and rows are printed by `signoff run` and listed in
-`signoff/pending` while they are unmet.
+`signoff/pending` while they are unmet. The lane bench takes about 33 CPU minutes a corner
+(characterisation 8, the lane run 25), against the 15 minutes that the plan allows.
 
 ## Use
 
@@ -83,14 +88,16 @@ time of each bench.
 ## Lane bench
 
 At each corner the bench first runs the front end (bench TX, channel, `rx_term` and both CTLE
-stages loaded by four samplers) for every boost code and keeps the code with the widest inner
-eye. It then steps the data interpolator through every fourth code in one transient to find
+stages loaded by four samplers) for boost codes 3 to 7 and keeps the code with the widest inner
+eye (codes 0 to 2 leave the eye nearly closed). It then steps the data interpolator through every fourth code in one transient to find
 the delay of the data clock at the samplers, and measures the sampler's aperture offset with a
 200 mVppd data step. The data code is the one whose clock crossing, plus the aperture offset,
 lands closest to the eye centre, and the edge code is the data code plus 32. The lane then
 runs PRBS7 for 100 bits of pre-roll and 512 counted bits. The four data outputs are decided at
-one common instant in each 250 ps word and interleaved in the order d4g0, d4g2, d4g1, d4g3,
-and the result is compared with the sent pattern at its best cyclic offset.
+every edge of the 2 GHz clock `ck2g` that the next demux stage captures on, interleaved in the
+order d4g0, d4g2, d4g1, d4g3, and compared with the sent pattern at its best cyclic offset.
+The three dividers start from the operating point, and every large deck gets its initial
+guesses from each block's own operating point (`doc/design_failures.md` says why).
 
 Until the logic trains the interpolator codes on the model, the codes come from this
 placement, and the pending row `lane_codes_from_logic` says so.

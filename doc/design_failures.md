@@ -58,9 +58,10 @@ for ss_cold. A longer device at the same W/L flattened the curve only slightly.
 ## Balanced latch operating points
 
 In the hold state at ss_cold and ff_cold the DC operating point of a latch often settles on
-its balanced point, despite `.nodeset`. A divider started there may never leave it in a
-noiseless transient. The lane bench starts its three dividers from one fixed state with
-`.ic`, and the SOA figures come from the transient runs, not from the operating points.
+its balanced point, despite `.nodeset`. An `.ic` that started the lane's dividers from one
+fixed state made the operating point fail, so the transistor dividers start from the
+operating point, and the clock kicks them out of balance within a few periods. The SOA figures
+come from the transient runs, not from the operating points.
 
 ## Channel section impedance
 
@@ -84,8 +85,9 @@ nodes and a wrong pin count, which ngspice rejects.
 
 The behavioural latch that stands in for the CML latches has an exact balanced equilibrium.
 In the closed behavioural lane the divider sat there, the 4 GHz clock stayed at zero, and both
-outputs of each demux carried the same bits. The stand-in latch now holds a 1 mV offset and
-the bench starts the dividers with `.ic`.
+outputs of each demux carried the same bits. The stand-in latch now holds a 1 mV offset in
+its hold state, which starts the divider. An `.ic` on the stand-in's state was tried as well,
+and ngspice crashed on it in the full lane deck.
 
 ## Demux word order
 
@@ -123,3 +125,13 @@ unpowered, so the lane ran with no boost, its eye at the sampler input was close
 data clock sat 12 ps from its characterised phase. A single cell at the top level, or one
 level down, was not affected. The lane bench renames the deck's top-level supply net to
 `vdd_supply`.
+
+## Word boundary of the 4 Gb/s outputs
+
+The bench first decided the four outputs at the one instant in each 250 ps word where all four
+had the most margin. The D0 and D1 demux cells update 62.5 ps apart, so each word has a long
+window in which all four outputs belong to the same word and a short one in which they do
+not. At ss_hot (data code 39, one UI from the tt placement) the short window won, and a
+quarter of the bits compared wrong although every output stream was correct on its own. The
+bench now decides the outputs on the edges of `ck2g`, where the next demux stage captures
+them, and those fall in the long window.
