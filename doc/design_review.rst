@@ -47,8 +47,9 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - overstress
      - The interpolator's own input buffers carry an HBT cascode, and the core pairs are driven
        at the collector level from those buffers, so their Vce is about one Vbe.
-     - ``soa_warnings`` of the ``lane`` bench (ngspice's HBT limits); at tt in CI, the other
-       corners pending with the row ``soa``.
+     - ``soa_warnings`` of the ``lane`` bench (ngspice's HBT limits and the thin-oxide
+       probes) at every corner. No HBT limit is reached. Five vdd inverters ring just over
+       1.32 V at ff_cold, so the row ``soa`` is pending.
    * - R5
      - Boost switches at the CTLE emitters see more than 1.32 V across a thin gate, and a
        thick-oxide switch has little Vgs at ss_cold.

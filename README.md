@@ -36,13 +36,24 @@ Every figure below is from the schematic with the kit's devices, estimated pad c
 estimated wire loads. None is from the model or an extracted layout yet. A transistor run of
 512 bits proves no low error rate, and ngspice's devices are silent in a transient.
 
+The lane figures come from bench `lane` in the `signoff run` of `.ci/run` on a fresh clone.
+Each run counts 512 bits (516 at ss_hot and ff_cold) at the four 4 Gb/s outputs after 100 bits
+of pre-roll.
+
+| corner | bit errors | eye height at the sampler input | sampling instant from the eye centre | SOA breaches | data code | lane power with its loads |
+|---|---|---|---|---|---|---|
+| tt | 0 | 754 mVppd | 7.6 ps | 0 | 108 | 424 mW |
+| ss_hot | 0 | 756 mVppd | 2.4 ps | 0 | 39 | 390 mW |
+| ss_cold | 0 | 847 mVppd | 1.9 ps | 0 | 106 | 372 mW |
+| ff_cold | 0 | 733 mVppd | 4.2 ps | 5 (pending) | 113 | 460 mW |
+
+The specification's limits are 0 errors, at least 80 mVppd of eye and 0 SOA breaches. The SOA
+count covers ngspice's HBT limits and the bench's own probes of |Vgs| and |Vds| on 412
+thin-oxide devices. The lane power includes the eight next-stage demux cells that load the
+outputs, so it is not the energy figure.
+
 | figure | value | limit | run | source |
 |---|---|---|---|---|
-| bit errors at the four 4 Gb/s outputs, tt | 0 in 512 bits | 0 | `signoff run`, bench `lane` at tt | schematic |
-| inner eye height at the sampler input, tt | 753 mVppd | at least 80 | `signoff run`, bench `lane` at tt | schematic |
-| sampling instant from the eye centre, tt | 7.8 ps | | `signoff run`, bench `lane` at tt | schematic |
-| HBT and thin-oxide SOA breaches over the lane run, tt | 0 (412 thin-oxide devices probed) | 0 | `signoff run`, bench `lane` at tt | schematic |
-| lane power on both supplies, tt, with its eight next-stage loads | 424 mW | | `signoff run`, bench `lane` at tt | schematic |
 | differential return loss, 10 MHz to 8 GHz, worst corner | 11.6 dB (ss_hot) | at least 8 | `benches/rl.sp` | schematic |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
 | interpolator INL, 128 codes, tt | 3.0 deg | at most 15 | `benches/blocks/pi_sweep.py` | schematic |
@@ -51,8 +62,8 @@ estimated wire loads. None is from the model or an extracted layout yet. A trans
 clock's rising crossings, and `doc/channel.png` the channel's loss and pulse response.
 
 The figures of the other corners and rows are printed by `signoff run` and listed in
-`signoff/pending` while they are unmet. The lane bench takes about 33 CPU minutes a corner
-(characterisation 8, the lane run 25), against the 15 minutes that the plan allows.
+`signoff/pending` while they are unmet. The lane bench takes 21 to 38 minutes a corner, against the 15 minutes that the plan
+allows. The five SOA breaches at ff_cold are vdd inverters that ring to 1.321 to 1.325 V.
 
 ## Use
 
@@ -80,7 +91,7 @@ time of each bench.
 | `benches/rl.sp` | return loss at the pad |
 | `benches/blocks/` | the blocks' own benches, run by hand while designing |
 | `benches/parts/channel.sp` | the channel, a bench part |
-| `benches/behavioural/` | behavioural stand-ins with the blocks' ports, used only to close the lane bench |
+| `benches/behavioural/` | behavioural stand-ins with the blocks' ports, used only to close the lane bench (`make lane-behavioural`, 0 errors in 512 bits at tt) |
 | `vicinal/` | the measurement code (PRBS, bit comparison, eye, crossings, raw files, code map) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, design failures and plots |
