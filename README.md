@@ -28,7 +28,7 @@ bench 8 GHz I and Q -> clkbuf x 2 -> pi (data) -> clkbuf -> ck_d -> div2 -> div2
 
 The transistor lane (`ip/rx_lane.sp`) runs from the pads to the eight 4 Gb/s outputs. The CML
 demux tree past the first stage, the edge decimator, the CML-to-CMOS slices and the logic are
-not built yet (see the pending list below).
+not built yet (see `signoff/pending`).
 
 ## Results
 
@@ -61,9 +61,9 @@ outputs, so it is not the energy figure.
 `doc/eye_tt.png` shows the eye at the sampler input from that run, folded on the data
 clock's rising crossings, and `doc/channel.png` the channel's loss and pulse response.
 
-The figures of the other corners and rows are printed by `signoff run` and listed in
-`signoff/pending` while they are unmet. The lane bench takes 21 to 38 minutes a corner, against the 15 minutes that the plan
-allows. The five SOA breaches at ff_cold are vdd inverters that ring to 1.321 to 1.325 V.
+The figures of the other rows are printed by `signoff run` and listed in `signoff/pending`
+while they are unmet. The lane bench takes 21 to 38 minutes a corner, against the 15 minutes
+that the plan allows. The five SOA breaches at ff_cold are vdd inverters that ring to 1.321 to 1.325 V.
 
 ## Use
 
