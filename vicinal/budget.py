@@ -1,0 +1,140 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+from scipy.special import erfcinv
+
+UI_PS = 62.5
+CLOCK_PERIOD_PS = 125.0
+CODES = 128
+EDGE_OFFSET = 32
+BER = 1e-12
+
+DJ_TERMS = ("residual_isi", "cdr_dither", "pi_step", "pi_inl_difference", "dcd")
+RJ_TERMS = ("random", "noise")
+
+
+class Term(NamedTuple):
+    name: str
+    kind: str
+    ps: float
+
+
+class Budget(NamedTuple):
+    terms: list
+    dj_ps: float
+    rj_ps: float
+    tj_ps: float
+    eye_width_ui: float
+
+
+def _values(values, name, least=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be numeric") from error
+    if array.ndim != 1 or array.size < least:
+        raise ValueError(f"{name} must be a flat array of at least {least} values")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _number(value, name):
+    if isinstance(value, (str, bool)):
+        raise ValueError(f"{name} must be a number, not {value!r}")
+    try:
+        return float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be a number") from error
+
+
+def _positive(value, name):
+    value = _number(value, name)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, not {value}")
+    return value
+
+
+def _rms(values):
+    return float(np.sqrt(np.mean((values - values.mean()) ** 2)))
+
+
+def tie(edges, period):
+    """Time interval error of each edge against the ideal n * period grid, mean removed."""
+    edges = _values(edges, "edges", 2)
+    period = _positive(period, "period")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must rise strictly")
+    error = edges - edges[0] - period * np.arange(edges.size)
+    return error - error.mean()
+
+
+def tie_rms(edges, period):
+    return _rms(tie(edges, period))
+
+
+def period_jitter_rms(edges, period):
+    edges = _values(edges, "edges", 3)
+    tie(edges, period)
+    return _rms(np.diff(edges))
+
+
+def cycle_to_cycle_rms(edges, period):
+    edges = _values(edges, "edges", 4)
+    tie(edges, period)
+    return _rms(np.diff(edges, 2))
+
+
+def noise_timing(sigma_v, slew):
+    """Voltage noise as timing jitter at a crossing, sigma_v / slew rate."""
+    sigma_v, slew = _number(sigma_v, "sigma_v"), _number(slew, "slew rate")
+    if not (math.isfinite(sigma_v) and sigma_v >= 0):
+        raise ValueError(f"sigma_v must be finite and not negative, not {sigma_v}")
+    # a falling crossing has a negative slew rate and the same timing noise
+    return sigma_v / _positive(abs(slew), "slew rate")
+
+
+def inl_difference_ps(inl_data_deg, inl_edge_deg, period_ps=CLOCK_PERIOD_PS, offset=EDGE_OFFSET):
+    """Peak-to-peak of INL_d(c + 32) - INL_e(c) over every code, in ps.
+
+    The loop locks the edge interpolator to the crossings and samples with the data
+    interpolator 32 codes away, so the sampling error is the difference of the two curves.
+    """
+    data = _values(inl_data_deg, "inl_data_deg", CODES)
+    edge = _values(inl_edge_deg, "inl_edge_deg", CODES)
+    if data.size != CODES or edge.size != CODES:
+        raise ValueError(f"each INL curve needs exactly {CODES} codes")
+    difference = np.roll(data, -offset) - edge
+    return float(np.ptp(difference)) / 360.0 * _positive(period_ps, "period_ps")
+
+
+def rj_multiplier(ber=BER):
+    """Peak-to-peak RJ in sigmas at a bit error ratio, 2 Q (14.07 at 1e-12)."""
+    ber = _number(ber, "the bit error ratio")
+    if not 0 < ber < 0.5:
+        raise ValueError(f"the bit error ratio must lie in (0, 0.5), not {ber}")
+    return float(2 * np.sqrt(2) * erfcinv(2 * ber))
+
+
+def jitter_budget(terms_ps, ui_ps=UI_PS, ber=BER):
+    """Dual-Dirac total jitter: DJ terms add linearly, RJ terms in RSS, TJ = DJ + 2Q RJ."""
+    names = set(terms_ps)
+    missing = [name for name in DJ_TERMS + RJ_TERMS if name not in names]
+    unknown = sorted(names - set(DJ_TERMS + RJ_TERMS))
+    if missing or unknown:
+        raise ValueError(f"jitter terms missing {missing}, unknown {unknown}")
+    ui_ps = _positive(ui_ps, "ui_ps")
+
+    table = []
+    for kind, group in (("dj", DJ_TERMS), ("rj", RJ_TERMS)):
+        for name in group:
+            value = _number(terms_ps[name], f"jitter term {name}")
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError(f"jitter term {name} must be finite and not negative, not {value}")
+            table.append(Term(name, kind, value))
+
+    dj = sum(term.ps for term in table if term.kind == "dj")
+    rj = math.sqrt(sum(term.ps ** 2 for term in table if term.kind == "rj"))
+    tj = dj + rj_multiplier(ber) * rj
+    return Budget(table, dj, rj, tj, 1 - tj / ui_ps)
