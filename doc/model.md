@@ -1,0 +1,219 @@
+# Receiver model
+
+The receiver model is a C++17 library that runs the lane in continuous time, from the link
+partner's bits to the 64 data bits and 8 kept edges that reach the logic each ck250 cycle. The
+Verilator logic bench drives it through a DPI face, and an IBIS-AMI simulator loads the same
+library as a receiver with the two CTLE stages. `make -C model` builds
+`build/model/libvicinal_model.so` from the sources in `model/`, with `-O2` and no
+machine-specific flags.
+
+## Signal path
+
+The transmitter follows the link partner's training schedule. Bit k has its leading edge at
+
+    t_k = tx_start + phi + k UI (1 + 1e-6 ppm) + (A_sj / 2) UI sin(2 pi f_sj k UI (1 + 1e-6 ppm) + theta)
+
+where A_sj is the jitter in UI peak to peak, and phi (uniform in one UI) and theta (uniform in
+one turn) are drawn from the restart seed. Every bit before bit 0 is 0. Each pattern generator
+restarts at the start of its section of the schedule, so the payload begins with the same bits
+after every restart. PRBS7 uses x^7 + x^6 + 1 from seed 0x7F and PRBS31 uses x^31 + x^28 + 1
+from all ones, both Fibonacci registers whose feedback bit is shifted in and sent.
+
+The channel gives the CTLE input by superposition of the measured step response S over the
+transitions:
+
+    v(t) = channel_v0 + sum_k (b_k - b_(k-1)) S(t - t_k)
+
+S is linear between the points of the `channel_step` table, 0 before t = 0 and held at its last
+value after the table. The waveform is computed on a uniform grid of UI/32 (1.953 ps). The table
+is resampled once onto that grid at 33 offsets, 1/32 of a grid step apart, and each transition
+adds the two copies nearest to its own offset, weighted linearly. The sum over the transitions
+still inside the table is kept in single precision and the settled level in double precision.
+Against pulses summed directly from the table the waveform agrees to within 3 uV.
+
+Each CTLE stage is
+
+    H(s) = gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) exp(-s delay)
+    out  = limit tanh(y / limit)
+
+where y is the linear output. The rational part is the lead-lag section
+(wp1/wz) + (1 - wp1/wz) wp1/(s + wp1) followed by the pole wp2, and each one-pole section is
+discretised exactly for an input that is linear between grid points:
+
+    y[n] = a y[n-1] + b0 x[n-1] + b1 x[n],  a = exp(-w dt),  b1 = 1 - (1 - a)/(w dt),  b0 = (1 - a)/(w dt) - a
+
+This form stays exact for a pole far above the grid rate (it becomes a wire) and needs no
+prewarping. The grid of UI/32 puts 3.3 steps in the time constant of a 25 GHz pole, keeps the
+sampler's linear interpolation between grid points within 0.12 % of the amplitude at 8 GHz, and
+stays close to the 1 ps step table. Against the same model on a grid of UI/64, at boosts (7, 7)
+and more than UI/4 from a crossing, the waveform differs by at most 1.1 mV (0.12 % of the swing)
+for the one-pole test channel driven through a 20 ps ramp, and by 3.2 mV for the abrupt
+one-pole step of the hand-made test file.
+The tanh is a rational function of x^2, held at |x| = 9 and evaluated in single precision, within
+5e-7 of the function.
+A pure delay commutes with the filters and the limiter, so the delays of both stages are
+applied as one shift of the sampled time. Boost codes select a row `ctle1_codeN` and
+`ctle2_codeN` and take effect at the next 500 ps block of the grid, with the filter state kept.
+
+## Clocks, dividers and samplers
+
+The data clock's rising and falling crossings for half-period edge h (h = 2m rising,
+h = 2m + 1 falling) are
+
+    clock_start + (m + floor(U / 128)) T + clock_rise(U mod 128)     h even
+    clock_start + (m + floor(U / 128)) T + clock_fall(U mod 128)     h odd
+
+where U is the unwrapped code. The tables may be written modulo the period. On reading, each
+table is unwrapped so that every step from one code to the next is the shortest one, and the
+falling table is moved by whole periods to follow the rising one. A table that does not advance
+by one period over the 128 codes, or a falling crossing that does not follow its rising crossing
+within a period, is an error. Each update adds the shortest signed move from the last code,
+so a full turn of the code delays the clock by exactly one period T. The edge clock follows the
+same rule with its own code, and its unwrapped code starts (edge code - data code) mod 128
+above the data code. A code from the logic takes effect at the ck250 edge at which the logic
+drives it, which is the time that `model_time` returns. An edge keeps the old code if its time
+with the old code comes first.
+
+The divider chain (three div2 on the data clock and the divide-by-4 to ck250) starts in one of
+32 states drawn from the restart seed. State s starts ck250 cycle n at data-clock rising edge
+m = 32 n + s, so cycle n holds half-period edges h = 64 n + 2 s to 64 n + 2 s + 63. The
+dividers count clock edges, so a rotation of the data code by 64 codes delays every edge by one
+UI and each edge takes the next bit. The word boundary moves by exactly one bit for that reason
+and no rule in the model moves it.
+
+The sampler takes the sampler-input waveform at the edge time plus `aperture`, and a data bit
+is 1 where the waveform is above 0. `d250[i]` is the sample of data-clock edge 64 n + 2 s + i,
+and kept edge j is the sample of edge-clock edge 64 n + 2 s + P[j], with
+P = {0, 10, 16, 26, 32, 42, 48, 58}, which lies between `d250[P[j]]` and `d250[P[j] + 1]`.
+The model adds no noise and no sampler offset (`noise_rms` and `sampler_offset` are read for
+the 1e-12 figures only).
+
+A group reaches the logic
+
+    L = 1 + ceil((cml_latency + cmos_latency) / 4 ns)
+
+ck250 cycles after the cycle that it was sampled in. The first L calls after a restart return
+zeros. The ck250 edge at the logic is the data-clock edge that starts the cycle plus
+`clock_path`.
+
+The pad time of a data sample is the transmitter edge time of the bit that it took plus
+`pad_delay`. The bit taken at sample time t is the last k with t_k + D <= t, where D is the
+time at which one 0 to 1 transition, sent through the channel and both CTLE stages at the
+present boosts, crosses the midpoint of its two levels.
+
+## DPI face
+
+The functions have C linkage and are declared in `model/vicinal_model.h`. The model holds one
+lane, so one simulation process runs one lane.
+
+| function | use |
+|---|---|
+| `int model_open(const char *params_path)` | reads the parameter file and sets boosts from it, the schedule to PRBS7 payload with 1024 training and 64 alignment words, no ppm and no jitter, then restarts with seed 0. Returns 0, or 1 with a message on stderr for a missing or garbled file (missing, unknown or repeated key, a non-number, a wrong count) |
+| `void model_configure(int pattern, double ppm, double sj_uipp, double sj_hz, int train_words, int align_words)` | sets the schedule for the next restart. Pattern 7 or 31 is the payload after training and alignment, 0 sends 0 throughout, and 1 sends PRBS7 throughout |
+| `void model_boost(int boost1, int boost2)` | sets the CTLE codes (0 to 7) |
+| `void model_restart(int seed)` | restarts the schedule and draws the divider state, transmitter phase and jitter phase from the seed |
+| `void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data, uint32_t *edges)` | one ck250 edge. Takes the codes that the logic drives from this edge on (quad = quad0 \| quad1 << 1, w bit j = unit j on Q) and returns the group that reaches the logic at this edge (`data[0]` = d250[31:0], `data[1]` = d250[63:32], `edges[0]` bits 7:0) |
+| `double model_time(void)` | time of the present ck250 edge at the logic, in seconds, NaN before the first cycle |
+| `double model_pad_time(int cycles_ago, int bit)` | pad time of d250[bit] of the group returned cycles_ago calls ago (0 is the present one), NaN for a group not yet delivered or older than 250 cycles |
+| `int model_code_faults(void)` | code inputs since `model_open` that were no thermometer, changed the quadrant while the weight was off the shared phase, or moved more than 4 codes. Each of the two codes counts at most once a cycle |
+| `int model_waveform(const char *params_path, int boost1, int boost2, const int *bits, int count, double dt, double *out, int out_count)` | sampler-input waveform on t = k dt for bits sent from `tx_start` with no phase offset or jitter (the last bit is held), returns 0 on success |
+| `void model_close(void)` | releases the lane |
+
+The first `model_cycle` after a restart sets both codes without a move check. The quadrant may
+change only in an update whose old and new weights both sit on the shared phase, which is
+weight 32 at the boundary after quadrants 0 and 2 and weight 0 at the boundary after quadrants 1
+and 3. Crossing a boundary therefore takes an update that reaches the boundary in the old
+quadrant and then one that changes only the quadrant bits. A code outside the rules is still
+applied (a broken thermometer counts its set units).
+
+In SystemVerilog the functions are imported as below. Verilator's own prototypes in
+`Vtop__Dpi.h` have the same types (svBitVecVal is uint32_t), so the header may be included
+beside them. `bit` is a keyword in SystemVerilog, so the argument takes another name there.
+
+```systemverilog
+import "DPI-C" function int model_open(input string params_path);
+import "DPI-C" function void model_configure(input int pattern, input real ppm, input real sj_uipp,
+                                             input real sj_hz, input int train_words, input int align_words);
+import "DPI-C" function void model_boost(input int boost1, input int boost2);
+import "DPI-C" function void model_restart(input int seed);
+import "DPI-C" function void model_cycle(input int quad_d, input bit [31:0] w_d, input int quad_e,
+                                         input bit [31:0] w_e, output bit [63:0] data, output bit [7:0] edges);
+import "DPI-C" function real model_time();
+import "DPI-C" function real model_pad_time(input int cycles_ago, input int bit_index);
+import "DPI-C" function int model_code_faults();
+import "DPI-C" function void model_close();
+```
+
+## IBIS-AMI receiver
+
+The same library, copied to `build/model/vicinal_rx_x86_amd64.so` (the name that the `.ibs`
+gives for 64-bit Linux), exports `AMI_Init`, `AMI_GetWave` and `AMI_Close`. Every `AMI_Init`
+allocates its own receiver, so several instances can run in one process. The functions return
+1 on success and 0 on failure, with the reason in `msg` or in the output parameter string.
+
+| parameter | type | use |
+|---|---|---|
+| `params_file` | String | model parameter file of one corner |
+| `boost1`, `boost2` | Integer, 0 to 7 | CTLE codes |
+| `data_code` | Integer, 0 to 127 | data interpolator code that places `clock_times` |
+
+`AMI_Init` passes the impulse response and every aggressor row through the linear part of both
+stages and their delays, on the caller's sample interval. `AMI_GetWave` passes the waveform
+through both stages with their limiters and keeps its state from call to call. It returns in
+`clock_times` each data-clock crossing (rising and falling, from `clock_start`, `clock_rise`,
+`clock_fall` and `aperture` at the fixed code) less half a UI, because an AMI simulator samples
+half a UI after each clock time. Time 0 is the first sample of the first `AMI_GetWave` call.
+Only the 64-bit Linux executable of the four that the `.ibs` lists is built.
+
+`model/vicinal_rx.py` is the configurator. It calls `pyibisami.ami.config.mk_model()`, which
+writes `vicinal_rx.ami`, `vicinal_rx.ibs` and, from the template `vicinal_rx.cpp.em`, the
+receiver class `vicinal_rx.cpp` that reads the parameters above. The three files are generated
+and committed with their generator (`make -C model generate`). C_comp and the clamp tables in
+the `.ibs` are placeholders until the transistor benches supply them, and the file says so.
+
+## Sources
+
+| file | contents |
+|---|---|
+| `model/parameters.cpp` | the parameter file reader and its checks |
+| `model/analog.cpp` | PRBS, transmitter, channel superposition, CTLE stages and limiter |
+| `model/lane.cpp` | code decoding, interpolators, dividers, samplers and delivery to the logic |
+| `model/dpi.cpp`, `model/vicinal_model.h` | the DPI face |
+| `model/ami.cpp`, `model/vicinal_rx.cpp` | the IBIS-AMI receiver (the second generated) |
+| `model/vicinal_rx.py`, `model/vicinal_rx.cpp.em` | the configurator and its template |
+| `model/vicinal_rx.ami`, `model/vicinal_rx.ibs` | generated AMI and IBIS files |
+
+## Speed
+
+The cost was measured over 20000 ck250 cycles (1.28 million bits) with the hand-made test
+parameters and PRBS7, on the shared eight-core build machine while other benches ran (load
+average near 5.5).
+
+| channel table | jitter | cost a bit |
+|---|---|---|
+| 1.5 ns (the test file) | none | 0.70 to 0.87 us |
+| 1.5 ns (the test file) | 100 ppm and 0.1 UIpp at 1 MHz | 0.79 to 0.99 us |
+| 3.5 ns (the same channel, longer table) | none | 0.81 to 1.10 us |
+
+With the 1.5 ns table about 35 % of the time is the channel sum, 30 % the CTLE filters and 23 %
+the limiters. The channel sum grows with the length of `channel_step`.
+
+## Tests
+
+`tests/test_model.py` builds the library and checks it against known answers:
+
+- a CTLE stage with one pole against 1 - exp(-t/tau), the stage delay, and the limiter's clip
+  level in either stage
+- the channel superposition of a PRBS against directly summed pulses, on and off the grid
+- the pad time of every delivered bit against the bit that it holds, the demux latency, and
+  the pad times under a frequency offset and sinusoidal jitter
+- the shift of `model_time` for a final code moved by 64 and 8 codes either way, and the
+  one-bit word slip for a rotation of 64 codes either way
+- the aperture, clock tables written modulo the period, and the divider state drawn per restart
+- the schedule with PRBS7 and PRBS31 payloads, and a pattern with no transitions
+- the code-fault rules, and missing or garbled parameter files
+- the IBIS-AMI functions through pyibis-ami (`AMIModel`), the `.ibs` through `IBISModel`, and
+  the generated files against a fresh run of the configurator
+
+`tests/cases/model_params_test.txt` is a hand-made parameter file for these tests, with an
+analytic one-pole channel of 15 dB loss at 8 GHz and linear clock tables.
