@@ -60,18 +60,14 @@ def driver_lines(use_clkbuf):
     return lines
 
 
-def deck(corner, codes, use_clkbuf, step, netlist, vdd):
-    root = spice.ROOT
+def deck(header, cells, codes, use_clkbuf, step, vdd):
     pins = " ".join(f"w{j}" for j in range(32))
-    lines = ["pi phase sweep", spice.header(corner).rstrip()]
-    if use_clkbuf:
-        lines.append(f".include {root}/ip/clkbuf.sp")
-    else:
+    lines = ["* pi phase sweep", header.rstrip(), cells.rstrip()]
+    if not use_clkbuf:
         lines.append(FOLLOWER)
-    lines.append(f".include {netlist}")
     lines += [
         "vcc vcc 0 {vcc}",
-        "vdd vdd 0 {vdd}",
+        "vdd_supply vdd_supply 0 {vdd}",
         "",
         "* 8 GHz i and q at l1 levels through 50 ohm, q a quarter period later",
     ]
@@ -97,7 +93,7 @@ def deck(corner, codes, use_clkbuf, step, netlist, vdd):
 
     stop = (SETTLE + len(sequence) * HOLD * PERIOD) * 1e12
     lines.append("vpi_cc vcc vcc_pi 0")
-    lines.append("vpi_dd vdd vdd_pi 0")
+    lines.append("vpi_dd vdd_supply vdd_pi 0")
     lines.append(f"xdut i_p i_n q_p q_n quad0 quad1 {pins} out_p out_n ib vcc_pi vdd_pi 0 pi")
     lines += [".option warn=1", ".control", "set num_threads=1",
               f"tran {step}p {stop:.1f}p",
@@ -141,20 +137,26 @@ def count_edges(values, threshold):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
     parser.add_argument("--every", type=int, default=1, help="sweep every n-th code")
-    parser.add_argument("--driver", choices=("clkbuf", "follower"), default=None)
+    parser.add_argument("--driver", choices=("clkbuf", "follower"), default="clkbuf")
     parser.add_argument("--step", type=float, default=2.0, help="transient step in ps")
-    parser.add_argument("--netlist", type=os.path.abspath, default=str(spice.ROOT / "ip" / "pi.sp"))
-    parser.add_argument("--folder", type=os.path.abspath, default=None)
     args = parser.parse_args()
 
-    use_clkbuf = args.driver == "clkbuf" or (args.driver is None and (spice.ROOT / "ip" / "clkbuf.sp").exists())
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_DIR")
+               if name not in os.environ]
+    if missing:
+        raise KeyError(f"{', '.join(missing)} not set: run the bench through signoff sim or signoff run")
+    header = open(os.environ["SIGNOFF_HEADER"]).read()
+    cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    folder = os.environ["SIGNOFF_DIR"]
+
+    use_clkbuf = args.driver != "follower"
+    if use_clkbuf and ".subckt clkbuf" not in cells.lower():
+        raise KeyError("the cells hold no clkbuf; list it in the bench's cell or pass --driver follower")
     codes = list(range(0, picode.CODES, args.every))
-    corner = spice.corners()[args.corner]
-    vdd = float(corner["vdd"])
-    text = deck(args.corner, codes, use_clkbuf, args.step, args.netlist, vdd)
-    folder = args.folder or spice.ROOT / "build" / "pi" / f"sweep.{args.corner}"
+    text = deck(header, cells, codes, use_clkbuf, args.step, vdd)
     log = spice.run(text, folder, "pi_sweep")
     found = spice.measures(log)
 
@@ -168,14 +170,16 @@ def main():
     table = numpy.loadtxt(os.path.join(folder, "edges.txt"))
     keep = table[:, 0] >= SETTLE
     turns = round(sum(picode.phase_steps(codes, phases)) / 360.0)
+    if turns < 1:
+        raise ValueError(f"the sweep turned the phase {turns} times, so the code does not delay the clock")
     edge_errors = abs(count_edges(table[keep, 3], 0.05) - count_edges(table[keep, 1], 0.05) - turns)
 
     steps = picode.phase_steps(codes, phases)
     errors = picode.inl_errors(codes, phases)
-    print(f"driver = {'clkbuf' if use_clkbuf else 'bench follower'}")
+    print(f"driver: {'clkbuf' if use_clkbuf else 'bench follower'}")
     for code, phase, error in zip(codes, phases, errors):
         print(f"code {code:3d} phase {phase:8.3f} inl {error:7.3f}")
-    print(f"codes_per_period = {picode.CODES}")
+    print(f"codes_per_period = {len(codes) * args.every / turns:.0f}")
     print(f"codes_swept = {len(codes)}")
     print(f"monotonic_violations = {picode.monotonic_violations(codes, phases)}")
     print(f"inl_deg = {picode.inl_deg(codes, phases):.3f}")
@@ -185,10 +189,11 @@ def main():
             print(f"step_into_{boundary}_deg = {steps[index - 1]:.3f}")
     print(f"step_min_deg = {min(steps):.3f}")
     print(f"step_max_deg = {max(steps):.3f}")
+    print(f"step_mean_deg = {sum(steps) / len(steps):.3f}")
     print(f"edge_errors = {edge_errors}")
     print(f"delay_code{codes[0]}_ps = {phases[0] / 360 * PERIOD * 1e12:.3f}")
     print(f"out_pp_v = {found['out_pp']:.4f}")
-    print(f"out_cm_below_vcc_v = {float(corner['params']['vcc']) - found['out_cm']:.4f}")
+    print(f"out_cm_below_vcc_v = {vcc - found['out_cm']:.4f}")
     print(f"in_pp_v = {found['in_pp']:.4f}")
     print(f"icc_ma = {found['icc'] * 1e3:.3f}")
     print(f"idd_ua = {found['idd'] * 1e6:.3f}")
@@ -196,4 +201,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, KeyError, ValueError) as error:
+        print(f"pi_sweep: {error}", file=sys.stderr)
+        sys.exit(1)
