@@ -5,6 +5,7 @@ differential return loss at the pad, rx_term with its ctle
 
 vccp vcc 0 {vcc}
 vddp vdd 0 {vdd}
+vttp vcc vtt 0
 iref1 vcc ib1 100u
 iref2 vcc ib2 100u
 
@@ -18,7 +19,7 @@ vb0 c0 0 dc 0
 vb1 c1 0 dc 0
 vb2 c2 0 dc 0
 
-xterm pad_p pad_n term_p term_n vcc 0 rx_term
+xterm pad_p pad_n term_p term_n vtt vcc 0 rx_term
 vsense_p term_p in_p 0
 vsense_n term_n in_n 0
 xstage1 in_p in_n mid_p mid_n c0 c1 c2 ib1 vcc vdd 0 ctle

@@ -1,4 +1,4 @@
-.subckt rx_term pad_p pad_n out_p out_n vcc vss
+.subckt rx_term pad_p pad_n out_p out_n vtt vcc vss
 
 * pad
 * the kit's bond-pad model is empty, so the pad is an estimate
@@ -12,8 +12,9 @@ xdu_n vcc pad_n vss diodevdd_2kv
 xdd_n vcc pad_n vss diodevss_2kv
 
 * termination
-xrt_p vcc pad_p vss rppd w=10u l=1.65u  $ 50 ohm a side, untrimmed
-xrt_n vcc pad_n vss rppd w=10u l=1.65u
+* the legs return to their own pin, so the transmitter's current through them stays out of vcc
+xrt_p vtt pad_p vss rppd w=10u l=1.65u  $ 50 ohm a side, untrimmed
+xrt_n vtt pad_n vss rppd w=10u l=1.65u
 
 * route to the ctle
 xrw_p pad_p out_p vss rsil w=6u l=0.5u  $ top-metal route of about 1 ohm

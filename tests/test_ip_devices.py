@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from vicinal.netcheck import check_folder, check_text
+from vicinal.netlist import called_subckt, statements, tokens
 
 IP = Path(__file__).resolve().parent.parent / "ip"
 
@@ -97,3 +99,83 @@ IP_RESULTS = check_folder(IP) if IP.is_dir() else {}
 def test_ip_block(path):
     problems = IP_RESULTS[path]
     assert not problems, f"{path.relative_to(IP.parent)}:\n  " + "\n  ".join(problems)
+
+
+
+def subckt_lines(text, name):
+    """Ports and (words, comment) statements of one subcircuit, continuations joined."""
+    ports, body, inside = None, [], False
+    for _, statement, comment in statements(text):
+        words = tokens(statement)
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append((words, comment))
+    if ports is None:
+        raise ValueError(f"no subcircuit {name}")
+    return ports, body
+
+
+def block(name):
+    return subckt_lines((IP / f"{name}.sp").read_text(), name)
+
+
+def test_termination_returns_to_its_own_supply():
+    ports, body = block("rx_term")
+    assert ports == ["pad_p", "pad_n", "out_p", "out_n", "vtt", "vcc", "vss"]
+    legs = [words[1].lower() for words, _ in body if called_subckt(words) == "rppd" and words[0].lower().startswith("xrt")]
+    diodes = [words[1].lower() for words, _ in body if (called_subckt(words) or "").startswith("diodev")]
+    assert legs == ["vtt", "vtt"]
+    assert diodes == ["vcc"] * 4
+
+
+def test_lane_takes_vtt_before_vcc():
+    ports, _ = block("rx_lane")
+    assert ports[-4:] == ["vtt", "vcc", "vdd", "vss"]
+
+
+WIRED = ["c1", "smp", "pdi", "pdq", "pei", "peq", "pod", "poe", "ckd", "cke", "c4i", "c4q",
+         "ck2g", "ck1g", "sd0", "sd1", "se0", "se1"] + [f"{kind}4g{index}" for kind in "de" for index in range(4)]
+
+
+def wire_lengths(body):
+    """Route length in um of every wire capacitor, by net."""
+    lengths = {}
+    for words, comment in body:
+        if words[0].lower().startswith("c") and "wire" in comment.lower():
+            match = re.fullmatch(r"\{wire_per_um\*([0-9.]+)\}", words[3])
+            if not match:
+                raise ValueError(f"{words[0]}: wire load {words[3]} is not wire_per_um times a length")
+            lengths[words[1].lower()] = float(match.group(1))
+    return lengths
+
+
+def test_wire_lengths_known_answer():
+    text = ".subckt top a_p a_n vss\n.param wire_per_um=0.18f\ncw_a_p a_p vss {wire_per_um*50}  $ wire, 50 um\n.ends top\n"
+    assert wire_lengths(subckt_lines(text, "top")[1]) == {"a_p": 50.0}
+
+
+def test_wire_lengths_garbled_fail():
+    text = ".subckt top a_p vss\ncw_a_p a_p vss 9f  $ wire\n.ends top\n"
+    with pytest.raises(ValueError):
+        wire_lengths(subckt_lines(text, "top")[1])
+    with pytest.raises(ValueError):
+        subckt_lines(text, "other")
+
+
+def test_every_lane_net_carries_a_wire_load():
+    lengths = wire_lengths(block("rx_lane")[1])
+    missing = [f"{net}_{side}" for net in WIRED for side in "pn" if f"{net}_{side}" not in lengths]
+    assert not missing
+    for net in WIRED:
+        assert lengths[f"{net}_p"] == lengths[f"{net}_n"] > 0
+
+
+def test_sampler_clocks_loaded_alike():
+    _, body = block("rx_lane")
+    lengths = wire_lengths(body)
+    assert lengths["ckd_p"] == lengths["cke_p"]
+    stand_in = [words[1].lower() for words, _ in body if called_subckt(words) == "cap_cmim"]
+    assert sorted(stand_in) == ["cke_n", "cke_p"]

@@ -23,13 +23,13 @@ vb0 c0 0 dc 0
 vb1 c1 0 dc 0
 vb2 c2 0 dc 0
 
-xterm pad_p pad_n in_p in_n vcct 0 rx_term
+xterm pad_p pad_n in_p in_n vcct vcct 0 rx_term
 xstage1 in_p in_n mid_p mid_n c0 c1 c2 ib1 vcc1 vdd 0 ctle
 xstage2 mid_p mid_n out_p out_n c0 c1 c2 ib2 vcc2 vdd 0 ctle
 
-* four sampler data pairs and their route
-cw_p out_p 0 20f
-cw_n out_n 0 20f
+* four sampler data pairs and their 160 um route at 0.18 fF/um
+cw_p out_p 0 29f
+cw_n out_n 0 29f
 xl1_p l1_p out_p t1 0 npn13G2 Nx=2
 xl1_n l1_n out_n t1 0 npn13G2 Nx=2
 xl2_p l2_p out_p t2 0 npn13G2 Nx=2

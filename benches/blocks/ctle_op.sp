@@ -19,7 +19,7 @@ vb0 c0 0 dc {vdd}
 vb1 c1 0 dc {vdd}
 vb2 c2 0 dc {vdd}
 
-xterm pad_p pad_n in_p in_n vcc 0 rx_term
+xterm pad_p pad_n in_p in_n vcc vcc 0 rx_term
 xstage1 in_p in_n mid_p mid_n c0 c1 c2 ib1 vcc vdd 0 ctle
 xstage2 mid_p mid_n out_p out_n c0 c1 c2 ib2 vcc vdd 0 ctle
 cload_p out_p 0 80f
