@@ -16,8 +16,18 @@ from vicinal import raw
 UI = 62.5e-12
 
 
+def lane_raw(corner):
+    # the last lane run of make lane or of signoff run
+    runs = [ROOT / "build" / "signoff" / name / "spec" / "lane" / corner / "lane" / "lane.raw"
+            for name in ("lane.sim.lane", "lane")]
+    found = [path for path in runs if path.exists()]
+    if not found:
+        raise FileNotFoundError(f"no lane run at {corner} under build/signoff")
+    return max(found, key=lambda path: path.stat().st_mtime)
+
+
 def main(corner="tt", path=None):
-    path = Path(path) if path else ROOT / "build" / "lane" / corner / "lane" / "lane.raw"
+    path = Path(path) if path else lane_raw(corner)
     data = raw.read_raw(path)
     time_axis = data["time"]
     values = data["v(xlane.smp_p)"] - data["v(xlane.smp_n)"]

@@ -53,80 +53,82 @@ xxe1 se1_p se1_n c4i_n c4i_p e4g2_p e4g2_n e4g3_p e4g3_n ib_xe1 vcc vss dmx12
 
 * estimated wire loads
 * one Metal3 figure for every route, 0.18 fF/um of area and fringe together, taken from the
-* Metal3 entry (1.83e-4 pF/um) of the OpenROAD layer RC fit in the PDK's LibreLane configuration
-.param wire_per_um=0.18f
+* Metal3 entry (1.83e-4 pF/um) of the OpenROAD layer RC fit in the PDK's LibreLane configuration;
+* each value below is its stated length times that figure
+* the values are written out because a .param or a brace expression inside this subcircuit
+* makes ngspice substitute the vcc and vdd parameters into its nets, which unpowers the lane
 
 * ctle1 abuts ctle2
-cw_c1_p c1_p vss {wire_per_um*50}  $ wire, 50 um
-cw_c1_n c1_n vss {wire_per_um*50}  $ wire, 50 um
+cw_c1_p c1_p vss 9f  $ wire, 50 um
+cw_c1_n c1_n vss 9f  $ wire, 50 um
 
 * ctle2 along the column of four samplers
-cw_smp_p smp_p vss {wire_per_um*160}  $ wire, 160 um
-cw_smp_n smp_n vss {wire_per_um*160}  $ wire, 160 um
+cw_smp_p smp_p vss 28.8f  $ wire, 160 um
+cw_smp_n smp_n vss 28.8f  $ wire, 160 um
 
 * i and q buffers beside their interpolator
-cw_pdi_p pdi_p vss {wire_per_um*60}  $ wire, 60 um
-cw_pdi_n pdi_n vss {wire_per_um*60}  $ wire, 60 um
-cw_pdq_p pdq_p vss {wire_per_um*60}  $ wire, 60 um
-cw_pdq_n pdq_n vss {wire_per_um*60}  $ wire, 60 um
-cw_pei_p pei_p vss {wire_per_um*60}  $ wire, 60 um
-cw_pei_n pei_n vss {wire_per_um*60}  $ wire, 60 um
-cw_peq_p peq_p vss {wire_per_um*60}  $ wire, 60 um
-cw_peq_n peq_n vss {wire_per_um*60}  $ wire, 60 um
+cw_pdi_p pdi_p vss 10.8f  $ wire, 60 um
+cw_pdi_n pdi_n vss 10.8f  $ wire, 60 um
+cw_pdq_p pdq_p vss 10.8f  $ wire, 60 um
+cw_pdq_n pdq_n vss 10.8f  $ wire, 60 um
+cw_pei_p pei_p vss 10.8f  $ wire, 60 um
+cw_pei_n pei_n vss 10.8f  $ wire, 60 um
+cw_peq_p peq_p vss 10.8f  $ wire, 60 um
+cw_peq_n peq_n vss 10.8f  $ wire, 60 um
 
 * interpolator to its output buffer
-cw_pod_p pod_p vss {wire_per_um*40}  $ wire, 40 um
-cw_pod_n pod_n vss {wire_per_um*40}  $ wire, 40 um
-cw_poe_p poe_p vss {wire_per_um*40}  $ wire, 40 um
-cw_poe_n poe_n vss {wire_per_um*40}  $ wire, 40 um
+cw_pod_p pod_p vss 7.2f  $ wire, 40 um
+cw_pod_n pod_n vss 7.2f  $ wire, 40 um
+cw_poe_p poe_p vss 7.2f  $ wire, 40 um
+cw_poe_n poe_n vss 7.2f  $ wire, 40 um
 
 * sampler clocks, ckd on to the first divider
-* both routes have the same length, and cke carries a MIM pair equal to the divider's clock
-* input (10 fF a side at tt), so ckd and cke see the same load and keep no static skew
-cw_ckd_p ckd_p vss {wire_per_um*150}  $ wire, 150 um
-cw_ckd_n ckd_n vss {wire_per_um*150}  $ wire, 150 um
-cw_cke_p cke_p vss {wire_per_um*150}  $ wire, 150 um
-cw_cke_n cke_n vss {wire_per_um*150}  $ wire, 150 um
-xcm_cke_p cke_p vss cap_cmim w=2.6u l=2.6u  $ 10 fF, stands for the divider's clock input
-xcm_cke_n cke_n vss cap_cmim w=2.6u l=2.6u
+* both routes have the same length, and cke carries 56 um of dummy route equal to the divider's
+* clock input (10 fF a side at tt), so ckd and cke see the same load and keep no static skew
+cw_ckd_p ckd_p vss 27f  $ wire, 150 um
+cw_ckd_n ckd_n vss 27f  $ wire, 150 um
+cw_cke_p cke_p vss 27f  $ wire, 150 um
+cw_cke_n cke_n vss 27f  $ wire, 150 um
+cw_ckedummy_p cke_p vss 10.08f  $ wire, 56 um of dummy route
+cw_ckedummy_n cke_n vss 10.08f  $ wire, 56 um of dummy route
 
 * 4 GHz clocks across the four dmx12 and into the second divider
-cw_c4i_p c4i_p vss {wire_per_um*200}  $ wire, 200 um
-cw_c4i_n c4i_n vss {wire_per_um*200}  $ wire, 200 um
-cw_c4q_p c4q_p vss {wire_per_um*200}  $ wire, 200 um
-cw_c4q_n c4q_n vss {wire_per_um*200}  $ wire, 200 um
+cw_c4i_p c4i_p vss 36f  $ wire, 200 um
+cw_c4i_n c4i_n vss 36f  $ wire, 200 um
+cw_c4q_p c4q_p vss 36f  $ wire, 200 um
+cw_c4q_n c4q_n vss 36f  $ wire, 200 um
 
 * 2 and 1 GHz clocks to the next divider and out of the lane
-cw_ck2g_p ck2g_p vss {wire_per_um*100}  $ wire, 100 um
-cw_ck2g_n ck2g_n vss {wire_per_um*100}  $ wire, 100 um
-cw_ck1g_p ck1g_p vss {wire_per_um*100}  $ wire, 100 um
-cw_ck1g_n ck1g_n vss {wire_per_um*100}  $ wire, 100 um
+cw_ck2g_p ck2g_p vss 18f  $ wire, 100 um
+cw_ck2g_n ck2g_n vss 18f  $ wire, 100 um
+cw_ck1g_p ck1g_p vss 18f  $ wire, 100 um
+cw_ck1g_n ck1g_n vss 18f  $ wire, 100 um
 
 * each sampler beside its dmx12
-cw_sd0_p sd0_p vss {wire_per_um*40}  $ wire, 40 um
-cw_sd0_n sd0_n vss {wire_per_um*40}  $ wire, 40 um
-cw_sd1_p sd1_p vss {wire_per_um*40}  $ wire, 40 um
-cw_sd1_n sd1_n vss {wire_per_um*40}  $ wire, 40 um
-cw_se0_p se0_p vss {wire_per_um*40}  $ wire, 40 um
-cw_se0_n se0_n vss {wire_per_um*40}  $ wire, 40 um
-cw_se1_p se1_p vss {wire_per_um*40}  $ wire, 40 um
-cw_se1_n se1_n vss {wire_per_um*40}  $ wire, 40 um
+cw_sd0_p sd0_p vss 7.2f  $ wire, 40 um
+cw_sd0_n sd0_n vss 7.2f  $ wire, 40 um
+cw_sd1_p sd1_p vss 7.2f  $ wire, 40 um
+cw_sd1_n sd1_n vss 7.2f  $ wire, 40 um
+cw_se0_p se0_p vss 7.2f  $ wire, 40 um
+cw_se0_n se0_n vss 7.2f  $ wire, 40 um
+cw_se1_p se1_p vss 7.2f  $ wire, 40 um
+cw_se1_n se1_n vss 7.2f  $ wire, 40 um
 
 * 4 Gb/s outputs to the second demux rank
-cw_d4g0_p d4g0_p vss {wire_per_um*100}  $ wire, 100 um
-cw_d4g0_n d4g0_n vss {wire_per_um*100}  $ wire, 100 um
-cw_d4g1_p d4g1_p vss {wire_per_um*100}  $ wire, 100 um
-cw_d4g1_n d4g1_n vss {wire_per_um*100}  $ wire, 100 um
-cw_d4g2_p d4g2_p vss {wire_per_um*100}  $ wire, 100 um
-cw_d4g2_n d4g2_n vss {wire_per_um*100}  $ wire, 100 um
-cw_d4g3_p d4g3_p vss {wire_per_um*100}  $ wire, 100 um
-cw_d4g3_n d4g3_n vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g0_p e4g0_p vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g0_n e4g0_n vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g1_p e4g1_p vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g1_n e4g1_n vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g2_p e4g2_p vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g2_n e4g2_n vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g3_p e4g3_p vss {wire_per_um*100}  $ wire, 100 um
-cw_e4g3_n e4g3_n vss {wire_per_um*100}  $ wire, 100 um
+cw_d4g0_p d4g0_p vss 18f  $ wire, 100 um
+cw_d4g0_n d4g0_n vss 18f  $ wire, 100 um
+cw_d4g1_p d4g1_p vss 18f  $ wire, 100 um
+cw_d4g1_n d4g1_n vss 18f  $ wire, 100 um
+cw_d4g2_p d4g2_p vss 18f  $ wire, 100 um
+cw_d4g2_n d4g2_n vss 18f  $ wire, 100 um
+cw_d4g3_p d4g3_p vss 18f  $ wire, 100 um
+cw_d4g3_n d4g3_n vss 18f  $ wire, 100 um
+cw_e4g0_p e4g0_p vss 18f  $ wire, 100 um
+cw_e4g0_n e4g0_n vss 18f  $ wire, 100 um
+cw_e4g1_p e4g1_p vss 18f  $ wire, 100 um
+cw_e4g1_n e4g1_n vss 18f  $ wire, 100 um
+cw_e4g2_p e4g2_p vss 18f  $ wire, 100 um
+cw_e4g2_n e4g2_n vss 18f  $ wire, 100 um
+cw_e4g3_p e4g3_p vss 18f  $ wire, 100 um
+cw_e4g3_n e4g3_n vss 18f  $ wire, 100 um
 .ends rx_lane

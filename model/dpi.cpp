@@ -68,6 +68,10 @@ void model_restart(int seed) {
     if (is_open("model_restart")) lane->restart(static_cast<uint32_t>(seed));
 }
 
+void model_transmitter_phase(double phase) {
+    if (is_open("model_transmitter_phase")) lane->transmitter_phase(phase);
+}
+
 void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data,
                  uint32_t *edges) {
     if (!is_open("model_cycle") || !w_d || !w_e) {

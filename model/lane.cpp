@@ -176,6 +176,7 @@ void Lane::restart(uint64_t seed) {
     Random random(seed);
     divider_state_ = static_cast<int>(random.next() >> 59);
     double phase = random.uniform() * p_.ui;
+    if (fixed_phase_ >= 0) phase = fixed_phase_;
     double sj_phase = random.uniform() * 2 * M_PI;
     transmitter_.restart(schedule_, phase, sj_phase);
     waveform_.restart();

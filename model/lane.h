@@ -73,6 +73,7 @@ class Lane {
     void configure(const Schedule &schedule) { schedule_ = schedule; }
     void boost(int boost1, int boost2);
     void restart(uint64_t seed);
+    void transmitter_phase(double phase) { fixed_phase_ = phase; }
     void cycle(const CodeInput &data_code, const CodeInput &edge_code, uint32_t *data, uint32_t *edges);
     double time() const { return time_; }
     double pad_time(int cycles_ago, int bit) const;
@@ -98,6 +99,7 @@ class Lane {
     CodeDecoder edge_decoder_;
     Schedule schedule_;
     int divider_state_ = 0;
+    double fixed_phase_ = -1;
     int latency_cycles_ = 0;
     long cycle_ = 0;
     double time_ = 0;

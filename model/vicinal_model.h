@@ -15,6 +15,7 @@ void model_configure(int pattern, double ppm, double sj_uipp, double sj_hz, int 
                      int align_words);
 void model_boost(int boost1, int boost2);
 void model_restart(int seed);
+void model_transmitter_phase(double phase);
 void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data,
                  uint32_t *edges);
 double model_time(void);

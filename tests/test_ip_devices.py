@@ -140,21 +140,41 @@ WIRED = ["c1", "smp", "pdi", "pdq", "pei", "peq", "pod", "poe", "ckd", "cke", "c
          "ck2g", "ck1g", "sd0", "sd1", "se0", "se1"] + [f"{kind}4g{index}" for kind in "de" for index in range(4)]
 
 
+WIRE_PER_UM = 0.18e-15
+
+
+def farads(text):
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)f", text.lower())
+    if not match:
+        raise ValueError(f"{text} is not a capacitance in fF")
+    return float(match.group(1)) * 1e-15
+
+
 def wire_lengths(body):
-    """Route length in um of every wire capacitor, by net."""
+    """Route length in um of every wire capacitor, by net, checked against its value."""
     lengths = {}
     for words, comment in body:
         if words[0].lower().startswith("c") and "wire" in comment.lower():
-            match = re.fullmatch(r"\{wire_per_um\*([0-9.]+)\}", words[3])
+            match = re.search(r"wire, ([0-9.]+) um", comment)
             if not match:
-                raise ValueError(f"{words[0]}: wire load {words[3]} is not wire_per_um times a length")
-            lengths[words[1].lower()] = float(match.group(1))
+                raise ValueError(f"{words[0]}: wire load without a stated length")
+            length = float(match.group(1))
+            if abs(farads(words[3]) - length * WIRE_PER_UM) > 1e-18:
+                raise ValueError(f"{words[0]}: {words[3]} is not {length} um at 0.18 fF/um")
+            net = words[1].lower()
+            lengths[net] = lengths.get(net, 0.0) + length
     return lengths
 
 
 def test_wire_lengths_known_answer():
-    text = ".subckt top a_p a_n vss\n.param wire_per_um=0.18f\ncw_a_p a_p vss {wire_per_um*50}  $ wire, 50 um\n.ends top\n"
+    text = ".subckt top a_p a_n vss\ncw_a_p a_p vss 9f  $ wire, 50 um\n.ends top\n"
     assert wire_lengths(subckt_lines(text, "top")[1]) == {"a_p": 50.0}
+
+
+def test_wire_length_that_disagrees_with_its_value_fails():
+    text = ".subckt top a_p a_n vss\ncw_a_p a_p vss 18f  $ wire, 50 um\n.ends top\n"
+    with pytest.raises(ValueError):
+        wire_lengths(subckt_lines(text, "top")[1])
 
 
 def test_wire_lengths_garbled_fail():
@@ -176,6 +196,5 @@ def test_every_lane_net_carries_a_wire_load():
 def test_sampler_clocks_loaded_alike():
     _, body = block("rx_lane")
     lengths = wire_lengths(body)
-    assert lengths["ckd_p"] == lengths["cke_p"]
-    stand_in = [words[1].lower() for words, _ in body if called_subckt(words) == "cap_cmim"]
-    assert sorted(stand_in) == ["cke_n", "cke_p"]
+    # cke's dummy route stands for the divider's 10 fF clock input that ckd carries
+    assert lengths["cke_p"] - lengths["ckd_p"] == lengths["cke_n"] - lengths["ckd_n"] == 56

@@ -12,36 +12,6 @@ from vicinal import bits, prbs  # noqa: E402
 UI = lane.UI
 
 
-def ideal_delays(codes, offset):
-    return np.array([(offset + code * lane.CLOCK_PERIOD / 128) % lane.CLOCK_PERIOD for code in codes])
-
-
-def test_choose_code_finds_the_code_that_lands_on_target():
-    codes = list(range(0, 128, 4))
-    delays = ideal_delays(codes, 10e-12)
-    target = 10e-12 + 37 * lane.CLOCK_PERIOD / 128
-    code, error, _ = lane.choose_code(delays, codes, target)
-    assert code in (37, 37 + 64)
-    assert abs(error) < 0.05e-12
-
-
-def test_choose_code_wraps_across_the_period():
-    codes = list(range(0, 128, 4))
-    delays = ideal_delays(codes, 120e-12)
-    target = (120e-12 + 126 * lane.CLOCK_PERIOD / 128) % UI
-    code, error, _ = lane.choose_code(delays, codes, target)
-    assert code in (126, 62)
-    assert abs(error) < 0.05e-12
-
-
-def test_choose_code_moves_with_the_target():
-    codes = list(range(0, 128, 4))
-    delays = ideal_delays(codes, 0.0)
-    early, _, _ = lane.choose_code(delays, codes, 5 * lane.CLOCK_PERIOD / 128)
-    late, _, _ = lane.choose_code(delays, codes, 20 * lane.CLOCK_PERIOD / 128)
-    assert (late - early) % 64 == 15
-
-
 def word_waveforms(stream, start, phase_shift=0.0):
     """Four output waveforms that carry stream in the order d4g0, d4g2, d4g1, d4g3."""
     period = 4 * UI
@@ -92,29 +62,32 @@ def test_decide_outputs_with_swapped_ports_gives_errors():
     assert errors > counted // 8
 
 
-def test_soa_count_reads_warnings_and_probes():
-    log = "\n".join([
-        "Instance: q.xlane.xq1.qnpn13g2 Model: x Time: 1e-10 |Vce|=1.606 has exceeded Vce_max=1.6",
-        "Instance: q.xlane.xq1.qnpn13g2 Model: x Time: 2e-10 |Vce|=1.61 has exceeded Vce_max=1.6",
-        "Instance: q.xlane.xq2.qnpn13g2 Model: x Time: 2e-10 |Vbe|=1.7 has exceeded Vbe_max=1.6",
-    ])
-    devices = [("xlane.xm1", "a", "b", "c"), ("xlane.xm2", "d", "e", "f")]
-    measured = {"mosvds0": 1.40, "mosvgs0": 0.5, "mosvds1": 1.0, "mosvgs1": 1.20}
-    assert lane.soa_count(log, measured, devices) == 3
-    measured["mosvgs1"] = 1.33
-    assert lane.soa_count(log, measured, devices) == 4
+def test_divider_start_finds_the_first_regular_toggle():
+    time_axis = np.arange(0.0, 6e-9, 1e-12)
+    clock = np.sin(2 * np.pi * time_axis / (8 * UI))
+    # a stuck clock for the first 1.5 ns
+    clock[time_axis < 1.5e-9] = np.sign(np.sin(2 * np.pi * time_axis[time_axis < 1.5e-9] / 0.37e-9))
+    data = {"time": time_axis, "v(ck2g_p)": clock / 2, "v(ck2g_n)": -clock / 2}
+    start = lane.divider_start(data)
+    assert 1.5e-9 <= start <= 1.5e-9 + 4 * UI
 
 
-def test_soa_count_fails_on_a_missing_probe():
-    devices = [("xlane.xm1", "a", "b", "c")]
+def test_divider_start_fails_without_a_clock():
+    time_axis = np.arange(0.0, 2e-9, 1e-12)
+    data = {"time": time_axis, "v(ck2g_p)": np.zeros_like(time_axis), "v(ck2g_n)": np.zeros_like(time_axis)}
     with pytest.raises(RuntimeError):
-        lane.soa_count("", {"mosvds0": 0.3}, devices)
+        lane.divider_start(data)
 
 
-def test_rename_supply_keeps_subcircuits():
-    body = ".subckt cell a vdd\nxm a a vdd vdd sg13_lv_pmos\n.ends cell\nvvdd vdd 0 1.2\nx1 n vdd cell\nlet p = v(vdd)\n"
-    renamed = lane.rename_supply(body)
-    assert "xm a a vdd vdd sg13_lv_pmos" in renamed
-    assert "vvdd vdd_supply 0 1.2" in renamed
-    assert "x1 n vdd_supply cell" in renamed
-    assert "let p = v(vdd_supply)" in renamed
+def test_pre_roll_follows_the_channel_memory():
+    dt = 1e-12
+    time_axis = np.arange(0.0, 3.5e-9, dt)
+    short = {"channel": {"dt": dt, "step": 1 - np.exp(-time_axis / 100e-12)},
+             "data_path_delay": 250e-12, "delays": {"sampler": 10e-12, "dmx12": 10e-12}}
+    long = dict(short, channel={"dt": dt, "step": 1 - np.exp(-time_axis / 200e-12)})
+    ahead_short, behind = lane.pre_roll(short)
+    ahead_long, _ = lane.pre_roll(long)
+    # 1 % settling of one pole is 4.6 time constants
+    assert ahead_short == int(np.ceil(4.6052e-10 / UI)) + 2
+    assert ahead_long > ahead_short
+    assert behind == int(np.ceil((250e-12 + 20e-12 + 4 * UI) / UI)) + 2

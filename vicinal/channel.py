@@ -23,7 +23,7 @@ def _deck(title, path, sources, control):
     """Channel between 50 ohm ports with the pad capacitance at each end."""
     lines = [
         title,
-        spice.header("tt"),
+        ".temp 27",
         f".include {_checked_channel(path)}",
         *sources,
         "rs_p src_p tx_p 50",

@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from vicinal.netlist import called_subckt, statements, subckt_names, tokens
+
 KIT = {
     "npn13g2", "npn13g2l", "npn13g2v",
     "rppd", "rsil", "rhigh",
@@ -14,55 +16,6 @@ PLAIN_CAPACITOR = re.compile(r"wire|pad", re.I)
 DOT_ALLOWED = {".subckt", ".ends", ".param", ".include", ".inc", ".global", ".end"}
 
 
-def split_comment(line):
-    """Split a physical line into its text and its inline ; or $ comment."""
-    match = re.search(r";|(?:(?<=\s)|^)\$", line)
-    if not match:
-        return line, ""
-    return line[:match.start()], line[match.start() + 1:]
-
-
-def logical_lines(text):
-    """(first line number, text, inline comment) for each statement, continuations joined."""
-    statements = []
-    for number, physical in enumerate(text.splitlines(), start=1):
-        stripped = physical.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        body, comment = split_comment(stripped)
-        if body.startswith("+"):
-            if not statements:
-                raise ValueError(f"line {number}: continuation with nothing to continue")
-            first, previous, notes = statements[-1]
-            statements[-1] = (first, previous + " " + body[1:].strip(), (notes + " " + comment).strip())
-        else:
-            statements.append((number, body.strip(), comment.strip()))
-    return [statement for statement in statements if statement[1]]
-
-
-def tokens(statement):
-    # close up spaces around = and inside braces so that each parameter is one token
-    statement = re.sub(r"\{[^}]*\}", lambda match: re.sub(r"\s+", "", match.group(0)), statement)
-    statement = re.sub(r"\s*=\s*", "=", statement)
-    return statement.split()
-
-
-def subckt_names(text):
-    names = set()
-    for _, statement, _ in logical_lines(text):
-        words = tokens(statement)
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            names.add(words[1].lower())
-    return names
-
-
-def called_subckt(words):
-    nodes_and_name = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
-    if len(nodes_and_name) < 2:
-        return None
-    return nodes_and_name[-1].lower()
-
-
 def check_text(text, known=()):
     """Problems in one ip/ file as 'line N: reason' strings; an empty list passes."""
     if not isinstance(text, str) or not text.strip():
@@ -73,7 +26,7 @@ def check_text(text, known=()):
     defined = 0
     control = False
 
-    for number, statement, comment in logical_lines(text):
+    for number, statement, comment in statements(text):
         words = tokens(statement)
         head = words[0].lower()
         where = f"line {number}"

@@ -371,7 +371,7 @@ int main(int argc, char **argv) {
     const char *params = argv[1];
     std::vector<std::string> all = {"registers", "prbs7",    "prbs31",    "silence",  "no_align",
                                     "ppm_plus",  "ppm_minus", "sj",        "reset_run", "quadrant",
-                                    "retrains",  "ppm_sweep", "sj_sweep"};
+                                    "retrains",  "ppm_sweep", "sj_sweep", "train"};
     std::vector<std::string> chosen;
     for (int i = 2; i < argc; ++i) {
         std::string name = argv[i];
@@ -497,6 +497,21 @@ int main(int argc, char **argv) {
                 figures.set("data_code", std::to_string(bench.data_code()));
                 figures.set("edge_code", std::to_string(bench.edge_code()));
                 outcome.figures += " dither_codes=" + std::to_string(payload.code_span);
+            }
+            report(name, outcome);
+        } else if (name == "train") {
+            // the transmitter keeps the bench's own timing, so the codes found here are the ones
+            // that a transistor run with the same transmitter and clocks needs
+            model_transmitter_phase(0.0);
+            BringUp bring;
+            Payload payload;
+            Outcome outcome = link_case(bench, 7, 0, 0, 0, 11, &bring, &payload);
+            model_transmitter_phase(-1.0);
+            if (bring.run) {
+                figures.set("train_data_code", std::to_string(bench.data_code()));
+                figures.set("train_edge_code", std::to_string(bench.edge_code()));
+                figures.set("train_dither_codes", std::to_string(payload.code_span));
+                outcome.figures += " data_code=" + std::to_string(bench.data_code());
             }
             report(name, outcome);
         } else if (name == "prbs31") {

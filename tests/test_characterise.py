@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from vicinal import characterise
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+
+
+def test_step_response_levels_and_timing():
+    time_axis = np.arange(0.0, 5e-9, 1e-12)
+    crossing = 1e-9
+    values = -0.2 + 0.3 * np.clip((time_axis - crossing - 100e-12) / 50e-12, 0, 1)
+    v0, step = characterise.step_response(time_axis, values, crossing)
+    assert v0 == pytest.approx(-0.2)
+    assert step[0] == pytest.approx(0.0)
+    assert step[-1] == pytest.approx(0.3)
+    # the step is on a 1 ps grid from the crossing, so its half point lies 125 ps in
+    assert np.argmax(step >= 0.15) == pytest.approx(125, abs=1)
+    assert len(step) == int(round(characterise.STEP_LENGTH / 1e-12)) + 1
+
+
+def test_step_response_refuses_a_short_or_flat_record():
+    time_axis = np.arange(0.0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        characterise.step_response(time_axis, np.sin(time_axis * 1e10), 1e-9)
+    time_axis = np.arange(0.0, 5e-9, 1e-12)
+    with pytest.raises(ValueError):
+        characterise.step_response(time_axis, np.full(time_axis.shape, 0.1), 1e-9)
+    with pytest.raises(ValueError):
+        characterise.step_response(time_axis, np.full(time_axis.shape, np.nan), 1e-9)
+
+
+def test_settling_time_of_one_pole():
+    time_axis = np.arange(0.0, 3e-9, 1e-12)
+    settled = characterise.settling_time(1 - np.exp(-time_axis / 100e-12))
+    assert settled == pytest.approx(100e-12 * np.log(100), abs=2e-12)
+    slower = characterise.settling_time(1 - np.exp(-time_axis / 200e-12))
+    assert slower == pytest.approx(2 * settled, rel=0.02)
+    with pytest.raises(ValueError):
+        characterise.settling_time(np.zeros(10))
+
+
+def test_midpoint_delay_for_both_directions():
+    time_axis = np.arange(0.0, 2e-9, 1e-12)
+    rising = np.clip((time_axis - 300e-12) / 40e-12, 0, 1) - 0.5
+    assert characterise.midpoint_delay(time_axis, rising, 100e-12) == pytest.approx(220e-12, abs=0.5e-12)
+    assert characterise.midpoint_delay(time_axis, -rising, 100e-12) == pytest.approx(220e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        characterise.midpoint_delay(time_axis, rising, 1.5e-9)
+
+
+def ac_plot(gain):
+    frequency = np.geomspace(10e6, 40e9, 73)
+    return ("ac", {"frequency": frequency.astype(complex), "h1": np.full(73, gain, dtype=complex),
+                   "h2": np.full(73, 2 * gain, dtype=complex)})
+
+
+def test_ac_responses_keep_code_and_stage():
+    found = characterise.ac_responses([ac_plot(code + 1.0) for code in range(8)])
+    assert np.allclose(found[1][3][1], 4.0)
+    assert np.allclose(found[2][3][1], 8.0)
+    assert found[1][0][0][0] == pytest.approx(10e6)
+
+
+def test_ac_responses_refuse_missing_plots_and_vectors():
+    with pytest.raises(ValueError):
+        characterise.ac_responses([ac_plot(1.0)] * 7)
+    broken = ac_plot(1.0)
+    del broken[1]["h2"]
+    with pytest.raises(ValueError):
+        characterise.ac_responses([ac_plot(1.0)] * 7 + [broken])
+
+
+def test_dc_transfer_sorts_and_splits_the_stages():
+    rin = np.linspace(0.4, -0.4, 41)
+    c1 = 0.3 * np.tanh(rin / 0.1)
+    smp = 0.4 * np.tanh(c1 / 0.05)
+    found = characterise.dc_transfer({"rin": rin, "c1": c1, "smp": smp})
+    vin, vout = found[1]
+    assert np.all(np.diff(vin) > 0)
+    assert vout[-1] == pytest.approx(0.3 * np.tanh(4))
+    vin, vout = found[2]
+    assert vin[0] == pytest.approx(-0.3 * np.tanh(4))
+    assert vout[-1] == pytest.approx(0.4 * np.tanh(0.3 * np.tanh(4) / 0.05))
+
+
+def test_dc_transfer_refuses_garbled_sweeps():
+    with pytest.raises(ValueError):
+        characterise.dc_transfer({"rin": np.arange(10.0), "c1": np.arange(10.0)})
+    with pytest.raises(ValueError):
+        characterise.dc_transfer({"rin": np.arange(10.0), "c1": np.zeros(10), "smp": np.arange(10.0)})
+    with pytest.raises(ValueError):
+        characterise.dc_transfer({"rin": np.arange(3.0), "c1": np.arange(3.0), "smp": np.arange(3.0)})
+
+
+def stepped_clock(codes, start, dwell, offset, duty=0.5):
+    time_axis = np.arange(0.0, start + len(codes) * dwell, 0.25e-12)
+    phase = np.zeros_like(time_axis)
+    for index, code in enumerate(codes):
+        phase[time_axis >= start + index * dwell] = code * PERIOD / 128
+    cycle = ((time_axis - offset - phase) / PERIOD) % 1.0
+    # a sine bent so that its falling crossing sits at duty of the period
+    clock = np.where(cycle < duty, np.sin(np.pi * cycle / duty), -np.sin(np.pi * (cycle - duty) / (1 - duty)))
+    return time_axis, clock
+
+
+def test_clock_crossings_per_code():
+    codes = [0, 16, 64, 120]
+    start, dwell = 1e-9, 4 * PERIOD
+    time_axis, clock = stepped_clock(codes, start, dwell, offset=130e-12, duty=0.45)
+    found = characterise.clock_crossings(time_axis, clock, codes, start, dwell, reference=100e-12)
+    expected = np.array([(30e-12 + code * PERIOD / 128) % PERIOD for code in codes])
+    assert np.allclose(found["rise"], expected, atol=0.05e-12)
+    assert np.allclose(found["fall"], (expected + 0.45 * PERIOD) % PERIOD, atol=0.05e-12)
+
+
+def test_clock_crossings_fail_on_a_stopped_clock():
+    codes = [0, 4]
+    time_axis = np.arange(0.0, 3e-9, 1e-12)
+    with pytest.raises(RuntimeError):
+        characterise.clock_crossings(time_axis, np.ones_like(time_axis), codes, 1e-9, 4 * PERIOD)
+
+
+def test_clock_to_output_takes_the_named_edge():
+    time_axis = np.arange(0.0, 3e-9, 0.25e-12)
+    clock = np.sin(2 * np.pi * time_axis / PERIOD)
+    # an output that toggles 20 ps after every second rising crossing
+    output = np.sign(np.sin(np.pi * (time_axis - 20e-12) / (2 * PERIOD)) + 1e-9)
+    assert characterise.clock_to_output(time_axis, clock, output, +1, 0.5e-9) == pytest.approx(20e-12, abs=0.3e-12)
+    assert characterise.clock_to_output(time_axis, clock, output, -1, 0.5e-9) == pytest.approx(20e-12 + UI, abs=0.3e-12)
+    with pytest.raises(ValueError):
+        characterise.clock_to_output(time_axis, clock, np.ones_like(time_axis), +1, 0.5e-9)
+
+
+def test_aperture_flip():
+    offsets = np.arange(-6, 7) * 1e-12
+    captured = np.where(offsets < 2.5e-12, 0.3, -0.3)
+    assert characterise.aperture_flip(offsets, captured) == (2e-12, 3e-12)
+    with pytest.raises(RuntimeError):
+        characterise.aperture_flip(offsets, -captured)
+    with pytest.raises(RuntimeError):
+        characterise.aperture_flip(offsets, np.full(offsets.shape, 0.3))

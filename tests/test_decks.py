@@ -1,0 +1,87 @@
+import pytest
+
+from vicinal import decks, netlist
+
+CELLS = """
+.subckt blk a b vcc vss
+xr1 a b vss rppd w=1u l=1u
+.ends blk
+"""
+
+LANE = """
+.subckt rx_lane in_p in_n out_p out_n ck_p ck_n ib_one ib_two vtt vcc vdd vss
+.param wire_per_um=0.2f
+xone in_p in_n mid_p mid_n ib_one vtt vcc vss first
+xtwo mid_p mid_n out_p out_n ib_two vcc vss second
+xclk ck_p ck_n ckb_p ckb_n vcc vss clock
+cw_mid_p mid_p vss {wire_per_um*50}  $ wire, 50 um
+cw_out_p out_p vss {wire_per_um*80}  $ wire, 80 um
+cw_ckb_p ckb_p vss {wire_per_um*10}  $ wire, 10 um
+.ends rx_lane
+"""
+
+
+def corner(tmp_path):
+    return decks.Corner("tt", 2.5, 1.2, "* header\n", CELLS, tmp_path, lane=LANE, channel="")
+
+
+def test_rename_supply_keeps_subcircuits():
+    body = ".subckt cell a vdd\nxm a a vdd vdd sg13_lv_pmos\n.ends cell\nvvdd vdd 0 1.2\nx1 n vdd cell\nlet p = v(vdd)\n"
+    renamed = decks.rename_supply(body)
+    assert "xm a a vdd vdd sg13_lv_pmos" in renamed
+    assert "vvdd vdd_supply 0 1.2" in renamed
+    assert "x1 n vdd_supply cell" in renamed
+    assert "let p = v(vdd_supply)" in renamed
+
+
+def test_excerpt_keeps_the_wire_loads_of_the_kept_nets(tmp_path):
+    text, ports = decks.excerpt(corner(tmp_path), ["xone", "xtwo"], expose=["mid_p"])
+    cells = netlist.subcircuits(text)
+    lines = cells["lane_part"]["lines"]
+    assert any(line.startswith("cw_mid_p") for line in lines)
+    assert any(line.startswith("cw_out_p") for line in lines)
+    assert not any(line.startswith("cw_ckb_p") for line in lines)
+    assert cells["lane_part"]["params"] == [".param wire_per_um=0.2f"]
+    assert ports == ["in_p", "in_n", "out_p", "out_n", "ib_one", "ib_two", "vtt", "vcc", "vss", "mid_p"]
+
+
+def test_excerpt_refuses_unknown_instances_and_nets(tmp_path):
+    with pytest.raises(ValueError):
+        decks.excerpt(corner(tmp_path), ["xone", "xthree"])
+    with pytest.raises(ValueError):
+        decks.excerpt(corner(tmp_path), ["xone"], expose=["ckb_p"])
+
+
+def test_supplies_drive_vtt_only_where_it_exists(tmp_path):
+    here = corner(tmp_path)
+    assert "vvtt vtt 0 2.5" in decks.supplies(here, ["vtt", "vcc"])
+    assert "vtt" not in decks.supplies(here, ["vcc"])
+    assert "vvnext vnext 0 2.5" in decks.supplies(here, ["vcc", "vnext"])
+
+
+def test_call_grounds_vss():
+    assert decks.call("xa", "blk", ["a", "b", "vcc", "vss"]) == "xa a b vcc 0 blk\n"
+
+
+def test_boost_levels_are_binary_and_bounded():
+    assert decks.boost_levels(1, 5) == {"b1_0": 1, "b1_1": 0, "b1_2": 1}
+    assert decks.boost_levels(2, 6) == {"b2_0": 0, "b2_1": 1, "b2_2": 1}
+    for code in (-1, 8):
+        with pytest.raises(ValueError):
+            decks.boost_levels(1, code)
+    alters = decks.boost_alters(3, 1.2)
+    assert "alter vl_b1_0 dc = 1.2" in alters and "alter vl_b2_2 dc = 0" in alters
+
+
+def test_code_sequences_step_at_each_dwell():
+    text = decks.code_sequences("d", [0, 32], 1e-9, 0.5e-9, 1.2)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    # code 32 moves the quadrant, so at least one of its lines steps at 1.5 ns
+    assert any("1.5000e-09" in line for name, line in lines.items() if name.startswith("vl_dquad"))
+    assert "rl_dw0" in lines
+
+
+def test_corner_from_signoff_needs_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(RuntimeError):
+        decks.Corner.from_signoff()

@@ -1,0 +1,36 @@
+from vicinal import decks, opguess
+
+CELLS = """
+.subckt sampler d_p d_n ck_p ck_n q_p q_n ib vcc vss
+xr1 vcc q_p vss rppd w=1u l=1u
+.ends sampler
+.subckt ctle in_p in_n out_p out_n b0 b1 b2 ib vcc vdd vss
+xr1 vcc out_p vss rppd w=1u l=1u
+.ends ctle
+"""
+
+LANE = """
+.subckt rx_lane in_p in_n ck_p ck_n b0 b1 b2 ib_c ib_s vcc vdd vss
+xctle in_p in_n smp_p smp_n b0 b1 b2 ib_c vcc vdd vss ctle
+xs smp_p smp_n ck_p ck_n q_p q_n ib_s vcc vss sampler
+.ends rx_lane
+"""
+
+
+def test_leaf_instances_inside_the_lane_and_an_excerpt(tmp_path):
+    corner = decks.Corner("tt", 2.5, 1.2, "", CELLS, tmp_path, lane=LANE, channel="")
+    body = "xlane a b c d e f g h i vcc vdd 0 rx_lane\nxs2 a b c d e f g vcc 0 sampler\n"
+    found = opguess.leaf_instances(corner, body)
+    assert ("xlane.xctle", "ctle", ["a", "b", "xlane.smp_p", "xlane.smp_n", "e", "f", "g", "h", "vcc", "vdd", "0"]) in found
+    assert ("xlane.xs", "sampler", ["xlane.smp_p", "xlane.smp_n", "c", "d", "xlane.q_p", "xlane.q_n", "i", "vcc", "0"]) in found
+    assert ("xs2", "sampler", ["a", "b", "c", "d", "e", "f", "g", "vcc", "0"]) in found
+    text, ports = decks.excerpt(corner, ["xs"])
+    cut = opguess.leaf_instances(corner, text + decks.call("xpart", "lane_part", ports))
+    assert [(path, cell) for path, cell, _ in cut] == [("xpart.xs", "sampler")]
+
+
+def test_clock_inputs():
+    assert opguess.is_clock_input("sampler", "ck_p")
+    assert not opguess.is_clock_input("sampler", "q_p")
+    assert opguess.is_clock_input("pi", "q_p")
+    assert not opguess.is_clock_input("ctle", "ck_p")

@@ -112,6 +112,7 @@ lane, so one simulation process runs one lane.
 | `void model_configure(int pattern, double ppm, double sj_uipp, double sj_hz, int train_words, int align_words)` | sets the schedule for the next restart. Pattern 7 or 31 is the payload after training and alignment, 0 sends 0 throughout, and 1 sends PRBS7 throughout |
 | `void model_boost(int boost1, int boost2)` | sets the CTLE codes (0 to 7) |
 | `void model_restart(int seed)` | restarts the schedule and draws the divider state, transmitter phase and jitter phase from the seed |
+| `void model_transmitter_phase(double phase)` | fixes the transmitter's start phase (s after `tx_start`) for every later restart, so a trained code applies to a transistor run with the bench's own timing; a negative phase draws it from the seed again (the default) |
 | `void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data, uint32_t *edges)` | one ck250 edge. Takes the codes that the logic drives from this edge on (quad = quad0 \| quad1 << 1, w bit j = unit j on Q) and returns the group that reaches the logic at this edge (`data[0]` = d250[31:0], `data[1]` = d250[63:32], `edges[0]` bits 7:0) |
 | `double model_time(void)` | time of the present ck250 edge at the logic, in seconds, NaN before the first cycle |
 | `double model_pad_time(int cycles_ago, int bit)` | pad time of d250[bit] of the group returned cycles_ago calls ago (0 is the present one), NaN for a group not yet delivered or older than 250 cycles |
@@ -136,6 +137,7 @@ import "DPI-C" function void model_configure(input int pattern, input real ppm, 
                                              input real sj_hz, input int train_words, input int align_words);
 import "DPI-C" function void model_boost(input int boost1, input int boost2);
 import "DPI-C" function void model_restart(input int seed);
+import "DPI-C" function void model_transmitter_phase(input real phase);
 import "DPI-C" function void model_cycle(input int quad_d, input bit [31:0] w_d, input int quad_e,
                                          input bit [31:0] w_e, output bit [63:0] data, output bit [7:0] edges);
 import "DPI-C" function real model_time();

@@ -1,0 +1,72 @@
+# CPU plan
+
+The CI run has 8 cores and aims at 30 minutes, so the benches are planned in CPU minutes a
+corner. Every ngspice run uses one thread. A transistor lane costs about one CPU second for each
+simulated bit, so the lane transient is planned by its bit count.
+
+## Lane and model bench
+
+`benches/lane.py` runs the same characterisation for the benches `lane` and `model`, then
+`lane` goes on to the transistor deck. The characterisation decks are independent and run as
+four processes at a time. Each deck loads its blocks as the lane does, through a cut of
+`rx_lane` that keeps the lane's own wire loads.
+
+| run | what it simulates | seconds at tt |
+|---|---|---|
+| block operating points | each leaf block once for each code it is used with, one after another | 5 |
+| clock | data clock path, 32 codes held 500 ps each after 2 ns, 18 ns | 160 |
+| step | channel, rx_term, both CTLE stages and four clocked samplers, 4.2 ns | 19 |
+| ctle_ac | the same front end, ac at each of the 8 boost codes | 24 |
+| ctle_dc | the same front end, one dc sweep of 61 points | 5 |
+| noise | the same front end, .noise on the sparse solver | 3 |
+| delays | sampler, dmx12 and two dividers with their lane loads, 6.1 ns | 27 |
+| aperture | 17 samplers, then 19 samplers around the flip, 2.06 ns each | 75 |
+| characterisation, CPU | | 318 (5.3 minutes) |
+| characterisation, wall clock with four workers | | 166 (2.8 minutes) |
+
+The figures above were read from one characterisation at tt on a shared machine. The clock
+deck is the longest of the parallel decks, so the characterisation ends about 2.5 minutes after
+the operating points.
+
+## Lane transient
+
+The bits ahead of the counted ones cover the channel's memory at the CTLE input, taken as the
+time after which the channel's step stays within 1 % of its final value (1.51 ns at tt, so 27
+bits with two to spare). The bits after them cover the latency from the transmitter to the
+4 Gb/s outputs (the data-path delay, the sampler and dmx12 delays and the dmx12's two-bit
+collection, 0.51 ns at tt, so 10 bits). The lane prints `divider_start_ns` and fails if the
+2 GHz clock is not toggling regularly before the counted window begins. The first lane sent
+652 bits (100 ahead, 512 counted, 40 behind), so the transient is 16 % shorter.
+
+The front-end transients that chose the boost (five runs of 177 bits) are gone. The boost is a
+parameter of the lane step (`--boost`, 5 by default) until the model's peak-distortion analysis
+chooses it.
+
+The transient keeps a 2 ps step ceiling. A 4 ps ceiling saved 17 % (329 s against 397 s over
+12 ns of the first lane) and moved the sampler input by up to 9 mV and the data clock's
+crossings by up to 0.1 ps, which the eye and error figures can bear. The thin-oxide probes
+cannot, because they read the peak of each device voltage over the run, and at ff_cold the
+vdd inverters ring to 1.321 to 1.325 V against the 1.32 V limit. A coarser step can miss such
+a peak and read a breach as met.
+
+## Operating point
+
+The lane deck's operating point failed in both runs at tt with the blocks of this revision,
+after 17 and 19.5 minutes of gmin stepping, source stepping and the transient operating point,
+with the kit's HBT self-heating limiter reporting NaN. The bench then retries with 1 nS of
+gmin and with a transient operating point in 1 ns steps over 1 us. The transient operating
+point alone failed after 6.7 minutes in a separate run. Every characterisation deck found its
+operating point on the first try. Until the lane's operating point converges, the time of the
+lane transient is not measured with this bench, and a failing lane costs up to about 45
+minutes before it exits.
+
+## Corners
+
+| corner | characterisation, wall clock | lane transient |
+|---|---|---|
+| tt | 3.1 minutes | not measured (operating point failed) |
+| ss_hot, ss_cold, ff_cold | not run with this bench | not run with this bench |
+
+The first lane measured 21 to 38 minutes a corner, with ff_cold the slowest, and its
+transient of 652 bits was most of that time. At about one CPU second a bit, the 549 bits of
+this bench plan at 9 to 10 minutes for the transient at tt.
