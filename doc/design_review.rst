@@ -3,7 +3,9 @@ Design review
 
 The plan of the lane was reviewed before design work began, by reading and hand calculation
 against the specification, the plan and the kit's model cards. A second reading of the plan
-added two cases (R10 and R11). Each finding below states the failing case, its severity, the
+added two cases (R10 and R11). The first transistor lane was then read with short
+single-block runs, and the plan for the logic and the model was worked through with a
+word-by-word model of the loop (R12 to R26). Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -57,8 +59,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The boost capacitors are coupled to the emitters through MIM capacitors, and their
        switch nodes are held at vss through rhigh, so thin-oxide switches with vdd on the gate
        work with no body effect and no level shifter. A thick-oxide switch at the emitters
-       was tried and needed about 600 um at ss_cold. The lane bench also probes |Vgs| and
-       |Vds| of every thin-oxide MOS.
+       was tried and needed about 600 um at ss_cold. The lane bench also probes \|Vgs\| and
+       \|Vds\| of every thin-oxide MOS.
      - ``benches/blocks/ctle_ac.sp`` at ss_cold and ff_cold (peaking per code), and
        ``soa_warnings``.
    * - R6
@@ -108,3 +110,78 @@ built yet says so, and its row or part stands in ``signoff/pending``.
        integral term, and every ppm trial is to start from RESET with the offset applied and
        reach RUN.
      - Not built yet: pending ``lock_with_offset`` (logic bench).
+   * - R12
+     - The interpolator's sign switches were thin oxide with the gate at 0 V when off while the idle pair's emitter sat near 1.6 V, so \|Vgd\| reached 1.58 V at tt and 1.64 V at ff_cold. The lane's probes read only \|Vgs\| and \|Vds\|, so soa_warnings read 0.
+     - overstress hidden
+     - The lane's probes read \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| of every thin-oxide MOS. A repair (gate drivers returned to the common source, 50 uA keepers) met the limit in ``pi_op`` at every corner but stalled the whole lane's operating point, and with smaller keepers it broke the limit again, so it is not in the lane yet (design failures, three attempts).
+     - Bench ``pi_op`` (108 operating points over quadrants, weights and clock levels) at every corner, and ``tests/test_probes.py`` (a device whose Vgd alone, then Vgb alone, breaks the limit). Pending ``lane:spec:soa`` and ``pi_oxide``.
+   * - R13
+     - Five vdd inverters (CTLE boost drivers and the interpolator's sign-switch drivers) rang to 1.321 to 1.325 V at ff_cold.
+     - overstress
+     - The CTLE's switch gates carry a MIM capacitor to vss of about twice their channel capacitance, so they no longer follow the emitters. The interpolator's drivers wait for its repair (R12).
+     - ``soa_warnings`` of the lane at every corner.
+   * - R14
+     - Only rx_term carried a wire capacitor. 40 fF on ckd cut the clock buffer's swing from 625 to 563 mVppd, and ckd and cke were loaded differently (a static data-to-edge skew).
+     - every lane figure optimistic
+     - Every net between blocks in ``rx_lane`` carries a wire capacitor from a stated length at 0.18 fF/um (the kit's Metal3 figure). cke carries 56 um of dummy route that matches the divider's clock input on ckd (skew 0.09 to 0.20 ps).
+     - ``tests/test_ip_devices.py`` (every lane net carries a load, each value equals its length at 0.18 fF/um, ckd and cke loaded alike); every lane figure rerun with the loads.
+   * - R15
+     - Boost code 7 won at every corner and the eye still grew from 6 to 7, so the optimum was not bracketed.
+     - margin
+     - The boost capacitors were scaled by 1.7. The model chooses both stages' codes by peak distortion, divided by the peak signal because each stage clips.
+     - The model and lane benches print the boost sweep and ``boost_below_top`` at every corner.
+   * - R16
+     - The interpolator's reference mirror used 4 um fingers against 5 um in the tails, and at ss_cold the units sat 29 mV above saturation, so a unit's current followed the code.
+     - INL when slow
+     - Fingers matched at 5 um and the units given headroom in the repaired interpolator, which is not in the lane yet (R12). The tails still ran 1.66 mA there, because the reference is in weak inversion.
+     - ``benches/blocks/pi_sweep.py`` at tt, ss_cold and ff_cold on the repaired design (INL 4.4, 8.0 and 3.2 degrees); pending ``pi_oxide``.
+   * - R17
+     - The lane power counted the transmitter's current through the termination and the eight next-stage loads.
+     - energy row misread
+     - The termination has its own supply pin ``vtt``, and the next-stage loads their own supply. The lane prints ``receiver_power_mw`` from its own blocks. The energy figure waits for the benched cells.
+     - ``tests/test_energy.py``; ``receiver_power_mw`` at every corner; the energy row stays pending until the cells are built.
+   * - R18
+     - div2's 0.6 mA followers drive 10 to 12 clock bases, which might eat into the demux timing at ss_hot.
+     - timing margin
+     - Checked at tt with the real loads (576 mVppd, 50.0 % duty, 88.3 degrees). The deck finds no operating point at ss_hot.
+     - ``benches/blocks/div2_tran.sp``; pending ``div2_outputs_ss_hot``.
+   * - R19
+     - The lane bench took 21 to 38 minutes a corner, most of it a 652-bit transient, and chose the boost with five front-end transients.
+     - costs CI time
+     - Pre-roll from the channel's measured settling (549 bits in all), the boost from the model, and the characterisation decks in parallel processes of one thread each.
+     - ``doc/cpu_plan.md``; ``.ci/run`` prints each bench's minutes.
+   * - R20
+     - ACQUIRE, LOCKED and ALIGN with a frequency offset: slipping against a +300 ppm drift needs 4 + 2.46 codes a word, and a clipped slip never moves the word.
+     - ALIGN times out with an offset
+     - The loop stays closed in ALIGN, the slip enters the accumulator against the integral's sign, and the integral is frozen while the code catches up.
+     - Logic bench cases ``ppm_plus`` and ``ppm_minus``, each from RESET with the offset applied and an empty integral, through ALIGN to RUN; ``ppm_tracked`` at every corner.
+   * - R21
+     - A vote balance and a code spread cannot tell a locked loop from one that slips half a UI every 13 words at 300 ppm.
+     - false lock
+     - LOCKED is judged on the data: a minimum count of transitions and the PRBS7 checker clean over a window. A window with no transitions never counts as lock. Acquisition gains (Kp 1.5, Ki 1/128 code) then tracking gains (Kp 0.25, Ki 1/1024), sized for a loop latency of 5 words.
+     - Logic bench cases ``silence`` (must end in a lock time-out), ``no_align``, ``ppm_plus`` and ``ppm_minus``; fault ``fault_lock_silence`` must fail ``logic_bench``.
+   * - R22
+     - A model that answers each word with the current codes runs the loop one word faster than the chip and bypasses the RTL 1:2.
+     - loop results optimistic
+     - The model hands the RTL 64 bits and 8 kept edges each ck250 cycle, delayed by the corner's CML and CMOS demux latency, so the RTL 1:2 and the whole loop latency are inside the loop.
+     - Logic bench (every case), and the model bench's training and retrains on each corner's parameters.
+   * - R23
+     - With binary boost capacitors a fault on a smaller one is re-equalised by another code.
+     - fault not caught
+     - The planted fault is to take the largest capacitor, which the chosen codes use.
+     - Not built yet: pending ``fault_ctle_cap``.
+   * - R24
+     - A latency summed from fixed delays and word counts spreads by 0 or a whole word, so the repeat row could not fail.
+     - row cannot fail
+     - Each retrain is timed from the pad time of the aligned word's first bit to the clk125 edge that presents it, with the final code's measured phase and the clock path in it.
+     - ``tests/test_model.py`` (moving the final code by 64 codes moves the time by 62.5 ps, by 8 codes 7.8125 ps); ``latency_spread_ui`` over ten retrains at every corner.
+   * - R25
+     - The transistor lane's codes came from the bench's own placement, not from the logic.
+     - lane not trained
+     - The lane bench trains the RTL on the corner's model with the bench's own transmitter timing and runs the lane on the data and edge codes it finds.
+     - Bench ``lane`` prints ``trained_data_code`` and ``sampling_offset_ps`` at every corner.
+   * - R26
+     - The first lane's placement from separate characterisation decks landed 7.6 ps from the lane's own eye centre at tt.
+     - sampling off centre
+     - Every characterisation deck is an excerpt of ``rx_lane`` with its own wire loads and next stages.
+     - ``sampling_offset_ps`` and ``eye_height_error_pct`` of the lane at every corner.

@@ -2,10 +2,10 @@
 
 .subckt pi i_p i_n q_p q_n quad0 quad1 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 out_p out_n ib vcc vdd vss
 
-* bias mirror, 5 um fingers throughout so the ratios hold
-xm0 ib ib vss vss sg13_lv_nmos w=20u l=0.5u ng=4    $ 100 uA reference at 5 uA/um, low overdrive for the units' headroom at ss_cold
-xmti tail_i ib vss vss sg13_lv_nmos w=300u l=0.5u ng=60    $ 1.5 mA i buffer tail, 1.66 mA at tt because its vds exceeds the reference's 0.35 V
-xmtq tail_q ib vss vss sg13_lv_nmos w=300u l=0.5u ng=60    $ 1.5 mA q buffer tail
+* bias mirror
+xm0 ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=2    $ 100 uA reference at 12.5 uA/um, the density of every tail below
+xmti tail_i ib vss vss sg13_lv_nmos w=120u l=0.5u ng=24    $ 1.5 mA i buffer tail, vds_sat near 0.1 V for the 0.3 V left at ss_cold
+xmtq tail_q ib vss vss sg13_lv_nmos w=120u l=0.5u ng=24    $ 1.5 mA q buffer tail
 
 * cascode base, vcc - 0.35 V
 xrc1 vcc vcas vss rhigh w=1u l=6.4u    $ 8.7 kohm over 40 uA
@@ -45,196 +45,180 @@ xr5 vcc out_p vss rppd w=4u l=1.1u    $ 85 ohm with contacts, 0.35 Vpp on an axi
 xr6 vcc out_n vss rppd w=4u l=1.1u
 
 * sign switches
-* an off switch's gate returns to the common source (n_i, n_q), never to vss, because the idle
-* pair's emitter sits near 1.6 V and a gate at 0 V would see it across the oxide
-xm1 ei_plus gi_plus n_i vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 4 mA at 100 uA/um, kept narrow because its drain capacitance slows the first units after a quadrant change
-xm2 ei_minus gi_minus n_i vss sg13_lv_nmos w=40u l=0.13u ng=8
-xm3 eq_plus gq_plus n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
-xm4 eq_minus gq_minus n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm1 ei_plus quad0_n n_i vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 4 mA at 100 uA/um, wide for the units' headroom at ss_cold
+xm2 ei_minus quad0 n_i vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm3 eq_plus quad1_n n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm4 eq_minus quad1 n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
 xr7 ei_plus n_i vss rhigh w=0.5u l=18.5u    $ 50 kohm keeps the idle pair's emitter low so the open switch stays under 1.32 V
 xr8 ei_minus n_i vss rhigh w=0.5u l=18.5u
 xr9 eq_plus n_q vss rhigh w=0.5u l=18.5u
 xr10 eq_minus n_q vss rhigh w=0.5u l=18.5u
-xmk1 n_i ib vss vss sg13_lv_nmos w=10u l=1u    $ about 50 uA keeper settles an idle side's emitters and n_i within a code, at the cost of 0.8 units more in each quadrant's first step
-xmk2 n_q ib vss vss sg13_lv_nmos w=10u l=1u
-
-* sign switch drivers
-xm5 quad0_n quad0 vdd vdd sg13_lv_pmos w=2u l=0.13u    $ drives three 8 um gates
-xm6 quad0_n quad0 vss vss sg13_lv_nmos w=1u l=0.13u
-xm7 quad1_n quad1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm8 quad1_n quad1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmd1 gi_plus quad0 vdd vdd sg13_lv_pmos w=8u l=0.13u    $ a minimum driver let the gate ride the emitter's 16 GHz ripple through the switch's gate-drain capacitance, 60 mV above vdd in the lane
-xmd2 gi_plus quad0 n_i vss sg13_lv_nmos w=8u l=0.13u    $ pulls the off gate to its common source
-xmd3 gi_plus quad0_n n_i vdd sg13_lv_pmos w=8u l=0.13u    $ the nmos alone has body effect and near 0.2 V of vgs while n_i idles high, so the first codes after a quadrant change lost phase
-xmd4 gi_minus quad0_n vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmd5 gi_minus quad0_n n_i vss sg13_lv_nmos w=8u l=0.13u
-xmd6 gi_minus quad0 n_i vdd sg13_lv_pmos w=8u l=0.13u
-xmd7 gq_plus quad1 vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmd8 gq_plus quad1 n_q vss sg13_lv_nmos w=8u l=0.13u
-xmd9 gq_plus quad1_n n_q vdd sg13_lv_pmos w=8u l=0.13u
-xmd10 gq_minus quad1_n vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmd11 gq_minus quad1_n n_q vss sg13_lv_nmos w=8u l=0.13u
-xmd12 gq_minus quad1 n_q vdd sg13_lv_pmos w=8u l=0.13u
+xmk1 n_i ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper holds n_i near its working level when every unit is on q
+xmk2 n_q ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper for n_q
+xm5 quad0_n quad0 vdd vdd sg13_lv_pmos w=1u l=0.13u    $ static select, minimum inverter
+xm6 quad0_n quad0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm7 quad1_n quad1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm8 quad1_n quad1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * weight units, w high steers the unit to q
-xmu0 s0 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5    $ 125 uA unit at the reference density, 32 make 4 mA
-xmq0 n_q w0 s0 vss sg13_lv_nmos w=6u l=0.13u    $ 21 uA/um, small vds leaves the unit 0.1 V above saturation at ss_cold
-xmi0 n_i w0_n s0 vss sg13_lv_nmos w=6u l=0.13u
+xmu0 s0 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2    $ 125 uA unit, 32 make 4 mA
+xmq0 n_q w0 s0 vss sg13_lv_nmos w=2u l=0.13u    $ 62 uA/um, below the sign switch density so vds stays small
+xmi0 n_i w0_n s0 vss sg13_lv_nmos w=2u l=0.13u
 xmp0 w0_n w0 vdd vdd sg13_lv_pmos w=1u l=0.13u    $ minimum inverter, the code is static
 xmn0 w0_n w0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu1 s1 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq1 n_q w1 s1 vss sg13_lv_nmos w=6u l=0.13u
-xmi1 n_i w1_n s1 vss sg13_lv_nmos w=6u l=0.13u
+xmu1 s1 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq1 n_q w1 s1 vss sg13_lv_nmos w=2u l=0.13u
+xmi1 n_i w1_n s1 vss sg13_lv_nmos w=2u l=0.13u
 xmp1 w1_n w1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn1 w1_n w1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu2 s2 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq2 n_q w2 s2 vss sg13_lv_nmos w=6u l=0.13u
-xmi2 n_i w2_n s2 vss sg13_lv_nmos w=6u l=0.13u
+xmu2 s2 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq2 n_q w2 s2 vss sg13_lv_nmos w=2u l=0.13u
+xmi2 n_i w2_n s2 vss sg13_lv_nmos w=2u l=0.13u
 xmp2 w2_n w2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn2 w2_n w2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu3 s3 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq3 n_q w3 s3 vss sg13_lv_nmos w=6u l=0.13u
-xmi3 n_i w3_n s3 vss sg13_lv_nmos w=6u l=0.13u
+xmu3 s3 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq3 n_q w3 s3 vss sg13_lv_nmos w=2u l=0.13u
+xmi3 n_i w3_n s3 vss sg13_lv_nmos w=2u l=0.13u
 xmp3 w3_n w3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn3 w3_n w3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu4 s4 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq4 n_q w4 s4 vss sg13_lv_nmos w=6u l=0.13u
-xmi4 n_i w4_n s4 vss sg13_lv_nmos w=6u l=0.13u
+xmu4 s4 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq4 n_q w4 s4 vss sg13_lv_nmos w=2u l=0.13u
+xmi4 n_i w4_n s4 vss sg13_lv_nmos w=2u l=0.13u
 xmp4 w4_n w4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn4 w4_n w4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu5 s5 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq5 n_q w5 s5 vss sg13_lv_nmos w=6u l=0.13u
-xmi5 n_i w5_n s5 vss sg13_lv_nmos w=6u l=0.13u
+xmu5 s5 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq5 n_q w5 s5 vss sg13_lv_nmos w=2u l=0.13u
+xmi5 n_i w5_n s5 vss sg13_lv_nmos w=2u l=0.13u
 xmp5 w5_n w5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn5 w5_n w5 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu6 s6 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq6 n_q w6 s6 vss sg13_lv_nmos w=6u l=0.13u
-xmi6 n_i w6_n s6 vss sg13_lv_nmos w=6u l=0.13u
+xmu6 s6 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq6 n_q w6 s6 vss sg13_lv_nmos w=2u l=0.13u
+xmi6 n_i w6_n s6 vss sg13_lv_nmos w=2u l=0.13u
 xmp6 w6_n w6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn6 w6_n w6 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu7 s7 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq7 n_q w7 s7 vss sg13_lv_nmos w=6u l=0.13u
-xmi7 n_i w7_n s7 vss sg13_lv_nmos w=6u l=0.13u
+xmu7 s7 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq7 n_q w7 s7 vss sg13_lv_nmos w=2u l=0.13u
+xmi7 n_i w7_n s7 vss sg13_lv_nmos w=2u l=0.13u
 xmp7 w7_n w7 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn7 w7_n w7 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu8 s8 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq8 n_q w8 s8 vss sg13_lv_nmos w=6u l=0.13u
-xmi8 n_i w8_n s8 vss sg13_lv_nmos w=6u l=0.13u
+xmu8 s8 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq8 n_q w8 s8 vss sg13_lv_nmos w=2u l=0.13u
+xmi8 n_i w8_n s8 vss sg13_lv_nmos w=2u l=0.13u
 xmp8 w8_n w8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn8 w8_n w8 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu9 s9 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq9 n_q w9 s9 vss sg13_lv_nmos w=6u l=0.13u
-xmi9 n_i w9_n s9 vss sg13_lv_nmos w=6u l=0.13u
+xmu9 s9 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq9 n_q w9 s9 vss sg13_lv_nmos w=2u l=0.13u
+xmi9 n_i w9_n s9 vss sg13_lv_nmos w=2u l=0.13u
 xmp9 w9_n w9 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn9 w9_n w9 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu10 s10 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq10 n_q w10 s10 vss sg13_lv_nmos w=6u l=0.13u
-xmi10 n_i w10_n s10 vss sg13_lv_nmos w=6u l=0.13u
+xmu10 s10 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq10 n_q w10 s10 vss sg13_lv_nmos w=2u l=0.13u
+xmi10 n_i w10_n s10 vss sg13_lv_nmos w=2u l=0.13u
 xmp10 w10_n w10 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn10 w10_n w10 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu11 s11 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq11 n_q w11 s11 vss sg13_lv_nmos w=6u l=0.13u
-xmi11 n_i w11_n s11 vss sg13_lv_nmos w=6u l=0.13u
+xmu11 s11 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq11 n_q w11 s11 vss sg13_lv_nmos w=2u l=0.13u
+xmi11 n_i w11_n s11 vss sg13_lv_nmos w=2u l=0.13u
 xmp11 w11_n w11 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn11 w11_n w11 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu12 s12 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq12 n_q w12 s12 vss sg13_lv_nmos w=6u l=0.13u
-xmi12 n_i w12_n s12 vss sg13_lv_nmos w=6u l=0.13u
+xmu12 s12 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq12 n_q w12 s12 vss sg13_lv_nmos w=2u l=0.13u
+xmi12 n_i w12_n s12 vss sg13_lv_nmos w=2u l=0.13u
 xmp12 w12_n w12 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn12 w12_n w12 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu13 s13 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq13 n_q w13 s13 vss sg13_lv_nmos w=6u l=0.13u
-xmi13 n_i w13_n s13 vss sg13_lv_nmos w=6u l=0.13u
+xmu13 s13 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq13 n_q w13 s13 vss sg13_lv_nmos w=2u l=0.13u
+xmi13 n_i w13_n s13 vss sg13_lv_nmos w=2u l=0.13u
 xmp13 w13_n w13 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn13 w13_n w13 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu14 s14 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq14 n_q w14 s14 vss sg13_lv_nmos w=6u l=0.13u
-xmi14 n_i w14_n s14 vss sg13_lv_nmos w=6u l=0.13u
+xmu14 s14 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq14 n_q w14 s14 vss sg13_lv_nmos w=2u l=0.13u
+xmi14 n_i w14_n s14 vss sg13_lv_nmos w=2u l=0.13u
 xmp14 w14_n w14 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn14 w14_n w14 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu15 s15 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq15 n_q w15 s15 vss sg13_lv_nmos w=6u l=0.13u
-xmi15 n_i w15_n s15 vss sg13_lv_nmos w=6u l=0.13u
+xmu15 s15 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq15 n_q w15 s15 vss sg13_lv_nmos w=2u l=0.13u
+xmi15 n_i w15_n s15 vss sg13_lv_nmos w=2u l=0.13u
 xmp15 w15_n w15 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn15 w15_n w15 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu16 s16 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq16 n_q w16 s16 vss sg13_lv_nmos w=6u l=0.13u
-xmi16 n_i w16_n s16 vss sg13_lv_nmos w=6u l=0.13u
+xmu16 s16 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq16 n_q w16 s16 vss sg13_lv_nmos w=2u l=0.13u
+xmi16 n_i w16_n s16 vss sg13_lv_nmos w=2u l=0.13u
 xmp16 w16_n w16 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn16 w16_n w16 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu17 s17 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq17 n_q w17 s17 vss sg13_lv_nmos w=6u l=0.13u
-xmi17 n_i w17_n s17 vss sg13_lv_nmos w=6u l=0.13u
+xmu17 s17 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq17 n_q w17 s17 vss sg13_lv_nmos w=2u l=0.13u
+xmi17 n_i w17_n s17 vss sg13_lv_nmos w=2u l=0.13u
 xmp17 w17_n w17 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn17 w17_n w17 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu18 s18 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq18 n_q w18 s18 vss sg13_lv_nmos w=6u l=0.13u
-xmi18 n_i w18_n s18 vss sg13_lv_nmos w=6u l=0.13u
+xmu18 s18 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq18 n_q w18 s18 vss sg13_lv_nmos w=2u l=0.13u
+xmi18 n_i w18_n s18 vss sg13_lv_nmos w=2u l=0.13u
 xmp18 w18_n w18 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn18 w18_n w18 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu19 s19 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq19 n_q w19 s19 vss sg13_lv_nmos w=6u l=0.13u
-xmi19 n_i w19_n s19 vss sg13_lv_nmos w=6u l=0.13u
+xmu19 s19 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq19 n_q w19 s19 vss sg13_lv_nmos w=2u l=0.13u
+xmi19 n_i w19_n s19 vss sg13_lv_nmos w=2u l=0.13u
 xmp19 w19_n w19 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn19 w19_n w19 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu20 s20 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq20 n_q w20 s20 vss sg13_lv_nmos w=6u l=0.13u
-xmi20 n_i w20_n s20 vss sg13_lv_nmos w=6u l=0.13u
+xmu20 s20 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq20 n_q w20 s20 vss sg13_lv_nmos w=2u l=0.13u
+xmi20 n_i w20_n s20 vss sg13_lv_nmos w=2u l=0.13u
 xmp20 w20_n w20 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn20 w20_n w20 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu21 s21 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq21 n_q w21 s21 vss sg13_lv_nmos w=6u l=0.13u
-xmi21 n_i w21_n s21 vss sg13_lv_nmos w=6u l=0.13u
+xmu21 s21 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq21 n_q w21 s21 vss sg13_lv_nmos w=2u l=0.13u
+xmi21 n_i w21_n s21 vss sg13_lv_nmos w=2u l=0.13u
 xmp21 w21_n w21 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn21 w21_n w21 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu22 s22 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq22 n_q w22 s22 vss sg13_lv_nmos w=6u l=0.13u
-xmi22 n_i w22_n s22 vss sg13_lv_nmos w=6u l=0.13u
+xmu22 s22 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq22 n_q w22 s22 vss sg13_lv_nmos w=2u l=0.13u
+xmi22 n_i w22_n s22 vss sg13_lv_nmos w=2u l=0.13u
 xmp22 w22_n w22 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn22 w22_n w22 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu23 s23 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq23 n_q w23 s23 vss sg13_lv_nmos w=6u l=0.13u
-xmi23 n_i w23_n s23 vss sg13_lv_nmos w=6u l=0.13u
+xmu23 s23 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq23 n_q w23 s23 vss sg13_lv_nmos w=2u l=0.13u
+xmi23 n_i w23_n s23 vss sg13_lv_nmos w=2u l=0.13u
 xmp23 w23_n w23 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn23 w23_n w23 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu24 s24 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq24 n_q w24 s24 vss sg13_lv_nmos w=6u l=0.13u
-xmi24 n_i w24_n s24 vss sg13_lv_nmos w=6u l=0.13u
+xmu24 s24 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq24 n_q w24 s24 vss sg13_lv_nmos w=2u l=0.13u
+xmi24 n_i w24_n s24 vss sg13_lv_nmos w=2u l=0.13u
 xmp24 w24_n w24 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn24 w24_n w24 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu25 s25 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq25 n_q w25 s25 vss sg13_lv_nmos w=6u l=0.13u
-xmi25 n_i w25_n s25 vss sg13_lv_nmos w=6u l=0.13u
+xmu25 s25 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq25 n_q w25 s25 vss sg13_lv_nmos w=2u l=0.13u
+xmi25 n_i w25_n s25 vss sg13_lv_nmos w=2u l=0.13u
 xmp25 w25_n w25 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn25 w25_n w25 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu26 s26 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq26 n_q w26 s26 vss sg13_lv_nmos w=6u l=0.13u
-xmi26 n_i w26_n s26 vss sg13_lv_nmos w=6u l=0.13u
+xmu26 s26 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq26 n_q w26 s26 vss sg13_lv_nmos w=2u l=0.13u
+xmi26 n_i w26_n s26 vss sg13_lv_nmos w=2u l=0.13u
 xmp26 w26_n w26 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn26 w26_n w26 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu27 s27 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq27 n_q w27 s27 vss sg13_lv_nmos w=6u l=0.13u
-xmi27 n_i w27_n s27 vss sg13_lv_nmos w=6u l=0.13u
+xmu27 s27 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq27 n_q w27 s27 vss sg13_lv_nmos w=2u l=0.13u
+xmi27 n_i w27_n s27 vss sg13_lv_nmos w=2u l=0.13u
 xmp27 w27_n w27 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn27 w27_n w27 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu28 s28 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq28 n_q w28 s28 vss sg13_lv_nmos w=6u l=0.13u
-xmi28 n_i w28_n s28 vss sg13_lv_nmos w=6u l=0.13u
+xmu28 s28 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq28 n_q w28 s28 vss sg13_lv_nmos w=2u l=0.13u
+xmi28 n_i w28_n s28 vss sg13_lv_nmos w=2u l=0.13u
 xmp28 w28_n w28 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn28 w28_n w28 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu29 s29 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq29 n_q w29 s29 vss sg13_lv_nmos w=6u l=0.13u
-xmi29 n_i w29_n s29 vss sg13_lv_nmos w=6u l=0.13u
+xmu29 s29 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq29 n_q w29 s29 vss sg13_lv_nmos w=2u l=0.13u
+xmi29 n_i w29_n s29 vss sg13_lv_nmos w=2u l=0.13u
 xmp29 w29_n w29 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn29 w29_n w29 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu30 s30 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq30 n_q w30 s30 vss sg13_lv_nmos w=6u l=0.13u
-xmi30 n_i w30_n s30 vss sg13_lv_nmos w=6u l=0.13u
+xmu30 s30 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq30 n_q w30 s30 vss sg13_lv_nmos w=2u l=0.13u
+xmi30 n_i w30_n s30 vss sg13_lv_nmos w=2u l=0.13u
 xmp30 w30_n w30 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn30 w30_n w30 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmu31 s31 ib vss vss sg13_lv_nmos w=25u l=0.5u ng=5
-xmq31 n_q w31 s31 vss sg13_lv_nmos w=6u l=0.13u
-xmi31 n_i w31_n s31 vss sg13_lv_nmos w=6u l=0.13u
+xmu31 s31 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmq31 n_q w31 s31 vss sg13_lv_nmos w=2u l=0.13u
+xmi31 n_i w31_n s31 vss sg13_lv_nmos w=2u l=0.13u
 xmp31 w31_n w31 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn31 w31_n w31 vss vss sg13_lv_nmos w=0.5u l=0.13u
 

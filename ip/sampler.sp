@@ -4,28 +4,20 @@
 xmref ib ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1 ; 100 uA unit, low overdrive for 0.3 V of tail headroom at ss_cold
 
 * master, tracks while ck is low
-xrmp vcc mq_n vss rppd w=6u l=2.04u ; 100 ohm, 0.25 V swing at 2.5 mA, large for 0.4 % mismatch
-xrmn vcc mq_p vss rppd w=6u l=2.04u ; 100 ohm, 0.25 V swing at 2.5 mA, large for 0.4 % mismatch
-* matched pairs are separate single-finger instances, because the kit draws 10 % of area
-* mismatch for each instance whatever its Nx, and m copies one drawn value
-xqdp1 mq_n d_p md vss npn13G2 Nx=1 ; five a side, 2.1 mV offset sigma for 25 % more input capacitance
+xrmp vcc mq_n vss rppd w=2u l=0.665u ; 120 ohm, 0.3 V swing at 2.5 mA
+xrmn vcc mq_p vss rppd w=2u l=0.665u ; 120 ohm, 0.3 V swing at 2.5 mA
+* four single-finger instances a side, because the kit draws 10 % area mismatch per instance
+* and four average it down to 5 % (about 5.4 mV of pair offset at 3 sigma at 27 C)
+xqdp1 mq_n d_p md vss npn13G2 Nx=1
 xqdp2 mq_n d_p md vss npn13G2 Nx=1
 xqdp3 mq_n d_p md vss npn13G2 Nx=1
 xqdp4 mq_n d_p md vss npn13G2 Nx=1
-xqdp5 mq_n d_p md vss npn13G2 Nx=1
 xqdn1 mq_p d_n md vss npn13G2 Nx=1
 xqdn2 mq_p d_n md vss npn13G2 Nx=1
 xqdn3 mq_p d_n md vss npn13G2 Nx=1
 xqdn4 mq_p d_n md vss npn13G2 Nx=1
-xqdn5 mq_p d_n md vss npn13G2 Nx=1
-xqmrp1 mq_n mq_p mr vss npn13G2 Nx=1 ; four a side, 0.3 mA each at balance keeps I*re well under Vt
-xqmrp2 mq_n mq_p mr vss npn13G2 Nx=1
-xqmrp3 mq_n mq_p mr vss npn13G2 Nx=1
-xqmrp4 mq_n mq_p mr vss npn13G2 Nx=1
-xqmrn1 mq_p mq_n mr vss npn13G2 Nx=1
-xqmrn2 mq_p mq_n mr vss npn13G2 Nx=1
-xqmrn3 mq_p mq_n mr vss npn13G2 Nx=1
-xqmrn4 mq_p mq_n mr vss npn13G2 Nx=1
+xqmr1 mq_n mq_p mr vss npn13G2 Nx=1 ; 2.5 mA, peak fT
+xqmr2 mq_p mq_n mr vss npn13G2 Nx=1 ; 2.5 mA, peak fT
 xqmc1 md ck_n mt vss npn13G2 Nx=1 ; 2.5 mA, peak fT, light clock load
 xqmc2 mr ck_p mt vss npn13G2 Nx=1 ; 2.5 mA, peak fT, light clock load
 xmmt mt ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=25 ; 2.5 mA tail, saturated above 0.2 V

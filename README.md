@@ -26,9 +26,11 @@ bench 8 GHz I and Q -> clkbuf x 2 -> pi (data) -> clkbuf -> ck_d -> div2 -> div2
                     -> clkbuf x 2 -> pi (edge) -> clkbuf -> ck_e     (4, 2 and 1 GHz)
 ```
 
-The transistor lane (`ip/rx_lane.sp`) runs from the pads to the eight 4 Gb/s outputs. The CML
-demux tree past the first stage, the edge decimator, the CML-to-CMOS slices and the logic are
-not built yet (see `signoff/pending`).
+The transistor lane (`ip/rx_lane.sp`) runs from the pads to the eight 4 Gb/s outputs. The
+logic (`rtl/`) and the receiver model (`model/`) close the clock recovery loop on the model,
+and the transistor lane runs on the codes that the logic finds there. The CML demux tree past
+the first stage, the edge decimator and the CML-to-CMOS slices are not built yet (see
+`signoff/pending`).
 
 ## Results
 
@@ -67,48 +69,61 @@ that the plan allows. The five SOA breaches at ff_cold are vdd inverters that ri
 
 ## Use
 
-The lane needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Python 3.11 with numpy, and
-the sign-off command `signoff`, which is installed on the design machines. `signoff` judges
+The lane needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Python 3.11 with the packages
+of `requirements.txt`, Verilator, Icarus Verilog, g++ and the sign-off command `signoff`,
+which is installed on the design machines and is a tool the project needs. `signoff` judges
 every row of the specification from the project's benches. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the transistor lane at tt (`CORNER=ss_cold` for another corner) and prints its figures |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make setup` | installs the Python packages, and Verilator, Icarus and g++ from Debian where missing |
+| `make build` | builds the model library and the logic bench |
+| `make lane` | runs the lane bench at tt through `signoff sim` (`CORNER=ss_cold` for another corner) |
+| `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
 
-`.ci/run` installs the Python packages, runs `make test`, and prints the pending list and the
-time of each bench.
+Any bench runs by hand with `signoff sim signoff/lane.toml BENCH --corner C`, so hand runs and
+CI share one corner header. `.ci/run` runs `make test` (which sets up what it uses) and prints
+the pending list and the time of each bench.
 
 ## Files
 
 | path | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block, and `rx_lane.sp`, the lane top |
-| `benches/lane.py` | the lane bench: characterisation, code placement and the transistor run |
-| `benches/rl.sp` | return loss at the pad |
+| `ip/` | one SPICE subcircuit a block, and `rx_lane.sp`, the lane top with its wire loads |
+| `rtl/` | the logic in SystemVerilog (`doc/logic.md`) |
+| `model/` | the receiver model in C++: the lane model with its DPI face, and the IBIS-AMI receiver with its `.ami`, `.ibs` and pyibis-ami configurator (`doc/model.md`) |
+| `benches/lane.py` | the `lane` and `model` benches: characterisation, the model's parameters, training, the transistor run |
+| `benches/logic/`, `benches/reset/` | the Verilator bench around the model, and the Icarus reset test |
+| `benches/rl.sp`, `benches/sampler.sp`, `benches/pi_op.py` | return loss, sampler offset, and the interpolator's operating points |
 | `benches/blocks/` | the blocks' own benches, run by hand while designing |
 | `benches/parts/channel.sp` | the channel, a bench part |
-| `benches/behavioural/` | behavioural stand-ins with the blocks' ports, used only to close the lane bench (`make lane-behavioural`, 0 errors in 512 bits at tt) |
-| `vicinal/` | the measurement code (PRBS, bit comparison, eye, crossings, raw files, code map) |
+| `vicinal/` | deck building, characterisation and measurement code, the model's analysis (fits, peak distortion, timing budget, parameter file) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, design failures and plots |
+| `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | the design review, design failures, CPU plan, crossed corners, references for the logic and the model, plots |
 
-## Lane bench
+## Lane and model benches
 
-At each corner the bench first runs the front end (bench TX, channel, `rx_term` and both CTLE
-stages loaded by four samplers) for boost codes 3 to 7 and keeps the code with the widest inner
-eye (codes 0 to 2 leave the eye nearly closed). It then steps the data interpolator through every fourth code in one transient to find
-the delay of the data clock at the samplers, and measures the sampler's aperture offset with a
-200 mVppd data step. The data code is the one whose clock crossing, plus the aperture offset,
-lands closest to the eye centre, and the edge code is the data code plus 32. The lane then
-runs PRBS7 for 100 bits of pre-roll and 512 counted bits. The four data outputs are decided at
-every edge of the 2 GHz clock `ck2g` that the next demux stage captures on, interleaved in the
-order d4g0, d4g2, d4g1, d4g3, and compared with the sent pattern at its best cyclic offset.
-The three dividers start from the operating point, and every large deck gets its initial
-guesses from each block's own operating point (`doc/design_failures.md` says why).
+Both benches are one script, `benches/lane.py`, with every block as a cell. At each corner it
+first characterises the blocks in decks cut from `rx_lane` with their own wire loads and next
+stages, run side by side: the channel's step at the CTLE input, the front end's AC response
+for every boost code, each CTLE stage's DC transfer, the data clock's crossings for every
+fourth interpolator code, the sampler's aperture, the integrated noise at the sampler input
+and the cells' clock-to-output delays. `vicinal/params.py` fits each CTLE stage and code with
+one zero, two poles and a delay, takes each stage's large-signal limit from its DC transfer,
+and writes the model's parameter file. The boosts are chosen by peak distortion
+(`vicinal/pda.py`). The logic bench then trains the RTL on that corner's model.
 
-Until the logic trains the interpolator codes on the model, the codes come from this
-placement, and the pending row `lane_codes_from_logic` says so.
+The `model` bench goes on to the model's eye at the sampler input (noiseless, the same PRBS7
+bits and sampling instants as the lane), the timing budget at 1e-12 with 1.0 ps rms of RJ
+assumed, and ten retrains from random start phases and divider states for the latency rows.
+The `lane` bench runs PRBS7 through the transistor lane on the trained data and edge codes,
+with the channel's settling time as pre-roll and 512 counted bits. The four data outputs are
+decided at every edge of the 2 GHz clock `ck2g` that the next demux stage captures on,
+interleaved in the order d4g0, d4g2, d4g1, d4g3, and compared with the sent pattern at its
+best cyclic offset. The model's eye is evaluated at the lane's own sampling instants for the
+comparison row. Every large deck gets its initial guesses from each block's own operating
+point (`doc/design_failures.md` says why).

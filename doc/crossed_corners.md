@@ -169,3 +169,12 @@ under 0.25 V rather than print it.
 | sampler offset with mismatch | the locked row draws mismatch at tt only, so the crossed runs are nominal |
 | the longer block decks listed under Benches and limits | only the shortest deck of each block was run |
 | `benches/blocks/pi_sweep.py` | not the shortest interpolator bench |
+
+## Sampler used in these runs
+
+These runs used the sampler with five data and four regeneration instances a side. That
+sampler was reverted afterwards to four data instances and one regeneration device a side,
+because the front end's DC transfer deck found no operating point with it at ss_cold (see the
+sampler's offset in the design failures). The reverted sampler converged in the same
+`clkbuf_tran` deck at tt in a cut-down run here, but the crossed-corner runs were not repeated
+with it.

@@ -44,10 +44,30 @@ point. The source ramps now start at the crossing, and the duty reads 50.00 %.
 
 ## Sampler offset from HBT mismatch
 
-The kit's HBT mismatch model draws a 10 % area sigma for each instance whatever its Nx, so a
-single-device data pair would give about 11 mV of offset at 3 sigma. Each side of the master
-data pair is four single-finger instances, which averages the area to 5 % (about 5.4 mV at
-27 C). The averaging holds only for separate instances, because `m=4` copies one drawn value.
+The kit's HBT mismatch model draws a 10 % area sigma for each instance whatever its Nx, and
+it scales each device's emitter resistance (28.5 ohm at Nx=1) with the drawn area, so a 10 %
+area error at 1.25 mA adds about 3.2 mV of Vbe on top of the 2.5 mV thermal-voltage term. The
+design counted only the thermal term. With four data instances a side and a single
+regeneration device a side it gives 10.24 mV at 3 sigma about the mean on the configuration's
+eight seeds (true 3 sigma about 11.7 mV, from sixteen seeds), over the 10 mV limit. The single
+regeneration pair is the largest contributor (2.7 mV sigma, found by switching mismatch off
+one device group at a time), then the data pair (2.5 mV) and the master loads (1.2 mV).
+
+Four attempts were made, and the row stays pending with the design above:
+1. Five data and four regeneration instances a side with the 120 ohm loads gave 4.77 mV, but
+   the aperture offset grew from -5.5 to -9.3 ps, and it was dropped.
+2. Five data and four regeneration instances a side with 100 ohm master loads of 36 um2 gave
+   4.88 mV on the configuration's seeds and 8.63 mV on a second draw (about 7 mV true 3 sigma),
+   with 9 % more input capacitance. The front end's DC transfer deck then found no operating
+   point at ss_cold with any remedy, and the crossed-corner runs lost theirs at ff_hot_lv and
+   at tt, so it was reverted. With two regeneration instances a side the same deck converged
+   and with one it did not, so the failure is not a simple count of devices and is not
+   understood yet.
+3. Five data and two regeneration instances a side were estimated at 7.5 mV from the
+   sensitivities and not run through the mismatch samples.
+4. Six data instances a side were dropped because the input capacitance rose by 41 to 49 %.
+
+The averaging holds only for separate instances, because `m=4` copies one drawn value.
 
 ## Sampler and demux tail current
 
@@ -135,3 +155,68 @@ not. At ss_hot (data code 39, one UI from the tt placement) the short window won
 quarter of the bits compared wrong although every output stream was correct on its own. The
 bench now decides the outputs on the edges of `ck2g`, where the next demux stage captures
 them, and those fall in the long window.
+
+## Interpolator sign switches over the oxide limit
+
+The sign switches are thin oxide with their gate at 0 V when off, while the idle pair's
+emitter sits near 1.6 V, so |Vgd| reaches 1.58 V at tt and 1.66 V at ff_cold. The lane's
+probes read only |Vgs| and |Vds| and counted none of it, and now read |Vgd| and |Vgb| of every
+thin-oxide device as well. The interpolator in use still has this fault, because the repair
+below could not yet be brought into the lane.
+
+Three attempts were made. First, the switches' gate drivers were returned to the common
+source (n_i or n_q) instead of vss through an NMOS alone, so an off switch has Vgs of 0. The
+NMOS had only vdd - n_i of drive and body effect, so a gate that should have turned off stayed
+high while n_i idled high, and both switches of a pair conducted after each quadrant change
+(17.3 degrees of INL and 6 monotonic violations at tt). A 300 fF gate capacitor tried against
+ripple dumped its charge into the idle n_i at each quadrant change and stalled the phase for
+about 1 ns. Second, a parallel PMOS, 8 um drivers and 50 uA keepers on n_i and n_q (the idle
+emitters took about 1 ns to settle with 12 uA) met the limit at 108 operating points at every
+corner (worst 1.21 V, Vds at ss_hot), with INL of 4.4, 8.0 and 3.2 degrees at tt, ss_cold and
+ff_cold. The whole lane's operating point then failed at tt with every remedy. Third, with the
+keepers back at a few uA the lane converged at tt and ss_hot but not at ff_cold, and pi_op
+counted 1776 probes over the limit at ff_cold (worst 1.50 V), because the idle nodes drift
+without the keeper. The lane keeps the interpolator of the first lane until the operating
+point of the repaired one is understood. The repaired design also matched the reference
+mirror's fingers to the tails (5 um), which left the buffer tails at 1.66 mA against 1.5 mA,
+because the reference runs in weak inversion at a lower Vds.
+
+## CTLE boost gate drivers over the oxide limit
+
+When the stages clip, the emitters' common mode moves with the data (up to 0.18 V at stage 2,
+ff_cold), the switch nodes follow through the MIM capacitors, and the weakly driven gates
+followed through the channel. A 50 kohm gate feed kept the inverter at its rail but let the
+gate ride to 1.38 V against the body. Shunt switches to vss held the switch nodes but cost
+about 110 mV of eye. Each gate now has a MIM capacitor to vss of about twice its channel
+capacitance (150, 300 and 600 fF), and the front-end transients stay at or below 1.304 V.
+
+## CTLE boost optimum at the top code
+
+With the wire loads, a transient PRBS7 eye still grew up to code 7 at tt and ff_cold even with
+two to four times the boost capacitors, because each stage clips and the clipped eye keeps
+growing with boost. Peak distortion on an AC run of the loaded front end gives consistent
+optima, and the boost capacitors were scaled by 1.7 (450, 900 and 1800 fF a side) so that the
+best code sits at 4 to 6 at every corner. The model's boost choice divides the peak-distortion
+eye by the peak signal, a ratio that the limiter leaves unchanged.
+
+## CTLE small-signal runs biased at one level
+
+The first front-end AC run held every transmitter bit at 0, which put stage 1 in limiting, and
+the cascade read -21.8 dB at DC. The sources now sit at the crossing (vcc - 0.5 V on both
+sides), which gives +1.6 dB at DC, and the integrated noise rose from 0.41 to 1.61 mV.
+
+## Stand-in capacitor that stalled the lane's operating point
+
+A MIM pair on cke, standing for the divider's clock input so that ckd and cke carried equal
+loads, made the whole lane's operating point fail at tt with every remedy (plain Newton, 1 nS
+of gmin and the transient operating point), after up to 20 minutes each. The same deck with
+that pair removed converged in about a minute, and so did the deck with every other new cell.
+The pair's 55 mohm series resistor on a follower output is the likely cause. cke now carries
+56 um of dummy route (10 fF a side) instead.
+
+## Divider deck at ss_hot
+
+The div2 block deck with its real loads (four dmx12, the next divider and 36 fF of wire) found
+no operating point at ss_hot with gmin, the transient operating point, the sparse solver or a
+supply ramp, so the 4 GHz edges and duty there are not measured. At tt the 4 GHz swing is
+576 mVppd with 50.0 % duty and 88.3 degrees of quadrature.
