@@ -25,24 +25,21 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - blocks the lane
      - One ``c2c_clk`` cell makes ``ck1g`` and a reset divide-by-4 ``ck250`` for every slice
        and the logic. The model draws the dividers' start states at random for each retrain.
-     - Not built yet: the ``slice`` bench (two slices on one ``c2c_clk`` from different start
-       states) and the model's retrains. Pending as ``cmos_slice`` and ``c2c_clk``.
+     - The model's retrains draw the divider and divide-by-4 states at random (``retrains`` at every corner). The ``slice`` bench is not built yet (pending ``cmos_slice`` and ``c2c_clk``).
    * - R2
      - The model's eye subtracted noise and offset while the transistor eye is noiseless, so a
        100 mV transistor eye became a 62 mV model eye, 38 % off.
      - blocks eye agreement
      - Both eyes are the inner opening over the same PRBS7 bits at the same sampling instant,
        with no noise or offset. Noise and offset enter only the 1e-12 figures.
-     - ``lane`` measures the transistor eye with ``vicinal.eye.eye_height`` (tested on the
-       one-pole known answer). The model side is not built yet (pending ``eye_agreement``).
+     - ``lane`` prints ``eye_height_mv``, ``eye_height_model_mv`` and ``eye_height_error_pct`` at every corner, both eyes measured by ``vicinal.modelbench.eye_height_at`` on ``vicinal.eye.eye_height`` (tested on the one-pole known answer) at the lane's own sampling instants.
    * - R3
      - The jitter budget undercounted dither, the data-minus-edge INL and residual ISI, giving
        0.19 to 0.23 UI of eye width.
      - blocks eye width
      - Kp of a quarter code through a fractional accumulator, each interpolator designed to
        8 degrees of INL, the INL difference budgeted at 20 degrees peak to peak.
-     - Not built yet: the model's ``eye_width`` and the logic bench's dither. The ``pi`` bench
-       script ``benches/blocks/pi_sweep.py`` prints the schematic INL.
+     - The ``model`` bench prints every term of the budget and ``eye_width_ui`` at every corner, with the dither measured by the logic bench on the corner's model. ``tests/test_budget.py`` holds the known answers.
    * - R4
      - The interpolator's I and Q pairs took their bases from emitter followers with loads to
        vcc, so Vce reached 1.74 V at tt and 1.86 V at ff_cold.
@@ -70,8 +67,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - Up to 4 codes a word update with every unit of a step switching at once. The quadrant
        is Gray-coded and sets only the signs, and the weight counts units on the Q pair, so a
        quadrant change moves no current.
-     - ``tests/test_picode.py`` checks the code map. The logic bench cases at +300 and
-       -300 ppm and the glitch test at a quadrant boundary are not built yet (pending).
+     - ``tests/test_picode.py`` checks the code map. Logic bench cases ``ppm_plus``, ``ppm_minus`` and ``quadrant`` (91 quadrant turns while tracking, no data error), and ``model_code_faults`` counts every code move of more than 4 codes or any quadrant change off the shared phase.
    * - R7
      - The CPU plan left out mismatch samples, the analog configuration, fault reruns, the
        logic benches and the lane's pre-roll, for 29 to 31 minutes on 8 cores.
@@ -106,10 +102,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
        2.46 codes a word, so ACQUIRE times out while the loop tracks. A ppm trial that locks
        at 0 ppm first hides this.
      - blocks lock with offset
-     - The lock detector is to judge the code's spread after removing the advance due to the
-       integral term, and every ppm trial is to start from RESET with the offset applied and
-       reach RUN.
-     - Not built yet: pending ``lock_with_offset`` (logic bench).
+     - LOCKED is judged on the data (R21), not on the code's spread.
+     - Superseded by R21: lock is judged on the data, and the ppm cases start from RESET with the offset applied.
    * - R12
      - The interpolator's sign switches were thin oxide with the gate at 0 V when off while the idle pair's emitter sat near 1.6 V, so \|Vgd\| reached 1.58 V at tt and 1.64 V at ff_cold. The lane's probes read only \|Vgs\| and \|Vds\|, so soa_warnings read 0.
      - overstress hidden

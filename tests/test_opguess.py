@@ -1,3 +1,7 @@
+from pathlib import Path
+
+import pytest
+
 from vicinal import decks, opguess
 
 CELLS = """
@@ -34,3 +38,46 @@ def test_clock_inputs():
     assert not opguess.is_clock_input("sampler", "q_p")
     assert opguess.is_clock_input("pi", "q_p")
     assert not opguess.is_clock_input("ctle", "ck_p")
+
+
+class _Corner:
+    def deck(self, title, body, remedy):
+        return remedy
+
+
+def _fake_run(logs):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        log = logs[len(calls) - 1]
+        Path(folder, f"{name}.log").write_text(log)
+        if log != "ok":
+            raise opguess.spice.SpiceError(log)
+        return log
+    return run, calls
+
+
+@pytest.mark.parametrize("first", ["Warning: singular matrix:  check node n.x1", "Error: The operating point could not be simulated"])
+def test_remedy_follows_a_failed_operating_point(tmp_path, monkeypatch, first):
+    run, calls = _fake_run([first, "ok"])
+    monkeypatch.setattr(opguess.spice, "run", run)
+    assert opguess.simulate(_Corner(), "t", "", tmp_path, "deck") == "ok"
+    assert calls == opguess.REMEDIES[:2]
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    run, calls = _fake_run(["Error: unknown model", "ok"])
+    monkeypatch.setattr(opguess.spice, "run", run)
+    with pytest.raises(opguess.spice.SpiceError):
+        opguess.simulate(_Corner(), "t", "", tmp_path, "deck")
+    assert len(calls) == 1
+
+
+def test_last_remedy_failing_raises(tmp_path, monkeypatch):
+    failed = "Error: The operating point could not be simulated"
+    run, calls = _fake_run([failed] * len(opguess.REMEDIES))
+    monkeypatch.setattr(opguess.spice, "run", run)
+    with pytest.raises(opguess.spice.SpiceError):
+        opguess.simulate(_Corner(), "t", "", tmp_path, "deck")
+    assert len(calls) == len(opguess.REMEDIES)

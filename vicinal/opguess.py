@@ -31,7 +31,10 @@ def simulate(corner, title, body, folder, name):
         except spice.SpiceError:
             log = Path(folder) / f"{name}.log"
             text = log.read_text() if log.exists() else ""
-            if "operating point could not be simulated" not in text or attempt == len(REMEDIES) - 1:
+            # a singular matrix in the first newton steps (a resistor's inner node at ss_hot) is
+            # retried too, because spice.run rejects the run even when gmin stepping recovers
+            retry = "operating point could not be simulated" in text or "singular matrix" in text
+            if not retry or attempt == len(REMEDIES) - 1:
                 raise
             print(f"{name}: operating point failed, trying remedy {attempt + 1}", file=sys.stderr)
 
