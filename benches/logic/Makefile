@@ -2,7 +2,7 @@ ROOT    := ../..
 BUILD   := $(ROOT)/build/logic
 RTL     := $(ROOT)/rtl
 MODEL   := $(ROOT)/build/model
-PARAMS  ?= $(ROOT)/tests/cases/model_params_test.txt
+PARAMS  ?= params_tt.txt
 CASES   ?=
 SOURCES := $(addprefix $(RTL)/,rx_pkg.sv rx_demux.sv rx_phase_detector.sv rx_prbs_checker.sv \
            rx_prbs_generator.sv rx_loop_filter.sv rx_pi_codes.sv rx_sequencer.sv rx_registers.sv \

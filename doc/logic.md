@@ -241,25 +241,27 @@ that the logic holds and drives d250 and e250 from its answer, which the model d
 corner's demux latency. `bench.cpp` runs the cases by cycle counts and reads the latency from
 `model_time` and `model_pad_time(WORD_LATENCY, 0)` on the clk125 edge that first presents a
 word in RUN. It takes the parameter file and a case list (`PARAMS=... CASES="retrains
-ppm_sweep"`), writes the file's boost1 and boost2 into BOOST and hands the register outputs to
+ppm_sweep"`; by default `benches/logic/params_tt.txt`, the typical corner's parameters as the
+model bench wrote them), writes the file's boost1 and boost2 into BOOST and hands the register outputs to
 `model_boost`. The link partner trains for 2900 words and sends the alignment word for 3200.
 Every case that reaches RUN checks 1500 payload words with the bench's own checker and the
 logic's counter, requires no error, a toggling pattern and no code fault counted by the model
 (a non-thermometer weight, a quadrant turn off the shared phase or a move over 4 codes), and
 fails on a bring-up longer than 9000 words.
 
-| case | requirement | result with `tests/cases/model_params_test.txt` |
+| case | requirement | result with `benches/logic/params_tt.txt` |
 |---|---|---|
 | registers | ID, read back, BOOST on b1 and b2, CODES against the outputs, read-only and bad addresses raise reg_error and read 0, generator streams | pass |
-| prbs7 | RUN, payload clean | pass, RUN at word 3843, dither 2 codes peak to peak |
+| prbs7 | RUN, payload clean | pass, RUN at word 3863, dither 2 codes peak to peak |
 | prbs31 | RUN with the PRBS31 check, payload clean | pass |
 | silence | no transitions: FAIL 1, never LOCKED, ALIGN or RUN | pass, FAIL 1 at word 2573 |
 | no_align | PRBS7 throughout: through ALIGN to FAIL 3 | pass |
-| ppm_plus, ppm_minus | +300 and -300 ppm from reset, empty integral, through ALIGN to RUN | pass, integral 2.426 and -2.465 codes a word, slips -5568 and +2624 codes |
+| ppm_plus, ppm_minus | +300 and -300 ppm from reset, empty integral, through ALIGN to RUN | pass, integral 2.458 and -2.456 codes a word, slips -5504 and +2688 codes |
 | sj | 0.2 UIpp at 10 MHz, above the loop bandwidth | pass |
 | reset_run | reset in RUN, then RUN again | pass |
 | quadrant | +100 ppm, quadrant turns while tracking | pass, 91 turns in 1500 words |
 | retrains | ten restarts from random start codes and model seeds | pass, 10 of 10 |
+| train | PRBS7 with the bench's own transmitter timing, for the transistor lane's codes | pass, data code 38 |
 
 The loop follows sinusoidal jitter while its slope stays within Kp a word, which for
 0.2 UIpp holds below about 0.8 MHz, so 10 MHz is well above the loop bandwidth. The bench
@@ -267,15 +269,16 @@ also prints measurements that gate no case:
 
 | figure | value |
 |---|---|
-| latency_ns (worst of the retrains) | 21.27 |
-| latency_spread_ui | 0.15 |
+| latency_ns (worst of the retrains) | 20.37 |
+| latency_spread_ui | 0.024 |
 | dither_codes (dither_ps) | 2 (2.0) |
-| data_code, edge_code (codes at the end of the prbs7 case) | 3, 35 |
+| data_code, edge_code (codes at the end of the prbs7 case) | 57, 89 |
 | ppm_tracked (both signs, from 300 ppm in steps of 30 up to the first miss) | 360 |
 | sj_tolerance_uipp (10 MHz, from 0.2 UIpp in steps of 0.1 up to the first miss) | 0.70 |
 
-These come from the hand-made test parameters, not from a corner run. The whole bench took
-21 s on one core. With `cml_latency` raised by hand to 9.5, 13.5 and 17.5 ns in copies of the
+These come from the typical corner's parameters, run by hand with the logic bench alone (the
+model bench prints its own at each corner). The whole bench took 32 s on one core. Earlier, on
+the hand-made test parameters, with `cml_latency` raised by hand to 9.5, 13.5 and 17.5 ns in copies of the
 test parameters (D = 4, 4.5 and 5 words), prbs7, ppm_plus and ppm_minus passed, and the sweep
 tracked 330, 330 and 300 ppm.
 
