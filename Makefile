@@ -41,9 +41,11 @@ signoff:
 lane: build
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-plots:
+plots: build
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py $(CORNER)
+	$(PYTHON) benches/plot_bathtub.py build/signoff/lane/spec/model doc/bathtub.png
+	$(PYTHON) benches/plot_training.py benches/logic/params_tt.txt doc/training_tt.png
 
 clean:
 	rm -rf build

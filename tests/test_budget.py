@@ -137,3 +137,27 @@ def test_inl_difference_garbage_raises():
         budget.inl_difference_ps(np.zeros(127), np.zeros(128))
     with pytest.raises(ValueError):
         budget.inl_difference_ps(np.zeros(128), np.full(128, np.nan))
+
+
+def test_bathtub_opening_at_1e_12_is_the_budget_eye_width():
+    offsets = np.linspace(0, 62.5, 62501)
+    ber = budget.bathtub(40.0, 1.32, offsets)
+    open_ps = offsets[ber <= 1e-12]
+    width = (open_ps[-1] - open_ps[0]) / 62.5
+    expected = budget.jitter_budget({"residual_isi": 40.0, "cdr_dither": 0.0, "pi_step": 0.0,
+                                     "pi_inl_difference": 0.0, "dcd": 0.0, "random": 1.32,
+                                     "noise": 0.0}).eye_width_ui
+    assert abs(width - expected) < 1e-3
+
+
+def test_bathtub_is_symmetric_and_half_at_the_edges():
+    offsets = np.array([0.0, 10.0, 52.5, 62.5])
+    ber = budget.bathtub(0.0, 1.0, offsets)
+    assert abs(ber[0] - 0.5) < 1e-9 and abs(ber[3] - 0.5) < 1e-9
+    assert abs(ber[1] - ber[2]) < 1e-18
+
+
+@pytest.mark.parametrize("dj, rj", [(-1.0, 1.0), (10.0, 0.0), (float("nan"), 1.0)])
+def test_bathtub_garbled_input_fails(dj, rj):
+    with pytest.raises(ValueError):
+        budget.bathtub(dj, rj, [1.0, 2.0])

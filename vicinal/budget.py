@@ -2,7 +2,7 @@ import math
 from typing import NamedTuple
 
 import numpy as np
-from scipy.special import erfcinv
+from scipy.special import erfc, erfcinv
 
 UI_PS = 62.5
 CLOCK_PERIOD_PS = 125.0
@@ -138,3 +138,22 @@ def jitter_budget(terms_ps, ui_ps=UI_PS, ber=BER):
     rj = math.sqrt(sum(term.ps ** 2 for term in table if term.kind == "rj"))
     tj = dj + rj_multiplier(ber) * rj
     return Budget(table, dj, rj, tj, 1 - tj / ui_ps)
+
+
+def bathtub(dj_ps, rj_ps, offsets_ps, ui_ps=UI_PS, transition_density=1.0):
+    """Bit error ratio against the sampling instant, from dual-Dirac edges at 0 and one UI.
+
+    Each edge is a pair of Diracs DJ apart blurred by RJ, as in jitter_budget, so the opening
+    at 1e-12 equals its eye width when every bit has an edge (transition_density 1).
+    """
+    dj_ps = _number(dj_ps, "dj_ps")
+    rj_ps = _positive(rj_ps, "rj_ps")
+    ui_ps = _positive(ui_ps, "ui_ps")
+    if not (math.isfinite(dj_ps) and dj_ps >= 0):
+        raise ValueError(f"dj_ps must be finite and not negative, not {dj_ps}")
+    offsets = _values(offsets_ps, "offsets_ps")
+
+    def tail(distance):
+        return 0.5 * erfc(distance / (math.sqrt(2) * rj_ps))
+
+    return transition_density * (tail(offsets - dj_ps / 2) + tail(ui_ps - offsets - dj_ps / 2))

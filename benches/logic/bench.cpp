@@ -221,6 +221,8 @@ class Bench {
         return w;
     }
 
+    bool trace = false;
+
     BringUp bring_up(long limit) {
         BringUp result;
         long faults_before = model_code_faults();
@@ -235,6 +237,8 @@ class Bench {
         };
         for (result.words = 0; result.words < limit; ++result.words) {
             word();
+            if (trace)
+                std::printf("trace %ld %d %d\n", result.words, static_cast<int>(top_->state), data_code());
             if (top_->state == kRun || top_->state == kFail) break;
         }
         watch_ = nullptr;
@@ -379,7 +383,8 @@ int main(int argc, char **argv) {
             chosen = all;
             break;
         }
-        if (std::find(all.begin(), all.end(), name) == all.end()) {
+        // trace prints the state and data code of every word of a PRBS7 bring-up, for the plot
+        if (name != "trace" && std::find(all.begin(), all.end(), name) == all.end()) {
             std::fprintf(stderr, "unknown case %s\n", name.c_str());
             return 2;
         }
@@ -499,6 +504,12 @@ int main(int argc, char **argv) {
                 outcome.figures += " dither_codes=" + std::to_string(payload.code_span);
             }
             report(name, outcome);
+        } else if (name == "trace") {
+            model_transmitter_phase(0.0);
+            bench.trace = true;
+            report(name, link_case(bench, 7, 0, 0, 0, 11));
+            bench.trace = false;
+            model_transmitter_phase(-1.0);
         } else if (name == "train") {
             // the transmitter keeps the bench's own timing, so the codes found here are the ones
             // that a transistor run with the same transmitter and clocks needs
