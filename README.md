@@ -34,38 +34,74 @@ the first stage, the edge decimator and the CML-to-CMOS slices are not built yet
 
 ## Results
 
-Every figure below is from the schematic with the kit's devices, estimated pad capacitance and
-estimated wire loads. None is from the model or an extracted layout yet. A transistor run of
-512 bits proves no low error rate, and ngspice's devices are silent in a transient.
+Every transistor figure is from the schematic with the kit's devices, estimated pad
+capacitance and estimated wire loads (0.18 fF/um of Metal3 on a stated route length for every
+net between blocks). None is from an extracted layout yet. Model figures are from the C++
+model with this corner's fitted parameters, and a rate from the model is an estimate. A
+transistor run of 512 bits proves no low error rate, and ngspice's devices are silent in a
+transient.
 
-The lane figures come from bench `lane` in the `signoff run` of `.ci/run` on a fresh clone.
-Each run counts 512 bits (516 at ss_hot and ff_cold) at the four 4 Gb/s outputs after 100 bits
-of pre-roll.
+Every figure below comes from the `signoff run` in `.ci/run` on a fresh clone of commit
+89ecfda (benches `lane`, `model`, `rl`, `sampler` and `logic`). `doc/datasheet.md` is not
+written yet, so this table is the reference.
 
-| corner | bit errors | eye height at the sampler input | sampling instant from the eye centre | SOA breaches | data code | lane power with its loads |
-|---|---|---|---|---|---|---|
-| tt | 0 | 754 mVppd | 7.6 ps | 0 | 108 | 424 mW |
-| ss_hot | 0 | 756 mVppd | 2.4 ps | 0 | 39 | 390 mW |
-| ss_cold | 0 | 847 mVppd | 1.9 ps | 0 | 106 | 372 mW |
-| ff_cold | 0 | 733 mVppd | 4.2 ps | 5 (pending) | 113 | 460 mW |
+### Model and logic, every corner
 
-The specification's limits are 0 errors, at least 80 mVppd of eye and 0 SOA breaches. The SOA
-count covers ngspice's HBT limits and the bench's own probes of |Vgs| and |Vds| on 412
-thin-oxide devices. The lane power includes the eight next-stage demux cells that load the
-outputs, so it is not the energy figure.
+| corner | boosts | trained data code | eye height (noiseless) | eye width at 1e-12 | DJ | latency, worst of 10 retrains | latency spread | ppm tracked | SJ tolerated |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2, 2 | 38 | 598 mVppd | 0.511 UI | 16.4 ps | 20.37 ns | 0.024 UI | 360 | 0.70 UIpp |
+| ss_hot | 2, 3 | 37 | 604 mVppd | 0.465 UI | 19.3 ps | 20.39 ns | 0.036 UI | 360 | 0.70 UIpp |
+| ss_cold | 1, 4 | 40 | 663 mVppd | 0.508 UI | 16.7 ps | 20.38 ns | 0.057 UI | 360 | 0.70 UIpp |
+| ff_cold | 1, 5 | 45 | 601 mVppd | 0.564 UI | 13.1 ps | 20.36 ns | 0.014 UI | 360 | 0.70 UIpp |
+
+The limits are at least 0.25 UI of eye width, at most 40 ns of latency repeating within one UI
+over at least ten retrains, and, as stretch rows, 300 ppm and 0.2 UIpp. The eye width is a
+model estimate that assumes 1.0 ps rms of RJ plus the integrated noise at the sampler input
+(1.5 to 1.7 mV rms from `.noise`, 0.07 to 0.08 ps through the slew rate), with residual ISI
+from peak distortion (8.4 to 13.6 ps), the dither that the logic bench measures on the model
+(2 to 3 codes), the largest interpolator step, the data-minus-edge INL and DCD added as DJ. The
+latency includes planned delays for the cells not built yet (CML demux to 1 Gb/s 2 ns, CMOS
+1:4 4.5 ns, c2c_clk 0.3 ns), so it stays an estimate until they are benched. `doc/bathtub.png`
+shows the bathtub at tt and at ss_hot, the narrowest corner, and `doc/training_tt.png` the
+state and data code of a PRBS7 bring-up at tt on the model.
+
+### Transistors
+
+Each lane run sends PRBS7 from the bench transmitter through the channel, runs the
+transistor lane on the data and edge codes that the logic trained on that corner's model, and
+counts 512 bits (516 at tt and ff_cold) at the four 4 Gb/s outputs after 37 or 38 bits of
+pre-roll.
+
+| corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | data code | receiver power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 516 | 700 mVppd | 597 mVppd | 14.7 % | 2.6 ps | 4 (pending) | 38 | 286 mW |
+| ss_hot | 0 | 512 | 718 mVppd | 604 mVppd | 15.8 % | 3.3 ps | 4 (pending) | 37 | 264 mW |
+| ss_cold | 0 | 512 | 826 mVppd | 663 mVppd | 19.7 % | 2.0 ps | 0 | 40 | 254 mW |
+| ff_cold | 0 | 516 | 734 mVppd | 601 mVppd | 18.2 % | 3.3 ps | 9 (pending) | 45 | 310 mW |
+
+The limits are 0 errors over at least 500 bits, at least 80 mVppd of eye, at most 20 % between
+the model's eye and the transistors', and 0 SOA breaches. The SOA count covers ngspice's HBT
+limits and the bench's own probes of |Vgs|, |Vgd|, |Vds| and |Vgb| on 460 thin-oxide
+devices, and every breach is at the interpolator's sign switches (pending). The receiver power
+is the lane's own blocks on vcc and vdd, with the termination on its own supply and the
+next-stage loads apart; at tt it is 17.9 pJ/bit, and the energy row waits for the cells not
+built yet. The lane bench took 24 to 40 minutes a corner (ff_cold the slowest), the model
+bench 5, and the whole `.ci/run` 41 minutes on 8 cores.
+
+### Other figures
 
 | figure | value | limit | run | source |
 |---|---|---|---|---|
-| differential return loss, 10 MHz to 8 GHz, worst corner | 11.6 dB (ss_hot) | at least 8 | `benches/rl.sp` | schematic |
+| differential return loss, 10 MHz to 8 GHz, worst corner | 11.52 dB (ss_hot) | at least 8 | bench `rl` | schematic |
+| sampler offset, 8 mismatch samples at tt, 3 sigma about the mean | 10.24 mV (pending) | at most 10 | bench `sampler` | schematic |
+| logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
+| output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
 | interpolator INL, 128 codes, tt | 3.0 deg | at most 15 | `benches/blocks/pi_sweep.py` | schematic |
 
-`doc/eye_tt.png` shows the eye at the sampler input from that run, folded on the data
-clock's rising crossings, and `doc/channel.png` the channel's loss and pulse response.
-
-The figures of the other rows are printed by `signoff run` and listed in `signoff/pending`
-while they are unmet. The lane bench takes 21 to 38 minutes a corner, against the 15 minutes
-that the plan allows. The five SOA breaches at ff_cold are vdd inverters that ring to 1.321 to 1.325 V.
+The rows that are not met stand in `signoff/pending` with their reason, among them the
+interpolator's oxide stress (`soa`, counted by bench `pi_op`), the sampler's offset, energy,
+the cells not built yet and the drawn interpolator.
 
 ## Use
 
