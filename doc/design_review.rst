@@ -123,7 +123,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - Boost code 7 won at every corner and the eye still grew from 6 to 7, so the optimum was not bracketed.
      - margin
      - The boost capacitors were scaled by 1.7. The model chooses both stages' codes by peak distortion, divided by the peak signal because each stage clips.
-     - The model and lane benches print the boost sweep and ``boost_below_top`` at every corner.
+     - The model and lane benches print the boost sweep and ``boost_below_top`` at every corner. The choice was (2, 2), (2, 3), (1, 4) and (1, 5) at tt, ss_hot, ss_cold and ff_cold.
    * - R16
      - The interpolator's reference mirror used 4 um fingers against 5 um in the tails, and at ss_cold the units sat 29 mV above saturation, so a unit's current followed the code.
      - INL when slow
@@ -173,9 +173,9 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The transistor lane's codes came from the bench's own placement, not from the logic.
      - lane not trained
      - The lane bench trains the RTL on the corner's model with the bench's own transmitter timing and runs the lane on the data and edge codes it finds.
-     - Bench ``lane`` prints ``trained_data_code`` and ``sampling_offset_ps`` at every corner.
+     - Bench ``lane`` prints ``trained_data_code`` at every corner: 38, 37, 40 and 45 at tt, ss_hot, ss_cold and ff_cold, with 0 errors in 512 or 516 bits at each.
    * - R26
      - The first lane's placement from separate characterisation decks landed 7.6 ps from the lane's own eye centre at tt.
      - sampling off centre
      - Every characterisation deck is an excerpt of ``rx_lane`` with its own wire loads and next stages.
-     - ``sampling_offset_ps`` and ``eye_height_error_pct`` of the lane at every corner.
+     - ``sampling_offset_ps`` of the lane (2.0 to 3.3 ps at every corner) and ``eye_height_error_pct`` (14.7 to 19.7 %, met at every corner).

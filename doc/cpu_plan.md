@@ -49,24 +49,26 @@ cannot, because they read the peak of each device voltage over the run, and at f
 vdd inverters ring to 1.321 to 1.325 V against the 1.32 V limit. A coarser step can miss such
 a peak and read a breach as met.
 
+## Measured in CI
+
+The figures below are from `.ci/run` on a fresh clone of commit 89ecfda (8 cores, the corners
+run side by side). The whole run took 41 minutes (2474 s), above the 30 minutes aimed at and
+within the 45 allowed.
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lane (characterisation, training, 549 or so bits of transistor lane) | 25.1 min | 24.4 min | 29.2 min | 40.2 min |
+| model (characterisation, training, retrains, ppm and SJ sweeps) | 4.8 min | 5.0 min | 5.3 min | 5.5 min |
+
+The characterisation takes 4.5 to 6 minutes a corner with four decks side by side, so the lane
+transient is 18 to 34 minutes. The rl, sampler (eight samples), logic and reset benches and the
+fault `fault_lock_silence` (29 s) fit beside the lane runs. ff_cold sets the critical path.
+
 ## Operating point
 
-The lane deck's operating point failed in both runs at tt with the blocks of this revision,
-after 17 and 19.5 minutes of gmin stepping, source stepping and the transient operating point,
-with the kit's HBT self-heating limiter reporting NaN. The bench then retries with 1 nS of
-gmin and with a transient operating point in 1 ns steps over 1 us. The transient operating
-point alone failed after 6.7 minutes in a separate run. Every characterisation deck found its
-operating point on the first try. Until the lane's operating point converges, the time of the
-lane transient is not measured with this bench, and a failing lane costs up to about 45
-minutes before it exits.
-
-## Corners
-
-| corner | characterisation, wall clock | lane transient |
-|---|---|---|
-| tt | 3.1 minutes | not measured (operating point failed) |
-| ss_hot, ss_cold, ff_cold | not run with this bench | not run with this bench |
-
-The first lane measured 21 to 38 minutes a corner, with ff_cold the slowest, and its
-transient of 652 bits was most of that time. At about one CPU second a bit, the 549 bits of
-this bench plan at 9 to 10 minutes for the transient at tt.
+The lane's operating point is fragile. A MIM pair on cke (a stand-in for the divider's clock
+input) made it fail at tt with every remedy, and so did the repaired interpolator and the
+low-offset sampler (see the design failures). With the blocks now in use the plain operating
+point converged at tt, ss_hot and ss_cold in about a minute in separate runs, while ff_cold
+needed 40 minutes of bench in all. An operating point that meets a singular matrix, or fails
+outright, is retried with 1 nS of gmin and then with a transient operating point.
