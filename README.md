@@ -86,7 +86,8 @@ devices, and every breach is at the interpolator's sign switches (pending). The 
 is the lane's own blocks on vcc and vdd, with the termination on its own supply and the
 next-stage loads apart; at tt it is 17.9 pJ/bit, and the energy row waits for the cells not
 built yet. The lane bench took 24 to 40 minutes a corner (ff_cold the slowest), the model
-bench 5, and the whole `.ci/run` 41 minutes on 8 cores.
+bench 5, and the whole `.ci/run` 41 minutes on 8 cores. `doc/eye_tt.png` shows the eye at the
+sampler input of the tt run, folded on the data clock's rising crossings.
 
 ### Other figures
 
