@@ -36,7 +36,7 @@ Each CTLE stage is
     H(s) = gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) exp(-s delay)
     out  = limit tanh(y / limit)
 
-where y is the linear output. The rational part is the lead-lag section
+where y is the linear output. The rational part is a lead-lag section
 (wp1/wz) + (1 - wp1/wz) wp1/(s + wp1) followed by the pole wp2, and each one-pole section is
 discretised exactly for an input that is linear between grid points:
 
