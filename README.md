@@ -17,7 +17,7 @@ clock recovery's own phase.
 ```
 bench TX (50 ohm a side, 1 Vppd into 100 ohm, 20 ps edges, 200 fF)
   -> channel (RLGC ladder, 15 dB at 8 GHz)
-  -> rx_term (pad, ESD, 2 x 50 ohm rppd to vcc) -> ctle -> ctle --+
+  -> rx_term (pad, ESD, 2 x 50 ohm rppd to vtt) -> ctle -> ctle --+
        +-> sampler D0 on ck_d rising  -> dmx12 -> d4g0, d4g1
        +-> sampler D1 on ck_d falling -> dmx12 -> d4g2, d4g3
        +-> sampler E0 on ck_e rising  -> dmx12 -> e4g0, e4g1
