@@ -95,7 +95,7 @@ sampler input of the tt run, folded on the data clock's rising crossings.
 |---|---|---|---|---|
 | differential return loss, 10 MHz to 8 GHz, worst corner | 11.52 dB (ss_hot) | at least 8 | bench `rl` | schematic |
 | sampler offset, 8 mismatch samples at tt, 3 sigma about the mean | 10.24 mV (pending) | at most 10 | bench `sampler` | schematic |
-| logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
+| logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic`, `.ci/run` of f9dc6ef | model and RTL |
 | output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
 | interpolator INL, 128 codes, tt | 3.0 deg | at most 15 | `benches/blocks/pi_sweep.py` | schematic |
