@@ -32,11 +32,19 @@ test: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed whole when all are done
 signoff:
+	@mkdir -p build && rm -f build/signoff-*.status build/signoff-*.log
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/signoff-$$name.log; \
+		code=$$(cat build/signoff-$$name.status 2>/dev/null || echo 1); \
+		[ "$$code" = 0 ] || status=$$code; \
+	done; exit $$status
 
 lane: build
 	signoff sim signoff/lane.toml lane --corner $(CORNER)

@@ -141,3 +141,55 @@ def test_aperture_flip():
         characterise.aperture_flip(offsets, -captured)
     with pytest.raises(RuntimeError):
         characterise.aperture_flip(offsets, np.full(offsets.shape, 0.3))
+
+
+def test_split_codes_deals_every_code_once():
+    parts = characterise.split_codes([8, 0, 4, 33, 12, 32], parts=2)
+    assert parts == [[0, 4, 8], [12, 32, 33]]
+    assert characterise.split_codes([0, 4, 8, 12, 16], parts=2) == [[0, 4, 8], [12, 16]]
+    assert sorted(code for part in parts for code in part) == [0, 4, 8, 12, 32, 33]
+    assert characterise.split_codes([5], parts=2) == [[5]]
+
+
+def test_merge_clock_restores_code_order():
+    first = {"clock": {"codes": [0, 8], "rise": [1.0, 3.0], "fall": [11.0, 13.0]}}
+    second = {"clock": {"codes": [4, 12], "rise": [2.0, 4.0], "fall": [12.0, 14.0]}}
+    for results in ([first, second], [second, first]):
+        merged = characterise.merge_clock(results)
+        assert merged["codes"] == [0, 4, 8, 12]
+        assert list(merged["rise"]) == [1.0, 2.0, 3.0, 4.0]
+        assert list(merged["fall"]) == [11.0, 12.0, 13.0, 14.0]
+
+
+def test_merge_clock_refuses_a_code_twice():
+    part = {"clock": {"codes": [0, 4], "rise": [1.0, 2.0], "fall": [3.0, 4.0]}}
+    with pytest.raises(ValueError):
+        characterise.merge_clock([part, part])
+
+
+def test_plain_deck_body_drops_title_includes_and_end():
+    text = ("demux at 4 Gb/s\n.include $ROOT/ip/dmx12_2ma.sp\n.lib models.lib tt\nvcc vcc 0 {vcc}\n"
+            ".control\nprint x\n.endc\n.end\nafter the end\n")
+    body = characterise.plain_deck_body(text)
+    assert body == "vcc vcc 0 {vcc}\n.control\nprint x\n.endc\n"
+
+
+def test_plain_deck_body_refuses_a_deck_without_title_or_control():
+    with pytest.raises(ValueError):
+        characterise.plain_deck_body(".include x.sp\n.control\n.endc\n")
+    with pytest.raises(ValueError):
+        characterise.plain_deck_body("title\nvcc vcc 0 2.5\n.end\n")
+    with pytest.raises(ValueError):
+        characterise.plain_deck_body("")
+
+
+def test_cell_power_reads_each_counted_cell_in_watts():
+    cells = {"demux": {"power_mw": 5.0, "delay_ps": 31.5}}
+    assert characterise.cell_power(cells) == {"dmx12_2ma": pytest.approx(5.0e-3)}
+    assert characterise.cell_power({}) == {}
+
+
+def test_cell_power_refuses_a_dead_or_garbled_figure():
+    for value in (0.0, -5.0, float("nan")):
+        with pytest.raises(ValueError):
+            characterise.cell_power({"demux": {"power_mw": value}})

@@ -1,8 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 
 from vicinal import decks, netlist, opguess, raw, spice, tx, wave
 from vicinal.decks import CLOCK_PERIOD, CLOCK_START, SETTLE, TX_START, UI
-from vicinal.energy import COUNTED
 
 FRONT_END = ["xterm", "xctle1", "xctle2", "xsd0", "xsd1", "xse0", "xse1"]
 CLOCK_PATH = ["xcbdi", "xcbdq", "xcbei", "xcbeq", "xpid", "xcbd", "xsd0", "xsd1", "xdiv1"]
@@ -12,6 +13,15 @@ AC_SWEEP = "dec 20 10e6 40e9"
 STEP_LENGTH = 3.5e-9
 STEP_DT = 1e-12
 STEP_LEAD = 8
+CLOCK_PARTS = 2
+ROOT = Path(__file__).resolve().parent.parent
+
+# the benches of the cells outside the transistor lane: deck, the cells it needs, figures read
+CELL_BENCHES = {
+    "demux": ("benches/demux.sp", ("dmx12_2ma",), ("power_mw", "delay_ps")),
+}
+# the counted cells' power, as bench and figure in mW
+BENCHED_POWER = {"dmx12_2ma": ("demux", "power_mw")}
 # every output measured for its delay follows the rising edge of its cell's clock: the
 # sampler's slave, both dmx12 outputs and the divider's master output qi
 RISING = +1
@@ -254,7 +264,7 @@ def noise_deck(corner, boost):
     return Deck(corner, "noise", "integrated noise at the sampler input", body, read)
 
 
-def clock_deck(corner, codes):
+def clock_deck(corner, codes, name="clock"):
     dwell = 4 * CLOCK_PERIOD
     body, _ = lane_part(corner, CLOCK_PATH, ["smp_p", "smp_n"])
     body += decks.bench_clocks()
@@ -270,7 +280,33 @@ def clock_deck(corner, codes):
         clock = np.real(data["v(xlane.ckd_p)"] - data["v(xlane.ckd_n)"])
         found = clock_crossings(np.real(data["time"]), clock, codes, start, dwell)
         return {"clock": {"codes": list(codes), "rise": found["rise"], "fall": found["fall"]}}
-    return Deck(corner, "clock", "data clock against code", body, read)
+    return Deck(corner, name, "data clock against code", body, read)
+
+
+def split_codes(codes, parts=CLOCK_PARTS):
+    """Codes in runs of neighbours for the clock decks, which run side by side.
+
+    Each deck steps through neighbouring codes, as the logic does, because the phase after a
+    quadrant change settles over more than the dwell, and a longer jump into it reads it
+    differently (1.4 ps at code 96 at tt).
+    """
+    codes = sorted(set(codes))
+    size = -(-len(codes) // parts)
+    return [codes[start:start + size] for start in range(0, len(codes), size)]
+
+
+def merge_clock(results):
+    """One clock table, in code order, from the clock decks' parts."""
+    codes, rise, fall = [], [], []
+    for result in results:
+        part = result["clock"]
+        codes += list(part["codes"])
+        rise += list(part["rise"])
+        fall += list(part["fall"])
+    if len(set(codes)) != len(codes):
+        raise ValueError("a code was measured by two clock decks")
+    order = np.argsort(codes)
+    return {"codes": [int(codes[i]) for i in order], "rise": np.asarray(rise)[order], "fall": np.asarray(fall)[order]}
 
 
 def aperture_deck(corner, offsets, name):
@@ -360,38 +396,77 @@ def delay_deck(corner):
     return Deck(corner, "delays", "clock-to-output delays", body, read)
 
 
-def power_deck(corner, cell):
-    """Supply power of one benched cell at its operating point, its inputs held apart."""
-    ports = netlist.subcircuits(corner.netlist)[cell]["ports"]
-    body = decks.supplies(corner, ports) + "iref ib_src ib 100u\nvib ib_src vcc 0\n"
-    for port in ports:
-        if port in opguess.DATA_PINS:
-            body += f"vin_{port} {port} vcc {-0.2 + opguess.DATA_PINS[port]}\n"
-        elif opguess.is_clock_input(cell, port):
-            body += f"vin_{port} {port} vcc {decks.CLOCK_MIDDLE + opguess.CLOCK_PINS[port]}\n"
-    body += decks.call("xdut", cell, ports)
-    body += ".control\nset num_threads=1\nop\nlet power = -(i(vvcc) * v(vcc) + i(vvdd) * v(vdd_supply))\nprint power\n.endc\n"
-
-    def read(folder, log):
-        found = spice.measures(log)
-        if "power" not in found:
-            raise RuntimeError(f"no power printed for {cell}")
-        return found["power"]
-    return Deck(corner, f"power_{cell}", f"supply power of {cell}", body, read)
-
-
-def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WORKERS):
+def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WORKERS, cell_benches=False):
     """Every block measurement at the corner, its decks run side by side.
 
     The decks are built one after another, because building one runs the operating points
-    that its guesses come from and those are shared.
+    that its guesses come from and those are shared. With cell_benches, the cells outside the
+    transistor lane are run on their own benches too, for their power and delays.
     """
-    jobs = [Aperture(corner), clock_deck(corner, list(codes)), step_deck(corner, boost), ac_deck(corner),
+    parts = split_codes(codes)
+    clocks = [clock_deck(corner, part, "clock" if index == 0 else f"clock{index}") for index, part in enumerate(parts)]
+    jobs = [Aperture(corner), *clocks, step_deck(corner, boost), ac_deck(corner),
             dc_deck(corner, boost), noise_deck(corner, boost), delay_deck(corner)]
-    cells = [cell for cell in COUNTED if cell in netlist.subcircuits(corner.netlist)] if corner.name == "tt" else []
-    jobs += [power_deck(corner, cell) for cell in cells]
+    benches = benched_cells(corner) if cell_benches else {}
+    jobs += [CellBench(corner, ROOT / path, figures) for path, _, figures in benches.values()]
     results = spice.run_all(jobs, workers)
-    measured = {"corner": corner.name, "power": dict(zip(cells, results[len(results) - len(cells):]))}
-    for result in results[:len(results) - len(cells)]:
-        measured.update(result)
+    measured = {"corner": corner.name, "cells": dict(zip(benches, results[len(results) - len(benches):]))}
+    for result in results[:len(results) - len(benches)]:
+        if "clock" not in result:
+            measured.update(result)
+    measured["clock"] = merge_clock([result for result in results if isinstance(result, dict) and "clock" in result])
+    measured["power"] = cell_power(measured["cells"])
     return measured
+
+
+def benched_cells(corner):
+    """The cell benches whose cells are all in this run's netlist."""
+    present = netlist.subcircuits(corner.netlist)
+    return {name: entry for name, entry in CELL_BENCHES.items() if all(cell in present for cell in entry[1])}
+
+
+def cell_power(cells):
+    """Power of each counted cell in watts, from the figures of its bench."""
+    power = {}
+    for cell, (bench, figure) in BENCHED_POWER.items():
+        if bench in cells:
+            value = float(cells[bench][figure]) * 1e-3
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"{bench} bench gave {figure} = {cells[bench][figure]}")
+            power[cell] = value
+    return power
+
+def plain_deck_body(text):
+    """A plain bench deck without its title line, its own includes and its .end, as signoff runs it."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise ValueError("a plain deck starts with its title line")
+    body = []
+    for line in lines[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word in (".include", ".inc", ".lib"):
+            continue
+        if word == ".end":
+            break
+        body.append(line)
+    if not any(line.split() and line.split()[0].lower() == ".control" for line in body):
+        raise ValueError("the deck has no .control section, so it prints no figures")
+    return "\n".join(body) + "\n"
+
+
+class CellBench:
+    """A cell's own plain bench, run inside this corner's folder for the figures it prints."""
+
+    def __init__(self, corner, path, figures):
+        self.corner, self.path, self.figures = corner, Path(path), tuple(figures)
+        self.name = f"bench_{self.path.stem}"
+        self.folder = corner.folder / self.name
+
+    def __call__(self):
+        body = plain_deck_body(self.path.read_text())
+        text = f"* {self.path.stem} bench\n{self.corner.header}{self.corner.netlist}{body}.end\n"
+        found = spice.measures(spice.run(text, self.folder, self.name))
+        missing = [name for name in self.figures if name not in found]
+        if missing:
+            raise RuntimeError(f"{self.path.name} printed no {', '.join(missing)}")
+        return {name: found[name] for name in self.figures}

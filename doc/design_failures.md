@@ -220,3 +220,24 @@ The div2 block deck with its real loads (four dmx12, the next divider and 36 fF 
 no operating point at ss_hot with gmin, the transient operating point, the sparse solver or a
 supply ramp, so the 4 GHz edges and duty there are not measured. At tt the 4 GHz swing is
 576 mVppd with 50.0 % duty and 88.3 degrees of quadrature.
+
+## Tail current of the 2 mA demux
+
+The first 2 mA demux cell took four reference units in each tail with 750 ohm loads and drew
+2.29 mA at tt (5.72 mW), because the tails sit at 0.69 V of Vds against the reference
+diode's 0.44 V and carry 9 % more. The tails are now 3.56 units (w=8.9u) with 790 ohm loads,
+for 2.01 mA and 0.30 V of swing.
+
+## Operating point of the demux bench
+
+After that resize the bench's operating point failed at tt in gmin stepping, source stepping
+and the transient operating point, with three cells of undecided latches in the deck. Every
+latch of the cell under test and of its two loads now gets a decided nodeset, and every corner
+converges.
+
+## Demux bench that passed on a failed run
+
+A transient that had aborted still printed `bit_errors = 0`, because the control loops ran on
+vectors that did not exist. A flag made before the run now stays 0 unless the supply measure
+and the resampled waveforms exist at full length, and the deck prints 999 errors otherwise.
+A cut-short run, a dead clock and swapped data (72 errors) were tried on copies of the deck.
