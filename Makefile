@@ -21,10 +21,12 @@ setup:
 		$(SUDO) apt-get update -qq && $(SUDO) apt-get install -y -qq $$missing; \
 	fi
 
-# the model library and the logic bench, which the model and lane benches call at every corner
+# the model library and the logic bench, which the model and lane benches call at every corner,
+# and the interpolator's layout, whose extracted netlist every lane run simulates
 build: setup
 	$(MAKE) -C model
 	$(MAKE) -C benches/logic build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pi.py
 
 test: build
 	$(MAKE) pytest signoff

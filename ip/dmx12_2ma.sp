@@ -8,10 +8,10 @@ xmref ib ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1 ; 100 uA unit, knee near 
 
 * estimated routes
 * the q0 latches sit in one row and the q1 latches in the next, with the clock trunk between them
-cwckp ck_p vss 16f ; clock trunk to five latches, 90 um
-cwckn ck_n vss 16f ; clock trunk to five latches, 90 um
-cwdp d_p vss 5f ; data to the first q0 and q1 latches, 30 um
-cwdn d_n vss 5f ; data to the first q0 and q1 latches, 30 um
+cwckp ck_p vss 16f ; wire, 90 um of clock trunk to five latches
+cwckn ck_n vss 16f ; wire, 90 um of clock trunk to five latches
+cwdp d_p vss 5f ; wire, 30 um of data to the first q0 and q1 latches
+cwdn d_n vss 5f ; wire, 30 um of data to the first q0 and q1 latches
 
 * q0 first latch, tracks while ck is high
 xrap vcc a_n vss rppd w=1u l=2.78u ; 790 ohm, 0.3 V swing at 0.38 mA

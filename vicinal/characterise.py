@@ -19,9 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # the benches of the cells outside the transistor lane: deck, the cells it needs, figures read
 CELL_BENCHES = {
     "demux": ("benches/demux.sp", ("dmx12_2ma",), ("power_mw", "delay_ps")),
+    "slice": ("benches/slice.sp", ("c2c_clk", "c2c_slice"),
+              ("clk_power_mw", "slice_power_mw", "delay_ps", "ck1g_delay_ps", "ck250_delay_ps", "latency_ns")),
 }
 # the counted cells' power, as bench and figure in mW
-BENCHED_POWER = {"dmx12_2ma": ("demux", "power_mw")}
+BENCHED_POWER = {"dmx12_2ma": ("demux", "power_mw"), "c2c_clk": ("slice", "clk_power_mw"),
+                 "c2c_slice": ("slice", "slice_power_mw")}
 # every output measured for its delay follows the rising edge of its cell's clock: the
 # sampler's slave, both dmx12 outputs and the divider's master output qi
 RISING = +1

@@ -241,3 +241,32 @@ A transient that had aborted still printed `bit_errors = 0`, because the control
 vectors that did not exist. A flag made before the run now stays 0 unless the supply measure
 and the resampled waveforms exist at full length, and the deck prints 999 errors otherwise.
 A cut-short run, a dead clock and swapped data (72 errors) were tried on copies of the deck.
+
+## Slow CML-to-CMOS clock path
+
+An 8 kohm input divider and a 120 uA comparator tail in c2c_clk gave 447 ps from the CML
+crossing to ck1g at tt, and with the divide-by-4 on the rising edge the load edge sat only
+about 280 ps ahead of the next shift. A 2 kohm divider and a 240 uA tail brought the delay
+to 297 ps, and the counter now moves on the falling edge of ck1g, as the shift registers do.
+
+## Slice flip-flops over the oxide limit
+
+At ff_cold vdd is 1.26 V, which leaves 60 mV below the 1.32 V limit, and clock kicks on
+storage nodes took several flip-flop styles over it. Pass-gate flip-flops with one inverter
+of clock skew counted 280 breaches (up to 1.361 V). Static six-NAND flip-flops counted 882
+(up to 1.51 V), because the inner nodes of the series stacks were kicked below ground. Latches
+with always-on keepers counted 206 and fought the pass gates, with 24 bit errors at tt and a
+divide-by-6 counter at ss_cold. Logic at 0.2 um length counted 147 (1.368 V). The cells now
+use minimum, equal-width pass gates fed by balanced clock splitters (an inverter and an
+always-on pass gate from one node, so both phases switch together), soft load-clock edges
+and a weak private inverter into the counter's first stage, and count no breach at any
+corner. The worst figure is 1.318 V at ff_cold, so any change to these flip-flops needs an
+ff_cold run.
+
+## Slice clock splitter and reset release
+
+A weak single-stage splitter input gave 300 ps clock edges and 3 bit errors at ss_hot, and a
+buffer ahead of the splitter fixed it. Releasing rst_n while the counter's masters opened
+kicked a master node to 1.33 V, so reset is now released while the masters hold. In the
+bench, initial conditions set on buffer outputs fought their drivers and made 1.33 V
+start-up spikes; they are now set on storage nodes only.
