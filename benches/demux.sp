@@ -1,6 +1,7 @@
-dmx12_2ma at 4 Gb/s with a 2 GHz clock, PRBS7 from a dmx12 output, next stages on both outputs
+dmx12_2ma at 4 Gb/s with a 2 GHz clock, PRBS7 from a dmx12 output, next stages on both outputs and slices behind them
 
 .include $ROOT/ip/dmx12_2ma.sp
+.include $ROOT/ip/c2c_slice.sp
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -68,6 +69,13 @@ cw0p q0_p vss 27f ; 2 Gb/s route to the next cell, 150 um
 cw0n q0_n vss 27f ; 2 Gb/s route to the next cell, 150 um
 cw1p q1_p vss 27f ; 2 Gb/s route to the next cell, 150 um
 cw1n q1_n vss 27f ; 2 Gb/s route to the next cell, 150 um
+
+* the load cells drive CML-to-CMOS slices, as the second rank does, their clocks held low
+vdd vdd_supply 0 {vdd}
+xslice0a l0a_p l0a_n vss vss s0a0 s0a1 s0a2 s0a3 vcc vdd_supply vss c2c_slice
+xslice0b l0b_p l0b_n vss vss s0b0 s0b1 s0b2 s0b3 vcc vdd_supply vss c2c_slice
+xslice1a l1a_p l1a_n vss vss s1a0 s1a1 s1a2 s1a3 vcc vdd_supply vss c2c_slice
+xslice1b l1b_p l1b_n vss vss s1b0 s1b1 s1b2 s1b3 vcc vdd_supply vss c2c_slice
 
 * every latch starts decided, because Newton's method from zero fails on the balanced states
 .nodeset v(xdut.a_p)={vcc} v(xdut.a_n)={vcc-0.3} v(xdut.b_p)={vcc} v(xdut.b_n)={vcc-0.3} v(q0_p)={vcc} v(q0_n)={vcc-0.3}

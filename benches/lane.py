@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from vicinal import (bits, budget, decks, energy, eye, modelbench, netlist, opguess, params, pda, placement, prbs,
-                     probes, raw, spice, wave)
+                     probes, raw, slip, spice, wave)
 from vicinal.characterise import characterise, settling_time
-from vicinal.decks import CLOCK_START, TX_START, UI
+from vicinal.decks import CLOCK_PERIOD, CLOCK_START, TX_START, UI
 
 COUNTED_BITS = 512
 CODES = tuple(range(0, 128, 4))
@@ -23,6 +23,28 @@ NEXT_STAGES = 8
 # the sampler's offset is benched apart, so the model's 1e-12 figures take the specification's bound
 SAMPLER_OFFSET = 10e-3
 MODEL_CASES = ["train", "retrains", "ppm_sweep", "sj_sweep"]
+# Corners whose lane operating point goes from a failed plain newton straight to source
+# stepping. At ff_cold gmin stepping ran for over half an hour without converging and source
+# stepping converged in under two minutes; at tt gmin stepping converged in under two minutes
+# and source stepping had not after nine.
+SOURCE_STEPPING = ("ff_cold",)
+
+# slip run, in bits unless named otherwise
+EDGE_STRETCH = 84
+GUARD = 12
+EDGE_EARLY = 16
+EDGE_LATE = 48
+ROTATION = 64
+ROTATION_STEP = 4
+# The logic moves the codes at most once a word cycle (8 ns). The run steps every 1 ns to keep
+# the rotation short, which is still four times the 250 ps in which the data and edge clocks
+# settle within 0.5 ps of their new phase after a step at tt.
+STEP_SPACING = 1e-9
+AFTER_BITS = 132
+# a missing or extra edge moves an interval by half a 4 GHz period or more, a 4-code step by 4 ps
+CLOCK_TOLERANCE = UI / 2
+SLIP_CLOCKS = (("c4i", "xlane.c4i", 4 * UI), ("c4q", "xlane.c4q", 4 * UI), ("ck2g", "ck2g", 8 * UI),
+               ("ck1g", "ck1g", 16 * UI))
 
 
 def pre_roll(measured):
@@ -41,16 +63,22 @@ def place(measured, boost):
     return code, error
 
 
-def lane_deck(corner, sent, boosts, code):
+def lane_deck(corner, sent, boosts, code, schedules=None, name="lane", extra_saves=()):
     edge_code = (code + 32) % 128
     ports = corner.ports("rx_lane")
     body = corner.channel + corner.lane + decks.supplies(corner, list(ports) + ["vnext"]) + decks.bench_clocks()
     body += ".option warn=1 maxwarns=20\n"
+    if corner.name in SOURCE_STEPPING:
+        body += ".option gminsteps=0\n"
     body += decks.transmitter(corner, sent)
     body += "xch tx_p tx_n pad_p pad_n 0 channel\n"
     body += decks.call("xlane", "rx_lane", ports)
     body += decks.bias([port for port in ports if port.startswith("ib_")])
-    body += decks.code_sources("d", code, corner.vdd) + decks.code_sources("e", edge_code, corner.vdd)
+    if schedules is None:
+        body += decks.code_sources("d", code, corner.vdd) + decks.code_sources("e", edge_code, corner.vdd)
+    else:
+        body += decks.code_schedule("d", schedules[0], corner.vdd) + decks.code_schedule("e", schedules[1], corner.vdd)
+        code, edge_code = schedules[0][0][1], schedules[1][0][1]
     body += decks.boost_sources(1, boosts[0], corner.vdd) + decks.boost_sources(2, boosts[1], corner.vdd)
     levels = {**decks.code_levels("d", code), **decks.code_levels("e", edge_code),
               **decks.boost_levels(1, boosts[0]), **decks.boost_levels(2, boosts[1])}
@@ -58,8 +86,8 @@ def lane_deck(corner, sent, boosts, code):
     # next-stage demux cells as the real load of every 4 Gb/s output, on a supply of their own
     outputs = [f"d4g{index}" for index in range(4)] + [f"e4g{index}" for index in range(4)]
     body += decks.bias([f"ibn{index}" for index in range(NEXT_STAGES)], supply="vnext")
-    for index, name in enumerate(outputs):
-        body += (f"xnext{index} {name}_p {name}_n ck2g_p ck2g_n n{index}a_p n{index}a_n "
+    for index, output in enumerate(outputs):
+        body += (f"xnext{index} {output}_p {output}_n ck2g_p ck2g_n n{index}a_p n{index}a_n "
                  f"n{index}b_p n{index}b_n ibn{index} vnext 0 dmx12\n")
     body += opguess.nodesets(corner, body, levels)
 
@@ -67,21 +95,22 @@ def lane_deck(corner, sent, boosts, code):
     saves = ["v(xlane.smp_p)", "v(xlane.smp_n)", "v(xlane.ckd_p)", "v(xlane.ckd_n)", "i(vvcc)", "i(vvdd)"]
     if "vtt" in ports:
         saves.append("i(vvtt)")
-    saves += [f"v({name}_{side})" for name in outputs[:4] + ["ck2g"] for side in "pn"]
+    saves += [f"v({output}_{side})" for output in outputs[:4] + ["ck2g"] for side in "pn"]
+    saves += [vector for vector in extra_saves if vector not in saves]
     stop = TX_START + len(sent) * UI
     text = ".control\nset num_threads=1\nset filetype=binary\n"
     text += "save " + " ".join(sorted(set(saves + [f"v({node})" for node in probes.nodes(devices)]))) + "\n"
     text += f"tran 1p {stop:.4e} 0 2p\n"
     text += probes.probe_lines(devices)
-    text += "write lane.raw " + " ".join(saves) + "\n.endc\n"
+    text += f"write {name}.raw " + " ".join(saves) + "\n.endc\n"
     return body + text, devices
 
 
-def lane_run(corner, sent, boosts, code):
-    body, devices = lane_deck(corner, sent, boosts, code)
-    folder = corner.folder / "lane"
-    log = opguess.simulate(corner, "receiver lane, pads to the 4 Gb/s outputs", body, folder, "lane")
-    return raw.read_raw(folder / "lane.raw"), log, devices
+def lane_run(corner, sent, boosts, code, schedules=None, name="lane", extra_saves=()):
+    body, devices = lane_deck(corner, sent, boosts, code, schedules, name, extra_saves)
+    folder = corner.folder / name
+    log = opguess.simulate(corner, "receiver lane, pads to the 4 Gb/s outputs", body, folder, name)
+    return raw.read_raw(folder / f"{name}.raw"), log, devices
 
 
 def decide_outputs(data, start, stop):
@@ -143,7 +172,9 @@ def characterisation_figures(measured):
     report("aperture_offset_ps", measured["aperture"], 1e12)
     report("noise_rms_mv", measured["noise_rms"], 1e3, 3)
     for cell, delay in measured["delays"].items():
-        report(f"{cell}_delay_ps", delay, 1e12)
+        report(f"{cell}_ps" if cell.endswith("latency") else f"{cell}_delay_ps", delay, 1e12)
+    for cell, power in measured["power"].items():
+        report(f"{cell}_power_mw", power, 1e3, 3)
     report("channel_settling_ps", settling_time(measured["channel"]["step"], measured["channel"]["dt"]), 1e12, 0)
 
 
@@ -198,6 +229,101 @@ def lane_figures(corner, measured, model, code):
             print(f"energy_pj_per_bit not printed: {error.args[0]}", file=sys.stderr)
         else:
             report("energy_pj_per_bit", energy.energy_per_bit(total), 1e12)
+
+
+def slip_schedules(code, begin):
+    """Data and edge code steps of the slip run and the times at which its parts begin.
+
+    The edge code sits at data + 32 through the pre-roll, early and then late for a stretch
+    each, back at + 32 for one step spacing, and then both codes turn together by ROTATION.
+    """
+    times = {"early": begin, "late": begin + EDGE_STRETCH * UI}
+    times["centred"] = times["late"] + EDGE_STRETCH * UI
+    times["rotation"] = times["centred"] + STEP_SPACING
+    steps = ROTATION // ROTATION_STEP
+    times["settled"] = times["rotation"] + steps * STEP_SPACING
+    data = [(0.0, code)]
+    edge = [(0.0, (code + 32) % 128), (times["early"], (code + EDGE_EARLY) % 128),
+            (times["late"], (code + EDGE_LATE) % 128), (times["centred"], (code + 32) % 128)]
+    for step in range(steps):
+        moved = code + (step + 1) * ROTATION_STEP
+        data.append((times["rotation"] + step * STEP_SPACING, moved % 128))
+        edge.append((times["rotation"] + step * STEP_SPACING, (moved + 32) % 128))
+    return data, edge, times
+
+
+def differential(data, node):
+    return data[f"v({node}_p)"] - data[f"v({node}_n)"]
+
+
+def slip_figures(corner, measured, model, code):
+    """Edge outputs at early and late edge codes, then a one-bit word slip by turning both interpolators."""
+    ahead, _ = pre_roll(measured)
+    direction = slip.code_direction(measured["clock"]["rise"], CLOCK_PERIOD)
+    data_codes, edge_codes, times = slip_schedules(code, TX_START + ahead * UI)
+    sent = prbs.prbs7(math.ceil((times["settled"] + AFTER_BITS * UI - TX_START) / UI))
+    saves = [f"v({node}_{side})" for node in [f"e4g{index}" for index in range(4)] + ["ck1g", "xlane.c4i", "xlane.c4q",
+                                                                                         "xlane.cke"] for side in "pn"]
+    data, log, devices = lane_run(corner, sent, (model["boost1"], model["boost2"]), code, (data_codes, edge_codes),
+                                  "slip", saves)
+    print(f"pre_roll_bits = {ahead}")
+    print(f"slip_run_bits = {len(sent)}")
+    print(f"code_direction = {direction}")
+    report("rotation_step_spacing_ns", STEP_SPACING, 1e9)
+    slip_report(data, log, devices, times, sent[:127], direction)
+
+
+def slip_report(data, log, devices, times, period, direction):
+    """Figures of one slip run from its record and log."""
+    data = {name: np.real(values) for name, values in data.items()}
+    time_axis = data["time"]
+    stop = time_axis[-1]
+    first = times["early"] + GUARD * UI
+    clock_start = divider_start(data)
+    if clock_start > first:
+        raise RuntimeError(f"the dividers settle at {clock_start * 1e9:.2f} ns, after the first counted word")
+
+    # one word at every edge of ck2g from the first counted one, numbered from 0
+    instants = slip.decision_instants(time_axis, differential(data, "ck2g"), first, stop)
+    outputs = slip.port_streams(time_axis, [differential(data, f"d4g{index}") for index in range(4)], instants)
+    edges = slip.port_streams(time_axis, [differential(data, f"e4g{index}") for index in range(4)], instants)
+    before = slip.window(instants, first, times["rotation"])
+    after = slip.window(instants, times["settled"], stop)
+    shift, offset, (errors_before, counted_before), (errors_after, counted_after) = slip.slip(outputs, before, after,
+                                                                                             period)
+    expected = direction * ROTATION // slip.CODES_PER_BIT
+
+    stretches = [(times["early"] + GUARD * UI, times["late"], EDGE_EARLY),
+                 (times["late"] + GUARD * UI, times["centred"], EDGE_LATE)]
+    halves = dict(zip(("early", "late"), slip.edge_errors(edges, instants, stretches, period, offset, direction)))
+    for half, (_, counted) in halves.items():
+        if counted < 64:
+            raise RuntimeError(f"only {counted} edge bits counted at the {half} setting")
+
+    glitches = {name: slip.clock_glitches(time_axis, differential(data, node), clock_period, first, stop,
+                                          CLOCK_TOLERANCE)
+                for name, node, clock_period in SLIP_CLOCKS}
+    soa = probes.soa_count(log, spice.measures(log), devices)
+
+    report("divider_start_ns", clock_start, 1e9)
+    print(f"thin_oxide_devices_probed = {len(devices)}")
+    for half, (errors, counted) in halves.items():
+        print(f"edge_{half}_bit_errors = {errors}")
+        print(f"edge_{half}_bits_counted = {counted}")
+    print(f"edge_bit_errors = {sum(errors for errors, _ in halves.values())}")
+    print(f"edge_bits_counted = {sum(counted for _, counted in halves.values())}")
+    print(f"data_bit_errors_before_slip = {errors_before}")
+    print(f"data_bits_counted_before_slip = {counted_before}")
+    print(f"data_bit_errors_after_slip = {errors_after}")
+    print(f"data_bits_counted_after_slip = {counted_after}")
+    print(f"slip_bits_expected = {expected}")
+    print(f"slip_bits = {shift}")
+    print(f"slip_errors = {errors_before + errors_after + int(shift != expected)}")
+    print(f"slip_bits_counted = {counted_before + counted_after}")
+    for name, wrong in glitches.items():
+        print(f"clock_glitches_{name} = {wrong}")
+    print(f"clock_glitches = {sum(glitches.values())}")
+    print(f"soa_warnings = {soa}")
 
 
 def choose_boost(measured):
@@ -268,12 +394,17 @@ def model_figures(measured, model):
 
 def main():
     parser = argparse.ArgumentParser(description="block characterisation and the transistor lane")
-    parser.add_argument("--bench", choices=("lane", "model"), default="lane")
+    parser.add_argument("--bench", choices=("lane", "model", "slip"), default="lane")
+    parser.add_argument("--workers", type=int, default=spice.WORKERS, help="characterisation decks run at once")
     args = parser.parse_args()
     started = time.time()
     corner = decks.Corner.from_signoff()
+    if args.bench == "slip" and corner.name != "tt":
+        raise RuntimeError(f"the slip bench runs at tt only, not at {corner.name}")
 
-    measured = characterise(corner, CHARACTERISED_BOOST, CODES)
+    # the cells outside the transistor lane give the model its latency terms, and the lane its energy at tt
+    cell_benches = args.bench == "model" or (args.bench == "lane" and corner.name == "tt")
+    measured = characterise(corner, CHARACTERISED_BOOST, CODES, args.workers, cell_benches)
     placed, placement_error = place(measured, CHARACTERISED_BOOST)
     print(f"placed_data_code = {placed}")
     report("placement_error_ps", placement_error, 1e12)
@@ -283,6 +414,8 @@ def main():
     model = model_step(corner, measured, MODEL_CASES if args.bench == "model" else ["train"])
     if args.bench == "model":
         model_figures(measured, model)
+    elif args.bench == "slip":
+        slip_figures(corner, measured, model, model["code"])
     else:
         lane_figures(corner, measured, model, model["code"])
     report("run_minutes", (time.time() - started) / 60)

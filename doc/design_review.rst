@@ -5,7 +5,8 @@ The plan of the lane was reviewed before design work began, by reading and hand 
 against the specification, the plan and the kit's model cards. A second reading of the plan
 added two cases (R10 and R11). The first transistor lane was then read with short
 single-block runs, and the plan for the logic and the model was worked through with a
-word-by-word model of the loop (R12 to R26). Each finding below states the failing case, its severity, the
+word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
+demux stage and the runs that join them added R27 to R30. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -25,7 +26,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - blocks the lane
      - One ``c2c_clk`` cell makes ``ck1g`` and a reset divide-by-4 ``ck250`` for every slice
        and the logic. The model draws the dividers' start states at random for each retrain.
-     - The model's retrains draw the divider and divide-by-4 states at random (``retrains`` at every corner). The ``slice`` bench is not built yet (pending ``cmos_slice`` and ``c2c_clk``).
+     - The model's retrains draw the divider and divide-by-4 states at random (``retrains`` at every corner). Bench ``slice`` runs two slices on one ``c2c_clk`` from different start states and counts every bit against the four it must group, at every corner (rows ``cmos_slice`` and ``cmos_slice_bits``); the expected grouping shifted by one bit gave 26 errors in 72 at tt.
    * - R2
      - The model's eye subtracted noise and offset while the transistor eye is noiseless, so a
        100 mV transistor eye became a 62 mV model eye, 38 % off.
@@ -80,7 +81,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
        fault passed.
      - fault not caught
      - The planted slip is an rppd with w and l swapped (about 1.4 kohm a leg).
-     - Not built yet: the fault entry on ``return_loss`` (pending ``fault_rppd_swapped``).
+     - Fault ``fault_rppd_swapped`` (``tests/faults/rppd_swapped.patch``, about 1.8 kohm a leg) must fail ``return_loss``; a hand run of the patched copy gave 0.49 to 0.68 dB at the four corners against 8.
    * - R9
      - The plan gave 9.7 dB of return loss for 200 fF with rppd 15 % high, a figure that
        belongs to 250 fF.
@@ -96,7 +97,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The data bits that flank each kept edge are to be tabulated and checked in one joint
        demux, decimator and slice run, and the lane is to run with the edge code early and
        then late, counting wrong ``e4g`` bits as errors.
-     - Not built yet: pending ``edge_pairing`` and ``lane_edge_outputs``.
+     - Bench ``pairing`` runs the demux cells, the decimator, ``c2c_clk`` and six slices on one 16 Gb/s PRBS7 with the lane's bit-to-stream mapping and counts kept edges off their place in the table of ``doc/edge_pairing.md`` (row ``edge_pairing`` at tt and ss_hot); a copy with the edges one 1 GHz period early gave 14 errors in 32. Bench ``slip`` counts wrong ``e4g`` bits with the edge code 16 codes early and then late (row ``edge_outputs`` at tt); exchanging ``e4g0`` and ``e4g2`` in the recorded case of ``tests/test_slip.py`` gives 26 and 10 errors in 72.
    * - R11
      - LOCKED needs a phase code that stays within a few codes, but at 300 ppm the code moves
        2.46 codes a word, so ACQUIRE times out while the loop tracks. A ppm trial that locks
@@ -128,12 +129,12 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The interpolator's reference mirror used 4 um fingers against 5 um in the tails, and at ss_cold the units sat 29 mV above saturation, so a unit's current followed the code.
      - INL when slow
      - Fingers matched at 5 um and the units given headroom in the repaired interpolator, which is not in the lane yet (R12). The tails still ran 1.66 mA there, because the reference is in weak inversion.
-     - ``benches/blocks/pi_sweep.py`` at tt, ss_cold and ff_cold on the repaired design (INL 4.4, 8.0 and 3.2 degrees); pending ``pi_oxide``.
+     - A hand sweep at tt, ss_cold and ff_cold on the repaired design (INL 4.4, 8.0 and 3.2 degrees); pending ``pi_oxide``. Bench ``pi`` measures the design in use at every corner on the extracted layout.
    * - R17
      - The lane power counted the transmitter's current through the termination and the eight next-stage loads.
      - energy row misread
      - The termination has its own supply pin ``vtt``, and the next-stage loads their own supply. The lane prints ``receiver_power_mw`` from its own blocks. The energy figure waits for the benched cells.
-     - ``tests/test_energy.py``; ``receiver_power_mw`` at every corner; the energy row stays pending until the cells are built.
+     - ``tests/test_energy.py``; ``receiver_power_mw`` at every corner; at tt the lane bench runs the ``demux``, ``decim`` and ``slice`` benches and prints ``energy_pj_per_bit`` from the lane plus twelve ``dmx12_2ma``, one ``decim``, one ``c2c_clk`` and eighteen ``c2c_slice``.
    * - R18
      - div2's 0.6 mA followers drive 10 to 12 clock bases, which might eat into the demux timing at ss_hot.
      - timing margin
@@ -163,7 +164,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - With binary boost capacitors a fault on a smaller one is re-equalised by another code.
      - fault not caught
      - The planted fault is to take the largest capacitor, which the chosen codes use.
-     - Not built yet: pending ``fault_ctle_cap``.
+     - Not built: the chosen boosts (2, 2) at tt and (2, 3) at ss_hot leave the largest capacitor unused, so the fault as planned cannot fail ``eye_width`` at every corner (pending ``fault_ctle_cap``).
    * - R24
      - A latency summed from fixed delays and word counts spreads by 0 or a whole word, so the repeat row could not fail.
      - row cannot fail
@@ -179,3 +180,24 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - sampling off centre
      - Every characterisation deck is an excerpt of ``rx_lane`` with its own wire loads and next stages.
      - ``sampling_offset_ps`` of the lane (2.0 to 3.3 ps at every corner) and ``eye_height_error_pct`` (14.7 to 19.7 %, met at every corner).
+   * - R27
+     - A hand sweep of the interpolator read 8.4 and 11.4 degrees for the step after code 32 at tt and ss_cold, three and four codes' worth, where the jitter budget counted one code. The first code of a quadrant settles over about eight periods, because only the 12 uA keeper moves the idle side.
+     - eye width optimistic
+     - Bench ``pi`` settles each code before it is read (5.4 and 7.3 degrees settled on the schematic). The step is not brought within two codes: the lane's characterisation measures the codes on both sides of each quadrant change one at a time, held ten periods, so the model's phase table and its ``jitter_pi_step_ps`` carry the measured step.
+     - Bench ``pi`` prints ``largest_step_deg`` and ``inl_difference_deg`` at every corner on the extracted layout; the ``model`` bench prints ``jitter_pi_step_ps``.
+   * - R28
+     - The lane with the extracted interpolator spent over half an hour of its 60 minutes at ff_cold in gmin stepping, and at tt with the schematic one data code (39) found no operating point with any remedy.
+     - lane does not run
+     - At ff_cold the lane deck turns gmin stepping off, so a failed plain Newton goes to source stepping (under two minutes there; at tt gmin stepping is the faster), and every deck tries source stepping as its first remedy.
+     - Bench ``lane`` at every corner and ``slip`` at tt; the design failures keep the remedies tried.
+   * - R29
+     - The interpolator's unit inverters were sized for a static code, but the logic steps the codes every word: turning both interpolators 64 codes counted 143 thin-oxide breaches against 4 with the codes held.
+     - overstress
+     - None yet; it joins the interpolator's repair (R12).
+     - Bench ``slip`` prints ``soa_warnings``; pending ``pi_oxide``.
+   * - R30
+     - The lane leaves the 1 GHz clock only 3 to 25 ps ahead of the change of the kept edge streams at the decimator.
+     - kept edges lost
+     - Each decimator input passes an RC of about 95 ps, so the data change well after the clock.
+     - Bench ``decim`` at every corner, and copies of it with the input change moved (errors from 68 ps ahead of the clock at tt).
+

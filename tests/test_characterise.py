@@ -115,6 +115,23 @@ def test_clock_crossings_per_code():
     assert np.allclose(found["fall"], (expected + 0.45 * PERIOD) % PERIOD, atol=0.05e-12)
 
 
+def test_clock_crossings_read_the_end_of_a_long_dwell():
+    codes = [31, 32, 33]
+    start, dwell = 1e-9, 10 * PERIOD
+    time_axis = np.arange(0.0, start + len(codes) * dwell, 0.25e-12)
+    phase = np.full_like(time_axis, codes[0] * PERIOD / 128)
+    for index in range(1, len(codes)):
+        begin = start + index * dwell
+        phase[time_axis >= begin] = codes[index] * PERIOD / 128
+        # each code still lags by up to 3 ps over the first eight periods after its step
+        settling = (time_axis >= begin) & (time_axis < begin + 8 * PERIOD)
+        phase[settling] += 3e-12 * (1 - (time_axis[settling] - begin) / (8 * PERIOD))
+    clock = np.sin(2 * np.pi * (time_axis - 130e-12 - phase) / PERIOD)
+    found = characterise.clock_crossings(time_axis, clock, codes, start, dwell, reference=100e-12)
+    expected = np.array([(30e-12 + code * PERIOD / 128) % PERIOD for code in codes])
+    assert np.allclose(found["rise"], expected, atol=0.05e-12)
+
+
 def test_clock_crossings_fail_on_a_stopped_clock():
     codes = [0, 4]
     time_axis = np.arange(0.0, 3e-9, 1e-12)
@@ -161,10 +178,19 @@ def test_merge_clock_restores_code_order():
         assert list(merged["fall"]) == [11.0, 12.0, 13.0, 14.0]
 
 
-def test_merge_clock_refuses_a_code_twice():
-    part = {"clock": {"codes": [0, 4], "rise": [1.0, 2.0], "fall": [3.0, 4.0]}}
+def test_merge_clock_takes_the_later_reading_of_a_code():
+    grid = {"clock": {"codes": [0, 4], "rise": [1.0, 2.0], "fall": [3.0, 4.0]}}
+    settled = {"clock": {"codes": [0, 1], "rise": [1.5, 1.7], "fall": [3.5, 3.7]}}
+    merged = characterise.merge_clock([grid, settled])
+    assert merged["codes"] == [0, 1, 4]
+    assert list(merged["rise"]) == [1.5, 1.7, 2.0]
+    assert list(characterise.merge_clock([settled, grid])["rise"]) == [1.0, 1.7, 2.0]
+
+
+def test_merge_clock_refuses_a_garbled_part():
+    part = {"clock": {"codes": [0, 4], "rise": [1.0], "fall": [3.0, 4.0]}}
     with pytest.raises(ValueError):
-        characterise.merge_clock([part, part])
+        characterise.merge_clock([part])
 
 
 def test_plain_deck_body_drops_title_includes_and_end():
@@ -193,3 +219,22 @@ def test_cell_power_refuses_a_dead_or_garbled_figure():
     for value in (0.0, -5.0, float("nan")):
         with pytest.raises(ValueError):
             characterise.cell_power({"demux": {"power_mw": value}})
+
+
+def test_cell_latencies_from_the_cell_benches():
+    delays = {"sampler": 5e-12, "dmx12": 11e-12, "div2": 25e-12}
+    cells = {"demux": {"delay_ps": 30.0}, "slice": {"latency_ns": 4.4, "ck250_delay_ps": 560.0}}
+    terms = characterise.cell_latencies(delays, cells)
+    # 125 + 250 + 500 ps of waiting, half periods of the 4, 2 and 1 GHz clocks
+    assert terms["cml_latency"] == pytest.approx(5e-12 + 11e-12 + 60e-12 + 875e-12)
+    assert terms["cmos_latency"] == pytest.approx(4.4e-9)
+    assert terms["c2c_clk"] == pytest.approx(560e-12)
+    assert characterise.cell_latencies(delays, {"demux": {"delay_ps": 30.0}}) == {}
+
+
+def test_cell_latencies_refuse_a_garbled_figure():
+    delays = {"sampler": 5e-12, "dmx12": 11e-12}
+    with pytest.raises(ValueError):
+        characterise.cell_latencies(delays, {"slice": {"latency_ns": -1.0, "ck250_delay_ps": 560.0}})
+    with pytest.raises(ValueError):
+        characterise.cell_latencies(delays, {"slice": {"latency_ns": float("nan"), "ck250_delay_ps": 560.0}})

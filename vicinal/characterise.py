@@ -14,16 +14,22 @@ STEP_LENGTH = 3.5e-9
 STEP_DT = 1e-12
 STEP_LEAD = 8
 CLOCK_PARTS = 2
+# codes on both sides of each quadrant change, held long enough to settle: after a change the
+# idle side moves only through its keeper, so the first code of a quadrant still drifts after
+# four periods, and the largest step of the interpolator lies there
+BOUNDARY_CODES = (127, 0, 1, 31, 32, 33, 63, 64, 65, 95, 96, 97)
+BOUNDARY_PERIODS = 10
 ROOT = Path(__file__).resolve().parent.parent
 
 # the benches of the cells outside the transistor lane: deck, the cells it needs, figures read
 CELL_BENCHES = {
     "demux": ("benches/demux.sp", ("dmx12_2ma",), ("power_mw", "delay_ps")),
+    "decim": ("benches/decim.sp", ("decim", "c2c_slice"), ("power_mw", "delay_ps")),
     "slice": ("benches/slice.sp", ("c2c_clk", "c2c_slice"),
               ("clk_power_mw", "slice_power_mw", "delay_ps", "ck1g_delay_ps", "ck250_delay_ps", "latency_ns")),
 }
 # the counted cells' power, as bench and figure in mW
-BENCHED_POWER = {"dmx12_2ma": ("demux", "power_mw"), "c2c_clk": ("slice", "clk_power_mw"),
+BENCHED_POWER = {"dmx12_2ma": ("demux", "power_mw"), "decim": ("decim", "power_mw"), "c2c_clk": ("slice", "clk_power_mw"),
                  "c2c_slice": ("slice", "slice_power_mw")}
 # every output measured for its delay follows the rising edge of its cell's clock: the
 # sampler's slave, both dmx12 outputs and the divider's master output qi
@@ -106,13 +112,13 @@ def dc_transfer(vectors):
 
 def clock_crossings(time_axis, clock, codes, start, dwell, reference=CLOCK_START):
     """Rising and falling crossings of the data clock after the reference, 0 to T, for each code
-    held dwell seconds from start, from the settled half of each dwell."""
+    held dwell seconds from start, from the last two periods of each dwell."""
     found = {}
     for direction, name in ((+1, "rise"), (-1, "fall")):
         crossings = wave.crossings(time_axis, clock, 0.0, direction)
         delays = []
         for index, code in enumerate(codes):
-            begin = start + index * dwell + dwell / 2
+            begin = start + (index + 1) * dwell - 2 * CLOCK_PERIOD
             # the code lines start to move 20 ps ahead of each step
             settled = crossings[(crossings > begin) & (crossings < start + (index + 1) * dwell - 20e-12)]
             if not 1 <= len(settled) <= 3:
@@ -267,8 +273,8 @@ def noise_deck(corner, boost):
     return Deck(corner, "noise", "integrated noise at the sampler input", body, read)
 
 
-def clock_deck(corner, codes, name="clock"):
-    dwell = 4 * CLOCK_PERIOD
+def clock_deck(corner, codes, name="clock", periods=4):
+    dwell = periods * CLOCK_PERIOD
     body, _ = lane_part(corner, CLOCK_PATH, ["smp_p", "smp_n"])
     body += decks.bench_clocks()
     body += "vsmp_p smp_sp vcc -0.1\nvsmp_n smp_sn vcc -0.2\nrsmp_p smp_sp smp_p 50\nrsmp_n smp_sn smp_n 50\n"
@@ -291,7 +297,8 @@ def split_codes(codes, parts=CLOCK_PARTS):
 
     Each deck steps through neighbouring codes, as the logic does, because the phase after a
     quadrant change settles over more than the dwell, and a longer jump into it reads it
-    differently (1.4 ps at code 96 at tt).
+    differently (1.4 ps at code 96 at tt, and up to 5.5 ps at the first code measured in a
+    quadrant at ss_hot).
     """
     codes = sorted(set(codes))
     size = -(-len(codes) // parts)
@@ -299,17 +306,18 @@ def split_codes(codes, parts=CLOCK_PARTS):
 
 
 def merge_clock(results):
-    """One clock table, in code order, from the clock decks' parts."""
-    codes, rise, fall = [], [], []
+    """One clock table, in code order, from the clock decks' parts. A code measured by more than
+    one deck takes the later deck's reading, so the settled boundary deck goes last."""
+    table = {}
     for result in results:
         part = result["clock"]
-        codes += list(part["codes"])
-        rise += list(part["rise"])
-        fall += list(part["fall"])
-    if len(set(codes)) != len(codes):
-        raise ValueError("a code was measured by two clock decks")
-    order = np.argsort(codes)
-    return {"codes": [int(codes[i]) for i in order], "rise": np.asarray(rise)[order], "fall": np.asarray(fall)[order]}
+        if not len(part["codes"]) == len(part["rise"]) == len(part["fall"]):
+            raise ValueError("a clock deck gave a different number of codes and crossings")
+        for code, rise, fall in zip(part["codes"], part["rise"], part["fall"]):
+            table[int(code)] = (float(rise), float(fall))
+    codes = sorted(table)
+    return {"codes": codes, "rise": np.array([table[code][0] for code in codes]),
+            "fall": np.array([table[code][1] for code in codes])}
 
 
 def aperture_deck(corner, offsets, name):
@@ -400,7 +408,8 @@ def delay_deck(corner):
 
 
 def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WORKERS, cell_benches=False):
-    """Every block measurement at the corner, its decks run side by side.
+    """Every block measurement at the corner, its decks run side by side. The data clock is
+    measured at the codes given and, one code at a time, across every quadrant change.
 
     The decks are built one after another, because building one runs the operating points
     that its guesses come from and those are shared. With cell_benches, the cells outside the
@@ -408,6 +417,7 @@ def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WOR
     """
     parts = split_codes(codes)
     clocks = [clock_deck(corner, part, "clock" if index == 0 else f"clock{index}") for index, part in enumerate(parts)]
+    clocks.append(clock_deck(corner, list(BOUNDARY_CODES), "clock_boundaries", BOUNDARY_PERIODS))
     jobs = [Aperture(corner), *clocks, step_deck(corner, boost), ac_deck(corner),
             dc_deck(corner, boost), noise_deck(corner, boost), delay_deck(corner)]
     benches = benched_cells(corner) if cell_benches else {}
@@ -419,6 +429,7 @@ def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WOR
             measured.update(result)
     measured["clock"] = merge_clock([result for result in results if isinstance(result, dict) and "clock" in result])
     measured["power"] = cell_power(measured["cells"])
+    measured["delays"].update(cell_latencies(measured["delays"], measured["cells"]))
     return measured
 
 
@@ -426,6 +437,28 @@ def benched_cells(corner):
     """The cell benches whose cells are all in this run's netlist."""
     present = netlist.subcircuits(corner.netlist)
     return {name: entry for name, entry in CELL_BENCHES.items() if all(cell in present for cell in entry[1])}
+
+
+def cell_latencies(delays, cells):
+    """Latency terms from the measured cells, for those whose benches ran.
+
+    A bit waits in the CML tree for its partner at each 1:2 stage, up to half a period of that
+    stage's clock (4, 2 and 1 GHz), on top of the sampler, the first dmx12 and two 2 mA cells.
+    The slice's own latency runs from the group's first bit at its input to the latest q, and
+    the clock path to ck250 is the c2c_clk's from the 1 GHz CML crossing.
+    """
+    terms = {}
+    if "demux" in cells and "slice" in cells:
+        collection = sum(CLOCK_PERIOD * 2 ** stage / 2 for stage in (1, 2, 3))
+        terms["cml_latency"] = (delays["sampler"] + delays["dmx12"] + 2 * float(cells["demux"]["delay_ps"]) * 1e-12
+                                + collection)
+    if "slice" in cells:
+        terms["cmos_latency"] = float(cells["slice"]["latency_ns"]) * 1e-9
+        terms["c2c_clk"] = float(cells["slice"]["ck250_delay_ps"]) * 1e-12
+    for name, value in terms.items():
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"latency term {name} = {value} s from the cell benches")
+    return terms
 
 
 def cell_power(cells):

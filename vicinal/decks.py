@@ -238,3 +238,34 @@ def call(name, cell, ports, rename=None):
     """An instance line that joins each port to the net of the same name (vss to ground)."""
     rename = dict({"vss": "0"}, **(rename or {}))
     return f"{name} " + " ".join(rename.get(port, port) for port in ports) + f" {cell}\n"
+
+
+def code_schedule(prefix, steps, vdd, edge=20e-12):
+    """PWL logic levels that hold each code of steps [(time, code), ...] from its time on.
+
+    Every line that changes at a step ramps over edge seconds, ending at the step's time, so
+    the units of one step switch together as the logic drives them. The first code holds from 0.
+    """
+    steps = [(float(time), code) for time, code in steps]
+    if not steps:
+        raise ValueError("a code schedule needs at least one step")
+    times = [time for time, _ in steps]
+    if times[0] < 0 or any(later - earlier < edge for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"schedule times must start at 0 or later and lie at least {edge:g} s apart")
+    if len(steps) > 1 and times[1] < edge:
+        raise ValueError("the first change must leave room for its edge")
+    levels = [code_levels(prefix, code) for _, code in steps]
+    text = ""
+    for node in levels[0]:
+        points = [(0.0, levels[0][node])]
+        for index in range(1, len(steps)):
+            if levels[index][node] != levels[index - 1][node]:
+                points.append((times[index] - edge, levels[index - 1][node]))
+                points.append((times[index], levels[index][node]))
+        if len(points) == 1:
+            text += f"vl_{node} {node}_src 0 {vdd if points[0][1] else 0}\n"
+        else:
+            pwl = " ".join(f"{time:.6e} {vdd if level else 0}" for time, level in points)
+            text += f"vl_{node} {node}_src 0 pwl({pwl})\n"
+        text += f"rl_{node} {node}_src {node} 1k\n"
+    return text

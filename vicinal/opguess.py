@@ -10,7 +10,7 @@ from vicinal.decks import CLOCK_MIDDLE, call, supplies
 # goes to NaN in the first newton steps. Which remedy works differs from deck to deck, so each
 # deck is tried with the plain solver, then with 1 nS of gmin (far below any current that
 # matters here), then with an operating point found by a 1 us transient in 1 ns steps.
-REMEDIES = ["", ".option gmin=1e-9\n", ".control\noptran 0 0 0 1n 1u 0\n.endc\n"]
+REMEDIES = ["", ".option gminsteps=0\n", ".option gmin=1e-9\n", ".control\noptran 0 0 0 1n 1u 0\n.endc\n"]
 
 # input pins of each leaf block and the level each one is held at for the block's own
 # operating point; other pins are outputs, supplies or the bias input

@@ -28,9 +28,13 @@ bench 8 GHz I and Q -> clkbuf x 2 -> pi (data) -> clkbuf -> ck_d -> div2 -> div2
 
 The transistor lane (`ip/rx_lane.sp`) runs from the pads to the eight 4 Gb/s outputs. The
 logic (`rtl/`) and the receiver model (`model/`) close the clock recovery loop on the model,
-and the transistor lane runs on the codes that the logic finds there. The CML demux tree past
-the first stage, the edge decimator and the CML-to-CMOS slices are not built yet (see
-`signoff/pending`).
+and the transistor lane runs on the codes that the logic finds there. Past the first demux
+stage, the data reach 1 Gb/s through twelve 2 mA demux cells (`dmx12_2ma`), two of the four
+edge streams are kept by the decimator (`decim`), and eighteen CML-to-CMOS slices
+(`c2c_slice`) on one clock cell (`c2c_clk`) give 64 data bits and 8 kept edges at 250 MHz.
+These cells have their own benches and a joint run for the edge pairing
+(`doc/edge_pairing.md`), and are not part of the transistor lane. The interpolator is drawn
+(`layout/pi.py`, `doc/pi_layout.png`), and every lane run simulates its extracted netlist.
 
 ## Results
 
@@ -116,27 +120,32 @@ pending list.
 | command | what it does |
 |---|---|
 | `make setup` | installs the Python packages, and Verilator, Icarus and g++ from Debian where missing |
-| `make build` | builds the model library and the logic bench |
+| `make build` | builds the model library, the logic bench and the interpolator's GDS (`build/gds/pi.gds`, with KLayout) |
 | `make lane` | runs the lane bench at tt through `signoff sim` (`CORNER=ss_cold` for another corner) |
 | `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
 
 Any bench runs by hand with `signoff sim signoff/lane.toml BENCH --corner C`, so hand runs and
 CI share one corner header. `.ci/run` runs `make test` (which sets up what it uses) and prints
-the pending list and the time of each bench.
+the pending list and the time of each bench. The two configurations, `signoff/lane.toml`
+(kind models, every row of the specification) and `signoff/pi.toml` (kind analog, the drawn
+interpolator with DRC, LVS and extraction), run side by side.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `rx_lane.sp`, the lane top with its wire loads |
+| `layout/` | the interpolator's layout script and its picture |
 | `rtl/` | the logic in SystemVerilog (`doc/logic.md`) |
 | `model/` | the receiver model in C++: the lane model with its DPI face, and the IBIS-AMI receiver with its `.ami`, `.ibs` and pyibis-ami configurator (`doc/model.md`) |
-| `benches/lane.py` | the `lane` and `model` benches: characterisation, the model's parameters, training, the transistor run |
+| `benches/lane.py` | the `lane`, `model` and `slip` benches: characterisation, the model's parameters, training, the transistor runs |
+| `benches/pi.py`, `benches/pairing.py` | the interpolator over its 128 codes, and the joint run of the demux cells, decimator and slices |
+| `benches/demux.sp`, `benches/decim.sp`, `benches/slice.sp` | the 2 mA demux cell, the decimator, and two slices on one clock cell |
 | `benches/logic/`, `benches/reset/` | the Verilator bench around the model, and the Icarus reset test |
 | `benches/rl.sp`, `benches/sampler.sp`, `benches/pi_op.py` | return loss, sampler offset, and the interpolator's operating points |
 | `benches/blocks/` | the blocks' own benches, run by hand while designing |
-| `benches/parts/channel.sp` | the channel, a bench part |
+| `benches/parts/` | the channel, a bench part, and the generators of the decimator's and slices' decks |
 | `vicinal/` | deck building, characterisation and measurement code, the model's analysis (fits, peak distortion, timing budget, parameter file) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
@@ -148,7 +157,7 @@ Both benches are one script, `benches/lane.py`, with every block as a cell. At e
 first characterises the blocks in decks cut from `rx_lane` with their own wire loads and next
 stages, run side by side: the channel's step at the CTLE input, the front end's AC response
 for every boost code, each CTLE stage's DC transfer, the data clock's crossings for every
-fourth interpolator code, the sampler's aperture, the integrated noise at the sampler input
+fourth interpolator code and for each code next to a quadrant change, the sampler's aperture, the integrated noise at the sampler input
 and the cells' clock-to-output delays. `vicinal/params.py` fits each CTLE stage and code with
 one zero, two poles and a delay, takes each stage's large-signal limit from its DC transfer,
 and writes the model's parameter file. The boosts are chosen by peak distortion

@@ -168,7 +168,7 @@ under 0.25 V rather than print it.
 | `lane`, `model` | never run from this configuration |
 | sampler offset with mismatch | the locked row draws mismatch at tt only, so the crossed runs are nominal |
 | the longer block decks listed under Benches and limits | only the shortest deck of each block was run |
-| `benches/blocks/pi_sweep.py` | not the shortest interpolator bench |
+| the interpolator's hand sweep of 128 codes (since replaced by bench `pi`) | not the shortest interpolator bench |
 
 ## Sampler used in these runs
 

@@ -270,3 +270,99 @@ buffer ahead of the splitter fixed it. Releasing rst_n while the counter's maste
 kicked a master node to 1.33 V, so reset is now released while the masters hold. In the
 bench, initial conditions set on buffer outputs fought their drivers and made 1.33 V
 start-up spikes; they are now set on storage nodes only.
+
+## Interpolator codes read before they settled
+
+The first code of a quadrant was still moving 0.3 degrees a period after eight periods,
+because only the 12 uA keeper moves the idle side. A hand sweep that held each code for a few
+periods read 8.4 and 11.4 degrees for the step from code 32 to 33 at tt and ss_cold, where the
+settled steps are 5.4 and 7.3 degrees. The bench `pi` now starts each run at a quadrant's first
+code and settles seven periods at a quadrant's first code, three at the next and one
+elsewhere. The lane's characterisation measures the codes on both sides of each quadrant
+change one code at a time, held ten periods, so the model's phase table and its jitter budget
+carry the settled step. A deck that reached code 96 by a jump of eight codes instead of four
+read its phase 1.4 ps differently at tt, and grid decks that left the quadrant-change codes to
+the settled deck read the first grid code of each quadrant up to 5.5 ps off at ss_hot, which
+cut the model's eye width from 0.465 to 0.264 UI. Each clock deck now steps through
+neighbouring codes with the quadrant changes included, and the settled deck's readings
+replace the grid's at the codes they share.
+Stepping down through a boundary (32 to 31) takes about three periods to act, and the phase
+first moves about 4 degrees the wrong way, most likely through the minimum inverters that
+drive the sign switches; this was seen and not measured further.
+
+## Interpolator mismatch runs that had not warmed up
+
+At the operating point, mismatched pairs split their current unevenly, and self-heating then
+drifts the phase with a time constant of about 5 ns (131.6 to 125.0 degrees over 8 ns in one
+sample). Starting the code sweep 1.25 ns and 5 ns after the operating point gave one or two
+false monotonic violations at the joins of the sweep's parts and 32.7 and 29.4 degrees of INL
+on one seed. A mismatch sample now runs as one part after 15 ns, with no violation.
+
+## Interpolator mismatch
+
+Bench `pi` gives 13.2 and 23.1 degrees of INL on two mismatch seeds at tt against 15. The
+kit's mismatch library draws the emitter area of every npn13G2 with a 10 % sigma whatever its
+Nx, about 2.5 mV of Vbe a device. The 200 fF across the input buffers' 267 ohm loads shrinks
+the 8 GHz clock to a 0.22 Vppd near-triangle, while duty errors and offsets keep their full
+gain, so 1.2 ps of duty error in the clock buffer became 7 ps at the core input on one seed
+(1.3 ps with 54 fF in a diagnostic copy). The core pairs see a slope of 3.5 mV/ps, so 1 mV of
+offset moves an axis by about 0.8 degrees, and the four axes move independently. With HBT
+mismatch alone, INL was 16.1 to 20.6 degrees with every HBT drawn, 7.1 to 12.3 with the clock
+buffers nominal and 5.5 to 8.7 with the core pairs alone. Larger devices do not lower the
+simulated figure, because the kit's spread does not shrink with Nx; a steeper core input
+(less filtering) or a trim would. The earlier hand run with the kit's mismatch libraries gave
+22.7 and 26.2 degrees.
+
+## Decimator hold time
+
+With no input delay, the lane leaves the 1 GHz clock only 3 ps (ss_hot) to 25 ps (ff_cold)
+ahead of the change of e4g0 and e4g1. Active input buffers as the delay needed thick-oxide
+tails, because their emitters sit near 1.7 V at ff_cold, and with those tails the operating
+point did not converge. Every decimator input now passes a passive RC (2.8 kohm rppd and
+20 fF cmim, about 95 ps with the 300 ohm source), which costs no current. An RC of 2 kohm
+passed with the data 40 ps ahead of the clock at tt but gave 13 errors at 58 ps.
+
+## Decimator bench loads and start
+
+With dmx12_2ma inputs as the decimator's load, the transient stopped at 10.2 ns (time step too
+small) at ss_hot and ff_cold, so real c2c_slice inputs load it now. One version of the bench
+printed no errors after an operating point that failed at ss_cold. Its supplies now ramp up
+from zero with initial conditions, and a bit counts as an error unless its comparison runs and
+agrees. The joint pairing deck's operating point had not converged after 10 minutes of
+stepping and uses the same ramp.
+
+## Drawing the interpolator
+
+The first full layout stretched the strips and bars of each multi-finger device by its total
+width instead of the finger width, so the gate and drain bars of the tails and switches ended
+about 115 um from their devices, and LVS counted 213 NMOS against 139. The strap onto the hold
+capacitor's top plate overlapped it by 0.54 by 1.04 um, which the deck reads as TopMetal1
+narrower than 1.64 um (TM1.a), and the inner Metal2 pads of the via stacks were below the
+0.144 um2 minimum area (M2.d). Each Nx=2 core device is drawn as two of the kit's npn13G2
+cells, which LVS merges back into one.
+
+## Lane operating point with the drawn interpolator
+
+With the extracted interpolator, the lane's operating point at ff_cold failed dynamic gmin
+stepping and then spent over half an hour in true gmin stepping, so the bench ran out of its
+60 minutes. A transient operating point failed at once (the HBT temperature limiter took NaN).
+Initial conditions on every guessed node converged in two minutes but left slow nodes (the
+CTLE switch nodes behind their MIM capacitors, the self-heating) away from their true levels
+for nanoseconds, and probes read up to 0.22 V more in the first 50 ps. Initial conditions on
+the latch nodes alone did not converge within seven minutes of gmin stepping. Turning gmin
+stepping off, so that a failed plain Newton goes straight to source stepping, found the true
+operating point in under two minutes at ff_cold, but at tt source stepping had not converged
+after nine minutes where gmin stepping takes under two. The lane deck therefore turns gmin
+stepping off at ff_cold only, and every deck tries source stepping as its first remedy after
+a failed operating point. Earlier, at tt with the schematic interpolator, the lane's operating
+point failed with every remedy then in use at data code 39 and converged at 38.
+
+## Interpolator oxide stress while its codes move
+
+With both interpolators turning 64 codes in steps of 4, the lane at tt counted 143 thin-oxide
+breaches against 4 with the codes held, all in the interpolators. The sign switches reach
+1.53 V (|Vds| of xm3 in the edge interpolator) and 1.50 V of |Vgd|, the unit inverters
+overshoot their rails by 0.13 to 0.15 V (|Vds| of 1.32 to 1.35 V), and the unit switches that
+they drive reach 1.33 V of |Vgb|. The minimum inverters were sized for a static code, while
+the logic steps the codes once a word cycle. A run with 60 ps code edges, to tell edge rate
+from the circuit, found no operating point.
