@@ -402,6 +402,8 @@ def main():
     if args.bench == "slip" and corner.name != "tt":
         raise RuntimeError(f"the slip bench runs at tt only, not at {corner.name}")
 
+    if args.bench == "model":
+        spice.NICENESS = 10
     # the cells outside the transistor lane give the model its latency terms, and the lane its energy at tt
     cell_benches = args.bench == "model" or (args.bench == "lane" and corner.name == "tt")
     measured = characterise(corner, CHARACTERISED_BOOST, CODES, args.workers, cell_benches)

@@ -8,6 +8,9 @@ sys.path.insert(0, str(ROOT))
 
 from vicinal import pairing, prbs, raw, spice, wave
 
+# off the critical path of a whole run, so the lane runs take the cores first
+spice.NICENESS = 10
+
 WINDOW = 250e-12
 RAMP = 30e-12
 WINDOWS = 124
@@ -20,7 +23,8 @@ EDGE_SHIFT = 0
 
 # times after each 4 GHz i rising crossing (at k x 250 ps) at which the streams behind the 4 GHz q
 # clock and behind the inverted i clock change, and the 2 and 1 GHz clocks cross, as the first
-# dmx12 and the divider chain give them at each corner
+# dmx12 and the divider chain give them at each corner, read from the deck benches/parts/pairing_timing.sp
+# run by hand at that corner; they must be read again when div2 or dmx12 changes
 PHASES = {
     "tt": (76.6e-12, 137.4e-12, 26.9e-12, 62.1e-12),
     "ss_hot": (78.9e-12, 139.5e-12, 32.9e-12, 75.6e-12),

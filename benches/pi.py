@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT))
 from vicinal import decks, netlist, opguess, phase, picode, probes, raw, spice, wave
 from vicinal.decks import CLOCK_PERIOD
 
+# off the critical path of a whole run, so the lane runs take the cores first
+spice.NICENESS = 10
+
 PARTS = 4
 START = 1.25e-9
 # with the kit's mismatch models each pair splits its current unevenly at the operating point,

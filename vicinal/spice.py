@@ -7,6 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 WORKERS = 4
+# scheduling priority of every ngspice run of this process: the benches off the CI's critical
+# path raise it, so that the lane runs get the cores first
+NICENESS = 0
 
 
 class SpiceError(RuntimeError):
@@ -44,7 +47,8 @@ def run(deck_text, folder, name="deck", timeout=3600):
     log = folder / f"{name}.log"
     try:
         result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, env=env,
+            ["nice", "-n", str(NICENESS), "ngspice", "-b", deck.name] if NICENESS else ["ngspice", "-b", deck.name],
+            cwd=folder, env=env,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{deck}: ngspice timed out after {timeout} s") from error

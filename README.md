@@ -34,7 +34,9 @@ edge streams are kept by the decimator (`decim`), and eighteen CML-to-CMOS slice
 (`c2c_slice`) on one clock cell (`c2c_clk`) give 64 data bits and 8 kept edges at 250 MHz.
 These cells have their own benches and a joint run for the edge pairing
 (`doc/edge_pairing.md`), and are not part of the transistor lane. The interpolator is drawn
-(`layout/pi.py`, `doc/pi_layout.png`), and every lane run simulates its extracted netlist.
+(`layout/pi.py`, `doc/pi_layout.png`) and judged extracted in `signoff/pi.toml`, while the lane
+configuration still simulates it as a schematic, because the extracted lane does not fit a
+whole run's time at ff_cold (`prbs_extracted` in `signoff/pending`).
 
 ## Results
 
@@ -172,4 +174,13 @@ decided at every edge of the 2 GHz clock `ck2g` that the next demux stage captur
 interleaved in the order d4g0, d4g2, d4g1, d4g3, and compared with the sent pattern at its
 best cyclic offset. The model's eye is evaluated at the lane's own sampling instants for the
 comparison row. Every large deck gets its initial guesses from each block's own operating
-point (`doc/design_failures.md` says why).
+point, and at ff_cold the lane deck goes from a failed Newton step straight to source stepping
+(`doc/design_failures.md` says why). At tt the lane bench also runs the `demux`, `decim` and
+`slice` decks for the energy row, and the model bench runs them at every corner for the
+latency terms.
+
+The `slip` bench (tt only) runs the same lane on codes that change during the run: the edge
+code 16 codes early and then 16 codes late, counting wrong `e4g` bits, and then both
+interpolators turned 64 codes in steps of 4, one step a nanosecond (the logic steps at most
+once a word, so the run compresses time). It shows every data stream moved by exactly one bit,
+with no error outside the slip and no missing or extra edge of the 4, 2 and 1 GHz clocks.

@@ -14,19 +14,19 @@ four processes at a time. Each deck loads its blocks as the lane does, through a
 | run | what it simulates | seconds at tt |
 |---|---|---|
 | block operating points | each leaf block once for each code it is used with, one after another | 5 |
-| clock | data clock path, 32 codes held 500 ps each after 2 ns, 18 ns | 160 |
+| clock, clock1 | data clock path, 16 codes each held 500 ps after 2 ns, 10 ns each | 90 each |
+| clock_boundaries | the same, the 12 codes beside the quadrant changes held 1.25 ns each, 17 ns | 150 |
 | step | channel, rx_term, both CTLE stages and four clocked samplers, 4.2 ns | 19 |
 | ctle_ac | the same front end, ac at each of the 8 boost codes | 24 |
 | ctle_dc | the same front end, one dc sweep of 61 points | 5 |
 | noise | the same front end, .noise on the sparse solver | 3 |
 | delays | sampler, dmx12 and two dividers with their lane loads, 6.1 ns | 27 |
 | aperture | 17 samplers, then 19 samplers around the flip, 2.06 ns each | 75 |
-| characterisation, CPU | | 318 (5.3 minutes) |
-| characterisation, wall clock with four workers | | 166 (2.8 minutes) |
+| demux, decim, slice | the cells' own decks, at tt for the lane bench and at every corner for the model bench | 120, 50, 60 |
 
-The figures above were read from one characterisation at tt on a shared machine. The clock
-deck is the longest of the parallel decks, so the characterisation ends about 2.5 minutes after
-the operating points.
+The clock and aperture figures were read from one characterisation at tt on a shared machine
+before the cell decks were added; the cell decks' figures are their own benches' run times.
+The settled deck at the quadrant changes is the longest of the parallel decks.
 
 ## Lane transient
 

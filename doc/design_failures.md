@@ -357,6 +357,13 @@ stepping off at ff_cold only, and every deck tries source stepping as its first 
 a failed operating point. Earlier, at tt with the schematic interpolator, the lane's operating
 point failed with every remedy then in use at data code 39 and converged at 38.
 
+With the operating point found, the extracted lane still ran its transient for over 36 minutes
+at ff_cold against 31 with the schematic interpolator, because extraction splits every
+multi-finger MOS (280 thin-oxide devices in each interpolator against 173) and the model
+evaluation dominates the run. With its characterisation that passes the 45 minutes of a whole
+run, so the lane configuration keeps the schematic interpolator, and the extracted lane
+stands as a hand run (pending `prbs_extracted`). At tt it gave 0 errors in 516 bits.
+
 ## Interpolator oxide stress while its codes move
 
 With both interpolators turning 64 codes in steps of 4, the lane at tt counted 143 thin-oxide
