@@ -34,12 +34,15 @@ test: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed whole when all are done
+# the configurations run side by side, each into its own log, printed whole when all are done;
+# the lane configuration takes twelve bench slots, so that its short benches do not queue behind
+# the four long lane runs
 signoff:
 	@mkdir -p build && rm -f build/signoff-*.status build/signoff-*.log
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+		( signoff run $$( [ $$name = lane ] && echo -j 12 ) $$config > build/signoff-$$name.log 2>&1; \
+		  echo $$? > build/signoff-$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -137,9 +137,12 @@ class Part:
 def main():
     argparse.ArgumentParser(description="interpolator phase, INL and steps over all 128 codes").parse_args()
     corner = decks.Corner.from_signoff()
-    missing = [cell for cell in ("pi", "clkbuf") if cell not in netlist.subcircuits(corner.netlist)]
-    if missing:
-        raise KeyError(f"the netlist holds no {', '.join(missing)}")
+    # the drawn interpolator's own configuration lists it alone, and its clock buffers, which are
+    # not drawn, come from their schematic as bench parts
+    if "clkbuf" not in netlist.subcircuits(corner.netlist):
+        corner.netlist += (ROOT / "ip" / "clkbuf.sp").read_text()
+    if "pi" not in netlist.subcircuits(corner.netlist):
+        raise KeyError("the netlist holds no pi")
 
     if os.environ.get("SIGNOFF_SEED"):
         parts = [Part(corner, 0, part_codes(0, 1), MISMATCH_START)]

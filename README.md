@@ -141,7 +141,7 @@ interpolator with DRC, LVS and extraction), run side by side.
 | `layout/` | the interpolator's layout script and its picture |
 | `rtl/` | the logic in SystemVerilog (`doc/logic.md`) |
 | `model/` | the receiver model in C++: the lane model with its DPI face, and the IBIS-AMI receiver with its `.ami`, `.ibs` and pyibis-ami configurator (`doc/model.md`) |
-| `benches/lane.py` | the `lane`, `model` and `slip` benches: characterisation, the model's parameters, training, the transistor runs |
+| `benches/lane.py` | the `lane` and `model` benches: characterisation, the model's parameters, training, the transistor runs (the lane run, and at tt the slip run) |
 | `benches/pi.py`, `benches/pairing.py` | the interpolator over its 128 codes, and the joint run of the demux cells, decimator and slices |
 | `benches/demux.sp`, `benches/decim.sp`, `benches/slice.sp` | the 2 mA demux cell, the decimator, and two slices on one clock cell |
 | `benches/logic/`, `benches/reset/` | the Verilator bench around the model, and the Icarus reset test |
@@ -179,7 +179,8 @@ point, and at ff_cold the lane deck goes from a failed Newton step straight to s
 `slice` decks for the energy row, and the model bench runs them at every corner for the
 latency terms.
 
-The `slip` bench (tt only) runs the same lane on codes that change during the run: the edge
+At tt the lane bench also makes a slip run beside its own, on the same training, with codes
+that change during the run (its figures are printed with `slip_` in front): the edge
 code 16 codes early and then 16 codes late, counting wrong `e4g` bits, and then both
 interpolators turned 64 codes in steps of 4, one step a nanosecond (the logic steps at most
 once a word, so the run compresses time). It shows every data stream moved by exactly one bit,

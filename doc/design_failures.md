@@ -357,12 +357,13 @@ stepping off at ff_cold only, and every deck tries source stepping as its first 
 a failed operating point. Earlier, at tt with the schematic interpolator, the lane's operating
 point failed with every remedy then in use at data code 39 and converged at 38.
 
-With the operating point found, the extracted lane still ran its transient for over 36 minutes
-at ff_cold against 31 with the schematic interpolator, because extraction splits every
+With the operating point found, the extracted lane still ran its transient for 38 minutes
+at ff_cold against 31 with the schematic interpolator (48 minutes of bench in all), because extraction splits every
 multi-finger MOS (280 thin-oxide devices in each interpolator against 173) and the model
 evaluation dominates the run. With its characterisation that passes the 45 minutes of a whole
 run, so the lane configuration keeps the schematic interpolator, and the extracted lane
-stands as a hand run (pending `prbs_extracted`). At tt it gave 0 errors in 516 bits.
+stands as a hand run (pending `prbs_extracted`). It gave 0 errors in 516 bits at tt and in 512
+bits at ff_cold.
 
 ## Interpolator oxide stress while its codes move
 
