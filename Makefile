@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 TOOLS := verilator:verilator iverilog:iverilog g++:g++
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: setup build test pytest signoff lane plots clean
+.PHONY: setup build test pytest signoff lane slip plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -34,15 +34,12 @@ test: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed whole when all are done;
-# the lane configuration takes twelve bench slots, so that its short benches do not queue behind
-# the four long lane runs
+# the configurations run side by side, each into its own log, printed whole when all are done
 signoff:
 	@mkdir -p build && rm -f build/signoff-*.status build/signoff-*.log
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( signoff run $$( [ $$name = lane ] && echo -j 12 ) $$config > build/signoff-$$name.log 2>&1; \
-		  echo $$? > build/signoff-$$name.status ) & \
+		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -53,6 +50,10 @@ signoff:
 
 lane: build
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# the edge outputs and the word slip on transistors, about 35 minutes at tt, outside a whole run
+slip: build
+	signoff sim signoff/lane.toml slip --corner tt
 
 plots: build
 	$(PYTHON) benches/plot_channel.py

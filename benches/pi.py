@@ -148,7 +148,8 @@ def main():
         parts = [Part(corner, 0, part_codes(0, 1), MISMATCH_START)]
     else:
         parts = [Part(corner, index, part_codes(index)) for index in range(PARTS)]
-    results = spice.run_all(parts, workers=len(parts))
+    # one part at a time, so a whole run's lane runs keep their cores
+    results = spice.run_all(parts, workers=1)
     codes, phases, breaches = [], [], set()
     for part, (found, over) in zip(parts, results):
         codes += part.codes

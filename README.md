@@ -124,6 +124,7 @@ pending list.
 | `make setup` | installs the Python packages, and Verilator, Icarus and g++ from Debian where missing |
 | `make build` | builds the model library, the logic bench and the interpolator's GDS (`build/gds/pi.gds`, with KLayout) |
 | `make lane` | runs the lane bench at tt through `signoff sim` (`CORNER=ss_cold` for another corner) |
+| `make slip` | runs the slip bench at tt (edge outputs early and late, and the word slip) |
 | `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
 
@@ -141,7 +142,7 @@ interpolator with DRC, LVS and extraction), run side by side.
 | `layout/` | the interpolator's layout script and its picture |
 | `rtl/` | the logic in SystemVerilog (`doc/logic.md`) |
 | `model/` | the receiver model in C++: the lane model with its DPI face, and the IBIS-AMI receiver with its `.ami`, `.ibs` and pyibis-ami configurator (`doc/model.md`) |
-| `benches/lane.py` | the `lane` and `model` benches: characterisation, the model's parameters, training, the transistor runs (the lane run, and at tt the slip run) |
+| `benches/lane.py` | the `lane`, `model` and `slip` benches: characterisation, the model's parameters, training, the transistor runs |
 | `benches/pi.py`, `benches/pairing.py` | the interpolator over its 128 codes, and the joint run of the demux cells, decimator and slices |
 | `benches/demux.sp`, `benches/decim.sp`, `benches/slice.sp` | the 2 mA demux cell, the decimator, and two slices on one clock cell |
 | `benches/logic/`, `benches/reset/` | the Verilator bench around the model, and the Icarus reset test |
@@ -179,8 +180,8 @@ point, and at ff_cold the lane deck goes from a failed Newton step straight to s
 `slice` decks for the energy row, and the model bench runs them at every corner for the
 latency terms.
 
-At tt the lane bench also makes a slip run beside its own, on the same training, with codes
-that change during the run (its figures are printed with `slip_` in front): the edge
+The `slip` bench (`make slip`, tt only, about 35 minutes, so outside a whole run) trains as
+the lane bench does and runs the same lane with codes that change during the run: the edge
 code 16 codes early and then 16 codes late, counting wrong `e4g` bits, and then both
 interpolators turned 64 codes in steps of 4, one step a nanosecond (the logic steps at most
 once a word, so the run compresses time). It shows every data stream moved by exactly one bit,
