@@ -40,60 +40,101 @@ whole run's time at ff_cold (`prbs_extracted` in `signoff/pending`).
 
 ## Results
 
-Every transistor figure is from the schematic with the kit's devices, estimated pad
-capacitance and estimated wire loads (0.18 fF/um of Metal3 on a stated route length for every
-net between blocks). None is from an extracted layout yet. Model figures are from the C++
-model with this corner's fitted parameters, and a rate from the model is an estimate. A
-transistor run of 512 bits proves no low error rate, and ngspice's devices are silent in a
-transient.
-
-Every figure below comes from the `signoff run` in `.ci/run` on a fresh clone of commit
-89ecfda (benches `lane`, `model`, `rl`, `sampler` and `logic`). `doc/datasheet.md` is not
-written yet, so this table is the reference.
+Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
+clone of commit e2e08e0 unless a row names another run. A figure marked extracted is from the
+drawn interpolator's extracted netlist (`signoff/pi.toml`); every other transistor figure is
+from the schematic with the kit's devices, estimated pad capacitance and estimated wire loads
+(0.18 fF/um on a stated route length for every net between blocks). Model figures are from
+the C++ model with this corner's fitted parameters, and a rate from the model is an estimate.
+A transistor run of 512 bits proves no low error rate, and ngspice's devices are silent in a
+transient. `doc/datasheet.md` is not written yet, so these tables are the reference.
 
 ### Model and logic, every corner
 
 | corner | boosts | trained data code | eye height (noiseless) | eye width at 1e-12 | DJ | latency, worst of 10 retrains | latency spread | ppm tracked | SJ tolerated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2, 2 | 38 | 598 mVppd | 0.511 UI | 16.4 ps | 20.37 ns | 0.024 UI | 360 | 0.70 UIpp |
-| ss_hot | 2, 3 | 37 | 604 mVppd | 0.465 UI | 19.3 ps | 20.39 ns | 0.036 UI | 360 | 0.70 UIpp |
-| ss_cold | 1, 4 | 40 | 663 mVppd | 0.508 UI | 16.7 ps | 20.38 ns | 0.057 UI | 360 | 0.70 UIpp |
-| ff_cold | 1, 5 | 45 | 601 mVppd | 0.564 UI | 13.1 ps | 20.36 ns | 0.014 UI | 360 | 0.70 UIpp |
+| tt | 2, 2 | 39 | 592 mVppd | 0.517 UI | 16.1 ps | 20.64 ns | 0.021 UI | 360 | 0.70 UIpp |
+| ss_hot | 2, 3 | 37 | 604 mVppd | 0.457 UI | 19.9 ps | 20.86 ns | 0.063 UI | 360 | 0.70 UIpp |
+| ss_cold | 1, 4 | 39 | 672 mVppd | 0.501 UI | 17.1 ps | 20.85 ns | 0.123 UI | 360 | 0.70 UIpp |
+| ff_cold | 1, 5 | 45 | 601 mVppd | 0.582 UI | 12.0 ps | 20.49 ns | 0.014 UI | 360 | 0.70 UIpp |
 
 The limits are at least 0.25 UI of eye width, at most 40 ns of latency repeating within one UI
 over at least ten retrains, and, as stretch rows, 300 ppm and 0.2 UIpp. The eye width is a
 model estimate that assumes 1.0 ps rms of RJ plus the integrated noise at the sampler input
-(1.5 to 1.7 mV rms from `.noise`, 0.07 to 0.08 ps through the slew rate), with residual ISI
-from peak distortion (8.4 to 13.6 ps), the dither that the logic bench measures on the model
-(2 to 3 codes), the largest interpolator step, the data-minus-edge INL and DCD added as DJ. The
-latency includes planned delays for the cells not built yet (CML demux to 1 Gb/s 2 ns, CMOS
-1:4 4.5 ns, c2c_clk 0.3 ns), so it stays an estimate until they are benched. `doc/bathtub.png`
-shows the bathtub at tt and at ss_hot, the narrowest corner, and `doc/training_tt.png` the
-state and data code of a PRBS7 bring-up at tt on the model.
+(from `.noise`, through the slew rate), with residual ISI from peak distortion, the dither that
+the logic bench measures on the model, the largest interpolator step (measured one code at a
+time beside each quadrant change and settled), the data-minus-edge INL and DCD added as DJ. The
+latency takes the measured delays of the sampler, the demux cells, the slices and the clock
+cell. `doc/bathtub.png` shows the bathtub at tt and at ss_hot, and `doc/training_tt.png` the
+state and data code of a PRBS7 bring-up at tt on the model (both from an earlier run, before
+the cells were benched).
 
-### Transistors
+### Transistor lane
 
-Each lane run sends PRBS7 from the bench transmitter through the channel, runs the
-transistor lane on the data and edge codes that the logic trained on that corner's model, and
-counts 512 bits (516 at tt and ff_cold) at the four 4 Gb/s outputs after 37 or 38 bits of
-pre-roll.
+Each lane run sends PRBS7 from the bench transmitter through the channel, runs the transistor
+lane on the data and edge codes that the logic trained on that corner's model, and counts the
+bits at the four 4 Gb/s outputs after the channel's settling as pre-roll. The interpolator is
+the schematic here (see below for the extracted lane).
 
-| corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | data code | receiver power |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 516 | 700 mVppd | 597 mVppd | 14.7 % | 2.6 ps | 4 (pending) | 38 | 286 mW |
-| ss_hot | 0 | 512 | 718 mVppd | 604 mVppd | 15.8 % | 3.3 ps | 4 (pending) | 37 | 264 mW |
-| ss_cold | 0 | 512 | 826 mVppd | 663 mVppd | 19.7 % | 2.0 ps | 0 | 40 | 254 mW |
-| ff_cold | 0 | 516 | 734 mVppd | 601 mVppd | 18.2 % | 3.3 ps | 9 (pending) | 45 | 310 mW |
+| corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | receiver power |
+|---|---|---|---|---|---|---|---|---|
+| tt | no figure: no operating point (see below) | | | | | | | |
+| ss_hot | 0 | 512 | 718 mVppd | 604 mVppd | 15.8 % | 3.3 ps | 4 (pending) | 264 mW |
+| ss_cold | 0 | 512 | 832 mVppd | 671 mVppd | 19.4 % | 1.0 ps | 0 | 254 mW |
+| ff_cold | 0 | 516 | 734 mVppd | 601 mVppd | 18.2 % | 3.3 ps | 9 (pending) | 310 mW |
+
+In the run of e2e08e0 the logic trained data code 39 at tt, where the lane's operating point
+failed with plain Newton and gmin stepping, with source stepping, with 1 nS of gmin and with a
+transient operating point; the tt lane therefore gave no figure in that run, and the rows at tt (`prbs_tt`, `prbs`, `eye_height`, `energy`,
+`eye_agreement`) were not measured. The previous whole run (`.ci/run` of f9dc6ef, data code
+38) gave 0 errors in 516 bits, 700 mVppd, 14.7 % and 286 mW at tt, and the hand run with the
+extracted interpolator (data code 36) 0 errors in 516 bits and 22.9 pJ/bit.
 
 The limits are 0 errors over at least 500 bits, at least 80 mVppd of eye, at most 20 % between
-the model's eye and the transistors', and 0 SOA breaches. The SOA count covers ngspice's HBT
-limits and the bench's own probes of |Vgs|, |Vgd|, |Vds| and |Vgb| on 460 thin-oxide
-devices, and every breach is at the interpolator's sign switches (pending). The receiver power
-is the lane's own blocks on vcc and vdd, with the termination on its own supply and the
-next-stage loads apart; at tt it is 17.9 pJ/bit, and the energy row waits for the cells not
-built yet. The lane bench took 24 to 40 minutes a corner (ff_cold the slowest), the model
-bench 5, and the whole `.ci/run` 41 minutes on 8 cores. `doc/eye_tt.png` shows the eye at the
-sampler input of the tt run, folded on the data clock's rising crossings.
+the model's eye and the transistors', at most 40 pJ/bit at tt, and 0 SOA breaches. The SOA
+count covers ngspice's HBT limits and the bench's own probes of |Vgs|, |Vgd|, |Vds| and |Vgb|
+on every thin-oxide device, and every breach is at the interpolator's sign switches (pending).
+The energy is the lane's own blocks on vcc and vdd (termination and next-stage loads apart)
+plus twelve `dmx12_2ma`, one `decim`, one `c2c_clk` and eighteen `c2c_slice` from their own
+benches at tt. `doc/eye_tt.png` shows the eye at the sampler input of an earlier tt run.
+
+With the extracted interpolator, hand runs through `signoff sim` (not in a whole run, because
+the ff_cold lane then takes 48 minutes of bench) gave 0 errors in 516 bits and 690 mVppd at tt
+(22.9 pJ/bit) and 0 errors in 512 bits and 739 mVppd at ff_cold. The slip bench (`make slip`),
+by hand at tt with the extracted interpolator, counted 0 wrong edge bits in 144 with the edge
+code 16 codes early and then late, and, turning both interpolators 64 codes in steps of 4,
+moved every 4 Gb/s data stream by exactly one bit with 0 errors in 304 bits and no missing or
+extra edge of the 4, 2 and 1 GHz clocks.
+
+### Interpolator, 128 codes
+
+| corner | INL, extracted | largest step, extracted | data-minus-edge INL, extracted | INL, schematic | largest step, schematic |
+|---|---|---|---|---|---|
+| tt | 3.85 deg | 5.64 deg | 3.18 deg | 3.03 deg | 5.40 deg |
+| ss_hot | 5.82 deg | 7.47 deg | 2.81 deg | 5.62 deg | 6.06 deg |
+| ss_cold | 6.93 deg | 8.02 deg | 1.85 deg | 6.26 deg | 7.33 deg |
+| ff_cold | 2.43 deg | 4.30 deg | 2.58 deg | 3.23 deg | 3.86 deg |
+
+Every run gave 128 codes a period and no monotonic violation. The limit is 15 degrees of INL,
+met at every corner, extracted and schematic. With mismatch (four samples at tt, schematic) the
+INL is 13.2, 23.1, 13.7 and 13.7 degrees, so `pi_inl_mismatch` is pending. The drawn
+interpolator is 186.5 by 68.6 um (`doc/pi_layout.png`), DRC clean and matched by LVS, with
+533 fF of extracted wiring; `signoff/pi.toml` ended SIGNOFF PASS.
+
+### Cells past the first demux stage, every corner
+
+| corner | `demux`: errors, bits, delay, power | `decim`: errors, kept edges, delay, power | `slice`: errors, bits, ck250 to q, CMOS latency | `c2c_clk`, `c2c_slice` power |
+|---|---|---|---|---|
+| tt | 0, 72, 31.5 ps, 5.01 mW | 0, 32, 22.7 ps, 7.84 mW | 0, 72, 410 ps, 4.41 ns | 2.16 mW, 0.59 mW |
+| ss_hot | 0, 72, 38.0 ps, 4.63 mW | 0, 32, 28.2 ps, 7.11 mW | 0, 72, 614 ps, 4.82 ns | 1.80 mW, 0.49 mW |
+| ss_cold | 0, 72, 34.5 ps, 4.19 mW | 0, 32, 24.8 ps, 6.58 mW | 0, 72, 587 ps, 4.79 ns | 1.45 mW, 0.39 mW |
+| ff_cold | 0, 72, 26.1 ps, 5.46 mW | 0, 32, 18.4 ps, 8.65 mW | 0, 72, 289 ps, 4.15 ns | 2.72 mW, 0.74 mW |
+
+No cell bench counts a thin-oxide or HBT breach. The joint `pairing` run at tt did not finish
+within its 15 minutes in the run of e2e08e0 (it ran at lower priority beside the lanes), so
+`edge_pairing` gave no figure there; hand runs through `signoff sim` gave 0 kept edges off their
+place in 32 at each of the four corners, and 14 in 32 with the edges sent one 1 GHz period
+early (`doc/edge_pairing.md`).
 
 ### Other figures
 
@@ -101,14 +142,15 @@ sampler input of the tt run, folded on the data clock's rising crossings.
 |---|---|---|---|---|
 | differential return loss, 10 MHz to 8 GHz, worst corner | 11.52 dB (ss_hot) | at least 8 | bench `rl` | schematic |
 | sampler offset, 8 mismatch samples at tt, 3 sigma about the mean | 10.24 mV (pending) | at most 10 | bench `sampler` | schematic |
-| logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic`, `.ci/run` of f9dc6ef | model and RTL |
+| logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
 | output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
-| interpolator INL, 128 codes, tt | 3.0 deg | at most 15 | `benches/blocks/pi_sweep.py` | schematic |
 
 The rows that are not met stand in `signoff/pending` with their reason, among them the
-interpolator's oxide stress (`soa`, counted by bench `pi_op`), the sampler's offset, energy,
-the cells not built yet and the drawn interpolator.
+interpolator's oxide stress (`soa`), its mismatch INL, the sampler's offset, the extracted
+lane, the slip run outside CI and the logic's flow. The run of e2e08e0 ended SIGNOFF FAIL for
+the lane configuration (the tt lane's operating point and the pairing run's time, neither on
+the pending list) and SIGNOFF PASS for the interpolator's, in 2714 s.
 
 ## Use
 

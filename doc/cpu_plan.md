@@ -51,18 +51,23 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
-The figures below are from `.ci/run` on a fresh clone of commit 89ecfda (8 cores, the corners
-run side by side). The whole run took 41 minutes (2474 s), above the 30 minutes aimed at and
-within the 45 allowed.
+The figures below are from `.ci/run` on a fresh clone of commit e2e08e0 (8 cores, both
+configurations side by side). The characterisation took 7.0 to 8.1 minutes a corner beside
+the other benches' start.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane (characterisation, training, 549 or so bits of transistor lane) | 25.1 min | 24.4 min | 29.2 min | 40.2 min |
-| model (characterisation, training, retrains, ppm and SJ sweeps) | 4.8 min | 5.0 min | 5.3 min | 5.5 min |
+| lane | no operating point at data code 39 | 27.6 min | 43.8 min | 37.9 min |
+| model (with the cell benches for the latency terms, at lower priority) | 15.8 min | 17.0 min | 17.1 min | 16.5 min |
 
-The characterisation takes 4.5 to 6 minutes a corner with four decks side by side, so the lane
-transient is 18 to 34 minutes. The rl, sampler (eight samples), logic and reset benches and the
-fault `fault_lock_silence` (29 s) fit beside the lane runs. ff_cold sets the critical path.
+The whole run took 2714 s (45.2 minutes), over the 45 allowed, with ss_cold's lane the last
+to finish, and the pairing run, at lower priority, did not finish within its 15 minutes. The
+interpolator bench ran its four parts one at a time and at lower priority, and the four
+corners of `signoff/pi.toml` (extracted) took 1156 s of its spec check. The slip run is kept
+out of a whole run (`make slip`, about 35 minutes at tt), and so is the lane with the extracted
+interpolator (48 minutes at ff_cold by hand). An earlier attempt ran twelve interpolator runs
+of four processes each beside the lane characterisations, which then took 10.5 minutes a
+corner.
 
 ## Operating point
 

@@ -365,6 +365,14 @@ run, so the lane configuration keeps the schematic interpolator, and the extract
 stands as a hand run (pending `prbs_extracted`). It gave 0 errors in 516 bits at tt and in 512
 bits at ff_cold.
 
+In the whole run of e2e08e0 the logic trained data code 39 at tt again (38 in the run before
+the settled quadrant-change codes entered the characterisation). There the schematic lane's
+operating point failed with plain Newton and gmin stepping, with source stepping and with 1 nS
+of gmin, and a transient operating point was being tried when this was written, so the tt
+lane gave no figure. The cause is not found; the lane's operating point still depends on the
+codes, and an approach that does not (a decided state for every latch that agrees with the
+clocks' levels at time zero) is not built.
+
 ## Interpolator oxide stress while its codes move
 
 With both interpolators turning 64 codes in steps of 4, the lane at tt counted 143 thin-oxide
