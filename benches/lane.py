@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -89,7 +90,7 @@ def lane_deck(corner, sent, boosts, code, schedules=None, name="lane", extra_sav
     for index, output in enumerate(outputs):
         body += (f"xnext{index} {output}_p {output}_n ck2g_p ck2g_n n{index}a_p n{index}a_n "
                  f"n{index}b_p n{index}b_n ibn{index} vnext 0 dmx12\n")
-    body += opguess.nodesets(corner, body, levels)
+    body += opguess.nodesets(corner, body, levels, bias=corner.name not in SOURCE_STEPPING)
 
     devices = probes.thin_oxide_devices(corner.netlist + corner.lane, netlist.top_level(body))
     saves = ["v(xlane.smp_p)", "v(xlane.smp_n)", "v(xlane.ckd_p)", "v(xlane.ckd_n)", "i(vvcc)", "i(vvdd)"]
@@ -402,8 +403,9 @@ def main():
     if args.bench == "slip" and corner.name != "tt":
         raise RuntimeError(f"the slip bench runs at tt only, not at {corner.name}")
 
-    if args.bench == "model":
-        spice.NICENESS = 10
+    # the lane and model benches of one corner build the same characterisation decks: each deck
+    # runs once in a sign-off run, in whichever bench reaches it first
+    spice.SHARED = Path(os.environ["SIGNOFF_DIR"]).parent.parent / ".shared_decks"
     # the cells outside the transistor lane give the model its latency terms, and the lane its energy at tt
     cell_benches = args.bench == "model" or (args.bench == "lane" and corner.name == "tt")
     measured = characterise(corner, CHARACTERISED_BOOST, CODES, args.workers, cell_benches)

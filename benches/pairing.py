@@ -8,9 +8,6 @@ sys.path.insert(0, str(ROOT))
 
 from vicinal import pairing, prbs, raw, spice, wave
 
-# off the critical path of a whole run, so the lane runs take the cores first
-spice.NICENESS = 10
-
 WINDOW = 250e-12
 RAMP = 30e-12
 WINDOWS = 124

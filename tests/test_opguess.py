@@ -48,7 +48,7 @@ class _Corner:
 def _fake_run(logs):
     calls = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, share=False):
         calls.append(text)
         log = logs[len(calls) - 1]
         Path(folder, f"{name}.log").write_text(log)
@@ -81,3 +81,15 @@ def test_last_remedy_failing_raises(tmp_path, monkeypatch):
     with pytest.raises(opguess.spice.SpiceError):
         opguess.simulate(_Corner(), "t", "", tmp_path, "deck")
     assert len(calls) == len(opguess.REMEDIES)
+
+
+def test_bias_pins_get_their_block_voltage_and_supplies_none(tmp_path, monkeypatch):
+    corner = decks.Corner("tt", 2.5, 1.2, "", CELLS, tmp_path, lane=LANE, channel="")
+    state = {"ib": 0.832, "q_p": 2.4, "q_n": 2.1, "d_p": 2.3, "xdut.mid": 1.7}
+    monkeypatch.setattr(opguess, "block_state", lambda corner, cell, codes: state)
+    body = "xs a b c d e f ibx vcc 0 sampler\nxt g h i j k l vcc vcc 0 sampler\n"
+    assert "v(ibx)" not in opguess.nodesets(corner, body, {})
+    text = opguess.nodesets(corner, body, {}, bias=True)
+    assert ".nodeset v(ibx)=0.832\n" in text
+    assert ".nodeset v(xs.mid)=1.7\n" in text and ".nodeset v(e)=2.4\n" in text
+    assert "v(vcc)" not in text and "v(0)" not in text

@@ -164,7 +164,7 @@ class Deck:
         self.folder = corner.folder / name
 
     def __call__(self):
-        log = opguess.simulate(self.corner, self.title, self.body, self.folder, self.name)
+        log = opguess.simulate(self.corner, self.title, self.body, self.folder, self.name, share=True)
         return self.read(self.folder, log)
 
 
@@ -501,7 +501,7 @@ class CellBench:
     def __call__(self):
         body = plain_deck_body(self.path.read_text())
         text = f"* {self.path.stem} bench\n{self.corner.header}{self.corner.netlist}{body}.end\n"
-        found = spice.measures(spice.run(text, self.folder, self.name))
+        found = spice.measures(spice.run(text, self.folder, self.name, share=True))
         missing = [name for name in self.figures if name not in found]
         if missing:
             raise RuntimeError(f"{self.path.name} printed no {', '.join(missing)}")

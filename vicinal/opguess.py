@@ -23,11 +23,11 @@ SUPPLY_PINS = {"vcc", "vdd", "vss", "vtt", "ib"}
 _lock = threading.Lock()
 
 
-def simulate(corner, title, body, folder, name):
+def simulate(corner, title, body, folder, name, share=False):
     """Run a deck, retrying the operating point with the next remedy when it fails."""
     for attempt, remedy in enumerate(REMEDIES):
         try:
-            return spice.run(corner.deck(title, body, remedy), folder, name)
+            return spice.run(corner.deck(title, body, remedy), folder, name, share=share)
         except spice.SpiceError:
             log = Path(folder) / f"{name}.log"
             text = log.read_text() if log.exists() else ""
@@ -72,7 +72,7 @@ def block_state(corner, cell, codes):
     body += ".control\nset num_threads=1\nset filetype=binary\nop\nwrite state.raw all\n.endc\n"
     name = f"{cell}_" + "".join(str(codes[pin]) for pin in sorted(codes)) if codes else cell
     folder = corner.folder / "states" / name
-    simulate(corner, f"operating point of {cell}", body, folder, "state")
+    simulate(corner, f"operating point of {cell}", body, folder, "state", share=True)
     data = raw.read_raw(folder / "state.raw")
     state = {}
     for vector, values in data.items():
@@ -84,11 +84,14 @@ def block_state(corner, cell, codes):
     return state
 
 
-def nodesets(corner, body, levels):
+def nodesets(corner, body, levels, bias=False):
     """Initial guesses for every node of every leaf block, from each block's own operating point.
 
     The large decks' operating point fails from the default guess of zero (the kit's HBT
-    self-heating node goes to NaN), and converges from a guess near the solution.
+    self-heating node goes to NaN), and converges from a guess near the solution. With bias,
+    the nets into the blocks' bias pins are guessed too, which the lane's plain operating point
+    needs; source stepping, which starts every source at zero, converged at ff_cold without
+    them and failed with them.
     """
     guesses = {}
     later = []
@@ -101,6 +104,12 @@ def nodesets(corner, body, levels):
             if node.startswith("xdut."):
                 guesses[f"{path}.{node[5:]}"] = value
         for port, net in zip(ports, nets):
+            if bias and port == "ib" and net not in ("0", "vcc", "vdd", "vtt", "vnext"):
+                # a bench current into a bias pin guessed at 0 V meets a mirror that is off, and
+                # the first newton step puts the pin at volts that overflow the hbt's heating
+                # (without this guess the lane at tt converged at data code 38 and not at 39)
+                guesses.setdefault(net, state["ib"])
+                continue
             if net in ("0", "vcc", "vdd", "vtt", "vnext") or port in SUPPLY_PINS or CODE_PIN.match(port):
                 continue
             if port not in DATA_PINS and not is_clock_input(cell, port):

@@ -11,6 +11,15 @@ simulated bit, so the lane transient is planned by its bit count.
 four processes at a time. Each deck loads its blocks as the lane does, through a cut of
 `rx_lane` that keeps the lane's own wire loads.
 
+In a sign-off run both benches of a corner start together and build the same decks, so each
+characterisation deck and block operating point runs once. `vicinal/spice.py` keeps a shared
+run's files under the hash of its deck text in `spec/.shared_decks` of the run's folder. The
+bench that reaches a deck first runs it while the other waits on the deck's lock, then copies
+its files, or its error if it failed. ngspice runs one thread, so a deck's result does not
+depend on which bench ran it. The two benches together then work through one corner's
+characterisation eight decks at a time, and the model bench runs at normal priority for that
+reason.
+
 | run | what it simulates | seconds at tt |
 |---|---|---|
 | block operating points | each leaf block once for each code it is used with, one after another | 5 |
@@ -76,4 +85,6 @@ input) made it fail at tt with every remedy, and so did the repaired interpolato
 low-offset sampler (see the design failures). With the blocks now in use the plain operating
 point converged at tt, ss_hot and ss_cold in about a minute in separate runs, while ff_cold
 needed 40 minutes of bench in all. An operating point that meets a singular matrix, or fails
-outright, is retried with 1 nS of gmin and then with a transient operating point.
+outright, is retried with source stepping, 1 nS of gmin and then with a transient operating
+point. The lane deck guesses its bias nets too, except at ff_cold where it goes to source
+stepping first (see the lane operating point in the design failures).

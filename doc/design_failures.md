@@ -369,9 +369,21 @@ In the whole run of e2e08e0 the logic trained data code 39 at tt again (38 in th
 the settled quadrant-change codes entered the characterisation). There the schematic lane's
 operating point failed with plain Newton and gmin stepping, with source stepping and with 1 nS
 of gmin, and a transient operating point was being tried when this was written, so the tt
-lane gave no figure. The cause is not found; the lane's operating point still depends on the
-codes, and an approach that does not (a decided state for every latch that agrees with the
-clocks' levels at time zero) is not built.
+lane gave no figure.
+
+The cause was in the guesses, not the codes. The bias pins were left out of the node guesses
+as supplies, so each bench reference current of 100 uA started into a node at 0 V, where the
+mirror's reference HBT conducts nothing. The first Newton step then put those nodes at many
+volts, the HBT self-heating read NaN, and whether gmin stepping recovered from there changed
+from one data code to the next. Op-only copies of the lane deck at tt showed it: plain Newton
+with gmin stepping converged at codes 36 and 38 and not at 39, noopiter with a gmin factor of
+4 at 36 and 39 and not at 38, and four such starts together at only 4 of 12 codes from 32 to
+34. With every bias net guessed at its block's own level the lane's operating point converged
+at all eight codes from 32 to 39 at tt (about 30 s each), ss_hot and ss_cold (2 and 0.3
+minutes). At ff_cold the same guesses made source stepping fail at all four codes tried, and
+gmin stepping converged at only two of eight, so the lane deck keeps source stepping there
+without the bias guesses, as before. The characterisation decks, which converged at every
+corner, keep their guesses as they were.
 
 ## Interpolator oxide stress while its codes move
 
