@@ -188,8 +188,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R28
      - The lane with the extracted interpolator spent over half an hour of its 60 minutes at ff_cold in gmin stepping, and at tt with the schematic one data code (39) found no operating point with any remedy.
      - lane does not run
-     - At ff_cold the lane deck turns gmin stepping off, so a failed plain Newton goes to source stepping (under two minutes there; at tt gmin stepping is the faster), and every deck tries source stepping as its first remedy.
-     - Bench ``lane`` at every corner, and the slip bench by hand at tt; the design failures keep the remedies tried.
+     - The bias nets were not guessed, so each bench reference current started into a node at 0 V with its mirror off, and the first Newton step overflowed the HBT self-heating. The lane deck now guesses every bias net at its block's own level, and its operating point converged at data codes 32 to 39 at tt, ss_hot and ss_cold. At ff_cold the deck keeps source stepping without those guesses, where op-only copies still failed at the codes tried; the remedies that a deck holds already are not run twice.
+     - Bench ``lane`` at every corner (by hand at tt on data code 39: 0 errors in 516 bits), and the slip bench by hand at tt; the design failures keep the starts tried.
    * - R29
      - The interpolator's unit inverters were sized for a static code, but the logic steps the codes every word: turning both interpolators 64 codes counted 143 thin-oxide breaches against 4 with the codes held.
      - overstress

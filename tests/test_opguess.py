@@ -66,6 +66,14 @@ def test_remedy_follows_a_failed_operating_point(tmp_path, monkeypatch, first):
     assert calls == opguess.REMEDIES[:2]
 
 
+def test_a_remedy_already_in_the_deck_is_not_run_again(tmp_path, monkeypatch):
+    failed = "Error: The operating point could not be simulated"
+    run, calls = _fake_run([failed, "ok"])
+    monkeypatch.setattr(opguess.spice, "run", run)
+    assert opguess.simulate(_Corner(), "t", opguess.REMEDIES[1], tmp_path, "deck") == "ok"
+    assert calls == [opguess.REMEDIES[0], opguess.REMEDIES[2]]
+
+
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     run, calls = _fake_run(["Error: unknown model", "ok"])
     monkeypatch.setattr(opguess.spice, "run", run)

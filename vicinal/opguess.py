@@ -24,8 +24,13 @@ _lock = threading.Lock()
 
 
 def simulate(corner, title, body, folder, name, share=False):
-    """Run a deck, retrying the operating point with the next remedy when it fails."""
-    for attempt, remedy in enumerate(REMEDIES):
+    """Run a deck, retrying the operating point with the next remedy when it fails.
+
+    A remedy that the deck's body holds already is left out, because the same run would fail
+    the same way.
+    """
+    remedies = [remedy for remedy in REMEDIES if not remedy or remedy not in body]
+    for attempt, remedy in enumerate(remedies):
         try:
             return spice.run(corner.deck(title, body, remedy), folder, name, share=share)
         except spice.SpiceError:
@@ -34,7 +39,7 @@ def simulate(corner, title, body, folder, name, share=False):
             # a singular matrix in the first newton steps (a resistor's inner node at ss_hot) is
             # retried too, because spice.run rejects the run even when gmin stepping recovers
             retry = "operating point could not be simulated" in text or "singular matrix" in text
-            if not retry or attempt == len(REMEDIES) - 1:
+            if not retry or attempt == len(remedies) - 1:
                 raise
             print(f"{name}: operating point failed, trying remedy {attempt + 1}", file=sys.stderr)
 
