@@ -380,10 +380,16 @@ with gmin stepping converged at codes 36 and 38 and not at 39, noopiter with a g
 4 at 36 and 39 and not at 38, and four such starts together at only 4 of 12 codes from 32 to
 34. With every bias net guessed at its block's own level the lane's operating point converged
 at all eight codes from 32 to 39 at tt (about 30 s each), ss_hot and ss_cold (2 and 0.3
-minutes). At ff_cold the same guesses made source stepping fail at all four codes tried, and
-gmin stepping converged at only two of eight, so the lane deck keeps source stepping there
-without the bias guesses, as before. The characterisation decks, which converged at every
-corner, keep their guesses as they were.
+minutes). The characterisation decks, which converged at every corner, keep their guesses as
+they were.
+
+ff_cold is not solved. With the bias guesses, gmin stepping converged at two of eight codes
+(boosts 2 and 2) and source stepping at none. Without them, op-only copies failed with source
+stepping at codes 32, 35, 37 and 39 and at code 45 with boosts 1 and 5 (the whole run's
+choice), and with 1 nS of gmin or a transient operating point at codes 37 and 45, while the
+lane deck of the whole run of e2e08e0 at code 45 did converge after its first remedies (which
+one is not in the kept log). The lane deck at ff_cold therefore keeps source stepping without
+the bias guesses, as in that run, and no longer repeats source stepping as its next remedy.
 
 ## Interpolator oxide stress while its codes move
 
