@@ -377,19 +377,18 @@ mirror's reference HBT conducts nothing. The first Newton step then put those no
 volts, the HBT self-heating read NaN, and whether gmin stepping recovered from there changed
 from one data code to the next. Op-only copies of the lane deck at tt showed it: plain Newton
 with gmin stepping converged at codes 36 and 38 and not at 39, noopiter with a gmin factor of
-4 at 36 and 39 and not at 38, and four such starts together at only 4 of 12 codes from 32 to
-34. With every bias net guessed at its block's own level the lane's operating point converged
-at all eight codes from 32 to 39 at tt (about 30 s each), ss_hot and ss_cold (2 and 0.3
-minutes). The characterisation decks, which converged at every corner, keep their guesses as
+4 at 36 and 39 and not at 38, and four such starts converged in 2 of 12 tries at codes 32 to
+34. With every bias net guessed at its block's own level the op-only copies converged at all
+eight codes from 32 to 39 at tt (about 30 s each), ss_hot and ss_cold (2 and 0.3 minutes), and
+the tt lane at code 39 gave 0 errors in 516 bits and 692 mVppd (hand run through signoff sim). The characterisation decks, which converged at every corner, keep their guesses as
 they were.
 
-ff_cold is not solved. With the bias guesses, gmin stepping converged at two of eight codes
-(boosts 2 and 2) and source stepping at none. Without them, op-only copies failed with source
-stepping at codes 32, 35, 37 and 39 and at code 45 with boosts 1 and 5 (the whole run's
-choice), and with 1 nS of gmin or a transient operating point at codes 37 and 45, while the
-lane deck of the whole run of e2e08e0 at code 45 did converge after its first remedies (which
-one is not in the kept log). The lane deck at ff_cold therefore keeps source stepping without
-the bias guesses, as in that run, and no longer repeats source stepping as its next remedy.
+At ff_cold the lane deck keeps source stepping without the bias guesses. There the op-only
+copies are a poor guide: they failed with source stepping at codes 32, 35, 37 and 39 (boosts
+2 and 2) and at code 45 (boosts 1 and 5), with or without the bias guesses, while the lane
+deck itself, whose operating point starts its transient, converged by source stepping on its
+first attempt at code 45 with boosts 1 and 5 (hand run through signoff sim, 22 minutes of
+bench in all). The deck no longer repeats source stepping as its next remedy.
 
 ## Interpolator oxide stress while its codes move
 
