@@ -313,6 +313,46 @@ simulated figure, because the kit's spread does not shrink with Nx; a steeper co
 (less filtering) or a trim would. The earlier hand run with the kit's mismatch libraries gave
 22.7 and 26.2 degrees.
 
+## Interpolator mismatch attempts
+
+Three changes at the core input were run through bench `pi` on copies of the schematic, by hand
+through `signoff sim`, with the kit's mismatch at tt on the default seed and the nominal sweep at
+tt, ss_cold and ff_cold. The design in use gives 13.2, 23.1, 13.7 and 13.7 degrees on these
+samples.
+
+| change | INL with mismatch, tt | nominal INL, tt and ss_cold | nominal INL and violations, ff_cold |
+|---|---|---|---|
+| 100 fF across the buffer loads | 10.0, 15.5, 10.4, 10.5 deg | 5.4 and 3.2 deg | 11.4 deg, 0 |
+| 1 pF coupling to the core bases, 200 fF kept | 10.2, 8.4, 6.1, 10.9 deg | 4.8 and 6.8 deg | 4.1 deg, 0 |
+| 1 pF coupling with a 1 kohm bias, 100 fF | 9.7, 10.2, 6.4, 8.1 deg | 5.1 and 4.3 deg | 11.1 deg, 1 |
+
+Halving the filter capacitor raised the slope at the core input and lowered every sample by a
+quarter to a third, but one sample stayed at 15.5 degrees. At ff_cold the core then switches
+too fast for the quadrant spacing, and the steps ranged from about 1 degree at the ends of a
+quadrant to 7 to 9 degrees in its middle.
+
+The kit draws the sheet resistance of each rppd with a 1.5 % sigma, so the 267 ohm loads alone
+leave about 4 mV sigma of offset at the buffer outputs, on top of the buffer pair's offset and the
+DC part of the clock buffer's duty error. A 1 pF MIM capacitor in front of each core base blocks
+all of these. The base is biased at the buffer's own common mode through 2 kohm from the
+midpoint of a 4 kohm pair across the buffer outputs. With the 200 fF kept this met the limit
+with 10.9 degrees at worst, and with 100 fF and a 1 kohm bias with 10.2 degrees (8.5 degrees on
+a second seed, where the design in use gives 29.5).
+
+Neither coupled version is adopted. The coupling network needs a few nanoseconds after the
+operating point to reach its running state, and the bench's nominal parts read their first
+code 1.25 ns after it. The steps at the joins of the parts were therefore 7.5 and 9.2 degrees
+from code 31 at tt and ss_cold, and 0.005 degrees from code 95 at ff_cold, and the data-minus-edge
+INL rose from 1.3 to 13.1 degrees at tt. The 1 kohm bias shortened the settling, but the step
+from code 95 at ff_cold still fell to zero and counted as a violation. In the mismatch samples,
+which sweep every code in one part after 15 ns, the steps at the quadrant changes were 2.3 to
+5.0 degrees in both coupled versions. The lane and its characterisation also start reading the
+clock soon after the operating point. The coupled core with 200 fF met every nominal row at tt,
+ss_cold, ss_hot and ff_cold, so it is the candidate: its settling must first be shortened or
+allowed for wherever codes are read soon after the operating point, and the interpolator must
+be redrawn, extracted and pass LVS again. None of that is done, and no lane ran with either
+coupled version.
+
 ## Decimator hold time
 
 With no input delay, the lane leaves the 1 GHz clock only 3 ps (ss_hot) to 25 ps (ff_cold)
