@@ -6,7 +6,7 @@ against the specification, the plan and the kit's model cards. A second reading 
 added two cases (R10 and R11). The first transistor lane was then read with short
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
-demux stage and the runs that join them added R27 to R30. Each finding below states the failing case, its severity, the
+demux stage and the runs that join them added R27 to R31. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -188,7 +188,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R28
      - The lane with the extracted interpolator spent over half an hour of its 60 minutes at ff_cold in gmin stepping, and at tt with the schematic one data code (39) found no operating point with any remedy.
      - lane does not run
-     - The bias nets were not guessed, so each bench reference current started into a node at 0 V with its mirror off, and the first Newton step overflowed the HBT self-heating. The lane deck now guesses every bias net at its block's own level, and its operating point converged at data codes 32 to 39 at tt, ss_hot and ss_cold. At ff_cold the deck keeps source stepping without those guesses, where op-only copies still failed at the codes tried; the remedies that a deck holds already are not run twice.
+     - The bias nets were not guessed, so each bench reference current started into a node at 0 V with its mirror off, and the first Newton step overflowed the HBT self-heating. The lane deck now guesses every bias net at its block's own level, and its operating point converged at data codes 32 to 39 at tt, ss_hot and ss_cold. At ff_cold the deck keeps source stepping without those guesses, which converged on the first attempt at the whole run's code 45 (op-only copies of the deck failed there and are no guide); the remedies that a deck holds already are not run twice.
      - Bench ``lane`` at every corner (by hand at tt on data code 39: 0 errors in 516 bits), and the slip bench by hand at tt; the design failures keep the starts tried.
    * - R29
      - The interpolator's unit inverters were sized for a static code, but the logic steps the codes every word: turning both interpolators 64 codes counted 143 thin-oxide breaches against 4 with the codes held.
@@ -200,4 +200,9 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - kept edges lost
      - Each decimator input passes an RC of about 95 ps, so the data change well after the clock.
      - Bench ``decim`` at every corner, and copies of it with the input change moved (errors from 68 ps ahead of the clock at tt).
+   * - R31
+     - With the kit's mismatch, one of four samples at tt gave 23.1 degrees of interpolator INL against 15. The buffer loads' resistor spread, the buffer pair's offset and the clock buffer's duty error reach the core bases through the 200 fF filter at full gain, while the clock itself is shrunk to a near-triangle.
+     - phase error
+     - None adopted. Of three attempts, the two that AC-couple the core bases through 1 pF met the row by hand on the schematic (10.9 and 10.2 degrees worst), but they settle for nanoseconds after the operating point, which the benches and the lane read soon after, and they are not drawn.
+     - Bench ``pi`` with four mismatch samples at tt; pending ``pi_inl_mismatch`` (design failures, interpolator mismatch attempts).
 
