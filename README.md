@@ -41,7 +41,7 @@ whole run's time at ff_cold (`prbs_extracted` in `signoff/pending`).
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit e2e08e0 unless a row names another run. A figure marked extracted is from the
+clone of commit d6340a1 unless a row names another run. A figure marked extracted is from the
 drawn interpolator's extracted netlist (`signoff/pi.toml`); every other transistor figure is
 from the schematic with the kit's devices, estimated pad capacitance and estimated wire loads
 (0.18 fF/um on a stated route length for every net between blocks). Model figures are from
@@ -78,17 +78,16 @@ the schematic here (see below for the extracted lane).
 
 | corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | receiver power |
 |---|---|---|---|---|---|---|---|---|
-| tt | no figure: no operating point (see below) | | | | | | | |
+| tt | 0 | 516 | 692 mVppd | 592 mVppd | 14.4 % | 4.6 ps | 4 (pending) | 286 mW |
 | ss_hot | 0 | 512 | 718 mVppd | 604 mVppd | 15.8 % | 3.3 ps | 4 (pending) | 264 mW |
 | ss_cold | 0 | 512 | 832 mVppd | 671 mVppd | 19.4 % | 1.0 ps | 0 | 254 mW |
 | ff_cold | 0 | 516 | 734 mVppd | 601 mVppd | 18.2 % | 3.3 ps | 9 (pending) | 310 mW |
 
-In the run of e2e08e0 the logic trained data code 39 at tt, where the lane's operating point
-failed with plain Newton and gmin stepping, with source stepping, with 1 nS of gmin and with a
-transient operating point; the tt lane therefore gave no figure in that run, and the rows at tt (`prbs_tt`, `prbs`, `eye_height`, `energy`,
-`eye_agreement`) were not measured. The previous whole run (`.ci/run` of f9dc6ef, data code
-38) gave 0 errors in 516 bits, 700 mVppd, 14.7 % and 286 mW at tt, and the hand run with the
-extracted interpolator (data code 36) 0 errors in 516 bits and 22.9 pJ/bit.
+The energy at tt is 22.9 pJ/bit. In the previous whole run (e2e08e0) the lane's operating point
+failed at tt at data code 39 with every remedy. The bias nets had no initial guess, and the
+first Newton step overflowed the HBT self-heating from there (see the lane operating point in
+`doc/design_failures.md`). The lane deck now guesses them, and the same code converged on the
+first attempt.
 
 The limits are 0 errors over at least 500 bits, at least 80 mVppd of eye, at most 20 % between
 the model's eye and the transistors', at most 40 pJ/bit at tt, and 0 SOA breaches. The SOA
@@ -130,11 +129,10 @@ interpolator is 186.5 by 68.6 um (`doc/pi_layout.png`), DRC clean and matched by
 | ss_cold | 0, 72, 34.5 ps, 4.19 mW | 0, 32, 24.8 ps, 6.58 mW | 0, 72, 587 ps, 4.79 ns | 1.45 mW, 0.39 mW |
 | ff_cold | 0, 72, 26.1 ps, 5.46 mW | 0, 32, 18.4 ps, 8.65 mW | 0, 72, 289 ps, 4.15 ns | 2.72 mW, 0.74 mW |
 
-No cell bench counts a thin-oxide or HBT breach. The joint `pairing` run at tt did not finish
-within its 15 minutes in the run of e2e08e0 (it ran at lower priority beside the lanes), so
-`edge_pairing` gave no figure there; hand runs through `signoff sim` gave 0 kept edges off their
-place in 32 at each of the four corners, and 14 in 32 with the edges sent one 1 GHz period
-early (`doc/edge_pairing.md`).
+No cell bench counts a thin-oxide or HBT breach. The joint `pairing` run at tt found 0 kept
+edges off their place in 32, and hand runs through `signoff sim` gave the same at ss_hot,
+ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
+(`doc/edge_pairing.md`).
 
 ### Other figures
 
@@ -147,10 +145,10 @@ early (`doc/edge_pairing.md`).
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
 
 The rows that are not met stand in `signoff/pending` with their reason, among them the
-interpolator's oxide stress (`soa`), its mismatch INL, the sampler's offset, the extracted
-lane, the slip run outside CI and the logic's flow. The run of e2e08e0 ended SIGNOFF FAIL for
-the lane configuration (the tt lane's operating point and the pairing run's time, neither on
-the pending list) and SIGNOFF PASS for the interpolator's, in 2714 s.
+interpolator's oxide stress (`soa`), its mismatch INL (three attempts recorded, two that meet
+it by hand not yet adopted), the sampler's offset, the extracted lane, the slip run outside CI
+and the logic's flow. The run of d6340a1 ended SIGNOFF OPEN for the lane configuration (only
+pending rows failed) and SIGNOFF PASS for the interpolator's, in 1906 s.
 
 ## Use
 

@@ -60,23 +60,23 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
-The figures below are from `.ci/run` on a fresh clone of commit e2e08e0 (8 cores, both
-configurations side by side). The characterisation took 7.0 to 8.1 minutes a corner beside
-the other benches' start.
+The figures below are from `.ci/run` on a fresh clone of commit d6340a1 (8 cores, both
+configurations side by side). The lane bench's characterisation took 4.3 to 5.0 minutes a
+corner, shared with the model bench of the same corner.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | no operating point at data code 39 | 27.6 min | 43.8 min | 37.9 min |
-| model (with the cell benches for the latency terms, at lower priority) | 15.8 min | 17.0 min | 17.1 min | 16.5 min |
+| lane | 24.6 min | 24.9 min | 28.5 min | 29.1 min |
+| model (with the cell benches for the latency terms) | 7.6 min | 8.7 min | 9.1 min | 8.5 min |
 
-The whole run took 2714 s (45.2 minutes), over the 45 allowed, with ss_cold's lane the last
-to finish, and the pairing run, at lower priority, did not finish within its 15 minutes. The
-interpolator bench ran its four parts one at a time and at lower priority, and the four
-corners of `signoff/pi.toml` (extracted) took 1156 s of its spec check. The slip run is kept
-out of a whole run (`make slip`, about 35 minutes at tt), and so is the lane with the extracted
-interpolator (48 minutes at ff_cold by hand). An earlier attempt ran twelve interpolator runs
-of four processes each beside the lane characterisations, which then took 10.5 minutes a
-corner.
+The whole run took 1906 s (31.8 minutes), with ff_cold's lane the last to finish. The lane's
+operating point converged on the first attempt at every corner (source stepping at ff_cold).
+The interpolator bench ran its four parts one at a time and at lower priority, and the four
+corners of `signoff/pi.toml` (extracted) took 760 s of its spec check. In the run before
+(e2e08e0, without the shared decks and with the tt lane failing every remedy) the whole run
+took 2714 s and the characterisation 7.0 to 8.1 minutes a corner. The slip run is kept out of
+a whole run (`make slip`, about 35 minutes at tt with the extracted interpolator), and so is
+the lane with the extracted interpolator (48 minutes at ff_cold by hand).
 
 ## Operating point
 
