@@ -215,10 +215,12 @@ decided at every edge of the 2 GHz clock `ck2g` that the next demux stage captur
 interleaved in the order d4g0, d4g2, d4g1, d4g3, and compared with the sent pattern at its
 best cyclic offset. The model's eye is evaluated at the lane's own sampling instants for the
 comparison row. Every large deck gets its initial guesses from each block's own operating
-point, and at ff_cold the lane deck goes from a failed Newton step straight to source stepping
-(`doc/design_failures.md` says why). At tt the lane bench also runs the `demux`, `decim` and
-`slice` decks for the energy row, and the model bench runs them at every corner for the
-latency terms.
+point, the lane deck on its bias nets too, and at ff_cold the lane deck goes from a failed
+Newton step straight to source stepping (`doc/design_failures.md` says why). At tt the lane
+bench also runs the `demux`, `decim` and `slice` decks for the energy row, and the model bench
+runs them at every corner for the latency terms. In a sign-off run the two benches of a
+corner build the same characterisation decks, and each deck runs once, in whichever bench
+reaches it first (`doc/cpu_plan.md`).
 
 The `slip` bench (`make slip`, tt only, about 35 minutes, so outside a whole run) trains as
 the lane bench does and runs the same lane with codes that change during the run: the edge
