@@ -51,7 +51,7 @@ signoff:
 lane: build
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-# the edge outputs and the word slip on transistors, about 35 minutes at tt, outside a whole run
+# the edge outputs and the word slip on transistors at tt, by hand
 slip: build
 	signoff sim signoff/lane.toml slip --corner tt
 
