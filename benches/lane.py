@@ -257,7 +257,7 @@ def differential(data, node):
     return data[f"v({node}_p)"] - data[f"v({node}_n)"]
 
 
-def slip_figures(corner, measured, model, code):
+def slip_figures(corner, measured, model, code, out=print):
     """Edge outputs at early and late edge codes, then a one-bit word slip by turning both interpolators."""
     ahead, _ = pre_roll(measured)
     direction = slip.code_direction(measured["clock"]["rise"], CLOCK_PERIOD)
@@ -267,14 +267,14 @@ def slip_figures(corner, measured, model, code):
                                                                                          "xlane.cke"] for side in "pn"]
     data, log, devices = lane_run(corner, sent, (model["boost1"], model["boost2"]), code, (data_codes, edge_codes),
                                   "slip", saves)
-    print(f"pre_roll_bits = {ahead}")
-    print(f"slip_run_bits = {len(sent)}")
-    print(f"code_direction = {direction}")
-    print(f"rotation_step_spacing_ns = {STEP_SPACING * 1e9:.2f}")
-    slip_report(data, log, devices, times, sent[:127], direction)
+    out(f"pre_roll_bits = {ahead}")
+    out(f"slip_run_bits = {len(sent)}")
+    out(f"code_direction = {direction}")
+    out(f"rotation_step_spacing_ns = {STEP_SPACING * 1e9:.2f}")
+    slip_report(data, log, devices, times, sent[:127], direction, out)
 
 
-def slip_report(data, log, devices, times, period, direction):
+def slip_report(data, log, devices, times, period, direction, out=print):
     """Figures of one slip run from its record and log."""
     data = {name: np.real(values) for name, values in data.items()}
     time_axis = data["time"]
@@ -306,25 +306,25 @@ def slip_report(data, log, devices, times, period, direction):
                 for name, node, clock_period in SLIP_CLOCKS}
     soa = probes.soa_count(log, spice.measures(log), devices)
 
-    print(f"divider_start_ns = {clock_start * 1e9:.2f}")
-    print(f"thin_oxide_devices_probed = {len(devices)}")
+    out(f"divider_start_ns = {clock_start * 1e9:.2f}")
+    out(f"thin_oxide_devices_probed = {len(devices)}")
     for half, (errors, counted) in halves.items():
-        print(f"edge_{half}_bit_errors = {errors}")
-        print(f"edge_{half}_bits_counted = {counted}")
-    print(f"edge_bit_errors = {sum(errors for errors, _ in halves.values())}")
-    print(f"edge_bits_counted = {sum(counted for _, counted in halves.values())}")
-    print(f"data_bit_errors_before_slip = {errors_before}")
-    print(f"data_bits_counted_before_slip = {counted_before}")
-    print(f"data_bit_errors_after_slip = {errors_after}")
-    print(f"data_bits_counted_after_slip = {counted_after}")
-    print(f"slip_bits_expected = {expected}")
-    print(f"slip_bits = {shift}")
-    print(f"slip_errors = {errors_before + errors_after + int(shift != expected)}")
-    print(f"slip_bits_counted = {counted_before + counted_after}")
+        out(f"edge_{half}_bit_errors = {errors}")
+        out(f"edge_{half}_bits_counted = {counted}")
+    out(f"edge_bit_errors = {sum(errors for errors, _ in halves.values())}")
+    out(f"edge_bits_counted = {sum(counted for _, counted in halves.values())}")
+    out(f"data_bit_errors_before_slip = {errors_before}")
+    out(f"data_bits_counted_before_slip = {counted_before}")
+    out(f"data_bit_errors_after_slip = {errors_after}")
+    out(f"data_bits_counted_after_slip = {counted_after}")
+    out(f"slip_bits_expected = {expected}")
+    out(f"slip_bits = {shift}")
+    out(f"slip_errors = {errors_before + errors_after + int(shift != expected)}")
+    out(f"slip_bits_counted = {counted_before + counted_after}")
     for name, wrong in glitches.items():
-        print(f"clock_glitches_{name} = {wrong}")
-    print(f"clock_glitches = {sum(glitches.values())}")
-    print(f"soa_warnings = {soa}")
+        out(f"clock_glitches_{name} = {wrong}")
+    out(f"clock_glitches = {sum(glitches.values())}")
+    out(f"soa_warnings = {soa}")
 
 
 def choose_boost(measured):
