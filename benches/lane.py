@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,9 @@ MODEL_CASES = ["train", "retrains", "ppm_sweep", "sj_sweep"]
 # stepping converged in under two minutes; at tt gmin stepping converged in under two minutes
 # and source stepping had not after nine.
 SOURCE_STEPPING = ("ff_cold",)
+# corners at which the lane bench also makes the slip run beside the lane run; none in a whole
+# run, whose 45 minutes it does not fit, so it is made by hand (make slip)
+SLIP_CORNERS = ()
 
 # slip run, in bits unless named otherwise
 EDGE_STRETCH = 84
@@ -327,6 +331,24 @@ def slip_report(data, log, devices, times, period, direction, out=print):
     out(f"soa_warnings = {soa}")
 
 
+def slip_name(line):
+    """A slip figure's line under the name that the lane bench prints it with."""
+    name, value = line.split(" = ", 1)
+    return f"{name if name.startswith('slip_') else 'slip_' + name} = {value}"
+
+
+def lane_and_slip(corner, measured, model):
+    """The lane run and the slip run side by side on one characterisation and training, the slip's
+    figures printed after the lane's with slip_ in front of their names."""
+    lines = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        slip_run = pool.submit(slip_figures, corner, measured, model, model["code"], lines.append)
+        lane_figures(corner, measured, model, model["code"])
+        slip_run.result()
+    for line in lines:
+        print(slip_name(line))
+
+
 def choose_boost(measured):
     """Boost pair from the peak-distortion analysis of the fitted CTLE stages, with its sweep."""
     fits = params.ctle_fits(measured)
@@ -420,6 +442,8 @@ def main():
         model_figures(measured, model)
     elif args.bench == "slip":
         slip_figures(corner, measured, model, model["code"])
+    elif corner.name in SLIP_CORNERS:
+        lane_and_slip(corner, measured, model)
     else:
         lane_figures(corner, measured, model, model["code"])
     report("run_minutes", (time.time() - started) / 60)

@@ -92,3 +92,32 @@ def test_pre_roll_follows_the_channel_memory():
     assert ahead_long > ahead_short
     assert behind == int(np.ceil((250e-12 + 20e-12 + 4 * UI) / UI)) + 2
 
+
+def test_slip_figures_get_their_own_names_in_the_lane_bench():
+    assert lane.slip_name("soa_warnings = 143") == "slip_soa_warnings = 143"
+    assert lane.slip_name("edge_bit_errors = 0") == "slip_edge_bit_errors = 0"
+    assert lane.slip_name("slip_errors = 1") == "slip_errors = 1"
+    with pytest.raises(ValueError):
+        lane.slip_name("garbled line")
+
+
+def test_lane_and_slip_prints_both_runs_and_fails_with_either(monkeypatch, capsys):
+    def lane_run(corner, measured, model, code):
+        print("bit_errors = 0")
+
+    def slip_run(corner, measured, model, code, out=print):
+        out("edge_bit_errors = 0")
+        out("soa_warnings = 3")
+
+    monkeypatch.setattr(lane, "lane_figures", lane_run)
+    monkeypatch.setattr(lane, "slip_figures", slip_run)
+    lane.lane_and_slip(None, {}, {"code": 38})
+    assert capsys.readouterr().out.split("\n")[:3] == ["bit_errors = 0", "slip_edge_bit_errors = 0",
+                                                        "slip_soa_warnings = 3"]
+
+    def failed_slip(corner, measured, model, code, out=print):
+        raise RuntimeError("no operating point")
+
+    monkeypatch.setattr(lane, "slip_figures", failed_slip)
+    with pytest.raises(RuntimeError):
+        lane.lane_and_slip(None, {}, {"code": 38})
