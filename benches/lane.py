@@ -30,9 +30,9 @@ MODEL_CASES = ["train", "retrains", "ppm_sweep", "sj_sweep"]
 # stepping converged in under two minutes; at tt gmin stepping converged in under two minutes
 # and source stepping had not after nine.
 SOURCE_STEPPING = ("ff_cold",)
-# corners at which the lane bench also makes the slip run beside the lane run; none in a whole
-# run, whose 45 minutes it does not fit, so it is made by hand (make slip)
-SLIP_CORNERS = ()
+# corners at which the lane bench also makes the slip run beside the lane run, on the same
+# characterisation and training
+SLIP_CORNERS = ("tt",)
 
 # slip run, in bits unless named otherwise
 EDGE_STRETCH = 84

@@ -37,6 +37,14 @@ def test_a_shared_deck_runs_once_and_its_files_reach_the_second_folder(tmp_path,
     assert (tmp_path / "b" / "deck.sp").exists()
 
 
+def test_decks_that_differ_in_comments_alone_share_a_run(tmp_path, counted):
+    spice.run(DECK.format(volts=4), tmp_path / "a", "deck", share=True)
+    other = DECK.format(volts=4).replace("* a divider", "* another title\n* the cells of bench model\n*")
+    assert "v(b) = 3.000000e+00" in spice.run(other, tmp_path / "b", "deck", share=True)
+    assert len(counted) == 1
+    assert (tmp_path / "b" / "deck.sp").read_text() == other
+
+
 def test_another_deck_name_or_unshared_run_is_simulated(tmp_path, counted):
     spice.run(DECK.format(volts=4), tmp_path / "a", "deck", share=True)
     other = spice.run(DECK.format(volts=8), tmp_path / "b", "deck", share=True)

@@ -47,7 +47,10 @@ def run(deck_text, folder, name="deck", timeout=3600, share=False):
     if not share or SHARED is None:
         return run_deck(deck_text, folder, name, timeout)
     folder = Path(folder)
-    key = hashlib.sha256(f"{name}\n{deck_text}".encode()).hexdigest()[:24]
+    # comment lines (the title, and the line naming the bench atop signoff's netlist) do not
+    # change a run, and would keep two benches from sharing it
+    lines = [line for line in deck_text.splitlines() if not line.lstrip().startswith("*")]
+    key = hashlib.sha256("\n".join([name] + lines).encode()).hexdigest()[:24]
     store = Path(SHARED) / key
     Path(SHARED).mkdir(parents=True, exist_ok=True)
     with open(Path(SHARED) / f"{key}.lock", "w") as lock:
