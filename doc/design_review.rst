@@ -97,7 +97,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The data bits that flank each kept edge are to be tabulated and checked in one joint
        demux, decimator and slice run, and the lane is to run with the edge code early and
        then late, counting wrong ``e4g`` bits as errors.
-     - Bench ``pairing`` runs the demux cells, the decimator, ``c2c_clk`` and six slices on one 16 Gb/s PRBS7 with the lane's bit-to-stream mapping and counts kept edges off their place in the table of ``doc/edge_pairing.md`` (row ``edge_pairing`` at tt and ss_hot); a copy with the edges one 1 GHz period early gave 14 errors in 32. The slip bench (``make slip``, outside a whole run for its 35 minutes; pending ``edge_outputs``) counts wrong ``e4g`` bits with the edge code 16 codes early and then late (row ``edge_outputs`` at tt); exchanging ``e4g0`` and ``e4g2`` in the recorded case of ``tests/test_slip.py`` gives 26 and 10 errors in 72.
+     - Bench ``pairing`` runs the demux cells, the decimator, ``c2c_clk`` and six slices on one 16 Gb/s PRBS7 with the lane's bit-to-stream mapping and counts kept edges off their place in the table of ``doc/edge_pairing.md`` (row ``edge_pairing`` at tt); a copy with the edges one 1 GHz period early gave 14 errors in 32. The slip bench counts wrong ``e4g`` bits with the edge code 16 codes early and then late (row ``edge_outputs`` at tt in the whole run); exchanging ``e4g0`` and ``e4g2`` in the recorded case of ``tests/test_slip.py`` gives 26 and 10 errors in 72.
    * - R11
      - LOCKED needs a phase code that stays within a few codes, but at 300 ppm the code moves
        2.46 codes a word, so ACQUIRE times out while the loop tracks. A ppm trial that locks
@@ -189,12 +189,12 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The lane with the extracted interpolator spent over half an hour of its 60 minutes at ff_cold in gmin stepping, and at tt with the schematic one data code (39) found no operating point with any remedy.
      - lane does not run
      - The bias nets were not guessed, so each bench reference current started into a node at 0 V with its mirror off, and the first Newton step overflowed the HBT self-heating. The lane deck now guesses every bias net at its block's own level, and its operating point converged at data codes 32 to 39 at tt, ss_hot and ss_cold. At ff_cold the deck keeps source stepping without those guesses, which converged on the first attempt at the whole run's code 45 (op-only copies of the deck failed there and are no guide); the remedies that a deck holds already are not run twice.
-     - Bench ``lane`` at every corner (by hand at tt on data code 39: 0 errors in 516 bits), and the slip bench by hand at tt; the design failures keep the starts tried.
+     - Bench ``lane`` at every corner (at tt on data code 39: 0 errors in 516 bits), and the slip bench at tt; the design failures keep the starts tried.
    * - R29
      - The interpolator's unit inverters were sized for a static code, but the logic steps the codes every word: turning both interpolators 64 codes counted 143 thin-oxide breaches against 4 with the codes held.
      - overstress
      - None yet; it joins the interpolator's repair (R12).
-     - The slip bench prints ``soa_warnings`` (by hand at tt); pending ``pi_oxide``.
+     - The slip bench prints ``soa_warnings`` (159 at tt on the schematic, not judged by a row); pending ``pi_oxide``.
    * - R30
      - The lane leaves the 1 GHz clock only 3 to 25 ps ahead of the change of the kept edge streams at the decimator.
      - kept edges lost

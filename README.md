@@ -99,11 +99,15 @@ benches at tt. `doc/eye_tt.png` shows the eye at the sampler input of an earlier
 
 With the extracted interpolator, hand runs through `signoff sim` (not in a whole run, because
 the ff_cold lane then takes 48 minutes of bench) gave 0 errors in 516 bits and 690 mVppd at tt
-(22.9 pJ/bit) and 0 errors in 512 bits and 739 mVppd at ff_cold. The slip bench (`make slip`),
-by hand at tt with the extracted interpolator, counted 0 wrong edge bits in 144 with the edge
-code 16 codes early and then late, and, turning both interpolators 64 codes in steps of 4,
-moved every 4 Gb/s data stream by exactly one bit with 0 errors in 304 bits and no missing or
-extra edge of the 4, 2 and 1 GHz clocks.
+(22.9 pJ/bit) and 0 errors in 512 bits and 739 mVppd at ff_cold.
+
+The slip run at tt, made by the lane bench beside its lane run with the schematic interpolator
+on the trained data code 39, counted 0
+wrong edge bits in 144 with the edge code 16 codes early and then late, and, turning both
+interpolators 64 codes in steps of 4, moved every 4 Gb/s data stream by exactly one bit with
+0 errors in 304 bits and no missing or extra edge of the 4, 2 and 1 GHz clocks. It counted
+159 thin-oxide breaches while the codes moved (pending `pi_oxide`). A hand run on the
+extracted interpolator at data code 36 gave the same counts with 143 breaches.
 
 ### Interpolator, 128 codes
 
@@ -146,8 +150,7 @@ ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
 
 The rows that are not met stand in `signoff/pending` with their reason, among them the
 interpolator's oxide stress (`soa`), its mismatch INL (three attempts recorded, two that meet
-it by hand not yet adopted), the sampler's offset, the extracted lane, the slip run outside CI
-and the logic's flow. The run of d6340a1 ended SIGNOFF OPEN for the lane configuration (only
+it by hand not yet adopted), the sampler's offset, the extracted lane and the logic's flow. The run of d6340a1 ended SIGNOFF OPEN for the lane configuration (only
 pending rows failed) and SIGNOFF PASS for the interpolator's, in 1906 s.
 
 ## Use
@@ -164,7 +167,7 @@ pending list.
 | `make setup` | installs the Python packages, and Verilator, Icarus and g++ from Debian where missing |
 | `make build` | builds the model library, the logic bench and the interpolator's GDS (`build/gds/pi.gds`, with KLayout) |
 | `make lane` | runs the lane bench at tt through `signoff sim` (`CORNER=ss_cold` for another corner) |
-| `make slip` | runs the slip bench at tt (edge outputs early and late, and the word slip) |
+| `make slip` | runs the slip bench at tt by hand (edge outputs early and late, and the word slip) |
 | `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
 
@@ -222,9 +225,10 @@ runs them at every corner for the latency terms. In a sign-off run the two bench
 corner build the same characterisation decks, and each deck runs once, in whichever bench
 reaches it first (`doc/cpu_plan.md`).
 
-The `slip` bench (`make slip`, tt only, about 35 minutes, so outside a whole run) trains as
-the lane bench does and runs the same lane with codes that change during the run: the edge
-code 16 codes early and then 16 codes late, counting wrong `e4g` bits, and then both
+The slip run is made by the lane bench at tt beside its lane run, with its figures printed
+under names that start with `slip_`, and by the `slip` bench alone (`make slip`). It uses the
+same characterisation and training and runs the same lane with codes that change during the
+run: the edge code 16 codes early and then 16 codes late, counting wrong `e4g` bits, and then both
 interpolators turned 64 codes in steps of 4, one step a nanosecond (the logic steps at most
 once a word, so the run compresses time). It shows every data stream moved by exactly one bit,
 with no error outside the slip and no missing or extra edge of the 4, 2 and 1 GHz clocks.

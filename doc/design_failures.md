@@ -439,3 +439,14 @@ overshoot their rails by 0.13 to 0.15 V (|Vds| of 1.32 to 1.35 V), and the unit 
 they drive reach 1.33 V of |Vgb|. The minimum inverters were sized for a static code, while
 the logic steps the codes once a word cycle. A run with 60 ps code edges, to tell edge rate
 from the circuit, found no operating point.
+
+## Shared decks that were not shared
+
+The whole run of d6340a1, the first with shared characterisation decks, shared none between
+the lane and model benches. signoff heads each bench's netlist with a comment line that names
+the bench, so every deck's hash differed, and each model bench ran its own characterisation
+(7.1 to 8.7 minutes). The run of 1b0d921 added the slip bench as a bench of its own. signoff
+starts a bench when earlier rows' benches free their places, and the slip rows come last, so
+after 22 minutes the slip bench had not started and the run was stopped. The hash now leaves
+out comment lines, and the lane bench at tt makes the slip run beside its own lane run, as it
+did before the slip run was taken out of whole runs.
