@@ -41,7 +41,7 @@ whole run's time at ff_cold (`prbs_extracted` in `signoff/pending`).
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit d6340a1 unless a row names another run. A figure marked extracted is from the
+clone of commit 54dbe7c unless a row names another run. A figure marked extracted is from the
 drawn interpolator's extracted netlist (`signoff/pi.toml`); every other transistor figure is
 from the schematic with the kit's devices, estimated pad capacitance and estimated wire loads
 (0.18 fF/um on a stated route length for every net between blocks). Model figures are from
@@ -83,7 +83,7 @@ the schematic here (see below for the extracted lane).
 | ss_cold | 0 | 512 | 832 mVppd | 671 mVppd | 19.4 % | 1.0 ps | 0 | 254 mW |
 | ff_cold | 0 | 516 | 734 mVppd | 601 mVppd | 18.2 % | 3.3 ps | 9 (pending) | 310 mW |
 
-The energy at tt is 22.9 pJ/bit. In the previous whole run (e2e08e0) the lane's operating point
+The energy at tt is 22.9 pJ/bit. In the whole run of e2e08e0 the lane's operating point
 failed at tt at data code 39 with every remedy. The bias nets had no initial guess, and the
 first Newton step overflowed the HBT self-heating from there (see the lane operating point in
 `doc/design_failures.md`). The lane deck now guesses them, and the same code converged on the
@@ -150,8 +150,8 @@ ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
 
 The rows that are not met stand in `signoff/pending` with their reason, among them the
 interpolator's oxide stress (`soa`), its mismatch INL (three attempts recorded, two that meet
-it by hand not yet adopted), the sampler's offset, the extracted lane and the logic's flow. The run of d6340a1 ended SIGNOFF OPEN for the lane configuration (only
-pending rows failed) and SIGNOFF PASS for the interpolator's, in 1906 s.
+it by hand not yet adopted), the sampler's offset, the extracted lane and the logic's flow. The run of 54dbe7c ended SIGNOFF OPEN for the lane configuration (only
+pending rows failed) and SIGNOFF PASS for the interpolator's, in 1685 s.
 
 ## Use
 

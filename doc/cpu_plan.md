@@ -60,23 +60,23 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
-The figures below are from `.ci/run` on a fresh clone of commit d6340a1 (8 cores, both
-configurations side by side). The lane bench's characterisation took 4.3 to 5.0 minutes a
-corner, shared with the model bench of the same corner.
+The figures below are from `.ci/run` on a fresh clone of commit 54dbe7c (8 cores, both
+configurations side by side). The lane bench's characterisation took 4.7 to 5.2 minutes a
+corner, and the model benches, which signoff starts when earlier benches free their places,
+found every characterisation deck already run.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane | 24.6 min | 24.9 min | 28.5 min | 29.1 min |
-| model (with the cell benches for the latency terms) | 7.6 min | 8.7 min | 9.1 min | 8.5 min |
+| lane (at tt with the slip run beside the lane run) | 21.0 min | 21.2 min | 24.0 min | 25.3 min |
+| model (the cell benches for the latency terms, and the model's runs) | 0.4 min | 2.6 min | 3.1 min | 2.2 min |
 
-The whole run took 1906 s (31.8 minutes), with ff_cold's lane the last to finish. The lane's
+The whole run took 1685 s (28.1 minutes), with ff_cold's lane the last to finish. The lane's
 operating point converged on the first attempt at every corner (source stepping at ff_cold).
-The interpolator bench ran its four parts one at a time and at lower priority, and the four
-corners of `signoff/pi.toml` (extracted) took 760 s of its spec check. In the run before
-(e2e08e0, without the shared decks and with the tt lane failing every remedy) the whole run
-took 2714 s and the characterisation 7.0 to 8.1 minutes a corner. The slip run is kept out of
-a whole run (`make slip`, about 35 minutes at tt with the extracted interpolator), and so is
-the lane with the extracted interpolator (48 minutes at ff_cold by hand).
+The interpolator bench ran its parts one at a time and at lower priority, and the four
+corners of `signoff/pi.toml` (extracted) took 993 s of its spec check. The run of d6340a1,
+whose decks were hashed with their comment lines and so not shared, took 1906 s, and the run
+of e2e08e0, with the tt lane failing every remedy, 2714 s. The lane with the extracted
+interpolator is kept out of a whole run (48 minutes at ff_cold by hand).
 
 ## Operating point
 
