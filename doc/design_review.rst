@@ -194,7 +194,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The interpolator's unit inverters were sized for a static code, but the logic steps the codes every word: turning both interpolators 64 codes counted 143 thin-oxide breaches against 4 with the codes held.
      - overstress
      - None yet; it joins the interpolator's repair (R12).
-     - The slip bench prints ``soa_warnings`` (159 at tt on the schematic, not judged by a row); pending ``pi_oxide``.
+     - The lane bench's slip run at tt prints ``slip_soa_warnings`` (159 on the schematic, not judged by a row); pending ``pi_oxide``.
    * - R30
      - The lane leaves the 1 GHz clock only 3 to 25 ps ahead of the change of the kept edge streams at the decimator.
      - kept edges lost
