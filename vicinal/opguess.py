@@ -19,6 +19,7 @@ CLOCK_PINS = {"ck_p": 0.15, "ck_n": -0.15, "i_p": 0.15, "i_n": -0.15, "q_p": 0.1
 CLOCKED = {"pi", "sampler", "div2", "dmx12"}
 CODE_PIN = re.compile(r"^(b[0-2]|quad[01]|w[0-9]+)$")
 SUPPLY_PINS = {"vcc", "vdd", "vss", "vtt", "ib"}
+SUPPLY_NETS = ("0", "vcc", "vdd", "vtt", "vnext")
 
 _lock = threading.Lock()
 
@@ -109,13 +110,13 @@ def nodesets(corner, body, levels, bias=False):
             if node.startswith("xdut."):
                 guesses[f"{path}.{node[5:]}"] = value
         for port, net in zip(ports, nets):
-            if bias and port == "ib" and net not in ("0", "vcc", "vdd", "vtt", "vnext"):
+            if bias and port == "ib" and net not in SUPPLY_NETS:
                 # a bench current into a bias pin guessed at 0 V meets a mirror that is off, and
                 # the first newton step puts the pin at volts that overflow the hbt's heating
                 # (without this guess the lane at tt converged at data code 38 and not at 39)
                 guesses.setdefault(net, state["ib"])
                 continue
-            if net in ("0", "vcc", "vdd", "vtt", "vnext") or port in SUPPLY_PINS or CODE_PIN.match(port):
+            if net in SUPPLY_NETS or port in SUPPLY_PINS or CODE_PIN.match(port):
                 continue
             if port not in DATA_PINS and not is_clock_input(cell, port):
                 guesses.setdefault(net, state.get(port, corner.vcc - 0.15))

@@ -59,7 +59,7 @@ def run(deck_text, folder, name="deck", timeout=3600, share=False):
             folder.mkdir(parents=True, exist_ok=True)
             for kept in store.iterdir():
                 if kept.name not in ("done", "failed"):
-                    copy(kept, folder / kept.name)
+                    shutil.copyfile(kept, folder / kept.name)
             (folder / f"{name}.sp").write_text(deck_text)
             if (store / "failed").exists():
                 raise SpiceError((store / "failed").read_text().strip())
@@ -77,18 +77,13 @@ def run(deck_text, folder, name="deck", timeout=3600, share=False):
 
 
 def keep(folder, store, before, name):
-    """Copy the files that a run wrote into its folder to the store."""
+    """Copy the files that a run wrote into its folder to the store, as copies and not hard
+    links, so that a later run writing the same name in its folder cannot change a kept file."""
     store.mkdir(parents=True, exist_ok=True)
     for path in folder.iterdir():
         written = path.name not in before or before[path.name] != path.stat().st_mtime_ns
         if path.is_file() and written and path.name not in (".spiceinit", f"{name}.sp"):
-            copy(path, store / path.name)
-
-
-def copy(source, target):
-    """A copy, not a hard link, so that a later run that writes the same name in its folder
-    cannot change the kept file."""
-    shutil.copyfile(source, target)
+            shutil.copyfile(path, store / path.name)
 
 
 def run_deck(deck_text, folder, name="deck", timeout=3600):
