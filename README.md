@@ -41,7 +41,7 @@ whole run's time at ff_cold (`prbs_extracted` in `signoff/pending`).
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit 54dbe7c unless a row names another run. A figure marked extracted is from the
+clone of commit f59bcf5 unless a row names another run. A figure marked extracted is from the
 drawn interpolator's extracted netlist (`signoff/pi.toml`); every other transistor figure is
 from the schematic with the kit's devices, estimated pad capacitance and estimated wire loads
 (0.18 fF/um on a stated route length for every net between blocks). Model figures are from
@@ -150,8 +150,8 @@ ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
 
 The rows that are not met stand in `signoff/pending` with their reason, among them the
 interpolator's oxide stress (`soa`), its mismatch INL (three attempts recorded, two that meet
-it by hand not yet adopted), the sampler's offset, the extracted lane and the logic's flow. The run of 54dbe7c ended SIGNOFF OPEN for the lane configuration (only
-pending rows failed) and SIGNOFF PASS for the interpolator's, in 1685 s.
+it by hand not yet adopted), the sampler's offset, the extracted lane and the logic's flow. The run of f59bcf5 ended SIGNOFF OPEN for the lane configuration (only
+pending rows failed) and SIGNOFF PASS for the interpolator's, in 2106 s.
 
 ## Use
 

@@ -70,7 +70,9 @@ found every characterisation deck already run.
 | lane (at tt with the slip run beside the lane run) | 21.0 min | 21.2 min | 24.0 min | 25.3 min |
 | model (the cell benches for the latency terms, and the model's runs) | 0.4 min | 2.6 min | 3.1 min | 2.2 min |
 
-The whole run took 1685 s (28.1 minutes), with ff_cold's lane the last to finish. The lane's
+The whole run took 1685 s (28.1 minutes), with ff_cold's lane the last to finish. The run
+of f59bcf5, with the same decks and figures, took 2106 s (35.1 minutes; lanes 25.6, 25.8, 29.8
+and 31.7 minutes), and its pairing run, started last, ended it. The lane's
 operating point converged on the first attempt at every corner (source stepping at ff_cold).
 The interpolator bench ran its parts one at a time and at lower priority, and the four
 corners of `signoff/pi.toml` (extracted) took 993 s of its spec check. The run of d6340a1,
