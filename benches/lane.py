@@ -432,6 +432,7 @@ def main():
     cell_benches = args.bench == "model" or (args.bench == "lane" and corner.name == "tt")
     measured = characterise(corner, CHARACTERISED_BOOST, CODES, args.workers, cell_benches)
     placed, placement_error = place(measured, CHARACTERISED_BOOST)
+    print(f"extracted_fingers_merged = {corner.merged_fingers}")
     print(f"placed_data_code = {placed}")
     report("placement_error_ps", placement_error, 1e12)
     characterisation_figures(measured)

@@ -162,6 +162,7 @@ def main():
         print(f"code {code:3d} phase {value:8.3f} inl {error:7.3f} step {step:7.3f}")
     for name, value in phase.figures(codes, phases).items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"extracted_fingers_merged = {corner.merged_fingers}")
     print(f"thin_oxide_devices_probed = {len(parts[0].devices)}")
     print(f"soa_warnings = {len(breaches)}")
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vicinal import netlist, raw, spice
+from vicinal import fingers, netlist, raw, spice
 
 LIMIT = 1.32
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -172,7 +172,7 @@ def main():
     if missing:
         raise KeyError(f"{', '.join(missing)} not set: run the bench through signoff sim or signoff run")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cells, merged = fingers.merge_parallel(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
 
@@ -191,6 +191,7 @@ def main():
     for state, name, probe, value in breaches:
         print(f"breach {state} {name} {probe} {value:.3f}")
     print(f"operating_points = {len(points)}")
+    print(f"extracted_fingers_merged = {merged}")
     print(f"thin_oxide_devices = {sum(1 for _, kind, _ in found if kind == 'mos')}")
     print(f"hbt_devices = {sum(1 for _, kind, _ in found if kind == 'hbt')}")
     print(f"thin_oxide_worst at {mos_where[0]} {mos_where[1]} {mos_where[2]}")

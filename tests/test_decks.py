@@ -85,3 +85,20 @@ def test_corner_from_signoff_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(RuntimeError):
         decks.Corner.from_signoff()
+
+
+def test_corner_from_signoff_merges_extracted_fingers(monkeypatch, tmp_path):
+    cells = (".subckt blk a g vss\n"
+             "X0 a g vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.5u\n"
+             "X1 a g vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.5u\n"
+             ".ends blk\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VCC", "2.5"), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_DIR", tmp_path / "run")):
+        monkeypatch.setenv(name, str(value))
+    corner = decks.Corner.from_signoff()
+    assert corner.merged_fingers == 1
+    assert "X1 " not in corner.netlist
+    assert "ng=2" in corner.netlist

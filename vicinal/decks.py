@@ -2,7 +2,7 @@ import os
 import re
 from pathlib import Path
 
-from vicinal import netlist, picode, tx
+from vicinal import fingers, netlist, picode, tx
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -27,6 +27,8 @@ class Corner:
         self.lane = lane if lane is not None else (ROOT / "ip" / "rx_lane.sp").read_text()
         self.channel = channel if channel is not None else (ROOT / "benches" / "parts" / "channel.sp").read_text()
         self.states = {}
+        # extracted MOS fingers simulated as part of a multi-finger call
+        self.merged_fingers = 0
         self.folder.mkdir(parents=True, exist_ok=True)
 
     @classmethod
@@ -36,9 +38,11 @@ class Corner:
                                      "SIGNOFF_VDD", "SIGNOFF_DIR") if name not in os.environ]
         if missing:
             raise RuntimeError(f"{', '.join(missing)} not set: run the bench through signoff sim or signoff run")
-        return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VCC"], os.environ["SIGNOFF_VDD"],
-                   Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                   os.environ["SIGNOFF_DIR"])
+        cells, merged = fingers.merge_parallel(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        corner = cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VCC"], os.environ["SIGNOFF_VDD"],
+                     Path(os.environ["SIGNOFF_HEADER"]).read_text(), cells, os.environ["SIGNOFF_DIR"])
+        corner.merged_fingers = merged
+        return corner
 
     def cells(self):
         return netlist.subcircuits(self.netlist + self.lane)

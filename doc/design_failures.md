@@ -398,12 +398,22 @@ a failed operating point. Earlier, at tt with the schematic interpolator, the la
 point failed with every remedy then in use at data code 39 and converged at 38.
 
 With the operating point found, the extracted lane still ran its transient for 38 minutes
-at ff_cold against 31 with the schematic interpolator (48 minutes of bench in all), because extraction splits every
-multi-finger MOS (280 thin-oxide devices in each interpolator against 173) and the model
-evaluation dominates the run. With its characterisation that passes the 45 minutes of a whole
-run, so the lane configuration keeps the schematic interpolator, and the extracted lane
-stands as a hand run (pending `prbs_extracted`). It gave 0 errors in 516 bits at tt and in 512
-bits at ff_cold.
+at ff_cold against 31 with the schematic interpolator (48 minutes of bench in all), because
+the extracted netlist writes every finger of a multi-finger MOS as a device of its own (280
+thin-oxide devices in each interpolator against 173) and the model evaluation dominates the
+run. With its characterisation that passed the 45 minutes of a whole run, so for a while the
+lane configuration kept the schematic interpolator and the extracted lane stood as a hand run.
+
+The benches now simulate each group of extracted fingers that share their four nets, model,
+length and finger width as one call with the summed width, the finger count as ng and the
+summed areas and perimeters of each side (`vicinal/fingers.py`), the form in which the kit's
+MOS model takes an extracted multi-finger device. The coupling and ground capacitances stay
+as extracted. The 280 thin-oxide fingers of the interpolator become 173 calls, and part 0 of
+bench pi at tt ran in 36 s against 55 s finger by finger, with output crossings within 0.43 ps
+of the finger-by-finger run (0.1 to 0.3 ps at most codes). The cause of that difference was
+not traced. The extracted lane at ff_cold then took 28 minutes of bench
+by hand (3.75 of them characterisation) and gave 0 errors in 512 bits and 735 mVppd, so the
+lane configuration simulates the extracted interpolator.
 
 In the whole run of e2e08e0 the logic trained data code 39 at tt again (38 in the run before
 the settled quadrant-change codes entered the characterisation). There the schematic lane's
