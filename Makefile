@@ -34,12 +34,17 @@ test: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed whole when all are done
+# the configurations run side by side, each into its own log, printed whole when all are done.
+# Each may start more benches than there are cores: the lanes' transients run for most of a
+# whole run, and with one bench a core the cell benches waited behind the slow interpolator
+# runs (at lower priority) until the lanes had ended.
+SIGNOFF_JOBS ?= 16
+
 signoff:
 	@mkdir -p build && rm -f build/signoff-*.status build/signoff-*.log
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+		( signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
