@@ -6,7 +6,7 @@ against the specification, the plan and the kit's model cards. A second reading 
 added two cases (R10 and R11). The first transistor lane was then read with short
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
-demux stage and the runs that join them added R27 to R31. Each finding below states the failing case, its severity, the
+demux stage and the runs that join them added R27 to R32. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -194,7 +194,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The interpolator's unit inverters were sized for a static code, but the logic steps the codes every word: turning both interpolators 64 codes counted 143 thin-oxide breaches against 4 with the codes held.
      - overstress
      - None yet; it joins the interpolator's repair (R12).
-     - The lane bench's slip run at tt prints ``slip_soa_warnings`` (159 on the schematic, not judged by a row); pending ``pi_oxide``.
+     - The lane bench's slip run at tt prints ``slip_soa_warnings`` (77 with the extracted interpolator in the whole run of f5e2602, 159 on the schematic; not judged by a row); pending ``pi_oxide``.
    * - R30
      - The lane leaves the 1 GHz clock only 3 to 25 ps ahead of the change of the kept edge streams at the decimator.
      - kept edges lost
@@ -204,5 +204,10 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - With the kit's mismatch, one of four samples at tt gave 23.1 degrees of interpolator INL against 15. The buffer loads' resistor spread, the buffer pair's offset and the clock buffer's duty error reach the core bases through the 200 fF filter at full gain, while the clock itself is shrunk to a near-triangle.
      - phase error
      - None adopted. Of three attempts, the two that AC-couple the core bases through 1 pF met the row by hand on the schematic (10.9 and 10.2 degrees worst), but they settle for nanoseconds after the operating point, which the benches and the lane read soon after, and they are not drawn.
-     - Bench ``pi`` with four mismatch samples at tt; pending ``pi_inl_mismatch`` (design failures, interpolator mismatch attempts).
+     - Bench ``pi`` with four mismatch samples at tt on the extracted interpolator (26.5, 26.1, 9.5 and 26.7 degrees in the whole run of f5e2602); pending ``pi_inl_mismatch`` (design failures, interpolator mismatch attempts).
+   * - R32
+     - The lane with the extracted interpolator ran its transient for 38 minutes at ff_cold against 31 with the schematic, because the extracted netlist writes each finger of a multi-finger MOS as a device of its own (280 thin-oxide devices in each interpolator against 173). With the characterisation, a whole run would pass 45 minutes.
+     - run time
+     - The benches simulate parallel extracted fingers as one multi-finger call with summed widths, areas and perimeters, which the kit's model takes as an extracted multi-finger device; the capacitances stay as extracted. Each configuration starts up to 16 benches at once, so the cell benches no longer wait for the lanes.
+     - ``tests/test_fingers.py``; the whole run of f5e2602 (2511 s, lanes 35.9 to 40.6 minutes, every lane run on the extracted interpolator).
 

@@ -34,17 +34,19 @@ edge streams are kept by the decimator (`decim`), and eighteen CML-to-CMOS slice
 (`c2c_slice`) on one clock cell (`c2c_clk`) give 64 data bits and 8 kept edges at 250 MHz.
 These cells have their own benches and a joint run for the edge pairing
 (`doc/edge_pairing.md`), and are not part of the transistor lane. The interpolator is drawn
-(`layout/pi.py`, `doc/pi_layout.png`) and judged extracted in `signoff/pi.toml`, while the lane
-configuration still simulates it as a schematic, because the extracted lane does not fit a
-whole run's time at ff_cold (`prbs_extracted` in `signoff/pending`).
+(`layout/pi.py`, `doc/pi_layout.png`), judged alone in `signoff/pi.toml`, and every lane run
+and interpolator row of `signoff/lane.toml` simulates its extracted netlist (capacitance only).
+The benches simulate the extracted fingers that lie in parallel as one multi-finger call each
+(`vicinal/fingers.py`), so the extracted lane runs in about the time of the schematic one.
 
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit f59bcf5 unless a row names another run. A figure marked extracted is from the
-drawn interpolator's extracted netlist (`signoff/pi.toml`); every other transistor figure is
-from the schematic with the kit's devices, estimated pad capacitance and estimated wire loads
-(0.18 fF/um on a stated route length for every net between blocks). Model figures are from
+clone of commit f5e2602 unless a row names another run. The transistor lane uses the drawn
+interpolator's extracted netlist, and every other block as a schematic with the kit's devices,
+estimated pad capacitance and estimated wire loads (0.18 fF/um on a stated route length for
+every net between blocks). A figure marked extracted is from the interpolator's extracted
+netlist; the cell benches are schematic. Model figures are from
 the C++ model with this corner's fitted parameters, and a rate from the model is an estimate.
 A transistor run of 512 bits proves no low error rate, and ngspice's devices are silent in a
 transient. `doc/datasheet.md` is not written yet, so these tables are the reference.
@@ -53,10 +55,10 @@ transient. `doc/datasheet.md` is not written yet, so these tables are the refere
 
 | corner | boosts | trained data code | eye height (noiseless) | eye width at 1e-12 | DJ | latency, worst of 10 retrains | latency spread | ppm tracked | SJ tolerated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2, 2 | 39 | 592 mVppd | 0.517 UI | 16.1 ps | 20.64 ns | 0.021 UI | 360 | 0.70 UIpp |
-| ss_hot | 2, 3 | 37 | 604 mVppd | 0.457 UI | 19.9 ps | 20.86 ns | 0.063 UI | 360 | 0.70 UIpp |
-| ss_cold | 1, 4 | 39 | 672 mVppd | 0.501 UI | 17.1 ps | 20.85 ns | 0.123 UI | 360 | 0.70 UIpp |
-| ff_cold | 1, 5 | 45 | 601 mVppd | 0.582 UI | 12.0 ps | 20.49 ns | 0.014 UI | 360 | 0.70 UIpp |
+| tt | 2, 2 | 36 | 592 mVppd | 0.511 UI | 16.5 ps | 20.64 ns | 0.015 UI | 360 | 0.70 UIpp |
+| ss_hot | 2, 3 | 35 | 595 mVppd | 0.464 UI | 19.4 ps | 20.87 ns | 0.182 UI | 360 | 0.70 UIpp |
+| ss_cold | 1, 4 | 37 | 663 mVppd | 0.493 UI | 17.6 ps | 20.85 ns | 0.046 UI | 360 | 0.70 UIpp |
+| ff_cold | 1, 5 | 42 | 602 mVppd | 0.577 UI | 12.3 ps | 20.49 ns | 0.128 UI | 360 | 0.70 UIpp |
 
 The limits are at least 0.25 UI of eye width, at most 40 ns of latency repeating within one UI
 over at least ten retrains, and, as stretch rows, 300 ppm and 0.2 UIpp. The eye width is a
@@ -73,21 +75,21 @@ the cells were benched).
 
 Each lane run sends PRBS7 from the bench transmitter through the channel, runs the transistor
 lane on the data and edge codes that the logic trained on that corner's model, and counts the
-bits at the four 4 Gb/s outputs after the channel's settling as pre-roll. The interpolator is
-the schematic here (see below for the extracted lane).
+bits at the four 4 Gb/s outputs after the channel's settling as pre-roll. Both interpolators
+are the extracted netlist.
 
 | corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | receiver power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 516 | 692 mVppd | 592 mVppd | 14.4 % | 4.6 ps | 4 (pending) | 286 mW |
-| ss_hot | 0 | 512 | 718 mVppd | 604 mVppd | 15.8 % | 3.3 ps | 4 (pending) | 264 mW |
-| ss_cold | 0 | 512 | 832 mVppd | 671 mVppd | 19.4 % | 1.0 ps | 0 | 254 mW |
-| ff_cold | 0 | 516 | 734 mVppd | 601 mVppd | 18.2 % | 3.3 ps | 9 (pending) | 310 mW |
+| tt | 0 | 516 | 691 mVppd | 592 mVppd | 14.4 % | 4.5 ps | 4 (pending) | 286 mW |
+| ss_hot | 0 | 512 | 706 mVppd | 595 mVppd | 15.8 % | 4.1 ps | 4 (pending) | 264 mW |
+| ss_cold | 0 | 512 | 825 mVppd | 663 mVppd | 19.6 % | 1.9 ps | 0 | 253 mW |
+| ff_cold | 0 | 512 | 735 mVppd | 601 mVppd | 18.2 % | 3.1 ps | 4 (pending) | 310 mW |
 
-The energy at tt is 22.9 pJ/bit. In the whole run of e2e08e0 the lane's operating point
-failed at tt at data code 39 with every remedy. The bias nets had no initial guess, and the
-first Newton step overflowed the HBT self-heating from there (see the lane operating point in
-`doc/design_failures.md`). The lane deck now guesses them, and the same code converged on the
-first attempt.
+The energy at tt is 22.9 pJ/bit. With the schematic interpolator the run of f59bcf5 gave the
+same error counts and 692, 718, 832 and 734 mVppd. In the whole run of e2e08e0 the lane's
+operating point failed at tt at data code 39 with every remedy. The bias nets had no initial
+guess, and the first Newton step overflowed the HBT self-heating from there (see the lane
+operating point in `doc/design_failures.md`). The lane deck now guesses them.
 
 The limits are 0 errors over at least 500 bits, at least 80 mVppd of eye, at most 20 % between
 the model's eye and the transistors', at most 40 pJ/bit at tt, and 0 SOA breaches. The SOA
@@ -97,30 +99,26 @@ The energy is the lane's own blocks on vcc and vdd (termination and next-stage l
 plus twelve `dmx12_2ma`, one `decim`, one `c2c_clk` and eighteen `c2c_slice` from their own
 benches at tt. `doc/eye_tt.png` shows the eye at the sampler input of an earlier tt run.
 
-With the extracted interpolator, hand runs through `signoff sim` (not in a whole run, because
-the ff_cold lane then takes 48 minutes of bench) gave 0 errors in 516 bits and 690 mVppd at tt
-(22.9 pJ/bit) and 0 errors in 512 bits and 739 mVppd at ff_cold.
-
-The slip run at tt, made by the lane bench beside its lane run with the schematic interpolator
-on the trained data code 39, counted 0
-wrong edge bits in 144 with the edge code 16 codes early and then late, and, turning both
-interpolators 64 codes in steps of 4, moved every 4 Gb/s data stream by exactly one bit with
-0 errors in 304 bits and no missing or extra edge of the 4, 2 and 1 GHz clocks. It counted
-159 thin-oxide breaches while the codes moved (pending `pi_oxide`). A hand run on the
-extracted interpolator at data code 36 gave the same counts with 143 breaches.
+The slip run at tt, made by the lane bench beside its lane run with the extracted
+interpolator on the trained data code 36, counted 0 wrong edge bits in 144 with the edge code
+16 codes early and then late, and, turning both interpolators 64 codes in steps of 4, moved
+every 4 Gb/s data stream by exactly one bit with 0 errors in 304 bits and no missing or extra
+edge of the 4, 2 and 1 GHz clocks. It counted 77 thin-oxide breaches while the codes moved
+(pending `pi_oxide`; 159 with the schematic interpolator in the run of f59bcf5).
 
 ### Interpolator, 128 codes
 
-| corner | INL, extracted | largest step, extracted | data-minus-edge INL, extracted | INL, schematic | largest step, schematic |
+| corner | INL, extracted | largest step, extracted | data-minus-edge INL, extracted | INL, schematic (f59bcf5) | largest step, schematic (f59bcf5) |
 |---|---|---|---|---|---|
-| tt | 3.85 deg | 5.64 deg | 3.18 deg | 3.03 deg | 5.40 deg |
-| ss_hot | 5.82 deg | 7.47 deg | 2.81 deg | 5.62 deg | 6.06 deg |
-| ss_cold | 6.93 deg | 8.02 deg | 1.85 deg | 6.26 deg | 7.33 deg |
-| ff_cold | 2.43 deg | 4.30 deg | 2.58 deg | 3.23 deg | 3.86 deg |
+| tt | 3.46 deg | 5.27 deg | 2.32 deg | 3.03 deg | 5.40 deg |
+| ss_hot | 5.48 deg | 6.23 deg | 2.58 deg | 5.62 deg | 6.06 deg |
+| ss_cold | 6.53 deg | 7.45 deg | 1.76 deg | 6.26 deg | 7.33 deg |
+| ff_cold | 2.61 deg | 3.79 deg | 1.73 deg | 3.23 deg | 3.86 deg |
 
 Every run gave 128 codes a period and no monotonic violation. The limit is 15 degrees of INL,
-met at every corner, extracted and schematic. With mismatch (four samples at tt, schematic) the
-INL is 13.2, 23.1, 13.7 and 13.7 degrees, so `pi_inl_mismatch` is pending. The drawn
+met at every corner, extracted and schematic, and `signoff/pi.toml` gave the same extracted
+figures. With mismatch (four samples at tt, extracted) the INL is 26.5, 26.1, 9.5 and 26.7
+degrees (13.2, 23.1, 13.7 and 13.7 on the schematic), so `pi_inl_mismatch` is pending. The drawn
 interpolator is 186.5 by 68.6 um (`doc/pi_layout.png`), DRC clean and matched by LVS, with
 533 fF of extracted wiring; `signoff/pi.toml` ended SIGNOFF PASS.
 
@@ -150,8 +148,9 @@ ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
 
 The rows that are not met stand in `signoff/pending` with their reason, among them the
 interpolator's oxide stress (`soa`), its mismatch INL (three attempts recorded, two that meet
-it by hand not yet adopted), the sampler's offset, the extracted lane and the logic's flow. The run of f59bcf5 ended SIGNOFF OPEN for the lane configuration (only
-pending rows failed) and SIGNOFF PASS for the interpolator's, in 2106 s.
+it by hand not yet adopted), the sampler's offset and the logic's flow. The run of f5e2602
+ended SIGNOFF OPEN for the lane configuration (only pending rows failed) and SIGNOFF PASS for
+the interpolator's, in 2511 s.
 
 ## Use
 

@@ -60,25 +60,33 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
-The figures below are from `.ci/run` on a fresh clone of commit 54dbe7c (8 cores, both
-configurations side by side). The lane bench's characterisation took 4.7 to 5.2 minutes a
-corner, and the model benches, which signoff starts when earlier benches free their places,
-found every characterisation deck already run.
+The figures below are from `.ci/run` on a fresh clone of commit f5e2602 (8 cores, both
+configurations side by side), the first whole run with the extracted interpolator in every
+lane run. A process of another job (an OpenROAD flow on two threads) shared the machine for
+the whole run, so the times are on the long side.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane (at tt with the slip run beside the lane run) | 21.0 min | 21.2 min | 24.0 min | 25.3 min |
-| model (the cell benches for the latency terms, and the model's runs) | 0.4 min | 2.6 min | 3.1 min | 2.2 min |
+| lane (at tt with the slip run beside the lane run) | 37.5 min | 35.9 min | 39.5 min | 40.6 min |
+| model (the cell benches for the latency terms, and the model's runs) | 0.6 min | 5.8 min | 6.7 min | 5.3 min |
 
-The whole run took 1685 s (28.1 minutes), with ff_cold's lane the last to finish. The run
-of f59bcf5, with the same decks and figures, took 2106 s (35.1 minutes; lanes 25.6, 25.8, 29.8
-and 31.7 minutes), and its pairing run, started last, ended it. The lane's
-operating point converged on the first attempt at every corner (source stepping at ff_cold).
-The interpolator bench ran its parts one at a time and at lower priority, and the four
-corners of `signoff/pi.toml` (extracted) took 993 s of its spec check. The run of d6340a1,
-whose decks were hashed with their comment lines and so not shared, took 1906 s, and the run
-of e2e08e0, with the tt lane failing every remedy, 2714 s. The lane with the extracted
-interpolator is kept out of a whole run (48 minutes at ff_cold by hand).
+The whole run took 2511 s (41.9 minutes). Each configuration starts up to 16 benches at once
+(`SIGNOFF_JOBS` in the Makefile), so the cell benches, the model benches and the pairing run
+finished while the lanes' transients were still running, and ff_cold's lane ended the run.
+The lanes' characterisation took 10.8 to 11.7 minutes a corner, because every bench started at
+once, and their transients 25 to 29 minutes. The interpolator benches run one part at a time and at
+lower priority, and take what the lanes leave.
+
+With one bench a core, the run of d4dae06 took 3158 s (52.6 minutes, with the same other
+process beside it). There the four interpolator benches and their four mismatch samples held
+half of the lane configuration's places at low priority until the lanes were nearly done, so
+the sampler, demux, decimator, slice, model and pairing benches ran after the lanes. The run
+of f59bcf5, with the schematic interpolator, took 2106 s (35.1 minutes). The extracted
+interpolator costs little more than the schematic one because the benches simulate its
+parallel extracted fingers as one multi-finger call each (`vicinal/fingers.py`). Before that,
+the lane with the extracted interpolator ran 48 minutes at ff_cold by hand (38 of them
+transient). By hand with the fingers merged it took 28 minutes at ff_cold and 25 at tt
+(with the slip run), on a machine shared with other hand runs.
 
 ## Operating point
 
