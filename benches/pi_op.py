@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vicinal import fingers, netlist, raw, spice
+from vicinal import decks, netlist, raw, spice
 
 LIMIT = 1.32
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -168,13 +167,8 @@ def control(states, vdd):
 
 def main():
     argparse.ArgumentParser(description="interpolator operating points over quadrants, weights and clock levels").parse_args()
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR") if name not in os.environ]
-    if missing:
-        raise KeyError(f"{', '.join(missing)} not set: run the bench through signoff sim or signoff run")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells, merged = fingers.merge_parallel(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = decks.Corner.from_signoff()
+    header, cells, vdd, folder = corner.header, corner.netlist, corner.vdd, corner.folder
 
     states = state_list()
     body = deck_body()
@@ -191,7 +185,7 @@ def main():
     for state, name, probe, value in breaches:
         print(f"breach {state} {name} {probe} {value:.3f}")
     print(f"operating_points = {len(points)}")
-    print(f"extracted_fingers_merged = {merged}")
+    print(f"extracted_fingers_merged = {corner.merged_fingers}")
     print(f"thin_oxide_devices = {sum(1 for _, kind, _ in found if kind == 'mos')}")
     print(f"hbt_devices = {sum(1 for _, kind, _ in found if kind == 'hbt')}")
     print(f"thin_oxide_worst at {mos_where[0]} {mos_where[1]} {mos_where[2]}")
@@ -205,6 +199,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, ValueError, KeyError) as error:
+    except (spice.SpiceError, RuntimeError, ValueError, KeyError) as error:
         print(f"pi_op: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,4 @@
 import re
-from collections import OrderedDict
 
 from vicinal import netlist
 
@@ -63,7 +62,7 @@ def merge_parallel(text):
     device. Drain and source may be swapped between fingers.
     """
     lines = join_continuations(text)
-    groups = OrderedDict()
+    groups = {}
     owner = {}
     cell = None
     for index, line in enumerate(lines):
