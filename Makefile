@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 TOOLS := verilator:verilator iverilog:iverilog g++:g++
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: setup build test pytest signoff lane slip plots clean
+.PHONY: setup build test pytest signoff lane slip ibis plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -59,6 +59,17 @@ lane: build
 # the edge outputs and the word slip on transistors at tt, by hand
 slip: build
 	signoff sim signoff/lane.toml slip --corner tt
+
+# the receiver pin's clamp tables and C_comp at the three ibis corners, by hand, and the .ibs made
+# from them (model/vicinal_rx.py also writes the .ami and the .cpp)
+IBIS_CORNERS := tt ss_hot ff_cold
+
+ibis: setup
+	$(PYTHON) benches/ibis.py --config build/scratch/ibis.toml
+	for corner in $(IBIS_CORNERS); do \
+		signoff sim build/scratch/ibis.toml ibis --corner $$corner --out build/ibis/$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) model/vicinal_rx.py
 
 plots: build
 	$(PYTHON) benches/plot_channel.py

@@ -644,7 +644,8 @@ def test_generated_files_are_in_step(tmp_path):
     shutil.copy(ROOT / "model" / "vicinal_rx.cpp.em", tmp_path)
     mk_model(vicinal_rx.ibis_params, vicinal_rx.ami_params, vicinal_rx.NAME, vicinal_rx.DESCRIPTION,
              out_dir=str(tmp_path))
-    for suffix in (".cpp", ".ami", ".ibs"):
+    # the .ibs comes from the ibis bench runs through vicinal_ibis.py, and tests/test_ibis.py checks it
+    for suffix in (".cpp", ".ami"):
         fresh = [line for line in (tmp_path / ("vicinal_rx" + suffix)).read_text().splitlines()
                  if not line.startswith("[Date]")]
         kept = [line for line in (ROOT / "model" / ("vicinal_rx" + suffix)).read_text().splitlines()

@@ -1,0 +1,119 @@
+# vicinal-edge receiver lane
+
+vicinal-edge is a 16 GBd NRZ receiver lane in IHP SG13G2 for short chip-to-chip links. It
+takes the differential pad through a 15 dB channel at 8 GHz to a 128-bit word at 125 MHz with
+no ADC, DSP or FIFO. The data path is HBT CML on vcc (2.5 V) and the control and logic are
+CMOS on vdd (1.2 V). Two CTLE stages with a 3-bit boost each drive four master-slave CML
+samplers, two on the data clock and two on the edge clock, half rate. Two phase interpolators
+of 128 codes a period make the data and edge clocks from an 8 GHz I and Q pair, and the data
+interpolator also clocks the CML divider chain, so a rotation of 64 codes (one UI) slips the
+word by exactly one bit. The logic runs a bang-bang clock recovery from the kept edges, trains
+itself to RUN, aligns the word by rotating the clock and checks PRBS7 or PRBS31 payloads.
+
+## Block diagram
+
+```
+bench TX -> channel (15 dB at 8 GHz)
+  -> rx_term (pad, ESD, 2 x 50 ohm to vtt) -> ctle -> ctle --+
+       +-> sampler D0 on ck_d rising  -> dmx12 -> d4g0, d4g1
+       +-> sampler D1 on ck_d falling -> dmx12 -> d4g2, d4g3
+       +-> sampler E0 on ck_e rising  -> dmx12 -> e4g0, e4g1
+       +-> sampler E1 on ck_e falling -> dmx12 -> e4g2, e4g3
+8 GHz I, Q -> clkbuf x 2 -> pi (data) -> clkbuf -> ck_d -> div2 -> div2 -> div2 (4, 2, 1 GHz)
+           -> clkbuf x 2 -> pi (edge) -> clkbuf -> ck_e
+d4g0..3 -> 12 x dmx12_2ma -> 1 Gb/s --+
+e4g0..3 -> decim (2 of 4 edge streams) +-> 18 x c2c_slice on c2c_clk -> d250[63:0], e250[7:0]
+d250, e250 at 250 MHz -> rx_logic -> word[127:0] at 125 MHz, codes, boosts, registers
+```
+
+## Pins
+
+The analog lane (`ip/rx_lane.sp`):
+
+| pin | direction | meaning |
+|---|---|---|
+| pad_p, pad_n | in | the line, terminated 50 ohm a side to vtt |
+| cki_p/n, ckq_p/n | in | 8 GHz I and Q clock, CML |
+| b1_0..2, b2_0..2 | in | CTLE boost codes, CMOS (from b1, b2 of the logic) |
+| dquad0..1, dw0..31 | in | data interpolator: Gray quadrant and thermometer weight, CMOS |
+| equad0..1, ew0..31 | in | edge interpolator, the data code plus 32 |
+| d4g0..3_p/n, e4g0..3_p/n | out | data and edge bits at 4 Gb/s, CML |
+| ck2g_p/n, ck1g_p/n | out | the divided data clock for the next demux stages, CML |
+| ib_* (25 pins) | in | 100 uA reference current for each block's mirror |
+| vtt | supply | termination supply, at vcc |
+| vcc, vdd, vss | supply | 2.5 V CML, 1.2 V CMOS, ground |
+
+The logic (`rtl/rx_logic.sv`, described in `doc/logic.md`):
+
+| port | direction | clock | meaning |
+|---|---|---|---|
+| ck250 | in | | 250 MHz from c2c_clk |
+| rst_n | in | async | reset, released on ck250 through two flip-flops |
+| d250[63:0], e250[7:0] | in | ck250 | data bits and kept edges from the slices |
+| clk125 | out | | the word clock, ck250 / 2 |
+| word[127:0], word_valid | out | clk125 | the word, word[0] first in time, valid in RUN |
+| quad_d, w_d, quad_e, w_e | out | clk125 | interpolator codes |
+| b1[2:0], b2[2:0] | out | clk125 | CTLE boosts from BOOST |
+| state[2:0], status[3:0] | out | clk125 | sequencer state and FAIL status |
+| reg_addr, reg_wdata, reg_we | in | clk125 | register bus |
+| reg_rdata, reg_error | out | clk125 | read data and error, one clk125 cycle after the address |
+| pattern[127:0] | out | clk125 | PRBS generator output |
+
+## Registers
+
+Every register is 32 bits. An address outside the table reads 0 with reg_error asserted, and a
+write to it or to a read-only register is ignored with reg_error asserted.
+
+| address | name | access | reset | meaning |
+|---|---|---|---|---|
+| 0x00 | ID | r | 0x56450001 | identification |
+| 0x01 | CONTROL | rw | 0x0 | bit 0 restart, bit 1 clear errors (both write 1), bit 2 pattern (0 PRBS7, 1 PRBS31), bit 3 generator on |
+| 0x02 | BOOST | rw | 0x44 | bits 2:0 b1, bits 6:4 b2 |
+| 0x03 | START_CODE | rw | 0x0 | bits 6:0, data code loaded in RESET |
+| 0x04 | GAIN_ACQUIRE | rw | 0x02000060 | bits 7:0 Kp in 1/64 code, bits 27:16 Ki in 2^-16 code a word |
+| 0x05 | GAIN_TRACK | rw | 0x00400010 | as GAIN_ACQUIRE |
+| 0x06 | ACQUIRE_WORDS | rw | 1024 | words with the acquisition gains |
+| 0x07 | LOCK_TIMEOUT | rw | 2560 | words in ACQUIRE before FAIL 1 |
+| 0x08 | LOCK_WINDOW | rw | 0x10000100 | bits 11:0 window in words, bits 31:16 minimum transitions |
+| 0x09 | ALIGN_TIMEOUT | rw | 8192 | words in ALIGN before FAIL 3 or 4 |
+| 0x10 | STATUS | r | 0x0 | bits 2:0 state, bits 7:4 status, bit 8 word_valid, bit 9 payload counting, bits 22:16 rotation |
+| 0x11 | ERRORS | r | 0x0 | payload bit errors |
+| 0x12 | WORDS | r | 0x0 | payload words checked |
+| 0x13 | CODES | r | 0x00042000 | bits 6:0 data code, bits 14:8 edge code, bits 17:16 quad_d, bits 19:18 quad_e |
+| 0x14 | INTEGRAL | r | 0x0 | integral term, signed, 2^-16 code a word |
+| 0x15 | SLIP | r | 0x0 | last slip requested, signed codes |
+
+## Figures
+
+Every row of the specification is listed below with its limit and its value at each corner,
+from one whole sign-off run. The source column says what was simulated: the transistor lane
+uses the kit's devices with estimated pad capacitance and estimated wire loads (0.18 fF/um on
+a stated route length for every net between blocks) and the interpolator's extracted netlist
+(capacitance only); rows of bench pi are on the extracted interpolator; model rows are from
+the C++ model with that corner's fitted parameters. A rate from the model is an estimate: the
+eye width at 1e-12 assumes 1.0 ps rms of random jitter plus the integrated noise at the
+sampler input, with the deterministic terms added linearly. A transistor run of about 512
+bits proves no low error rate. The rows still open are listed in `signoff/pending` with their
+best figure and the attempts made.
+
+<!-- figures: begin -->
+<!-- figures: end -->
+
+## Plots
+
+| plot | what it shows | source |
+|---|---|---|
+| `doc/channel.png` | channel loss, 15 dB at 8 GHz | bench part |
+| `doc/eye_tt.png` | eye at the sampler input at tt | schematic lane |
+| `doc/bathtub.png` | bathtub at tt and ss_hot | model estimate |
+| `doc/training_tt.png` | state and data code during a PRBS7 bring-up at tt | model and RTL |
+| `doc/pi_layout.png` | the drawn interpolator | layout |
+
+## Views
+
+| view | file |
+|---|---|
+| transistor netlists | `ip/*.sp` |
+| interpolator layout | `layout/pi.py` (the GDS is built, not shipped) |
+| logic | `rtl/*.sv` |
+| IBIS-AMI model | `model/vicinal_rx.ibs`, `model/vicinal_rx.ami`, the model library built by `make -C model` |
