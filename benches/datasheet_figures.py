@@ -12,8 +12,14 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 # what each bench's figures are simulated on
 SOURCES = {
-    "lane": "transistors, extracted interpolator",
+    "lane": "schematic, extracted interpolator",
     "pi": "extracted",
+    "rl": "schematic",
+    "sampler": "schematic",
+    "demux": "schematic",
+    "decim": "schematic",
+    "slice": "schematic",
+    "pairing": "schematic",
     "model": "model",
     "logic": "model and RTL",
     "reset": "RTL",
@@ -52,7 +58,9 @@ def values(path):
 
 def source(spec):
     bench = spec["figure"].split(".", 1)[0]
-    return SOURCES.get(bench, "transistors")
+    if bench not in SOURCES:
+        raise KeyError(f"no source is known for bench {bench}")
+    return SOURCES[bench]
 
 
 def limit(spec):

@@ -54,7 +54,7 @@ def test_table_puts_each_value_under_its_corner(tmp_path):
     eye = lines["eye_height"]
     assert eye[2] == "at least 80"
     assert (eye[4], eye[7]) == ("690.8", "734.8")
-    assert eye[9] == "transistors, extracted interpolator"
+    assert eye[9] == "schematic, extracted interpolator"
     mismatch = lines["pi_inl_mismatch"]
     assert mismatch[2] == "at most 15"
     assert mismatch[8] == "26.73 (tt sample 4)"
@@ -71,3 +71,14 @@ def test_fill_replaces_between_the_markers_only():
         figures.fill("no markers", "new")
     with pytest.raises(ValueError):
         figures.fill(f"{figures.END}\n{figures.BEGIN}\n", "new")
+
+
+def test_a_bench_of_unknown_source_fails():
+    with pytest.raises(KeyError):
+        figures.source({"figure": "unknown.offset_mv"})
+
+
+def test_every_row_of_the_configurations_has_a_source():
+    for name in ("lane", "pi"):
+        for row in figures.specs(ROOT / "signoff" / f"{name}.toml"):
+            assert figures.source(row)
