@@ -3,6 +3,7 @@ import csv
 import datetime
 import json
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,25 +12,38 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vicinal import raw, spice
+from vicinal import decks, raw, spice, tx
 
 # the pin is swept a quarter of vcc past -vcc and 2 vcc, so that the three corners still share
 # one voltage column after each corner's power clamp table is moved onto its own rail
 MARGIN = 0.25
 STEP = 5e-3
 
+# the sweep source sits behind the transmitter's 50 ohm, so its ends are moved out until the pin
+# itself reaches both limits
+SWEEP_TRIES = 6
+SWEEP_OVERSHOOT = 0.1
+
 # c_comp is read at the nyquist frequency of 16 GBd, where the pin's reflection matters most
 NYQUIST = 8e9
 CODES = range(8)
 
-# the boost capacitors carry no DC, so one code serves the sweep
+# the .ami's default boost code, used for the sweep (the boost capacitors carry no DC) and the edge
 SWEEP_CODE = 4
 
 # half-width of the fit that gives the termination's conductance at the open pin
 SLOPE_SPAN = 0.05
 
-# the supplies are read back in this order from every sweep
-SOURCES = ("vpin", "vvcc", "vvtt", "vvdd", "vvss")
+# the transmitter's edge: one transition after the operating point, resampled on a fine grid
+EDGE_BITS = (0,) * 8 + (1,) * 24
+EDGE_GRID = 0.25e-12
+EDGE_WINDOW = (5 * tx.UI, len(EDGE_BITS) * tx.UI)
+# the slope of the pin voltage at either end of the window, against its peak, that counts as settled
+SETTLED = 0.01
+SMALLEST_EDGE = 0.01
+
+# the pad's own currents are read through vprobe_p, and the supplies in this order
+SOURCES = ("vprobe_p", "vvcc", "vvtt", "vvdd", "vvss")
 PIN_COLUMNS = ("v_pin", "i_pin", "i_gnd_clamp", "i_power_clamp", "i_vdd")
 
 # current that may go to vdd, which neither clamp table can carry
@@ -60,19 +74,39 @@ class BenchError(RuntimeError):
     pass
 
 
-def circuit(vcc, vdd, pin_dc):
+def idle_level(vcc):
+    # the middle of the transmitter's swing on each side
+    return vcc - tx.SWING / 2
+
+
+def source_lines(vcc, dc_p, ac_p="", ac_n=""):
+    """Both sides of the transmitter with a DC or AC source on each: 50 ohm and the pad."""
+    return [
+        f"vsrc_p src_p 0 dc {dc_p:.6g} {ac_p}".rstrip(),
+        f"rsrc_p src_p tx_p {tx.SOURCE:g}",
+        f"ctx_p tx_p 0 {tx.PAD}",
+        f"vsrc_n src_n 0 dc {idle_level(vcc):.6g} {ac_n}".rstrip(),
+        f"rsrc_n src_n tx_n {tx.SOURCE:g}",
+        f"ctx_n tx_n 0 {tx.PAD}",
+    ]
+
+
+def circuit(vcc, vdd, drive):
     # top-level nets avoid the names vcc and vdd, which the header holds as parameters
     return "\n".join([
         f"vvcc rail_vcc 0 {vcc}",
         f"vvtt rail_vtt 0 {vcc}",
         f"vvdd rail_vdd 0 {vdd}",
         "vvss rail_vss 0 0",
-        f"vpin pad_p 0 dc {pin_dc} ac 1",
         "",
-        "* pad_n is held by its own termination leg alone",
+        "* transmitter",
+        *drive,
+        "vprobe_p tx_p pad_p 0",
+        "vprobe_n tx_n pad_n 0",
+        "",
         "xterm pad_p pad_n rin_p rin_n rail_vtt rail_vcc rail_vss rx_term",
-        "xctle1 rin_p rin_n c1_p c1_n b0 b1 b2 ib1 rail_vcc rail_vdd rail_vss ctle",
-        "xctle2 c1_p c1_n smp_p smp_n b0 b1 b2 ib2 rail_vcc rail_vdd rail_vss ctle",
+        "xctle1 rin_p rin_n c1_p c1_n b1_0 b1_1 b1_2 ib_ctle1 rail_vcc rail_vdd rail_vss ctle",
+        "xctle2 c1_p c1_n smp_p smp_n b2_0 b2_1 b2_2 ib_ctle2 rail_vcc rail_vdd rail_vss ctle",
         "",
         "* wire loads as in the lane",
         "cw_c1_p c1_p rail_vss 9f",
@@ -81,39 +115,56 @@ def circuit(vcc, vdd, pin_dc):
         "cw_smp_n smp_n rail_vss 28.8f",
         "",
         "* bias and boost bits",
-        "iref1 rail_vcc ib1 100u",
-        "iref2 rail_vcc ib2 100u",
-        "vb0 b0 rail_vss dc 0",
-        "vb1 b1 rail_vss dc 0",
-        "vb2 b2 rail_vss dc 0",
+        "iref_ib_ctle1 rail_vcc ib_ctle1 100u",
+        "iref_ib_ctle2 rail_vcc ib_ctle2 100u",
+        decks.switchable_boost(vdd).rstrip("\n"),
         "",
     ])
 
 
-def code_lines(code, vdd):
-    return [f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(3)]
+def deck(title, header, cells, vcc, vdd, drive, control):
+    lines = [".control", "set num_threads=1", *control, ".endc"]
+    return f"* {title}\n{header}{cells}{circuit(vcc, vdd, drive)}\n" + "\n".join(lines) + "\n.end\n"
 
 
 def sweep_limits(vcc):
     return -(1 + MARGIN) * vcc, (2 + MARGIN) * vcc
 
 
-def sweep_deck(header, cells, vcc, vdd):
-    low, high = sweep_limits(vcc)
+def sweep_deck(header, cells, vcc, vdd, source_low, source_high):
     currents = " ".join(f"i({source})" for source in SOURCES)
-    control = [".control", "set num_threads=1", *code_lines(SWEEP_CODE, vdd), f"dc vpin {low:.4f} {high:.4f} {STEP}",
-               f"write sweep.raw {currents}", ".endc"]
-    return f"* receiver pin i-v\n{header}{cells}{circuit(vcc, vdd, 0)}\n" + "\n".join(control) + "\n.end\n"
+    control = [*decks.boost_alters(SWEEP_CODE, vdd), f"dc vsrc_p {source_low:.4f} {source_high:.4f} {STEP}",
+               f"write sweep.raw v(pad_p) {currents}"]
+    return deck("receiver pin i-v", header, cells, vcc, vdd, source_lines(vcc, 0), control)
 
 
-def admittance_deck(header, cells, vcc, vdd, pin_dc):
-    control = [".control", "set num_threads=1"]
+def admittance_deck(header, cells, vcc, vdd, mode):
+    # the differential run drives pad_n in antiphase, as the transmitter does
+    drive = source_lines(vcc, idle_level(vcc), "ac 1", "ac 1 180" if mode == "differential" else "")
+    control = []
     for code in CODES:
-        control += code_lines(code, vdd)
+        control += decks.boost_alters(code, vdd)
         # starting at 80 MHz puts 8 GHz on a point of the sweep
-        control += ["ac dec 20 80e6 32e9", f"write admittance_code{code}.raw i(vpin)"]
-    control.append(".endc")
-    return f"* receiver pin admittance\n{header}{cells}{circuit(vcc, vdd, pin_dc)}\n" + "\n".join(control) + "\n.end\n"
+        control += ["ac dec 20 80e6 32e9", f"write admittance_{mode}_code{code}.raw v(pad_p) i(vprobe_p)"]
+    return deck(f"receiver pin admittance, {mode}", header, cells, vcc, vdd, drive, control)
+
+
+def edge_deck(header, cells, vcc, vdd):
+    drive = tx.lines(EDGE_BITS, vcc, "tx_p", "tx_n", name="tx")
+    stop = EDGE_WINDOW[1]
+    control = [*decks.boost_alters(SWEEP_CODE, vdd), f"tran 0.2p {stop:.4e} 0 0.5p",
+               "write edge.raw v(pad_p) i(vprobe_p)"]
+    return deck("receiver pin edge", header, cells, vcc, vdd, drive, control)
+
+
+def finite(vectors, names, what):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise BenchError(f"the {what} lacks {', '.join(missing)}")
+    values = [np.asarray(vectors[name]) for name in names]
+    if any(len(value) != len(values[0]) or not np.all(np.isfinite(value)) for value in values):
+        raise BenchError(f"the {what} holds vectors of unequal length or values that are not numbers")
+    return values
 
 
 def open_voltage(volts, pin):
@@ -137,14 +188,12 @@ def rail_split(vectors):
     ctle draws from vcc to vss stays out of both tables. vtt sits at vcc and its current is
     counted with vcc.
     """
-    missing = [f"i({source})" for source in SOURCES if f"i({source})" not in vectors]
-    if missing or "v(v-sweep)" not in vectors:
-        raise BenchError(f"the sweep lacks {', '.join(missing) or 'v(v-sweep)'}")
-    volts = np.real(vectors["v(v-sweep)"])
+    names = ["v(pad_p)", *(f"i({source})" for source in SOURCES)]
+    volts, *values = (np.real(value) for value in finite(vectors, names, "sweep"))
     if len(volts) < 3 or np.any(np.diff(volts) <= 0):
-        raise BenchError("the sweep voltages do not rise")
-    current = {source: np.real(vectors[f"i({source})"]) for source in SOURCES}
-    pin = -current["vpin"]
+        raise BenchError("the pin voltage does not rise along the sweep")
+    current = dict(zip(SOURCES, values))
+    pin = current["vprobe_p"]
     v0 = open_voltage(volts, pin)
 
     def change(source):
@@ -155,6 +204,24 @@ def rail_split(vectors):
     return volts, v0, pin, gnd, power, change("vvdd")
 
 
+def widen(source, volts, pin, limits, resistance=tx.SOURCE):
+    """Source ends that should carry the pin past both limits, or None when it reached them.
+
+    Each short end moves out by its shortfall times one plus the source resistance over the
+    pin's resistance there, so a clamp that conducts hard moves it further.
+    """
+    low, high = source
+    if volts[0] <= limits[0] and volts[-1] >= limits[1]:
+        return None
+    if volts[0] > limits[0]:
+        conductance = max((pin[1] - pin[0]) / (volts[1] - volts[0]), 0.0)
+        low -= (volts[0] - limits[0]) * (1 + resistance * conductance) + SWEEP_OVERSHOOT
+    if volts[-1] < limits[1]:
+        conductance = max((pin[-1] - pin[-2]) / (volts[-1] - volts[-2]), 0.0)
+        high += (limits[1] - volts[-1]) * (1 + resistance * conductance) + SWEEP_OVERSHOOT
+    return low, high
+
+
 def slope(volts, current, at, span=SLOPE_SPAN):
     near = np.abs(volts - at) <= span
     if np.count_nonzero(near) < 3:
@@ -162,15 +229,47 @@ def slope(volts, current, at, span=SLOPE_SPAN):
     return float(np.polyfit(volts[near], current[near], 1)[0])
 
 
-def capacitance(frequency, admittance, conductance, at):
-    """C_comp at one frequency: the imaginary part of the pin admittance, less the I-V's DC
-    conductance, over omega, interpolated in log frequency."""
+def admittance(vectors):
+    frequency, volts, current = finite(vectors, ("frequency", "v(pad_p)", "i(vprobe_p)"), "admittance run")
+    frequency = np.real(frequency)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the admittance run's frequencies do not rise")
+    if np.any(np.abs(volts) == 0):
+        raise BenchError("the pin voltage is zero at some frequency of the admittance run")
+    return frequency, current / volts
+
+
+def capacitance(frequency, admittance, at):
+    """The imaginary part of the admittance over omega at one frequency, interpolated in log
+    frequency (C_comp)."""
     frequency = np.real(frequency)
     if not frequency[0] <= at <= frequency[-1]:
         raise BenchError(f"{at:g} Hz is outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
-    alternating = np.asarray(admittance) - conductance
-    values = alternating.imag / (2 * np.pi * frequency)
+    values = np.imag(admittance) / (2 * np.pi * frequency)
     return float(np.interp(np.log(at), np.log(frequency), values))
+
+
+def edge_admittance(time, volts, current, at, window=EDGE_WINDOW, grid=EDGE_GRID):
+    """The pin admittance at one frequency from one edge: the spectrum of the current's slope
+    over that of the voltage's slope. Both slopes must have died away at either end of the window,
+    so that the window holds the whole edge and no leakage."""
+    time, volts, current = (np.real(np.asarray(value, dtype=complex)) for value in (time, volts, current))
+    if not (len(time) == len(volts) == len(current) >= 8) or not np.all(np.isfinite([time, volts, current])):
+        raise BenchError("the edge run holds vectors of unequal length or values that are not numbers")
+    if np.any(np.diff(time) <= 0) or time[0] > window[0] or time[-1] < window[1] - grid:
+        raise BenchError(f"the edge run does not cover {window[0]:g} to {window[1]:g} s in rising time")
+    instants = np.arange(window[0], window[1], grid)
+    rate = np.gradient(np.interp(instants, time, volts), instants)
+    flow = np.gradient(np.interp(instants, time, current), instants)
+    step = np.interp(window[1], time, volts) - np.interp(window[0], time, volts)
+    if abs(step) < SMALLEST_EDGE:
+        raise BenchError(f"the pin moves {step * 1e3:.3g} mV over the edge window, less than {SMALLEST_EDGE * 1e3:g} mV")
+    peak = np.max(np.abs(rate))
+    ends = max(np.max(np.abs(rate[:20])), np.max(np.abs(rate[-20:])))
+    if ends > SETTLED * peak:
+        raise BenchError("the pin voltage has not settled at either end of the edge window")
+    turn = np.exp(-2j * np.pi * at * instants)
+    return complex(np.trapezoid(flow * turn, instants) / np.trapezoid(rate * turn, instants))
 
 
 def reversals(volts, current, rising, low, high, tolerance=1e-9):
@@ -192,23 +291,53 @@ def signoff_command():
     raise BenchError("no signoff sim or signoff run above this bench")
 
 
-def measure(folder, header, cells, corner, vcc, vdd, temp, command, date):
-    """Run the sweep and the admittance decks, write the tables and the run's record into the
+def source_commit():
+    """The commit of the benches and cells, marked when the tree differs from it."""
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"the commit of the bench cannot be read: {error}") from error
+    return head + (" with uncommitted changes" if changes else "")
+
+
+def sweep(folder, header, cells, vcc, vdd):
+    limits = sweep_limits(vcc)
+    source = limits
+    for _ in range(SWEEP_TRIES):
+        spice.run_deck(sweep_deck(header, cells, vcc, vdd, *source), folder, "sweep")
+        split = rail_split(raw.read_raw(folder / "sweep.raw"))
+        wider = widen(source, split[0], split[2], limits)
+        if wider is None:
+            return split, source
+        source = wider
+    raise BenchError(f"the pin does not reach {limits[0]:.3f} to {limits[1]:.3f} V after {SWEEP_TRIES} sweeps")
+
+
+def measure(folder, header, cells, corner, vcc, vdd, temp, command, date, commit):
+    """Run the sweep, admittance and edge decks, write the tables and the run's record into the
     folder, and return the figures."""
     folder = Path(folder)
-    spice.run_deck(sweep_deck(header, cells, vcc, vdd), folder, "sweep")
-    volts, v0, pin, gnd, power, vdd_share = rail_split(raw.read_raw(folder / "sweep.raw"))
+    (volts, v0, pin, gnd, power, vdd_share), source = sweep(folder, header, cells, vcc, vdd)
     conductance = slope(volts, pin, v0)
 
-    spice.run_deck(admittance_deck(header, cells, vcc, vdd, v0), folder, "admittance")
     c_comp = {}
     rows = []
-    for code in CODES:
-        vectors = raw.read_raw(folder / f"admittance_code{code}.raw")
-        frequency, admittance = np.real(vectors["frequency"]), -vectors["i(vpin)"]
-        c_comp[code] = capacitance(frequency, admittance, conductance, NYQUIST)
-        for point, value in zip(frequency, admittance - conductance):
-            rows.append((code, point, value.real, value.imag / (2 * np.pi * point)))
+    for mode in ("differential", "single"):
+        spice.run_deck(admittance_deck(header, cells, vcc, vdd, mode), folder, f"admittance_{mode}")
+        c_comp[mode] = {}
+        for code in CODES:
+            frequency, values = admittance(raw.read_raw(folder / f"admittance_{mode}_code{code}.raw"))
+            c_comp[mode][code] = capacitance(frequency, values, NYQUIST)
+            rows += [(mode, code, point, value.real, value.imag / (2 * np.pi * point))
+                     for point, value in zip(frequency, values)]
+
+    spice.run_deck(edge_deck(header, cells, vcc, vdd), folder, "edge")
+    edge = raw.read_raw(folder / "edge.raw")
+    edge_value = edge_admittance(*finite(edge, ("time", "v(pad_p)", "i(vprobe_p)"), "edge run"), NYQUIST)
+    c_edge = edge_value.imag / (2 * np.pi * NYQUIST)
 
     with open(folder / "pin_iv.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -217,20 +346,26 @@ def measure(folder, header, cells, corner, vcc, vdd, temp, command, date):
             writer.writerow([f"{value:.9e}" for value in row])
     with open(folder / "admittance.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "frequency", "conductance_less_dc", "capacitance"])
-        writer.writerows((code, f"{point:.6e}", f"{real:.6e}", f"{cap:.6e}") for code, point, real, cap in rows)
+        writer.writerow(["mode", "code", "frequency", "conductance", "capacitance"])
+        writer.writerows((mode, code, f"{point:.6e}", f"{real:.6e}", f"{cap:.6e}")
+                         for mode, code, point, real, cap in rows)
 
     low, high = -vcc, 2 * vcc
+    differential = c_comp["differential"]
     figures = {
         "open_pin_v": v0,
         "termination_ohm": 1 / conductance,
-        **{f"c_comp_code{code}_ff": value * 1e15 for code, value in c_comp.items()},
-        "c_comp_least_ff": min(c_comp.values()) * 1e15,
-        "c_comp_greatest_ff": max(c_comp.values()) * 1e15,
+        **{f"c_comp_code{code}_ff": value * 1e15 for code, value in differential.items()},
+        "c_comp_least_ff": min(differential.values()) * 1e15,
+        "c_comp_greatest_ff": max(differential.values()) * 1e15,
+        "c_single_code4_ff": c_comp["single"][SWEEP_CODE] * 1e15,
+        "c_edge_code4_ff": c_edge * 1e15,
+        "pin_at_minus_1v_ma": np.interp(-1.0, volts, pin) * 1e3,
+        "pin_at_vcc_plus_1v_ma": np.interp(vcc + 1.0, volts, pin) * 1e3,
+        "gnd_clamp_at_minus_1v_ma": np.interp(-1.0, volts, gnd) * 1e3,
+        "power_clamp_at_vcc_plus_1v_ma": np.interp(vcc + 1.0, volts, power) * 1e3,
         "pin_at_minus_vcc_ma": np.interp(low, volts, pin) * 1e3,
         "pin_at_2vcc_ma": np.interp(high, volts, pin) * 1e3,
-        "gnd_clamp_at_minus_vcc_ma": np.interp(low, volts, gnd) * 1e3,
-        "power_clamp_at_2vcc_ma": np.interp(high, volts, power) * 1e3,
         "vdd_share_ua": float(np.max(np.abs(vdd_share))) * 1e6,
         "gnd_clamp_reversals": reversals(volts, gnd, True, low, high),
         "power_clamp_reversals": reversals(volts, power, True, low, high),
@@ -244,11 +379,18 @@ def measure(folder, header, cells, corner, vcc, vdd, temp, command, date):
         "temp": temp,
         "command": command,
         "date": date,
+        "commit": commit,
         "open_pin_v": v0,
         "conductance_s": conductance,
         "frequency_hz": NYQUIST,
-        "c_comp_f": {str(code): value for code, value in c_comp.items()},
+        "source_ohm": tx.SOURCE,
+        "idle_v": idle_level(vcc),
+        "c_comp_f": {str(code): value for code, value in differential.items()},
+        "c_single_f": {str(code): value for code, value in c_comp["single"].items()},
+        "c_edge_f": c_edge,
+        "edge_code": SWEEP_CODE,
         "sweep": [*sweep_limits(vcc), STEP],
+        "sweep_source": list(source),
     }
     (folder / "run.json").write_text(json.dumps(run, indent=1) + "\n")
     return figures
@@ -269,7 +411,7 @@ def main(argv):
                       Path(os.environ["SIGNOFF_NETLIST"]).read_text(), os.environ["SIGNOFF_CORNER"],
                       float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"]),
                       float(os.environ["SIGNOFF_TEMP"]), signoff_command(),
-                      datetime.datetime.now().astimezone().isoformat(timespec="minutes"))
+                      datetime.datetime.now().astimezone().isoformat(timespec="minutes"), source_commit())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if figures["vdd_share_ua"] > VDD_SHARE_LIMIT * 1e6:

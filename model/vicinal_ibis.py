@@ -34,12 +34,10 @@ DISCLAIMER = (
 # ibis column and the kit corner that fills it
 CORNERS = (("typ", "tt"), ("min", "ss_hot"), ("max", "ff_cold"))
 AMI_FILE = "vicinal_rx.ami"
-EXECUTABLES = (
-    ("linux_gcc4.1.2_32", "vicinal_rx_x86.so"),
-    ("linux_gcc4.1.2_64", "vicinal_rx_x86_amd64.so"),
-    ("Windows_VisualStudio_32", "vicinal_rx_x86.dll"),
-    ("Windows_VisualStudio_64", "vicinal_rx_x86_amd64.dll"),
-)
+
+# model/Makefile builds the 64-bit Linux library alone, and the .ibs names no other
+EXECUTABLES = (("Linux_gcc_64", "vicinal_rx_x86_amd64.so"),)
+MAKEFILE = MODEL / "Makefile"
 
 # limits of the ibis format
 MOST_ROWS = 100
@@ -61,8 +59,8 @@ C_COMP_RANGE = (10e-15, 10e-12)
 
 TITLES = {"gnd_clamp": "GND Clamp", "power_clamp": "POWER Clamp"}
 PIN_COLUMNS = ("v_pin", "i_pin", "i_gnd_clamp", "i_power_clamp", "i_vdd")
-RUN_KEYS = ("bench", "corner", "vcc", "vdd", "temp", "command", "date", "open_pin_v", "conductance_s",
-            "frequency_hz", "c_comp_f", "sweep")
+RUN_KEYS = ("bench", "corner", "vcc", "vdd", "temp", "command", "date", "commit", "open_pin_v", "conductance_s",
+            "frequency_hz", "source_ohm", "idle_v", "c_comp_f", "c_single_f", "c_edge_f", "edge_code", "sweep")
 
 
 class IbisError(RuntimeError):
@@ -99,8 +97,11 @@ def read_run(folder, corner):
         raise IbisError(f"{folder}/pin_iv.csv: the pin voltages do not rise")
     run["volts"], run["gnd"], run["power"] = table[:, 0], table[:, 2], table[:, 3]
     try:
-        run["c_comp_f"] = {int(code): float(value) for code, value in run["c_comp_f"].items()}
-        run["vcc"], run["temp"], run["frequency_hz"] = float(run["vcc"]), float(run["temp"]), float(run["frequency_hz"])
+        for key in ("c_comp_f", "c_single_f"):
+            run[key] = {int(code): float(value) for code, value in run[key].items()}
+        for key in ("vcc", "temp", "frequency_hz", "source_ohm", "idle_v", "c_edge_f"):
+            run[key] = float(run[key])
+        run["edge_code"] = int(run["edge_code"])
         run["step"] = float(run["sweep"][2])
     except (AttributeError, IndexError, TypeError, ValueError) as error:
         raise IbisError(f"{folder}/run.json: {error}") from error
@@ -161,14 +162,35 @@ def c_comp_values(runs, code):
     """C_comp typ, min, max: the typical corner's, then the smallest and largest of the three,
     because IBIS orders C_comp by size and not by corner."""
     values = [run["c_comp_f"].get(code) for run in runs]
-    if None in values:
+    if None in values or any(code not in run["c_single_f"] for run in runs):
         raise IbisError(f"a run lacks C_comp at boost code {code}")
+    if any(run["edge_code"] != code for run in runs):
+        raise IbisError(f"a run took its edge at another boost code than {code}")
     return values[0], min(values), max(values)
+
+
+def same_commit(runs):
+    commits = {run["commit"] for run in runs}
+    if len(commits) != 1:
+        raise IbisError(f"the runs come from different trees: {', '.join(sorted(commits))}")
+    return commits.pop()
 
 
 def run_lines(label, run):
     date = run["date"].replace("T", " ")
     return [f"| {label}: {run['corner']}, bench {run['bench']}, {date}", f"|   {run['command']}"]
+
+
+def makefile_libraries(makefile=MAKEFILE):
+    """The AMI libraries that model/Makefile builds, read from its AMI_LIBRARY lines."""
+    try:
+        text = Path(makefile).read_text()
+    except OSError as error:
+        raise IbisCheckError(f"{makefile}: {error}") from error
+    names = set(re.findall(r"^AMI_LIBRARY\s*:?=\s*\S*?([^/\s]+)\s*$", text, re.M))
+    if not names:
+        raise IbisCheckError(f"{makefile} names no AMI_LIBRARY")
+    return names
 
 
 def table_text(title, label, runs, voltages, currents, error):
@@ -189,12 +211,15 @@ def render(params, runs, code, date=None):
     name = params["model_name"]
     date = date or datetime.date.today().isoformat()
     c_comp = c_comp_values(runs, code)
+    commit = same_commit(runs)
     found = tables(runs)
     typ = runs[0]
     spread = ", ".join(
         f"{run['corner']} {min(run['c_comp_f'].values()) * 1e15:.1f} to {max(run['c_comp_f'].values()) * 1e15:.1f} fF"
         for run in runs)
     at_code = ", ".join(f"{run['corner']} {run['c_comp_f'][code] * 1e15:.2f} fF" for run in runs)
+    single = ", ".join(f"{run['corner']} {run['c_single_f'][code] * 1e15:.2f} fF" for run in runs)
+    edge = ", ".join(f"{run['corner']} {run['c_edge_f'] * 1e15:.2f} fF" for run in runs)
 
     lines = [
         GENERATED,
@@ -209,21 +234,25 @@ def render(params, runs, code, date=None):
             "Transistor benches of the receiver pin in IHP SG13G2 (schematic, estimated pad capacitance): "
             "rx_term with its ESD diodes and its 50 ohm rppd leg to vtt, loaded by both CTLE stages as in the "
             "lane, every supply at the corner's value. Columns typ, min and max are the kit corners tt, ss_hot "
-            "and ff_cold.", WRAP),
+            f"and ff_cold. The benches and cells are those of commit {commit}.", WRAP),
         "",
         "[Notes]",
         *textwrap.wrap(
-            "Each clamp table holds the part of the pin current that returns through its own rail, taken as "
+            f"Each pin is driven as the lane's transmitter drives it, through {typ['source_ohm']:g} ohm with "
+            "its pad capacitance, and pad_n is held at the middle of its swing while pad_p is swept. Each "
+            "clamp table holds the part of the pin current that returns through its own rail, taken as "
             "the change of that rail's current from the undriven pin, so the two tables add up to the pin "
             "current and no current is counted twice. vtt sits at vcc, so the termination is carried in the "
             "POWER Clamp table: the Rpower keyword is allowed only in a Terminator model, and pyibis-ami's "
-            "parser does not read it. Both tables span -Vcc to 2 Vcc of the highest supply. The pin was swept "
-            "with the other pin of the pair held by its own termination leg.", WRAP),
+            "parser does not read it. Both tables span -Vcc to 2 Vcc of the highest supply. The I-V columns "
+            "min and max are the ss_hot and ff_cold runs.", WRAP),
         *textwrap.wrap(
-            "The die capacitance C_comp is the imaginary part of the pin admittance, less the DC "
-            f"conductance, over omega at {typ['frequency_hz'] / 1e9:g} GHz (the Nyquist frequency of 16 GBd), at the undriven pin, with "
-            f"both CTLE stages at boost code {code} (the default of the .ami). Its min and max are the smallest "
-            "and largest of the three corners. The package, Vinl, Vinh and vdiff are not from the benches.", WRAP),
+            "The die capacitance C_comp is the imaginary part of the pin admittance over omega at "
+            f"{typ['frequency_hz'] / 1e9:g} GHz (the Nyquist frequency of 16 GBd), with both pins driven in "
+            f"antiphase about the transmitter's idle level, and both CTLE stages at boost code {code} (the "
+            "default of the .ami). Its typ is the tt run, and its min and max are the smallest and largest of "
+            "the three runs, because IBIS orders C_comp by value and not by corner. The package, Vinl, Vinh "
+            "and vdiff are not from the benches.", WRAP),
         "",
         "[Disclaimer]",
         *DISCLAIMER,
@@ -245,12 +274,14 @@ def render(params, runs, code, date=None):
     lines += [f"pad_p  RXP          {name}", f"pad_n  RXN          {name}"]
     lines += ["", "[Diff_Pin] inv_pin vdiff tdelay_typ tdelay_min tdelay_max"]
     lines += ["pad_p      pad_n   0.1V  NA         NA         NA"]
+    lines += ["", f"[Model]   {name}", f"Model_type   {params['model_type']}"]
+    for (column_label, _), run in zip(CORNERS, runs):
+        lines += run_lines(column_label, run)
     lines += [
-        "",
-        f"[Model]   {name}",
-        f"Model_type   {params['model_type']}",
-        f"| C_comp at boost code {code}: {at_code}",
+        f"| C_comp at boost code {code}, pins in antiphase: {at_code}",
         f"| over boost codes {min(typ['c_comp_f'])} to {max(typ['c_comp_f'])}: {spread}",
+        f"| pad_n held still: {single}",
+        f"| from one transmitter edge, pins in antiphase: {edge}",
         "C_comp     {:.2f}f  {:.2f}f  {:.2f}f".format(*(value * 1e15 for value in c_comp)),
         "| Vinl and Vinh as pyibis-ami's template sets them; vdiff in [Diff Pin] governs this input",
         f"Vinl = {typ['vcc'] / 2 - 0.025:g}",
@@ -262,6 +293,7 @@ def render(params, runs, code, date=None):
     lines += [
         "[End Algorithmic Model]",
         "",
+        "| temperatures and supplies of the runs named above",
         "| variable                typ        min        max",
         "[Temperature Range]     {:.1f}  {:.1f}  {:.1f}".format(*(run["temp"] for run in runs)),
         "[Voltage Range]         {:.3f}  {:.3f}  {:.3f}".format(*(run["vcc"] for run in runs)),
@@ -352,6 +384,18 @@ def check_table(keyword, comments, rows, vmax, rising):
     return problems, (voltages, currents)
 
 
+def c_comp_runs(lines):
+    """Problems with the runs named in the [Model] comments above C_comp."""
+    try:
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith("[model]"))
+        row = next(index for index in range(start, len(lines)) if re.match(r"C_comp\s", lines[index]))
+    except StopIteration:
+        return ["no C_comp row under [Model]"]
+    comments = [line for line in lines[start:row] if line.lstrip().startswith("|")]
+    return [f"C_comp does not name the {corner} run of its {label} column" for label, corner in CORNERS
+            if not any(re.match(rf"\|\s*{label}: {corner},", line) for line in comments)]
+
+
 def check(path):
     """Everything that the shipped .ibs must hold, raising IbisCheckError with each problem.
 
@@ -406,11 +450,20 @@ def check(path):
         problems.append(f"[Voltage Range] {vrange} is not ordered 0 < min < typ < max")
 
     executables = model.ami_executables
-    wanted = {(platform.split("_")[0].lower(), platform.rsplit("_", 1)[1], library)
-              for platform, library in EXECUTABLES}
+    built = makefile_libraries()
     named = {(entry.os, entry.bits, entry.dll) for entry in executables}
-    if not executables or named != wanted or any(entry.ami != AMI_FILE for entry in executables):
-        problems.append(f"[Algorithmic Model] does not name {AMI_FILE} with the libraries that model/Makefile builds")
+    if not executables or named != {("linux", "64", library) for library in built} \
+            or any(entry.ami != AMI_FILE for entry in executables):
+        problems.append(f"[Algorithmic Model] does not name {AMI_FILE} with the libraries that model/Makefile builds "
+                        f"({', '.join(sorted(built))}) and no other")
+
+    warnings = model.spec_warnings
+    if warnings:
+        problems.append("pyibis-ami warns: " + " ".join(warnings))
+    if model.zin is None or not TERMINATION_OHM[0] <= model.zin <= TERMINATION_OHM[1]:
+        problems.append(f"pyibis-ami reads an input impedance of {model.zin} ohm from the clamp tables, "
+                        f"not {TERMINATION_OHM[0]:g} to {TERMINATION_OHM[1]:g}")
+    problems += c_comp_runs(lines)
 
     try:
         blocks = table_blocks(text)

@@ -52,11 +52,11 @@ def open_voltage(vcc, termination, leak=10e3):
 # bench: rail split and c_comp on known answers
 
 def synthetic_sweep(volts, termination=50.0, leak=1e3, vtt=2.5, bias=5e-3):
-    """ngspice's supply currents (into each source's + pin) for a termination leg to vtt, a leak
-    to vss and a bias current from vcc to vss that the pin does not move."""
+    """ngspice's currents for a termination leg to vtt, a leak to vss and a bias current from vcc
+    to vss that the pin does not move: vprobe_p's into the pin, each supply's into its + node."""
     to_vtt = (volts - vtt) / termination
     to_vss = volts / leak
-    return {"v(v-sweep)": volts, "i(vpin)": -(to_vtt + to_vss), "i(vvtt)": to_vtt,
+    return {"v(pad_p)": volts, "i(vprobe_p)": to_vtt + to_vss, "i(vvtt)": to_vtt,
             "i(vvss)": to_vss + bias, "i(vvcc)": np.full_like(volts, -bias), "i(vvdd)": np.zeros_like(volts)}
 
 
@@ -75,20 +75,104 @@ def test_rail_split_refuses_a_pin_that_never_or_twice_changes_sign():
     volts = np.arange(-1.0, 1.0, 0.01)
     vectors = synthetic_sweep(volts, vtt=5.0)
     with pytest.raises(bench.BenchError):
-        bench.rail_split({**vectors, "i(vpin)": -np.abs(vectors["i(vpin)"]) - 1e-3})
+        bench.rail_split({**vectors, "i(vprobe_p)": np.abs(vectors["i(vprobe_p)"]) + 1e-3})
     with pytest.raises(bench.BenchError):
-        bench.rail_split({**vectors, "i(vpin)": np.cos(8 * volts)})
-    with pytest.raises(bench.BenchError):
+        bench.rail_split({**vectors, "i(vprobe_p)": np.cos(8 * volts)})
+
+
+def test_rail_split_refuses_missing_and_garbled_vectors():
+    volts = np.arange(-1.0, 4.0, 0.01)
+    vectors = synthetic_sweep(volts)
+    with pytest.raises(bench.BenchError, match="lacks"):
         bench.rail_split({key: value for key, value in vectors.items() if key != "i(vvtt)"})
+    garbled = vectors["i(vvss)"].copy()
+    garbled[40] = np.nan
+    with pytest.raises(bench.BenchError, match="not numbers"):
+        bench.rail_split({**vectors, "i(vvss)": garbled})
+    with pytest.raises(bench.BenchError, match="not numbers"):
+        bench.rail_split({**vectors, "i(vvss)": garbled[:-5]})
+    folded = volts.copy()
+    folded[100:110] = folded[100]
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.rail_split({**vectors, "v(pad_p)": folded})
+
+
+def test_widen_moves_each_short_end_by_the_source_drop():
+    volts = np.linspace(-1.0, 2.0, 301)
+    pin = volts / 25.0
+    low, high = bench.widen((-1.0, 2.0), volts, pin, (-2.0, 2.0))
+    # a 25 ohm pin behind 50 ohm needs three times the shortfall at the source
+    assert low == pytest.approx(-1.0 - 3.0 - bench.SWEEP_OVERSHOOT, abs=1e-6)
+    assert high == 2.0
+    low, high = bench.widen((-1.0, 2.0), volts, pin, (-1.0, 3.0))
+    assert (low, high) == (-1.0, pytest.approx(2.0 + 3.0 + bench.SWEEP_OVERSHOOT, abs=1e-6))
+    assert bench.widen((-1.0, 2.0), volts, pin, (-0.5, 1.5)) is None
 
 
 def test_capacitance_of_a_capacitor_beside_a_resistor():
     frequency = 80e6 * 10 ** (np.arange(0, 57) / 20)
     admittance = 1 / 50 + 2j * np.pi * frequency * 1e-12
-    assert bench.capacitance(frequency, admittance, 1 / 50, bench.NYQUIST) == pytest.approx(1e-12, abs=1e-16)
-    assert bench.capacitance(frequency, np.conj(admittance), 1 / 50, bench.NYQUIST) == pytest.approx(-1e-12, abs=1e-16)
+    assert bench.capacitance(frequency, admittance, bench.NYQUIST) == pytest.approx(1e-12, abs=1e-16)
+    assert bench.capacitance(frequency, np.conj(admittance), bench.NYQUIST) == pytest.approx(-1e-12, abs=1e-16)
+    assert bench.capacitance(frequency, np.full_like(admittance, 1 / 50), bench.NYQUIST) == 0
     with pytest.raises(bench.BenchError):
-        bench.capacitance(frequency, admittance, 1 / 50, 1e12)
+        bench.capacitance(frequency, admittance, 1e12)
+
+
+def test_admittance_is_the_pin_current_over_the_pin_voltage():
+    frequency = 80e6 * 10 ** (np.arange(0, 57) / 20)
+    volts = 0.5 / (1 + 2j * np.pi * frequency * 25 * 1e-12)
+    vectors = {"frequency": frequency, "v(pad_p)": volts, "i(vprobe_p)": volts * (1 / 50 + 2j * np.pi * frequency * 1e-12)}
+    points, values = bench.admittance(vectors)
+    assert bench.capacitance(points, values, bench.NYQUIST) == pytest.approx(1e-12, rel=1e-9)
+    assert np.allclose(values.real, 1 / 50)
+    with pytest.raises(bench.BenchError, match="lacks"):
+        bench.admittance({key: value for key, value in vectors.items() if key != "v(pad_p)"})
+    with pytest.raises(bench.BenchError, match="not numbers"):
+        bench.admittance({**vectors, "v(pad_p)": np.where(frequency > 1e9, np.inf, volts)})
+    with pytest.raises(bench.BenchError, match="do not rise"):
+        bench.admittance({**vectors, "frequency": frequency[::-1]})
+
+
+def edge_wave(resistance, capacitance, step=1e-13, rise=20e-12):
+    """A transmitter-like edge at the pin and the current into R parallel to C."""
+    time = np.arange(0, 2e-9, step)
+    volts = 2.25 + 0.5 * (1 + np.tanh((time - 0.6e-9) / (rise / 1.4))) / 2
+    current = (volts - 2.5) / resistance + capacitance * np.gradient(volts, time)
+    return time, volts, current
+
+
+def test_edge_admittance_of_a_capacitor_and_a_resistor():
+    time, volts, current = edge_wave(50.0, 1e-12)
+    value = bench.edge_admittance(time, volts, current, bench.NYQUIST)
+    assert value.imag / (2 * np.pi * bench.NYQUIST) == pytest.approx(1e-12, rel=5e-3)
+    assert value.real == pytest.approx(1 / 50, rel=5e-3)
+
+    time, volts, current = edge_wave(100.0, 0.0)
+    value = bench.edge_admittance(time, volts, current, bench.NYQUIST)
+    assert abs(value.imag) / (2 * np.pi * bench.NYQUIST) < 1e-15
+    assert value.real == pytest.approx(1 / 100, rel=5e-3)
+
+    # a current drawn the other way gives a negative capacitance, not the same one
+    time, volts, current = edge_wave(50.0, 1e-12)
+    value = bench.edge_admittance(time, volts, -current, bench.NYQUIST)
+    assert value.imag / (2 * np.pi * bench.NYQUIST) == pytest.approx(-1e-12, rel=5e-3)
+
+
+def test_edge_admittance_refuses_an_unsettled_or_garbled_edge():
+    time, volts, current = edge_wave(50.0, 1e-12)
+    with pytest.raises(bench.BenchError, match="settled"):
+        bench.edge_admittance(time, volts, current, bench.NYQUIST, window=(0.58e-9, 1.2e-9))
+    with pytest.raises(bench.BenchError, match="cover"):
+        bench.edge_admittance(time[:5000], volts[:5000], current[:5000], bench.NYQUIST)
+    garbled = current.copy()
+    garbled[7000] = np.nan
+    with pytest.raises(bench.BenchError, match="not numbers"):
+        bench.edge_admittance(time, volts, garbled, bench.NYQUIST)
+    with pytest.raises(bench.BenchError):
+        bench.edge_admittance(time, volts, current[:-1], bench.NYQUIST)
+    with pytest.raises(bench.BenchError, match="moves"):
+        bench.edge_admittance(time, np.full_like(volts, 2.5), current, bench.NYQUIST)
 
 
 def test_reversals_count_steps_against_the_direction():
@@ -110,7 +194,8 @@ def stand_in_runs(tmp_path_factory):
         folder = tmp_path_factory.mktemp(corner)
         cells = STAND_IN.format(termination=termination, capacitance=capacitance)
         figures = bench.measure(folder, f".temp {temp}\n", cells, corner, vcc, 1.2, temp,
-                                f"signoff sim test.toml ibis --corner {corner}", "2026-01-02T03:04+00:00")
+                                f"signoff sim test.toml ibis --corner {corner}", "2026-01-02T03:04+00:00",
+                                "0123456789ab")
         folders.append((folder, figures))
     return folders
 
@@ -121,6 +206,9 @@ def test_measure_gives_the_stand_in_back(stand_in_runs):
     assert figures["termination_ohm"] == pytest.approx(1 / (1 / 50 + 1 / 10e3), rel=1e-6)
     for code in bench.CODES:
         assert figures[f"c_comp_code{code}_ff"] == pytest.approx(1000, abs=0.5)
+    assert figures["c_single_code4_ff"] == pytest.approx(1000, abs=0.5)
+    assert figures["c_edge_code4_ff"] == pytest.approx(1000, rel=0.01)
+    assert figures["pin_at_minus_1v_ma"] == pytest.approx(((-1 - 2.5) / 50 - 1 / 10e3) * 1e3, rel=1e-3)
     assert figures["vdd_share_ua"] < 1e-3
     assert figures["gnd_clamp_reversals"] == 0 and figures["power_clamp_reversals"] == 0
 
@@ -164,6 +252,18 @@ def test_c_comp_takes_the_extremes_in_either_order(stand_in_runs, tmp_path):
     assert summary["c_comp"] == pytest.approx([1000e-15, 700e-15, 1300e-15], abs=1e-16)
 
 
+def test_generator_refuses_runs_of_different_trees(stand_in_runs, tmp_path):
+    folders = []
+    for (folder, _), commit in zip(stand_in_runs, ("0123456789ab", "0123456789ab", "ba9876543210")):
+        copy = tmp_path / folder.name
+        shutil.copytree(folder, copy)
+        record = json.loads((copy / "run.json").read_text())
+        (copy / "run.json").write_text(json.dumps({**record, "commit": commit}))
+        folders.append(copy)
+    with pytest.raises(vicinal_ibis.IbisError, match="different trees"):
+        vicinal_ibis.generate(vicinal_rx.ibis_params, vicinal_rx.ami_params, folders, tmp_path / "vicinal_rx.ibs")
+
+
 def test_generator_refuses_missing_and_garbled_runs(stand_in_runs, tmp_path):
     folders = [folder for folder, _ in stand_in_runs]
     output = tmp_path / "vicinal_rx.ibs"
@@ -205,11 +305,30 @@ def test_shipped_file_names_the_ami_model():
 
     model = IBISModel(str(IBS)).get_model("vicinal_rx")
     assert model.is_ami and model.mtype == "Input"
+    assert not model.spec_warnings
     assert model.get_ami_files(is_tx=False) == ("vicinal_rx_x86_amd64.so", "vicinal_rx.ami")
-    assert "vicinal_rx_x86_amd64.so" in (ROOT / "model" / "Makefile").read_text()
+    assert [entry.dll for entry in model.ami_executables] == ["vicinal_rx_x86_amd64.so"]
+    assert vicinal_ibis.makefile_libraries() == {"vicinal_rx_x86_amd64.so"}
     assert (ROOT / "model" / "vicinal_rx.ami").read_text().startswith("(vicinal_rx")
     first = IBS.read_text().splitlines()[0]
     assert first.startswith("| Generated by model/vicinal_ibis.py")
+
+
+def test_shipped_file_names_a_run_beside_c_comp_and_each_table():
+    text = IBS.read_text()
+    for keyword in ("Model", "GND Clamp", "POWER Clamp"):
+        block = text.split(f"[{keyword}]", 1)[1]
+        for label, corner in vicinal_ibis.CORNERS:
+            assert re.search(rf"\| {label}: {corner}, bench ibis, .*\n\|\s+signoff sim \S+ ibis --corner {corner}\b",
+                             block.split("\n[", 1)[0]), (keyword, corner)
+    assert re.search(r"commit [0-9a-f]{12}\.", text) and "uncommitted" not in text
+
+
+def test_extra_executable_is_refused(tmp_path):
+    extra = "Executable Windows_VisualStudio_64   vicinal_rx_x86_amd64.dll  vicinal_rx.ami\n"
+    copy = copy_with(tmp_path, lambda text: text.replace("[End Algorithmic Model]", extra + "[End Algorithmic Model]"))
+    with pytest.raises(vicinal_ibis.IbisCheckError, match="no other"):
+        vicinal_ibis.check(copy)
 
 
 def copy_with(tmp_path, change):
@@ -226,22 +345,52 @@ def first_row(text, keyword):
                 and not lines[index].lstrip().startswith("|"))
 
 
-def truncated(text):
-    lines = text.splitlines()
-    return "\n".join(lines[:len(lines) * 3 // 5]) + "\n"
+def cut_at(fraction):
+    return lambda text: text[:int(len(text) * fraction)]
 
 
-def garbled(text):
+def garbled_number(text):
     lines = text.splitlines()
     row = first_row(text, "POWER Clamp") + 30
     lines[row] = lines[row].replace("e-0", "q-0", 1)
     return "\n".join(lines) + "\n"
 
 
-def test_truncated_and_garbled_copies_fail(tmp_path):
-    for change in (truncated, garbled):
-        with pytest.raises(vicinal_ibis.IbisCheckError):
-            vicinal_ibis.check(copy_with(tmp_path, change))
+def garbled_keyword(text):
+    return text.replace("[GND Clamp]", "[GND Clmap]", 1)
+
+
+def garbled_bytes(text):
+    middle = len(text) // 2
+    return text[:middle] + "\x00\xff\x00" + text[middle + 3:]
+
+
+def dropped_line(text):
+    lines = text.splitlines()
+    row = next(index for index, line in enumerate(lines) if line.startswith("C_comp"))
+    return "\n".join(lines[:row] + lines[row + 1:]) + "\n"
+
+
+BROKEN = {
+    "cut inside the header": cut_at(0.1),
+    "cut inside the gnd clamp table": cut_at(0.55),
+    "cut inside the power clamp table": cut_at(0.8),
+    "cut before [END]": lambda text: text[:text.rindex("[END]")],
+    "cut inside a row": lambda text: text[:text.rindex("e-0", 0, text.rindex("[END]"))],
+    "empty": lambda text: "",
+    "number garbled": garbled_number,
+    "keyword garbled": garbled_keyword,
+    "bytes garbled": garbled_bytes,
+    "c_comp dropped": dropped_line,
+}
+
+
+@pytest.mark.parametrize("case", BROKEN)
+def test_truncated_and_garbled_copies_fail(tmp_path, case):
+    copy = copy_with(tmp_path, BROKEN[case])
+    assert copy.read_text() != IBS.read_text()
+    with pytest.raises(vicinal_ibis.IbisCheckError):
+        vicinal_ibis.check(copy)
 
 
 def replace_row(text, keyword, offset, row_change):
