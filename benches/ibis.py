@@ -133,7 +133,10 @@ def sweep_limits(vcc):
 
 def sweep_deck(header, cells, vcc, vdd, source_low, source_high):
     currents = " ".join(f"i({source})" for source in SOURCES)
-    control = [*decks.boost_alters(SWEEP_CODE, vdd), f"dc vsrc_p {source_low:.4f} {source_high:.4f} {STEP}",
+    # the pin voltage is the source's less 50 ohm times the pin current, so the current's tolerance,
+    # at the default reltol, moved it by more than one step where a clamp conducts
+    control = ["option reltol=1e-5", *decks.boost_alters(SWEEP_CODE, vdd),
+               f"dc vsrc_p {source_low:.4f} {source_high:.4f} {STEP}",
                f"write sweep.raw v(pad_p) {currents}"]
     return deck("receiver pin i-v", header, cells, vcc, vdd, source_lines(vcc, 0), control)
 
