@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import csv
 import datetime
+import hashlib
 import json
 import os
 import subprocess
@@ -48,6 +49,9 @@ PIN_COLUMNS = ("v_pin", "i_pin", "i_gnd_clamp", "i_power_clamp", "i_vdd")
 
 # current that may go to vdd, which neither clamp table can carry
 VDD_SHARE_LIMIT = 1e-6
+
+# files whose change changes the tables, so the shipped .ibs carries their digest
+INPUTS = ("benches/ibis.py", "ip/rx_term.sp", "ip/ctle.sp", "vicinal/tx.py")
 
 
 # the scratch configuration that runs this bench by hand (make ibis writes it)
@@ -294,6 +298,17 @@ def signoff_command():
     raise BenchError("no signoff sim or signoff run above this bench")
 
 
+def inputs_digest(root=ROOT):
+    digest = hashlib.sha256()
+    for name in INPUTS:
+        try:
+            text = (Path(root) / name).read_bytes()
+        except OSError as error:
+            raise BenchError(f"the bench input {name} cannot be read: {error}") from error
+        digest.update(name.encode() + b"\0" + text + b"\0")
+    return digest.hexdigest()[:16]
+
+
 def source_commit():
     """The commit of the benches and cells, marked when the tree differs from it."""
     try:
@@ -383,6 +398,7 @@ def measure(folder, header, cells, corner, vcc, vdd, temp, command, date, commit
         "command": command,
         "date": date,
         "commit": commit,
+        "inputs": inputs_digest(),
         "open_pin_v": v0,
         "conductance_s": conductance,
         "frequency_hz": NYQUIST,

@@ -59,7 +59,7 @@ C_COMP_RANGE = (10e-15, 10e-12)
 
 TITLES = {"gnd_clamp": "GND Clamp", "power_clamp": "POWER Clamp"}
 PIN_COLUMNS = ("v_pin", "i_pin", "i_gnd_clamp", "i_power_clamp", "i_vdd")
-RUN_KEYS = ("bench", "corner", "vcc", "vdd", "temp", "command", "date", "commit", "open_pin_v", "conductance_s",
+RUN_KEYS = ("bench", "corner", "vcc", "vdd", "temp", "command", "date", "commit", "inputs", "open_pin_v", "conductance_s",
             "frequency_hz", "source_ohm", "idle_v", "c_comp_f", "c_single_f", "c_edge_f", "edge_code", "sweep")
 
 
@@ -169,11 +169,19 @@ def c_comp_values(runs, code):
     return values[0], min(values), max(values)
 
 
-def same_commit(runs):
-    commits = {run["commit"] for run in runs}
-    if len(commits) != 1:
-        raise IbisError(f"the runs come from different trees: {', '.join(sorted(commits))}")
-    return commits.pop()
+def same_tree(runs):
+    """The commit and the digest of the bench inputs, which the three runs must share."""
+    for key in ("commit", "inputs"):
+        values = {run[key] for run in runs}
+        if len(values) != 1:
+            raise IbisError(f"the runs come from different trees: {key} {', '.join(sorted(values))}")
+    return runs[0]["commit"], runs[0]["inputs"]
+
+
+def inputs_line(text):
+    """The digest of the bench inputs that a .ibs names, or None."""
+    found = re.search(r"^\| bench inputs ([0-9a-f]{16}) ", text, re.M)
+    return found and found.group(1)
 
 
 def run_lines(label, run):
@@ -211,7 +219,7 @@ def render(params, runs, code, date=None):
     name = params["model_name"]
     date = date or datetime.date.today().isoformat()
     c_comp = c_comp_values(runs, code)
-    commit = same_commit(runs)
+    commit, inputs = same_tree(runs)
     found = tables(runs)
     typ = runs[0]
     spread = ", ".join(
@@ -224,6 +232,7 @@ def render(params, runs, code, date=None):
     lines = [
         GENERATED,
         "| named beside each table; run make ibis to make it again.",
+        f"| bench inputs {inputs} (sha-256 of the bench, its cells and the transmitter)",
         f"[IBIS Ver]   {params['version']}",
         f"[File Name]  {params['file_name']}",
         f"[File Rev]   {params['file_rev']}",

@@ -262,6 +262,10 @@ def test_generator_refuses_runs_of_different_trees(stand_in_runs, tmp_path):
         folders.append(copy)
     with pytest.raises(vicinal_ibis.IbisError, match="different trees"):
         vicinal_ibis.generate(vicinal_rx.ibis_params, vicinal_rx.ami_params, folders, tmp_path / "vicinal_rx.ibs")
+    record = json.loads((folders[2] / "run.json").read_text())
+    (folders[2] / "run.json").write_text(json.dumps({**record, "commit": "0123456789ab", "inputs": "f" * 16}))
+    with pytest.raises(vicinal_ibis.IbisError, match="inputs"):
+        vicinal_ibis.generate(vicinal_rx.ibis_params, vicinal_rx.ami_params, folders, tmp_path / "vicinal_rx.ibs")
 
 
 def test_generator_refuses_missing_and_garbled_runs(stand_in_runs, tmp_path):
@@ -324,6 +328,11 @@ def test_shipped_file_names_a_run_beside_c_comp_and_each_table():
     assert re.search(r"commit [0-9a-f]{12}\.", text) and "uncommitted" not in text
 
 
+def test_shipped_file_comes_from_the_current_bench():
+    # a change to the bench, its cells or the transmitter needs make ibis and the new .ibs
+    assert vicinal_ibis.inputs_line(IBS.read_text()) == bench.inputs_digest(), "run make ibis"
+
+
 def test_extra_executable_is_refused(tmp_path):
     extra = "Executable Windows_VisualStudio_64   vicinal_rx_x86_amd64.dll  vicinal_rx.ami\n"
     copy = copy_with(tmp_path, lambda text: text.replace("[End Algorithmic Model]", extra + "[End Algorithmic Model]"))
@@ -382,6 +391,7 @@ BROKEN = {
     "keyword garbled": garbled_keyword,
     "bytes garbled": garbled_bytes,
     "c_comp dropped": dropped_line,
+    "run lines dropped": lambda text: re.sub(r"^\| (typ|min|max): .*\n\|\s+signoff sim .*\n", "", text, flags=re.M),
 }
 
 
@@ -468,3 +478,18 @@ def test_check_catches_what_pyibis_ami_accepts(tmp_path, case):
     IBISModel(str(copy))
     with pytest.raises(vicinal_ibis.IbisCheckError, match=words):
         vicinal_ibis.check(copy)
+
+
+def test_inputs_digest_follows_every_input(tmp_path):
+    for name in bench.INPUTS:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    assert bench.inputs_digest(tmp_path) == bench.inputs_digest()
+    for name in bench.INPUTS:
+        kept = (tmp_path / name).read_text()
+        (tmp_path / name).write_text(kept + "\n")
+        assert bench.inputs_digest(tmp_path) != bench.inputs_digest()
+        (tmp_path / name).write_text(kept)
+    (tmp_path / bench.INPUTS[1]).unlink()
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        bench.inputs_digest(tmp_path)
