@@ -325,7 +325,7 @@ def test_shipped_file_names_a_run_beside_c_comp_and_each_table():
         for label, corner in vicinal_ibis.CORNERS:
             assert re.search(rf"\| {label}: {corner}, bench ibis, .*\n\|\s+signoff sim \S+ ibis --corner {corner}\b",
                              block.split("\n[", 1)[0]), (keyword, corner)
-    assert re.search(r"commit [0-9a-f]{12}\.", text) and "uncommitted" not in text
+    assert re.search(r"commit\s+[0-9a-f]{12}\.", text) and "uncommitted" not in text
 
 
 def test_shipped_file_comes_from_the_current_bench():

@@ -165,13 +165,59 @@ through both stages with their limiters and keeps its state from call to call. I
 `clock_times` each data-clock crossing (rising and falling, from `clock_start`, `clock_rise`,
 `clock_fall` and `aperture` at the fixed code) less half a UI, because an AMI simulator samples
 half a UI after each clock time. Time 0 is the first sample of the first `AMI_GetWave` call.
-Only the 64-bit Linux executable of the four that the `.ibs` lists is built.
+The `.ibs` names this 64-bit Linux library alone, because it is the only one that
+`model/Makefile` builds.
 
 `model/vicinal_rx.py` is the configurator. It calls `pyibisami.ami.config.mk_model()`, which
-writes `vicinal_rx.ami`, `vicinal_rx.ibs` and, from the template `vicinal_rx.cpp.em`, the
-receiver class `vicinal_rx.cpp` that reads the parameters above. The three files are generated
-and committed with their generator (`make -C model generate`). C_comp and the clamp tables in
-the `.ibs` are placeholders until the transistor benches supply them, and the file says so.
+writes `vicinal_rx.ami` and, from the template `vicinal_rx.cpp.em`, the receiver class
+`vicinal_rx.cpp` that reads the parameters above. It then has `model/vicinal_ibis.py` write
+`vicinal_rx.ibs` from the runs of the `ibis` bench. The three files are generated and committed
+with their generators.
+
+## IBIS file
+
+The pin model `vicinal_rx` (Model_type Input) takes C_comp, both clamp tables and both ranges
+from `benches/ibis.py`, which simulates `rx_term` loaded by both CTLE stages and their wire loads
+as in the lane. Each pin is driven as the lane's transmitter drives it, through 50 ohm with
+200 fF of pad, and every boost bit through its 1 kohm logic driver. `make ibis` writes a scratch
+configuration `build/scratch/ibis.toml`, runs the bench at tt, ss_hot and ff_cold one after
+another with `signoff sim`, and runs the configurator. The generator refuses runs that are
+missing, garbled, of another corner or of different commits, and checks its own output before
+replacing the shipped file.
+
+| item | how it is made |
+|---|---|
+| C_comp | imaginary part of the pin admittance over omega at 8 GHz, both pins in antiphase about the transmitter's idle level (vcc - 0.5 V behind 50 ohm), both stages at the `.ami`'s default boost code; typ from tt, min and max the smallest and largest of the three runs |
+| [GND Clamp] | pin current returning through vss, against the pin voltage |
+| [POWER Clamp] | pin current returning through vcc and vtt (which carries the termination), against vcc less the pin voltage |
+| I-V columns | typ tt, min ss_hot, max ff_cold, from -Vcc to 2 Vcc of the highest supply in 91 rows |
+| [Temperature Range], [Voltage Range] | the temperature and vcc of each run |
+| package, Vinl, Vinh, vdiff | not from a bench, and the file says so |
+
+Each share of the pin current is the change of its rail's current from the undriven pin, so the
+CTLE bias stays out of the tables and the two tables add up to the pin current. The DC sweep
+moves its source out until the pin itself spans -1.25 vcc to 2.25 vcc, and runs at
+reltol = 1e-5 because the current's tolerance times the 50 ohm source otherwise moved the pin by
+more than the 5 mV step. The bench also records C_comp with pad_n held still and the admittance
+at 8 GHz from one transmitter edge, and the file lists both beside C_comp.
+
+| figure (schematic, estimated pad) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| C_comp, boost code 4 | 197.98 fF | 205.96 fF | 188.68 fF |
+| C_comp over boost codes 0 to 7 | 175.5 to 203.4 fF | 181.8 to 209.6 fF | 169.7 to 196.2 fF |
+| C with pad_n held still | 180.33 fF | 187.14 fF | 173.37 fF |
+| C from one transmitter edge | 184.95 fF | 206.90 fF | 173.71 fF |
+| termination at the open pin | 49.81 ohm | 54.24 ohm | 45.63 ohm |
+| pin current at -1 V (gnd clamp share) | -82.4 mA (-12.3 mA) | -83.7 mA (-21.8 mA) | -84.4 mA (-5.1 mA) |
+| pin current at vcc + 1 V (power clamp share) | 36.4 mA (35.0 mA) | 42.2 mA (40.8 mA) | 32.6 mA (31.1 mA) |
+
+`tests/test_ibis.py` checks the bench's measurement code on known answers (a resistor beside a
+capacitor through the AC, DC and edge extractions, and a current of the wrong sign), runs the
+bench and the generator on ngspice with stand-in cells, and loads the shipped file with
+pyibis-ami's `IBISModel`. The shipped file must raise no pyibis-ami warning, give an input
+impedance of 35 to 70 ohm, keep every clamp column monotonic, name the run of every column, and
+name exactly the libraries that `model/Makefile` builds. Truncated and garbled copies of it must
+fail.
 
 ## Sources
 
