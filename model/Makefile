@@ -8,10 +8,11 @@ SOURCES := parameters.cpp analog.cpp lane.cpp dpi.cpp ami.cpp vicinal_rx.cpp
 OBJECTS := $(SOURCES:%.cpp=$(BUILD)/%.o)
 LIBRARY := $(BUILD)/libvicinal_model.so
 AMI_LIBRARY := $(BUILD)/vicinal_rx_x86_amd64.so
+SHIPPED := $(BUILD)/vicinal_rx.ibs $(BUILD)/vicinal_rx.ami
 
 .PHONY: all generate clean
 
-all: $(LIBRARY) $(AMI_LIBRARY)
+all: $(LIBRARY) $(AMI_LIBRARY) $(SHIPPED)
 
 $(LIBRARY): $(OBJECTS)
 	$(CXX) -shared -o $@.part $^
@@ -19,6 +20,11 @@ $(LIBRARY): $(OBJECTS)
 
 # the name that the .ibs gives for 64-bit Linux
 $(AMI_LIBRARY): $(LIBRARY)
+	cp $< $@.part
+	mv $@.part $@
+
+# IBIS wants the .ibs, the .ami and the library in one folder
+$(SHIPPED): $(BUILD)/%: % | $(BUILD)
 	cp $< $@.part
 	mv $@.part $@
 

@@ -166,7 +166,9 @@ through both stages with their limiters and keeps its state from call to call. I
 `clock_fall` and `aperture` at the fixed code) less half a UI, because an AMI simulator samples
 half a UI after each clock time. Time 0 is the first sample of the first `AMI_GetWave` call.
 The `.ibs` names this 64-bit Linux library alone, because it is the only one that
-`model/Makefile` builds.
+`model/Makefile` builds. IBIS requires the library and the `.ami` in the folder of the `.ibs` or
+below it, so `make -C model` also copies `vicinal_rx.ibs` and `vicinal_rx.ami` into
+`build/model/`, and that folder is the model as an integrator loads it.
 
 `model/vicinal_rx.py` is the configurator. It calls `pyibisami.ami.config.mk_model()`, which
 writes `vicinal_rx.ami` and, from the template `vicinal_rx.cpp.em`, the receiver class
