@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 TOOLS := verilator:verilator iverilog:iverilog g++:g++
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: setup build test pytest signoff lane slip ibis plots clean
+.PHONY: setup build test pytest signoff lane slip ibis plots sampler-seeds prbs31-long ber clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -76,6 +76,24 @@ plots: build
 	$(PYTHON) benches/plot_eye.py $(CORNER)
 	$(PYTHON) benches/plot_bathtub.py build/signoff/lane/spec/model doc/bathtub.png
 	$(PYTHON) benches/plot_training.py benches/logic/params_tt.txt doc/training_tt.png
+
+# long sweeps, run by hand and recorded in doc/long_runs.md (no CI target calls them)
+LONG_RUNS := build/long_runs
+SAMPLER_SEEDS := 16
+
+# signoff sim's own verdict on the row is not the target's: the summary reads every sample, and
+# fails on a missing one as well as on the limit
+sampler-seeds: setup
+	signoff sim signoff/lane.toml sampler --corner tt --samples $(SAMPLER_SEEDS) -j 2 --out $(LONG_RUNS)/sampler_seeds; \
+	$(PYTHON) benches/sampler_seeds.py $(LONG_RUNS)/sampler_seeds $(SAMPLER_SEEDS)
+
+prbs31-long: setup
+	$(MAKE) -C benches/logic build
+	$(PYTHON) benches/prbs31_long.py benches/logic/params_tt.txt $(LONG_RUNS)/prbs31_long
+
+ber: setup
+	$(MAKE) -C benches/logic build
+	$(PYTHON) benches/ber.py benches/logic/params_tt.txt $(LONG_RUNS)/ber
 
 clean:
 	rm -rf build

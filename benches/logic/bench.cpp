@@ -54,6 +54,9 @@ constexpr int kTrainWords = 2900;
 constexpr int kAlignWords = 3200;
 constexpr long kBringUpWords = 9000;
 constexpr long kPayloadWords = 1500;
+// prbs31_long, a long run kept out of the default cases
+constexpr long kLongPayloadWords = 4000000;
+constexpr int kLongSeed = 31;
 
 struct Word {
     uint32_t bits[4];
@@ -348,7 +351,8 @@ bool clean(const Payload &payload, long count) {
 
 // bring-up from reset and a payload check
 Outcome link_case(Bench &bench, int pattern, double ppm, double sj_uipp, double sj_hz, int seed,
-                  BringUp *out_bring_up = nullptr, Payload *out_payload = nullptr) {
+                  BringUp *out_bring_up = nullptr, Payload *out_payload = nullptr,
+                  long payload_words = kPayloadWords) {
     Outcome outcome;
     model_configure(pattern, ppm, sj_uipp, sj_hz, kTrainWords, kAlignWords);
     bench.reset(seed, pattern == 31 ? kPrbs31 : 0);
@@ -356,10 +360,10 @@ Outcome link_case(Bench &bench, int pattern, double ppm, double sj_uipp, double 
     outcome.figures = describe(bring);
     Payload payload;
     if (bring.run) {
-        payload = bench.payload(kPayloadWords, pattern == 31 ? 31 : 7);
+        payload = bench.payload(payload_words, pattern == 31 ? 31 : 7);
         outcome.figures += describe(payload);
     }
-    outcome.pass = bring.run && bring.code_faults == 0 && clean(payload, kPayloadWords);
+    outcome.pass = bring.run && bring.code_faults == 0 && clean(payload, payload_words);
     if (out_bring_up) *out_bring_up = bring;
     if (out_payload) *out_payload = payload;
     return outcome;
@@ -376,6 +380,7 @@ int main(int argc, char **argv) {
     std::vector<std::string> all = {"registers", "prbs7",    "prbs31",    "silence",  "no_align",
                                     "ppm_plus",  "ppm_minus", "sj",        "reset_run", "quadrant",
                                     "retrains",  "ppm_sweep", "sj_sweep", "train"};
+    const std::vector<std::string> long_runs = {"prbs31_long"};
     std::vector<std::string> chosen;
     for (int i = 2; i < argc; ++i) {
         std::string name = argv[i];
@@ -384,7 +389,8 @@ int main(int argc, char **argv) {
             break;
         }
         // trace prints the state and data code of every word of a PRBS7 bring-up, for the plot
-        if (name != "trace" && std::find(all.begin(), all.end(), name) == all.end()) {
+        if (name != "trace" && std::find(all.begin(), all.end(), name) == all.end() &&
+            std::find(long_runs.begin(), long_runs.end(), name) == long_runs.end()) {
             std::fprintf(stderr, "unknown case %s\n", name.c_str());
             return 2;
         }
@@ -527,6 +533,20 @@ int main(int argc, char **argv) {
             report(name, outcome);
         } else if (name == "prbs31") {
             report(name, link_case(bench, 31, 0, 0, 0, 12));
+        } else if (name == "prbs31_long") {
+            BringUp bring;
+            Payload payload;
+            Outcome outcome = link_case(bench, 31, 0, 0, 0, kLongSeed, &bring, &payload, kLongPayloadWords);
+            outcome.figures += " seed=" + std::to_string(kLongSeed);
+            report(name, outcome);
+            figures.set("long_seed", std::to_string(kLongSeed));
+            figures.set("long_words_planned", std::to_string(kLongPayloadWords));
+            figures.set("long_bench_words", std::to_string(payload.words));
+            figures.set("long_bench_bits", std::to_string(payload.words * 128));
+            figures.set("long_bench_errors", std::to_string(payload.bench_errors));
+            figures.set("long_logic_words", std::to_string(payload.logic_words));
+            figures.set("long_logic_bits", std::to_string(static_cast<long>(payload.logic_words) * 128));
+            figures.set("long_logic_errors", std::to_string(payload.logic_errors));
         } else if (name == "silence") {
             Outcome outcome;
             model_configure(0, 0, 0, 0, kTrainWords, kAlignWords);
