@@ -263,6 +263,9 @@ fails on a bring-up longer than 9000 words.
 | retrains | ten restarts from random start codes and model seeds | pass, 10 of 10 |
 | train | PRBS7 with the bench's own transmitter timing, for the transistor lane's codes | pass, data code 38 |
 
+Case `prbs31_long` is left out of the default list. It checks 4,000,000 PRBS31 payload words from
+model seed 31 and is run by `make prbs31-long`, outside CI, with the long runs.
+
 The loop follows sinusoidal jitter while its slope stays within Kp a word, which for
 0.2 UIpp holds below about 0.8 MHz, so 10 MHz is well above the loop bandwidth. The bench
 also prints measurements that gate no case:
