@@ -36,9 +36,11 @@ def main(folder, count):
 
     # signoff numbers its seeds from 1, so the row's own draw is the first of these
     own = [sample for sample in samples if sample.seed <= limit["samples"]]
-    if len(own) != limit["samples"]:
+    groups = [("all", samples)]
+    if len(own) == limit["samples"]:
+        groups.insert(0, ("row", own))
+    elif not misses:
         raise ValueError(f"{len(own)} of the row's {limit['samples']} seeds are among the samples")
-    groups = [("row", own), ("all", samples)]
     for name, group in groups:
         result = sweeps.spread([sample.offset_mv for sample in group])
         print(f"{name}_seeds = {','.join(str(sample.seed) for sample in group)}")
