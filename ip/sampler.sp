@@ -7,7 +7,7 @@ xmref ib ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1 ; 100 uA unit, low overdr
 xrmp vcc mq_n vss rppd w=2u l=0.665u ; 120 ohm, 0.3 V swing at 2.5 mA
 xrmn vcc mq_p vss rppd w=2u l=0.665u ; 120 ohm, 0.3 V swing at 2.5 mA
 * four single-finger instances a side, because the kit draws 10 % area mismatch per instance
-* and four average it down to 5 % (about 5.4 mV of pair offset at 3 sigma at 27 C)
+* and four average it down to 5 % (about 5.4 mV at 3 sigma at 27 C from this pair alone)
 xqdp1 mq_n d_p md vss npn13G2 Nx=1
 xqdp2 mq_n d_p md vss npn13G2 Nx=1
 xqdp3 mq_n d_p md vss npn13G2 Nx=1

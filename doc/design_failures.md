@@ -49,7 +49,7 @@ it scales each device's emitter resistance (28.5 ohm at Nx=1) with the drawn are
 area error at 1.25 mA adds about 3.2 mV of Vbe on top of the 2.5 mV thermal-voltage term. The
 design counted only the thermal term. With four data instances a side and a single
 regeneration device a side it gives 10.24 mV at 3 sigma about the mean on the configuration's
-eight seeds (true 3 sigma about 11.7 mV, from sixteen seeds), over the 10 mV limit. The single
+eight seeds, over the 10 mV limit. The single
 regeneration pair is the largest contributor (2.7 mV sigma, found by switching mismatch off
 one device group at a time), then the data pair (2.5 mV) and the master loads (1.2 mV).
 
@@ -68,6 +68,12 @@ Four attempts were made, and the row stays pending with the design above:
 4. Six data instances a side were dropped because the input capacitance rose by 41 to 49 %.
 
 The averaging holds only for separate instances, because `m=4` copies one drawn value.
+
+The per-device sensitivities above add to 3.9 mV of sigma in RSS. Seeds 1 to 16 (`make
+sampler-seeds`, the row's eight and eight more) read 10.39 mV as the row reads it, with a mean
+of 0.42 mV, near the nominal 0.40 mV, and a sigma of 3.32 mV (9.97 mV at 3 sigma). The mean of
+1.99 mV on the first eight was mostly the draw, while sigma rose from 2.75 to 3.32 mV, so the
+miss is not an artefact of eight samples (see the long runs).
 
 ## Sampler and demux tail current
 
@@ -460,3 +466,13 @@ starts a bench when earlier rows' benches free their places, and the slip rows c
 after 22 minutes the slip bench had not started and the run was stopped. The hash now leaves
 out comment lines, and the lane bench at tt makes the slip run beside its own lane run, as it
 did before the slip run was taken out of whole runs.
+
+## Receiver pin sweep behind the transmitter's source resistance
+
+The IBIS bench's DC sweep was moved from an ideal source on the pin to a source behind the
+transmitter's 50 ohm, with the pin voltage read at the pad. At ss_hot the bench then stopped
+because the pin voltage did not rise along the sweep: two points 5 mV of source apart read
+-1.31586 V and then -1.31630 V at the pin. At the default reltol of 1e-3 the solver's current
+tolerance at 0.133 A is about 0.13 mA, which the 50 ohm source turns into about 6.5 mV at the
+pin, more than one step. The sweep deck alone now sets reltol to 1e-5, and every corner sweeps
+with a rising pin voltage and the tt figures unchanged to the fourth digit.
