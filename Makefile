@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 TOOLS := verilator:verilator iverilog:iverilog g++:g++
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: setup build test pytest signoff lane slip ibis plots clean
+.PHONY: setup build test pytest signoff lane slip ibis crossed plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -70,6 +70,11 @@ ibis: setup
 		signoff sim build/scratch/ibis.toml ibis --corner $$corner --out build/ibis/$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) model/vicinal_rx.py
+
+# each block's shortest bench at the crossed corners and tt, two runs at a time (about an hour,
+# outside CI)
+crossed: build
+	$(PYTHON) benches/crossed_corners.py -j 2
 
 plots: build
 	$(PYTHON) benches/plot_channel.py
