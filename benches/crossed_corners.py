@@ -108,10 +108,13 @@ def run_one(bench, corner, log):
 
 
 def run_text(bench, corner):
-    """What signoff sim printed, then the run's own log where there is one."""
+    """What signoff sim printed, then the deck's or the command's own log."""
     text = (OUT / f"{bench}.{corner}.log").read_text()
-    log = OUT / bench / corner / "spec" / bench / corner / "run.log"
-    return text + "\n" + log.read_text() if log.exists() else text
+    folder = OUT / bench / corner / "spec" / bench / corner
+    for name in ("run.log", "command.log"):
+        if (folder / name).exists():
+            text += "\n" + (folder / name).read_text()
+    return text
 
 
 def sweep(runs, jobs):
@@ -153,6 +156,7 @@ def rejudge(runs):
             continue
         verdict = crossed.judge(bench, run_text(bench, corner), int(match.group(1)))
         results[(bench, corner)] = (verdict, float(match.group(2)))
+        print(f"{bench} {corner}: {'pass' if verdict.passed else 'fail'}, {verdict.figures}", flush=True)
     return results
 
 
