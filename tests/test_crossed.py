@@ -194,3 +194,11 @@ def test_configuration_without_tt_or_bench_fails():
         crossed_corners.configuration(lane, limits.replace('name = "tt"', 'name = "typical"'))
     with pytest.raises(ValueError):
         crossed_corners.configuration(lane.replace('name = "pi_op"', 'name = "pi_states"'), limits)
+
+
+def test_dmx12_second_state_without_operating_point():
+    text = dmx12_text(1.154, 1.2).split("state = 0")[0] + "state = 0\nError: Transient op failed, timestep too small\n"
+    verdict = crossed.judge("dmx12_op", text, 1)
+    assert not verdict.passed
+    assert verdict.figures == "clock high: Vce 1.154 V, clock low: no operating point"
+    assert crossed.judge("dmx12_op", "Error: Transient op failed\n", 1).figures == "no operating point"

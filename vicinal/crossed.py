@@ -167,12 +167,21 @@ JUDGES = {
 }
 
 
+def before_failure(bench, found):
+    """What a two-state dmx12 run read before its second operating point failed."""
+    states = [value for line in found.get("state", []) for value in line]
+    vce = [value for line in found.get("max_vce_v", []) for value in line]
+    if bench == "dmx12_op" and states == [1.0, 0.0] and len(vce) == 1:
+        return f"clock high: Vce {vce[0]:.3f} V, clock low: no operating point"
+    return "no operating point"
+
+
 def judge(bench, text, code):
     """Verdict on one run from its log and the exit code of signoff sim."""
     if bench not in JUDGES:
         raise KeyError(f"no limits for bench {bench}")
     if NO_OPERATING_POINT.search(text):
-        return Verdict(False, "no operating point", "no operating point")
+        return Verdict(False, before_failure(bench, figures(text)), "no operating point")
     if FAILED_MEASURE.search(text):
         return Verdict(False, "a measure failed", FAILED_MEASURE.search(text).group(0).strip())
     if code != 0:
