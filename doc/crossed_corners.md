@@ -21,15 +21,22 @@ passives and HBT.
 | sf | sf | 1.2 V | 2.5 V | 27 C | typical |
 | fs | fs | 1.2 V | 2.5 V | 27 C | typical |
 
-Each block's shortest bench was run once at each crossed corner, outside CI, with
-`signoff sim CONFIG BENCH --corner CORNER` on a scratch configuration of kind models that holds
-these corners, the `[[cell]]` entries of `signoff/lane.toml` and one `[[bench]]` a bench below.
-It has no `[[spec]]` rows, so every figure was read from what `signoff sim` printed. A tt run
-of each bench was added for comparison. Every figure is from the schematic with estimated
-wire loads. The sampler is the working copy with 100 ohm master loads and five input and four
-regenerative instances a side, and every sampler load in these runs is that version. A first
-pass of the sampler and clock buffer benches at the four outer crossings, with 120 ohm master
-loads, passed and failed at the same corners.
+## Sweep
+
+`make crossed` runs `benches/crossed_corners.py`, which writes the scratch configuration
+`build/scratch/crossed.toml` from `signoff/lane.toml` and runs each bench below once at each
+crossed corner and at tt, two runs at a time, with `signoff sim build/scratch/crossed.toml BENCH
+--corner CORNER --out build/crossed/BENCH/CORNER -j 1`. The configuration is of kind models. It
+holds the locked tt corner, the six corners above, the `[[cell]]` entries of `signoff/lane.toml`
+and one `[[bench]]` a bench, and has no `[[spec]]` rows. The script then judges each run against
+the limits below from what the run printed, and writes the table of results to
+`build/crossed/results.md`. A run that exits with an error, loses its operating point, fails a
+measure or misses a figure is a failed run. The sweep is not part of CI.
+
+Because the interpolator has its layout in `signoff/lane.toml`, `pi_op` simulates its extracted
+netlist (capacitance only, with parallel fingers merged into multi-finger calls). Every other
+bench runs on schematics with estimated wire loads. The sampler is the one in `ip/`, with four
+data instances and one regeneration device a side.
 
 ## Benches and limits
 
@@ -40,7 +47,7 @@ loads, passed and failed at the same corners.
 | sampler | `benches/sampler.sp` | the output flips on both ramps, with the nominal offset within 10 mV (no mismatch) |
 | ctle | `benches/blocks/ctle_op.sp` | Vce below 1.6 V at the operating point and in transient, boost switch Vgs at most 1.32 V, tails above Vdsat |
 | clkbuf | `benches/blocks/clkbuf_tran.sp` | at least 0.4 Vppd on ckd and cke into their real loads, Vce below 1.6 V |
-| div2 | `benches/blocks/div2_start.sp` | 4 GHz out from each of the four latch states and from balance |
+| div2 | `benches/blocks/div2_start.sp` | 4 GHz within 1 % from each of the four latch states and from balance |
 | dmx12 | `benches/blocks/dmx12_op.sp` | Vce below 1.6 V in both clock states |
 
 The other block decks (`ctle_ac`, `div2_chain`, `div2_range`, `div2_tran`, `dmx12_tran` and
@@ -48,133 +55,126 @@ the `sampler_*` decks) are longer than these and were not run.
 
 ## Results
 
-Vce figures are the largest of the bench. For `ctle_op` the oxide figure is the boost switch's
-largest transient Vgs, and the tail figure is the smaller Vds less Vdsat of the two tails.
+The results below are from `python3 benches/crossed_corners.py -j 2` at commit 44ac0ca, whose
+design files are those of 4946984, judged again with `--judge-only` at 4575663 so that the
+command bench `pi_op` is read from its own log. The 49 runs took 19.0 CPU minutes. Vce figures
+are the largest of the bench. For `ctle_op` the oxide figure is the boost switch's largest
+transient Vgs, and the tail figure is the smaller Vds less Vdsat of the two tails. A dmx12
+output under 0.25 V of swing is called balanced.
 
-| block | bench | corner | key figures | result |
-|---|---|---|---|---|
-| rx_term, ctle | rl | tt | 12.12 dB | pass |
-| rx_term, ctle | rl | ss_cold_hv | 11.66 dB | pass |
-| rx_term, ctle | rl | ff_hot_lv | 12.50 dB | pass |
-| rx_term, ctle | rl | ss_bcs | 12.56 dB | pass |
-| rx_term, ctle | rl | ff_wcs | 11.58 dB | pass |
-| rx_term, ctle | rl | sf | 12.12 dB | pass |
-| rx_term, ctle | rl | fs | 12.11 dB | pass |
-| clkbuf, pi | pi_op | tt | oxide 1.200 V, 0 breaches, Vce 1.232 V | pass |
-| clkbuf, pi | pi_op | ss_cold_hv | oxide 1.260 V, 0 breaches, Vce 1.327 V | pass |
-| clkbuf, pi | pi_op | ff_hot_lv | oxide 1.143 V, 0 breaches, Vce 1.125 V | pass |
-| clkbuf, pi | pi_op | ss_bcs | oxide 1.236 V, 0 breaches, Vce 1.190 V | pass |
-| clkbuf, pi | pi_op | ff_wcs | oxide 1.200 V, 0 breaches, Vce 1.276 V | pass |
-| clkbuf, pi | pi_op | sf | oxide 1.201 V, 0 breaches, Vce 1.231 V | pass |
-| clkbuf, pi | pi_op | fs | oxide 1.200 V, 0 breaches, Vce 1.233 V | pass |
-| sampler | sampler | tt | offset 0.40 mV, hysteresis 2.68 mV | pass |
-| sampler | sampler | ss_cold_hv | offset 0.40 mV, hysteresis 2.59 mV | pass |
-| sampler | sampler | ff_hot_lv | no operating point | fail |
-| sampler | sampler | ss_bcs | offset 0.40 mV, hysteresis 2.72 mV | pass |
-| sampler | sampler | ff_wcs | offset 0.40 mV, hysteresis 3.35 mV | pass |
-| sampler | sampler | sf | offset 0.40 mV, hysteresis 2.69 mV | pass |
-| sampler | sampler | fs | offset 0.40 mV, hysteresis 2.68 mV | pass |
-| ctle | ctle_op | tt | Vce 1.199 V, switch Vgs 1.225 V, tail margin 0.90 V, 1.21 Vppd out | pass |
-| ctle | ctle_op | ss_cold_hv | Vce 1.291 V, switch Vgs 1.282 V, tail margin 1.00 V, 1.35 Vppd out | pass |
-| ctle | ctle_op | ff_hot_lv | Vce 1.092 V, switch Vgs 1.168 V, tail margin 0.80 V, 1.04 Vppd out | pass |
-| ctle | ctle_op | ss_bcs | Vce 1.168 V, switch Vgs 1.228 V, tail margin 0.91 V, 1.09 Vppd out | pass |
-| ctle | ctle_op | ff_wcs | Vce 1.229 V, switch Vgs 1.223 V, tail margin 0.88 V, 1.30 Vppd out | pass |
-| ctle | ctle_op | sf | Vce 1.199 V, switch Vgs 1.226 V, tail margin 0.90 V, 1.21 Vppd out | pass |
-| ctle | ctle_op | fs | Vce 1.199 V, switch Vgs 1.225 V, tail margin 0.90 V, 1.21 Vppd out | pass |
-| clkbuf | clkbuf_tran | tt | no operating point | fail |
-| clkbuf | clkbuf_tran | ss_cold_hv | ckd 0.609 Vppd, cke 0.611 Vppd, Vce 1.272 V, delay 12.5 ps | pass |
-| clkbuf | clkbuf_tran | ff_hot_lv | ckd 0.552 Vppd, cke 0.554 Vppd, Vce 1.096 V, delay 10.5 ps | pass |
-| clkbuf | clkbuf_tran | ss_bcs | no operating point | fail |
-| clkbuf | clkbuf_tran | ff_wcs | no operating point | fail |
-| clkbuf | clkbuf_tran | sf | ckd 0.581 Vppd, cke 0.584 Vppd, Vce 1.190 V, delay 11.4 ps | pass |
-| clkbuf | clkbuf_tran | fs | ckd 0.586 Vppd, cke 0.588 Vppd, Vce 1.193 V, delay 11.3 ps | pass |
-| div2 | div2_start | tt | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
-| div2 | div2_start | ss_cold_hv | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
-| div2 | div2_start | ff_hot_lv | 4 GHz from all five states, 89.65 to 90.38 deg | pass |
-| div2 | div2_start | ss_bcs | 4 GHz from all five states, 89.68 to 90.35 deg | pass |
-| div2 | div2_start | ff_wcs | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
-| div2 | div2_start | sf | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
-| div2 | div2_start | fs | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
-| dmx12 | dmx12_op | tt | Vce 1.176 V, least tail 0.643 V, outputs latched | pass |
-| dmx12 | dmx12_op | ss_cold_hv | Vce 1.249 V, least tail 0.630 V, outputs balanced | pass |
-| dmx12 | dmx12_op | ff_hot_lv | Vce 1.094 V, least tail 0.676 V, outputs latched | pass |
-| dmx12 | dmx12_op | ss_bcs | clock high: Vce 1.154 V, clock low: no operating point | fail |
-| dmx12 | dmx12_op | ff_wcs | Vce 1.198 V, least tail 0.602 V, outputs balanced | pass |
-| dmx12 | dmx12_op | sf | Vce 1.176 V, least tail 0.643 V, outputs latched | pass |
-| dmx12 | dmx12_op | fs | Vce 1.176 V, least tail 0.641 V, outputs partly balanced | pass |
+| block | bench | netlist | corner | key figures | result |
+|---|---|---|---|---|---|
+| rx_term, ctle | rl | schematic | tt | 12.12 dB | pass |
+| rx_term, ctle | rl | schematic | ss_cold_hv | 11.66 dB | pass |
+| rx_term, ctle | rl | schematic | ff_hot_lv | 12.50 dB | pass |
+| rx_term, ctle | rl | schematic | ss_bcs | 12.56 dB | pass |
+| rx_term, ctle | rl | schematic | ff_wcs | 11.58 dB | pass |
+| rx_term, ctle | rl | schematic | sf | 12.12 dB | pass |
+| rx_term, ctle | rl | schematic | fs | 12.11 dB | pass |
+| clkbuf, pi | pi_op | pi extracted | tt | oxide 1.610 V, 216 breaches, Vce 1.232 V | fail |
+| clkbuf, pi | pi_op | pi extracted | ss_cold_hv | oxide 1.632 V, 216 breaches, Vce 1.327 V | fail |
+| clkbuf, pi | pi_op | pi extracted | ff_hot_lv | oxide 1.607 V, 1848 breaches, Vce 1.125 V | fail |
+| clkbuf, pi | pi_op | pi extracted | ss_bcs | oxide 1.634 V, 1848 breaches, Vce 1.190 V | fail |
+| clkbuf, pi | pi_op | pi extracted | ff_wcs | oxide 1.584 V, 216 breaches, Vce 1.276 V | fail |
+| clkbuf, pi | pi_op | pi extracted | sf | oxide 1.612 V, 216 breaches, Vce 1.231 V | fail |
+| clkbuf, pi | pi_op | pi extracted | fs | oxide 1.607 V, 216 breaches, Vce 1.233 V | fail |
+| sampler | sampler | schematic | tt | offset 0.41 mV, hysteresis 4.29 mV | pass |
+| sampler | sampler | schematic | ss_cold_hv | offset 0.58 mV, hysteresis 3.78 mV | pass |
+| sampler | sampler | schematic | ff_hot_lv | offset 0.40 mV, hysteresis 5.14 mV | pass |
+| sampler | sampler | schematic | ss_bcs | offset 0.41 mV, hysteresis 4.32 mV | pass |
+| sampler | sampler | schematic | ff_wcs | offset 0.40 mV, hysteresis 4.23 mV | pass |
+| sampler | sampler | schematic | sf | offset 0.41 mV, hysteresis 4.30 mV | pass |
+| sampler | sampler | schematic | fs | offset 0.41 mV, hysteresis 4.29 mV | pass |
+| ctle | ctle_op | schematic | tt | Vce 1.199 V, switch Vgs 1.225 V, tail margin 0.90 V, 1.21 Vppd out | pass |
+| ctle | ctle_op | schematic | ss_cold_hv | Vce 1.291 V, switch Vgs 1.282 V, tail margin 1.00 V, 1.35 Vppd out | pass |
+| ctle | ctle_op | schematic | ff_hot_lv | Vce 1.091 V, switch Vgs 1.168 V, tail margin 0.80 V, 1.04 Vppd out | pass |
+| ctle | ctle_op | schematic | ss_bcs | Vce 1.168 V, switch Vgs 1.228 V, tail margin 0.91 V, 1.09 Vppd out | pass |
+| ctle | ctle_op | schematic | ff_wcs | Vce 1.229 V, switch Vgs 1.223 V, tail margin 0.88 V, 1.30 Vppd out | pass |
+| ctle | ctle_op | schematic | sf | Vce 1.199 V, switch Vgs 1.226 V, tail margin 0.90 V, 1.21 Vppd out | pass |
+| ctle | ctle_op | schematic | fs | Vce 1.199 V, switch Vgs 1.225 V, tail margin 0.90 V, 1.21 Vppd out | pass |
+| clkbuf | clkbuf_tran | schematic | tt | ckd 0.583 Vppd, cke 0.585 Vppd, Vce 1.191 V, delay 11.4 ps | pass |
+| clkbuf | clkbuf_tran | schematic | ss_cold_hv | ckd 0.607 Vppd, cke 0.610 Vppd, Vce 1.271 V, delay 12.5 ps | pass |
+| clkbuf | clkbuf_tran | schematic | ff_hot_lv | ckd 0.551 Vppd, cke 0.553 Vppd, Vce 1.096 V, delay 10.6 ps | pass |
+| clkbuf | clkbuf_tran | schematic | ss_bcs | no operating point | fail |
+| clkbuf | clkbuf_tran | schematic | ff_wcs | ckd 0.596 Vppd, cke 0.599 Vppd, Vce 1.220 V, delay 13.1 ps | pass |
+| clkbuf | clkbuf_tran | schematic | sf | ckd 0.580 Vppd, cke 0.583 Vppd, Vce 1.190 V, delay 11.4 ps | pass |
+| clkbuf | clkbuf_tran | schematic | fs | ckd 0.585 Vppd, cke 0.587 Vppd, Vce 1.192 V, delay 11.4 ps | pass |
+| div2 | div2_start | schematic | tt | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
+| div2 | div2_start | schematic | ss_cold_hv | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
+| div2 | div2_start | schematic | ff_hot_lv | 4 GHz from all five states, 89.65 to 90.38 deg | pass |
+| div2 | div2_start | schematic | ss_bcs | 4 GHz from all five states, 89.68 to 90.35 deg | pass |
+| div2 | div2_start | schematic | ff_wcs | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
+| div2 | div2_start | schematic | sf | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
+| div2 | div2_start | schematic | fs | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
+| dmx12 | dmx12_op | schematic | tt | Vce 1.176 V, least tail 0.643 V, outputs latched | pass |
+| dmx12 | dmx12_op | schematic | ss_cold_hv | Vce 1.249 V, least tail 0.630 V, outputs balanced | pass |
+| dmx12 | dmx12_op | schematic | ff_hot_lv | Vce 1.094 V, least tail 0.676 V, outputs latched | pass |
+| dmx12 | dmx12_op | schematic | ss_bcs | clock high: Vce 1.154 V, clock low: no operating point | fail |
+| dmx12 | dmx12_op | schematic | ff_wcs | Vce 1.198 V, least tail 0.602 V, outputs balanced | pass |
+| dmx12 | dmx12_op | schematic | sf | Vce 1.176 V, least tail 0.643 V, outputs latched | pass |
+| dmx12 | dmx12_op | schematic | fs | Vce 1.176 V, least tail 0.641 V, outputs partly balanced | pass |
 
-Every limit that a run reached was met, with the most margin lost at ss_cold_hv: the pi's
-worst thin-oxide probe is vdd itself (1.26 V), the ctle boost switch reaches 1.282 V in
-transient, and the largest HBT Vce is 1.327 V. This corner has the same vdd as ff_cold,
-where the lane run counts five breaches from vdd inverters that ring to 1.321 to 1.325 V.
-The static `pi_op` cannot see that ringing, and the lane was not run here, so the same
-breaches must be expected at ss_cold_hv until the ringing is fixed.
+Of the 49 runs, 40 met their limits. Every run of `pi_op` fails, and `clkbuf_tran` and
+`dmx12_op` find no operating point at ss_bcs. Every limit that the other runs reached was met,
+with the most margin lost at ss_cold_hv, where the ctle boost switch reaches 1.282 V in
+transient and the largest HBT Vce in `pi_op` is 1.327 V. The sampler now converges at every
+corner, and `clkbuf_tran` at tt and ff_wcs. The static `pi_op` cannot see ringing at a code
+change, and the lane was not run at any crossed corner.
 
 ## Failures
 
-Five runs failed, four at crossed corners and the tt run of `clkbuf_tran`, all for want of an
-operating point. In each log the VBIC model reports
-"The temperature limiting function received NaN", every node then reads NaN, and gmin and
-source stepping both fail. None of them reached a figure, so none is a measured breach.
+| bench | corners | cause |
+|---|---|---|
+| pi_op | all seven | the interpolator's sign switches, with their gate at 0 V and the idle pair's emitters near 1.6 V (pending `pi_oxide`) |
+| pi_op | ff_hot_lv, ss_bcs | also the idle side's unit switches, whose drain n_i or n_q rises above 1.32 V with the rhigh resistors at their bcs corner |
+| clkbuf_tran | ss_bcs | the operating point of clock buffers loaded by samplers with the clock at its crossing, lost with the bcs HBT card or with four samplers at ss MOS |
+| dmx12_op | ss_bcs, clock low | the first Newton pass of the clock-low operating point with the bcs HBT card, since `.option noopiter` or the typical card cures it |
 
-| bench | corners | cause | proposed fix |
-|---|---|---|---|
-| sampler | ff_hot_lv | the master's regenerative pair of four single-finger instances a side | see below |
-| clkbuf_tran | tt | the same regenerative pair in the four sampler loads | see below |
-| clkbuf_tran | ss_bcs, ff_wcs | a second latch on one clock at its crossing (bisected at ss_bcs) | see below |
-| dmx12_op | ss_bcs, clock low | the second operating point's first Newton pass, since skipping it cures the run | `.option noopiter` in the deck |
+At every corner, the four sign switches of the extracted interpolator read
+|Vgs| or |Vgd| over 1.32 V in 54 states each (216 breaches, worst 1.584 to 1.634 V). An off
+switch has its gate at 0 V while its source or drain sits on an emitter of the idle core pair
+near 1.6 V.
 
-The sampler failure at ff_hot_lv goes with the four-a-side regenerative pair. The working
-copy with `xqmrp2` to `xqmrp4` and `xqmrn2` to `xqmrn4` removed finds its operating point
-(offset 0.41 mV), and so does the committed netlist (0.40 mV). Reverting the master loads
-alone does not help. The same holds for `clkbuf_tran` at tt, where the deck runs with either
-sampler of one regenerative instance a side (0.583 Vppd on ckd, 0.585 Vppd on cke). At tt,
-`.nodeset` on the sampler states, `rshunt` and a larger `gmin` did not cure the deck, and
-starting the clock source at a full level instead of at its crossing did (0.571 and 0.573
-Vppd), although the bench then reads the input capacitance at a full level (15.6 fF against
-26.8 fF). The fix belongs to the sampler's owner: either keep one regenerative instance a side
-and take the offset from the input pair alone, or find an operating-point aid that holds at
-tt, ss_bcs, ff_wcs and ff_hot_lv before the four-a-side pair is kept. The lane clocks eight
-such samplers from clock buffers, so its own operating point is at the same risk.
+At ff_hot_lv and ss_bcs, 1632 more breaches come from the idle side at weights 0 and 32. When
+every unit is steered to one side, the other common node (n_i or n_q) carries only its 12 uA
+keeper, which flows from the core emitters through the two 50 kohm rhigh resistors. The node
+therefore sits about 0.28 V below the emitters at the bcs resistor corner, against 0.39 V at tt
+and 0.5 V at the wcs corner, and reaches 1.349 V at ss_bcs and 1.334 V at ff_hot_lv. Each of the
+64 weight-unit steering switches and the two keepers then reads that node against a gate or
+source at 0 V in 24 states (1584 breaches), and the sign switches add 48. The resistor corner
+alone decides it. A scratch corner of ss MOS with bcs HBT and capacitors and typical resistors
+counts the 216 breaches of the sign switches only (n_i at 1.247 V), and tt with bcs resistors
+counts 1848 (n_i at 1.323 V). `pi_op` at the locked ff_cold corner, which also has bcs
+resistors, was not run here.
 
-At ss_bcs and ff_wcs, `clkbuf_tran` has a second cause. At ss_bcs it fails with the committed
-sampler too, with the clock started at a full level, and with `noopiter`, alone or with
-`rshunt` or with source stepping only. With the committed sampler at ss_bcs, the clock buffer
-finds its operating point alone and with one sampler, but not with two samplers, nor with one
-sampler and the divider, so the failure comes with a second latch on one clock and not with
-one block. At ff_wcs `noopiter` fails, and a clock started at a full level converges with the
-present sampler (0.586 Vppd on ckd, 0.589 Vppd on cke, largest Vce 1.215 V) but did not with
-its 120 ohm master loads. These results swing on small changes to the deck, so they show a
-fragile operating point rather than a fault in the clock buffer, whose figures at the four
-corners where it ran sit well inside the limits. A transient with `uic` and no `.ic` gets past
-the operating point, but the bias mirrors never start (0.11 mA of supply current). The
-proposed fix, not tried here, is that transient with `.ic` on every bias, tail and latch node,
-checked at all seven corners before its figures are used.
+In `clkbuf_tran` at ss_bcs, gmin stepping, source stepping and the transient operating point
+all fail. The clock buffer converges alone and with the divider, but not with any sampler on
+either clock. One sampler with an ideal clock at the same crossing level (1.470 V a side)
+converges at ss_bcs and at tt. With one sampler on the buffer, the deck converges at ss MOS
+with typical or bcs resistors and the typical HBT card, and fails with the bcs HBT card at
+ss or tt MOS. The whole deck fails at ss MOS with bcs resistors and capacitors even with the
+typical HBT card, and with `.option noopiter`. The operating point is therefore fragile and not tied to one block. A
+run with `.nodeset` on the clock and sampler nodes crashed ngspice (segmentation fault) and
+gave no figure. The proposed fix, not tried here, is a transient with `.ic` on every bias, tail
+and latch node, checked at all seven corners before its figures are used.
 
-In `dmx12_op` at ss_bcs the clock-high operating point converged after gmin stepping and the
-clock-low one failed. The same deck with `.option noopiter`, which `pi_op.py` already sets,
-finds both (largest Vce 1.154 V in either state, least tail 0.678 V).
+In `dmx12_op` at ss_bcs the clock-high operating point converges after gmin stepping and the
+clock-low one fails, also when it is run first. The same deck with `.option noopiter`, which
+`pi_op.py` already sets, finds both (largest Vce 1.154 V in either state, least tail 0.678 V),
+and the clock-low point alone converges with the typical HBT card at ss MOS (1.176 V). Note that
+`noopiter` then lands on balanced outputs in both states.
 
-`dmx12_op` also lands on the balanced latch state at ss_cold_hv, ff_wcs and fs (and at ss_bcs
-with `noopiter`) despite its `.nodeset`, so its outputs read 0 V there against 0.3 V at tt.
-Its Vce figure then misses the latched side's collector at vcc. With 0.35 V of margin to
-1.6 V this does not change a result, but the bench should fail a state whose output swing is
-under 0.25 V rather than print it.
+`dmx12_op` also lands on the balanced latch state at ss_cold_hv, ff_wcs and fs despite its
+`.nodeset`. Its Vce figure then misses the latched side's collector at vcc. With 0.35 V of
+margin to 1.6 V this does not change a result, but the bench should fail a state whose output
+swing is under 0.25 V rather than print it.
 
 ## Not run
 
 | bench | reason |
 |---|---|
 | `lane`, `model` | never run from this configuration |
+| `pi` | the interpolator's 128-code transient is not its shortest bench |
 | sampler offset with mismatch | the locked row draws mismatch at tt only, so the crossed runs are nominal |
 | the longer block decks listed under Benches and limits | only the shortest deck of each block was run |
-| the interpolator's hand sweep of 128 codes (since replaced by bench `pi`) | not the shortest interpolator bench |
-
-## Sampler used in these runs
-
-These runs used the sampler with five data and four regeneration instances a side. That
-sampler was reverted afterwards to four data instances and one regeneration device a side,
-because the front end's DC transfer deck found no operating point with it at ss_cold (see the
-sampler's offset in the design failures). The reverted sampler converged in the same
-`clkbuf_tran` deck at tt in a cut-down run here, but the crossed-corner runs were not repeated
-with it.
+| `pi_op` and the block decks at the locked corners | the locked corners are run by `signoff/lane.toml`, and the block decks are not in it |
