@@ -141,11 +141,12 @@ keeper, which flows from the core emitters through the two 50 kohm rhigh resisto
 therefore sits about 0.28 V below the emitters at the bcs resistor corner, against 0.39 V at tt
 and 0.5 V at the wcs corner, and reaches 1.349 V at ss_bcs and 1.334 V at ff_hot_lv. Each of the
 64 weight-unit steering switches and the two keepers then reads that node against a gate or
-source at 0 V in 24 states (1584 breaches), and the sign switches add 48. The resistor corner
-alone decides it. A scratch corner of ss MOS with bcs HBT and capacitors and typical resistors
-counts the 216 breaches of the sign switches only (n_i at 1.247 V), and tt with bcs resistors
-counts 1848 (n_i at 1.323 V). `pi_op` at the locked ff_cold corner, which also has bcs
-resistors, was not run here.
+source at 0 V in 24 states (1584 breaches), and the sign switches add 48. At 27 C the resistor
+corner alone decides it. A scratch corner of ss MOS with bcs HBT and capacitors and typical
+resistors counts the 216 breaches of the sign switches only (n_i at 1.247 V), and tt with bcs
+resistors counts 1848 (n_i at 1.323 V). At the locked ff_cold corner, which also has bcs
+resistors, `pi_op` counts the 216 of the sign switches only, because the node sits 0.37 V under
+the emitters at -40 C (n_i at 1.294 V, 26 mV inside the limit).
 
 In `clkbuf_tran` at ss_bcs, gmin stepping, source stepping and the transient operating point
 all fail. The clock buffer converges alone and with the divider, but not with any sampler on
