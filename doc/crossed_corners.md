@@ -29,9 +29,10 @@ crossed corner and at tt, two runs at a time, with `signoff sim build/scratch/cr
 --corner CORNER --out build/crossed/BENCH/CORNER -j 1`. The configuration is of kind models. It
 holds the locked tt corner, the six corners above, the `[[cell]]` entries of `signoff/lane.toml`
 and one `[[bench]]` a bench, and has no `[[spec]]` rows. The script then judges each run against
-the limits below from what the run printed, and writes the table of results to
-`build/crossed/results.md`. A run that exits with an error, loses its operating point, fails a
-measure or misses a figure is a failed run. The sweep is not part of CI.
+the limits below from what the run printed, writes the table of results to
+`build/crossed/results.md`, and exits with an error if any run failed. A run that exits with an
+error, loses its operating point, fails a measure or misses a figure is a failed run. The sweep
+is not part of CI, and `--judge-only` judges the logs of an earlier sweep again.
 
 Because the interpolator has its layout in `signoff/lane.toml`, `pi_op` simulates its extracted
 netlist (capacitance only, with parallel fingers merged into multi-finger calls). Every other
@@ -55,9 +56,9 @@ the `sampler_*` decks) are longer than these and were not run.
 
 ## Results
 
-The results below are from `python3 benches/crossed_corners.py -j 2` at commit 44ac0ca, whose
-design files are those of 4946984, judged again with `--judge-only` at 4575663 so that the
-command bench `pi_op` is read from its own log. The 49 runs took 19.0 CPU minutes. Vce figures
+The results below are from `make crossed` at commit 67dc70e, whose design files are those of
+4946984. The 49 runs took 19.9 CPU minutes, and the target exits with an error because runs
+failed. A first sweep at 44ac0ca gave the same table. Vce figures
 are the largest of the bench. For `ctle_op` the oxide figure is the boost switch's largest
 transient Vgs, and the tail figure is the smaller Vds less Vdsat of the two tails. A dmx12
 output under 0.25 V of swing is called balanced.
