@@ -71,8 +71,8 @@ ibis: setup
 	done
 	$(PYTHON) model/vicinal_rx.py
 
-# each block's shortest bench at the crossed corners and tt, two runs at a time (about an hour,
-# outside CI)
+# each block's shortest bench at the crossed corners and tt, two runs at a time (about 20 CPU
+# minutes, outside CI)
 crossed: build
 	$(PYTHON) benches/crossed_corners.py -j 2
 

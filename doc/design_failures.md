@@ -476,3 +476,72 @@ because the pin voltage did not rise along the sweep: two points 5 mV of source 
 tolerance at 0.133 A is about 0.13 mA, which the 50 ohm source turns into about 6.5 mV at the
 pin, more than one step. The sweep deck alone now sets reltol to 1e-5, and every corner sweeps
 with a rising pin voltage and the tt figures unchanged to the fourth digit.
+
+## Interpolator unit switches over the oxide limit at bcs resistors
+
+The crossed-corner sweep's `pi_op` (108 operating points, extracted interpolator) counts 1848
+thin-oxide probes over 1.32 V at ff_hot_lv and ss_bcs against 216 at tt, ss_cold_hv, ff_wcs, sf
+and fs. The 216 are the sign switches (pending `pi_oxide`). The other 1632 were traced in three
+attempts.
+
+1. The operating points were read at weights 0 and 32. With every unit steered to one side, the
+   idle common node (n_i or n_q) carries only its 12 uA keeper, which flows from the core
+   emitters through the two 50 kohm rhigh resistors (xr7 to xr10). The node sits 0.284 V under
+   the emitters at ss_bcs (1.349 V) and 0.273 V at ff_hot_lv (1.334 V), against 0.394 V at tt
+   (1.215 V) and 0.50 V at the wcs corners. The 64 weight-unit steering switches and the two
+   keepers read that node against a gate or source at 0 V in 24 states each (1584 breaches),
+   and the sign switches read it in 12 more states each (48).
+2. Scratch corner ss MOS, bcs HBT and capacitors, typical resistors, 27 C: 216 breaches (sign
+   switches only), n_i 1.247 V.
+3. Scratch corner tt with bcs resistors only: 1848 breaches, n_i 1.323 V. A run of `pi_op` at
+   the locked ff_cold corner (bcs resistors at -40 C) counts 216, with n_i at 1.294 V (0.367 V
+   under the emitters), 26 mV inside the limit.
+
+Cause: the rhigh drop that holds the idle node down shrinks at the bcs resistor corner and at
+high temperature, and nothing else holds the node. Fix, not tried here: hold the idle node
+below 1.32 V at the bcs corner (for example a keeper current or resistor sized for bcs rhigh at
+105 C), which must be weighed against the keeper attempts already recorded under the
+interpolator's sign switches (50 uA keepers stalled the lane's operating point).
+
+## Clock buffer deck without an operating point at ss_bcs
+
+`clkbuf_tran` (schematic) finds no operating point at ss_bcs: gmin stepping, source stepping and
+the transient operating point fail, with the reverted sampler in the loads. It converges at the
+six other corners (0.551 to 0.607 Vppd on ckd). Three attempts:
+
+1. Load bisection at ss_bcs (op only): the clock buffer alone and with the divider converge
+   (out_p = out_n = 1.470 V); with one sampler, two samplers and the divider, the whole ckd side or
+   the whole cke side, it fails.
+2. One sampler alone with an ideal clock at that crossing level (1.4704 V on both clock inputs)
+   converges at ss_bcs and at tt (master 2.500 / 2.208 V at ss_bcs). The one-sampler deck with
+   `.nodeset` at those levels crashed ngspice (exit 139, segmentation fault), so no figure.
+3. Kit corners on the one-sampler deck: ss MOS with typical resistors, capacitors and HBT
+   converges, ss MOS with bcs resistors and typical HBT converges, ss MOS with the bcs HBT card
+   alone fails, tt MOS with the bcs HBT card (alone, or with bcs resistors and capacitors) fails.
+   The whole deck fails at ss MOS with bcs resistors and capacitors and the typical HBT card,
+   and with `.option noopiter` at ss_bcs.
+
+Cause: a fragile operating point of clock buffers loaded by samplers with the clock started at
+its crossing, lost with the bcs HBT card (one sampler) or with four samplers at ss MOS; no single
+block is at fault, and the sampler alone converges. Fix, not tried here: a transient with `.ic`
+on every bias, tail and latch node, checked at all seven corners before its figures are used.
+The lane clocks eight samplers from clock buffers, so its own operating point at a bcs HBT
+corner with nominal supply is at the same risk (not run).
+
+## dmx12 deck without its clock-low operating point at ss_bcs
+
+`dmx12_op` (schematic) at ss_bcs converges with the clock high (Vce 1.154 V) and fails with the
+clock low. Three runs:
+
+1. The same deck with `.option noopiter`: both states converge (Vce 1.154 V in each, least tail
+   0.678 V), outputs balanced in both states.
+2. The clock-low point run first (no clock-high op before it): fails, so the failure is not the
+   previous solution as a start.
+3. The clock-low point with the typical HBT card at ss MOS and bcs resistors and capacitors:
+   converges (Vce 1.176 V, least tail 0.643 V, outputs balanced).
+
+Cause: the first Newton pass of the clock-low point with the bcs HBT card. Fix: `.option
+noopiter` in the deck, as `pi_op.py` sets, together with failing a state whose output swing is
+under 0.25 V (the deck lands on balanced outputs at ss_cold_hv, ff_wcs and fs, and with
+`noopiter` at ss_bcs). Not applied yet.
+
