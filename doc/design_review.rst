@@ -211,3 +211,33 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The benches simulate parallel extracted fingers as one multi-finger call with summed widths, areas and perimeters, which the kit's model takes as an extracted multi-finger device; the capacitances stay as extracted. Each configuration starts up to 16 benches at once, so the cell benches no longer wait for the lanes.
      - ``tests/test_fingers.py``; the whole run of f5e2602 (2511 s, lanes 35.9 to 40.6 minutes, every lane run on the extracted interpolator).
 
+   * - R33
+     - The IBIS bench drove the receiver pin from an ideal source with pad_n held by its termination alone, and both CTLE stages' boost bits from ideal sources on shared nets, so C_comp was taken single-ended (183.9 fF at tt) where the transmitter drives the pins in antiphase.
+     - IBIS C_comp 14 fF low
+     - Both pins are driven through the transmitter's 50 ohm and 200 fF with pad_n at the idle level, each stage's boost bits through their 1 kohm logic drivers, and C_comp is taken at 8 GHz with the pins in antiphase (197.98, 205.96 and 188.68 fF at tt, ss_hot and ff_cold), with the single-ended value and one transmitter edge beside it as cross-checks.
+     - ``make ibis`` on bb00650 (schematic, estimated pad capacitance), named beside each table of ``model/vicinal_rx.ibs``; ``tests/test_ibis.py``.
+   * - R34
+     - The ``.ibs`` named four AMI executables of which only the 64-bit Linux one is built, kept itself and the ``.ami`` apart from the library, and carried nothing that tied its tables to the bench and cells that made them.
+     - the IBIS-AMI view does not load as shipped, or ships stale tables
+     - One Executable line, checked against ``model/Makefile``; ``make -C model`` puts the ``.ibs``, the ``.ami`` and the library in one folder; a digest of the bench's inputs is kept in each run and in the ``.ibs``, and the three corner runs must share commit and digest.
+     - ``tests/test_ibis.py`` (the shipped file comes from the current bench and cells, names only the built library, loads with pyibis-ami's parser with every named file beside it, and ten truncated or garbled copies fail).
+   * - R35
+     - The sampler offset row reads 10.24 mV on eight seeds, and eight samples leave sigma uncertain by about 35 %, so the miss could have been the draw.
+     - sampler_offset
+     - None yet. Seeds 1 to 16 read 10.39 mV (mean 0.42 mV, sigma 3.32 mV), so the miss stands and sigma must come down; the four attempts stay recorded.
+     - ``make sampler-seeds`` (doc/long_runs.md); pending ``sampler_offset``.
+   * - R36
+     - A short transistor run or a model run with no errors could be read as a measured error rate.
+     - misleading figure
+     - ``make prbs31-long`` counts 512,000,000 PRBS31 bits on the model with the RTL's own checker and states that no error bounds only the model's rate, and ``make ber`` prints the model's estimate as a logarithm with the RJ (1.0 ps rms), noise (1.607 mV rms) and offset (10 mV) it assumes and the RJ that would reach 1e-12 (3.19 ps rms).
+     - ``tests/test_sweeps.py`` (a Gaussian tail at a known Q, both orders of every worst, garbled inputs); doc/long_runs.md.
+   * - R37
+     - At a bcs resistor corner and 27 C or hotter, the interpolator's idle common node rises to 1.334 V (ff_hot_lv) and 1.349 V (ss_bcs) with every unit on one side, because only the 12 uA keeper holds it through the two 50 kohm rhigh resistors, and 64 unit switches and both keepers exceed 1.32 V. No locked corner shows it (ff_cold reads 1.294 V, 26 mV inside).
+     - overstress at a legal corner
+     - None yet. The node must be held below 1.32 V at the bcs resistor corner, weighed against the keeper attempts that stalled the lane's operating point (interpolator sign switches in the design failures).
+     - ``make crossed`` (bench ``pi_op`` at ff_hot_lv and ss_bcs, extracted); pending ``crossed_pi_op_ff_hot_lv`` and ``crossed_pi_op_ss_bcs``.
+   * - R38
+     - The clock buffer deck with samplers on its clocks finds no operating point at ss_bcs, and the dmx12 deck none in its clock-low state there, while each block alone converges; the lane's own operating point at such a corner has not been run.
+     - a corner not shown
+     - None yet: a transient with ``.ic`` on every bias, tail and latch node for the clock buffer deck, and ``.option noopiter`` with a swing check for the dmx12 deck, are the fixes to try.
+     - ``make crossed`` (``clkbuf_tran`` and ``dmx12_op`` at ss_bcs, schematic); pending ``crossed_clkbuf_tran_ss_bcs`` and ``crossed_dmx12_op_ss_bcs``.
