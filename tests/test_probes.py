@@ -91,3 +91,63 @@ def test_a_missing_probe_fails():
 def test_probe_nodes_leave_out_ground():
     assert probes.nodes([("m", "a", "0", "b", "0")]) == ["a", "b"]
     assert netlist.top_level(CELLS + "xtop a b c d outer\n") == ["xtop a b c d outer"]
+
+
+HBT_CELLS = """
+.subckt npn13G2 c b e s Nx=1
+rbe b e 1meg
+rce c e 1meg
+.ends npn13G2
+.subckt pair a b c
+xq1 a b c 0 npn13G2 Nx=1
+xq2 b b c 0 npn13G2 Nx=1
+.ends pair
+"""
+
+
+def test_hbts_are_found_with_flat_names():
+    devices = probes.hbt_devices(HBT_CELLS, ["xtop n1 n2 0 pair"])
+    assert devices == [("xtop.xq1", "n1", "n2", "0"), ("xtop.xq2", "n2", "n2", "0")]
+
+
+def test_vce_is_measured_collector_to_emitter():
+    top = ["xtop c b e pair"]
+    devices = probes.hbt_devices(HBT_CELLS, top)
+    deck = "\n".join([
+        "hbt probes", HBT_CELLS, *top,
+        "vc c 0 pwl(0 0 1n 1.7)", "vb b 0 pwl(0 0 1n 1.1)", "ve e 0 pwl(0 0 1n 0.3)",
+        ".control", "set num_threads=1", "tran 10p 2n", probes.vce_lines(devices), ".endc", ".end",
+    ]) + "\n"
+    measured = spice.measures(spice.run(deck, FOLDER / "vce", "vce"))
+    assert measured["hbtvce0"] == pytest.approx(1.4, abs=1e-3)
+    assert measured["hbtvce1"] == pytest.approx(0.8, abs=1e-3)
+    assert probes.worst_vce(measured, devices) == (pytest.approx(1.4, abs=1e-3), "xtop.xq1")
+
+
+def test_worst_vce_in_either_order_and_missing_probe():
+    devices = [("xa", "c", "b", "e"), ("xb", "c", "b", "e")]
+    assert probes.worst_vce({"hbtvce0": 1.2, "hbtvce1": 1.5}, devices) == (1.5, "xb")
+    assert probes.worst_vce({"hbtvce0": 1.5, "hbtvce1": 1.2}, devices) == (1.5, "xa")
+    with pytest.raises(RuntimeError):
+        probes.worst_vce({"hbtvce0": 1.5}, devices)
+    with pytest.raises(ValueError):
+        probes.worst_vce({}, [])
+
+
+def test_worst_vce_and_oxide_within_a_group():
+    hbts = [("xlane.xdiv1.xq1", "c", "b", "e"), ("xlane.xpid.xq1", "c", "b", "e"), ("xlane.xdiv2.xq3", "c", "b", "e")]
+    measured = {"hbtvce0": 1.1, "hbtvce1": 1.5, "hbtvce2": 1.2}
+    assert probes.worst_vce(measured, hbts, ("xlane.xdiv",)) == (1.2, "xlane.xdiv2.xq3")
+    assert probes.worst_vce(measured, hbts) == (1.5, "xlane.xpid.xq1")
+    with pytest.raises(ValueError):
+        probes.worst_vce(measured, hbts, ("xnext",))
+    oxide = [("xlane.xpid.x6", "d", "g", "s", "b"), ("xnext0.xmat", "d", "g", "s", "b")]
+    values = {f"mos{kind}{index}": 0.4 for kind in probes.KINDS for index in range(2)}
+    values["mosvgd0"] = 1.43
+    values["mosvds1"] = 0.9
+    assert probes.worst_oxide(values, oxide, ("xnext",)) == (0.9, "xnext0.xmat", "vds")
+    assert probes.worst_oxide(values, oxide) == (1.43, "xlane.xpid.x6", "vgd")
+    assert probes.worst_oxide(values, oxide, ("xlane.xdiv",)) is None
+    del values["mosvgb1"]
+    with pytest.raises(RuntimeError):
+        probes.worst_oxide(values, oxide, ("xnext",))
