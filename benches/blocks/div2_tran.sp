@@ -47,6 +47,10 @@ cw_qq_n qq_n 0 36f
 cw_n_p n_p 0 18f
 cw_n_n n_n 0 18f
 
+* bias pins near their mirrors' level: from 0 V the first newton step drives the hbt
+* self-heating to NaN at ss_hot, and no stepping recovers from there
+.nodeset v(ib1)=0.85 v(ib2)=0.85 v(ib_n)=0.85 v(ib_x1)=0.47 v(ib_x2)=0.47 v(ib_x3)=0.47 v(ib_x4)=0.47
+
 * latch states of the loads, so that the operating point starts off the balanced point
 .nodeset v(xx1.a_p)={vcc} v(xx1.a_n)={vcc-0.3} v(xx1.b_p)={vcc} v(xx1.b_n)={vcc-0.3} v(x1a_p)={vcc} v(x1a_n)={vcc-0.3} v(xx1.m_p)={vcc} v(xx1.m_n)={vcc-0.3} v(x1b_p)={vcc} v(x1b_n)={vcc-0.3}
 .nodeset v(xx2.a_p)={vcc} v(xx2.a_n)={vcc-0.3} v(xx2.b_p)={vcc} v(xx2.b_n)={vcc-0.3} v(x2a_p)={vcc} v(x2a_n)={vcc-0.3} v(xx2.m_p)={vcc} v(xx2.m_n)={vcc-0.3} v(x2b_p)={vcc} v(x2b_n)={vcc-0.3}
