@@ -127,6 +127,7 @@ def main():
         vce, where = probes.worst_vce(measured, hbts, prefixes)
         print(f"{group}_hbt_vce_worst at {where}")
         print(f"{group}_hbt_vce_worst_v = {vce:.4f}")
+    print(f"hbt_vce_over_limit = {len(probes.vce_over(measured, hbts))}")
     print(f"soa_warnings = {len(breaches)}")
     return 0
 

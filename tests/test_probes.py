@@ -151,3 +151,11 @@ def test_worst_vce_and_oxide_within_a_group():
     del values["mosvgb1"]
     with pytest.raises(RuntimeError):
         probes.worst_oxide(values, oxide, ("xnext",))
+
+
+def test_vce_over_the_limit_is_listed():
+    devices = [("xa", "c", "b", "e"), ("xb", "c", "b", "e"), ("xc", "c", "b", "e")]
+    assert probes.vce_over({"hbtvce0": 1.2, "hbtvce1": 1.61, "hbtvce2": 1.6}, devices) == ["xb", "xc"]
+    assert probes.vce_over({"hbtvce0": 1.59, "hbtvce1": 0.8, "hbtvce2": 1.2}, devices) == []
+    with pytest.raises(RuntimeError):
+        probes.vce_over({"hbtvce0": 1.2}, devices)

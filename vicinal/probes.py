@@ -58,6 +58,18 @@ def worst_vce(measured, devices, prefixes=("",)):
     return worst
 
 
+def vce_over(measured, devices, limit=VCE_LIMIT):
+    """Names of the HBTs whose largest Vce reached limit."""
+    over = []
+    for index, (name, *_) in enumerate(devices):
+        key = f"hbtvce{index}"
+        if key not in measured:
+            raise RuntimeError(f"probe {key} of {name} was not measured")
+        if measured[key] >= limit:
+            over.append(name)
+    return over
+
+
 def worst_oxide(measured, devices, prefixes=("",)):
     """The largest thin-oxide probe over the devices whose names start with one of prefixes,
     with the device and the probe, or None where there is no such device."""
