@@ -138,8 +138,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R18
      - div2's 0.6 mA followers drive 10 to 12 clock bases, which might eat into the demux timing at ss_hot.
      - timing margin
-     - Checked at tt with the real loads (576 mVppd, 50.0 % duty, 88.3 degrees). The deck finds no operating point at ss_hot.
-     - ``benches/blocks/div2_tran.sp``; pending ``div2_outputs_ss_hot``.
+     - Measured on the lane's data clock path with the lane's loads at every corner: the 4 GHz clocks swing 521 to 576 mVppd with 49.85 to 50.17 % duty and 88.69 to 88.94 degrees of quadrature. ck2g's edges are slow (102 to 140 ps, 20 to 80 %) because one 0.6 mA follower pulls down eight dmx12 clock inputs and the next divider; the demux cell took 140 ps clock edges at ss_cold and ss_hot with 0 errors in 72 bits, so div2 is unchanged. The block deck had no operating point at ss_hot because its bias pins started at 0 V (R39).
+     - Bench ``div2`` at tt, ss_hot, ss_cold and ff_cold by hand through ``signoff sim`` (schematic, extracted interpolator); ``tests/test_clocks.py``; ``benches/blocks/div2_tran.sp`` at ss_hot and tt.
    * - R19
      - The lane bench took 21 to 38 minutes a corner, most of it a 652-bit transient, and chose the boost with five front-end transients.
      - costs CI time
@@ -241,3 +241,13 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - a corner not shown
      - None yet: a transient with ``.ic`` on every bias, tail and latch node for the clock buffer deck, and ``.option noopiter`` with a swing check for the dmx12 deck, are the fixes to try.
      - ``make crossed`` (``clkbuf_tran`` and ``dmx12_op`` at ss_bcs, schematic); pending ``crossed_clkbuf_tran_ss_bcs`` and ``crossed_dmx12_op_ss_bcs``.
+   * - R39
+     - The div2 block deck found no operating point at ss_hot: each bias pin is fed by an ideal 100 uA source into a diode-connected mirror that starts at 0 V, so the first Newton step overflows the HBT self-heating node to NaN, and gmin stepping, source stepping and the transient operating point all start from it.
+     - blocks a corner
+     - The block deck guesses its seven bias pins at their mirrors' level, and bench ``div2`` takes the lane deck's own guesses. The other div2 block decks (``div2_chain``, ``div2_range``, ``div2_start``) still start their bias pins at 0 V and were not run at ss_hot.
+     - ``benches/blocks/div2_tran.sp`` at ss_hot (550 mVppd, 50.0 % duty, 87.9 degrees) and tt (unchanged); bench ``div2`` at every corner.
+   * - R40
+     - The lane top loads ck1g with 18 fF of route only, while in silicon it drives four dmx12_2ma, the decimator and c2c_clk, and the demux and pairing benches drive ck2g and ck1g from pulses with 30 to 60 ps edges. With the silicon loads a hand run at ss_cold gave ck1g 92 ps edges against 39 ps in the lane.
+     - the second demux rank is timed on clocks faster than it gets
+     - None yet: the lane top must load each clock net with the cells it drives, and the pairing run take its clocks from the divider chain.
+     - A hand run of bench ``div2``'s deck with the silicon second rank at ss_cold; pending ``second_rank_clock_loads``.

@@ -224,8 +224,20 @@ The pair's 55 mohm series resistor on a follower output is the likely cause. cke
 
 The div2 block deck with its real loads (four dmx12, the next divider and 36 fF of wire) found
 no operating point at ss_hot with gmin, the transient operating point, the sparse solver or a
-supply ramp, so the 4 GHz edges and duty there are not measured. At tt the 4 GHz swing is
-576 mVppd with 50.0 % duty and 88.3 degrees of quadrature.
+supply ramp. Its log showed the bias nets ib1 and ib2 at NaN and the kit's HBT self-heating
+limiter receiving NaN in the first Newton steps. Each bias pin is fed by an ideal 100 uA source
+into a diode-connected mirror that starts at 0 V, so the first step puts the pin at volts that
+overflow the heating node, and gmin stepping, source stepping and the transient operating
+point all start from that NaN.
+
+The deck now sets its seven bias pins by .nodeset to their mirrors' level (0.85 V for the
+thick-oxide mirrors, 0.47 V for the dmx12's) and converges at ss_hot with 550 mVppd on qi,
+50.0 % duty, 87.9 degrees of quadrature and a 59 ps rise at 4 GHz, and at tt with the figures
+it gave before (576 mVppd, 50.0 %, 88.3 degrees). Bench div2 measures the dividers on the
+lane's own data clock path with the lane's guesses for every node. Its plain Newton still
+meets the NaN at every corner, and gmin stepping (source stepping at ff_cold, as in the lane)
+then converges from the guesses. At ss_hot the 4 GHz clocks swing 521 mVppd (c4i) and
+540 mVppd (c4q), with 50.2 and 49.9 % duty and 88.7 degrees between them.
 
 ## Tail current of the 2 mA demux
 
