@@ -169,12 +169,18 @@ pending list.
 | `make slip` | runs the slip bench at tt by hand (edge outputs early and late, and the word slip) |
 | `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
+| `make flow` | runs the logic through the OpenROAD flow by hand, as bench `flow` does in CI |
+| `make ibis` | runs the receiver pin's IBIS bench at tt, ss_hot and ff_cold and regenerates `model/vicinal_rx.ibs`, `.ami` and `.cpp` |
+| `make crossed` | runs each block's shortest bench at the six crossed corners and tt (`doc/crossed_corners.md`) |
+| `make sampler-seeds`, `make prbs31-long`, `make ber` | the long sweeps: the sampler's offset over 16 seeds, 512 million PRBS31 bits on the model, and the model's error-rate estimate (`doc/long_runs.md`) |
 
 Any bench runs by hand with `signoff sim signoff/lane.toml BENCH --corner C`, so hand runs and
 CI share one corner header. `.ci/run` runs `make test` (which sets up what it uses) and prints
 the pending list and the time of each bench. The two configurations, `signoff/lane.toml`
 (kind models, every row of the specification) and `signoff/pi.toml` (kind analog, the drawn
 interpolator with DRC, LVS and extraction), run side by side.
+The crossed corners and the long sweeps are make targets outside CI, and their results are
+recorded in `doc/` with the commit and command that made them.
 
 ## Files
 
@@ -183,18 +189,23 @@ interpolator with DRC, LVS and extraction), run side by side.
 | `ip/` | one SPICE subcircuit a block, and `rx_lane.sp`, the lane top with its wire loads |
 | `layout/` | the interpolator's layout script and its picture |
 | `rtl/` | the logic in SystemVerilog (`doc/logic.md`) |
+| `flow/` | the logic's OpenROAD flow: its `config.mk`, SDC and two Tcl steps |
 | `model/` | the receiver model in C++: the lane model with its DPI face, and the IBIS-AMI receiver with its `.ami`, `.ibs` and pyibis-ami configurator (`doc/model.md`) |
 | `benches/lane.py` | the `lane`, `model` and `slip` benches: characterisation, the model's parameters, training, the transistor runs |
 | `benches/pi.py`, `benches/pairing.py` | the interpolator over its 128 codes, and the joint run of the demux cells, decimator and slices |
 | `benches/demux.sp`, `benches/decim.sp`, `benches/slice.sp` | the 2 mA demux cell, the decimator, and two slices on one clock cell |
 | `benches/logic/`, `benches/reset/` | the Verilator bench around the model, and the Icarus reset test |
 | `benches/rl.sp`, `benches/sampler.sp`, `benches/pi_op.py` | return loss, sampler offset, and the interpolator's operating points |
+| `benches/flow.py` | the `flow` bench: the OpenROAD flow and the figures read from its reports |
+| `benches/ibis.py` | the receiver pin's IBIS bench (clamp tables, termination and C_comp) |
+| `benches/div2.py` | the dividers on the lane's data clock path with the lane's loads (run by hand; no row uses it) |
+| `benches/crossed_corners.py`, `benches/sampler_seeds.py`, `benches/prbs31_long.py`, `benches/ber.py` | the crossed-corner sweep and the long sweeps |
 | `benches/blocks/` | the blocks' own benches, run by hand while designing |
 | `benches/parts/` | the channel, a bench part, and the generators of the decimator's and slices' decks |
 | `vicinal/` | deck building, characterisation and measurement code, the model's analysis (fits, peak distortion, timing budget, parameter file) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review, design failures, CPU plan, crossed corners, references for the logic and the model, plots |
+| `doc/` | the datasheet, the design review, design failures, CPU plan, crossed corners, long runs, references for the logic and the model, plots |
 
 ## Lane and model benches
 
