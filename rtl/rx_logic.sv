@@ -51,7 +51,8 @@ module rx_logic #(
   logic signed [27:0] delta;
   logic               prbs7_error;
   logic [7:0]         word_transitions, word_errors;
-  logic               counted;
+  logic [39:0]        error_groups;
+  logic               group_counted, counted;
   logic [6:0]         rotation;
   logic [6:0]         data_code;
   logic signed [19:0] integral;
@@ -93,17 +94,23 @@ module rx_logic #(
     .word, .history, .prbs31, .errors7, .errors, .transitions
   );
 
+  // the error count of a word is summed a word after its groups, to keep the count of 128
+  // bits within a word at the slow corner
   always_ff @(posedge clk125 or negedge reset_n) begin
     if (!reset_n) begin
       prbs7_error      <= 1'b0;
       word_transitions <= '0;
+      error_groups     <= '0;
+      group_counted    <= 1'b0;
       word_errors      <= '0;
       counted          <= 1'b0;
     end else begin
       prbs7_error      <= |errors7;
       word_transitions <= transitions;
-      word_errors      <= count_ones128(errors);
-      counted          <= word_valid && payload_seen;
+      error_groups     <= count_groups(errors);
+      group_counted    <= word_valid && payload_seen;
+      word_errors      <= sum_counts(error_groups);
+      counted          <= group_counted;
     end
   end
 

@@ -48,7 +48,14 @@ module rx_loop_filter (
     else               proportional = '0;
     integral_step = 28'(integral >>> 6);
     slip_step     = slip_valid ? 28'(signed'({slip_codes, 10'd0})) : '0;
-    delta         = load ? '0 : proportional + integral_step + slip_step;
+  end
+
+  // the move is registered, which keeps the gain select and this sum out of the stepper's
+  // path on clk125 at the cost of one word of loop latency
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)  delta <= '0;
+    else if (load) delta <= '0;
+    else           delta <= proportional + integral_step + slip_step;
   end
 
 endmodule

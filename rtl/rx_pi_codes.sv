@@ -31,6 +31,22 @@ module rx_pi_codes (
     return ~(32'hffff_ffff << weight);
   endfunction
 
+  // a step shifts a thermometer weight by up to 4 units, ones entering at bit 0 as it grows,
+  // so no decoder of the next position lies between the step and the weight registers
+  function automatic logic [31:0] moved(input logic [31:0] weight, input logic signed [3:0] change);
+    case (change)
+      4'sd1:   return {weight[30:0], 1'b1};
+      4'sd2:   return {weight[29:0], 2'b11};
+      4'sd3:   return {weight[28:0], 3'b111};
+      4'sd4:   return {weight[27:0], 4'b1111};
+      -4'sd1:  return {1'b0, weight[31:1]};
+      -4'sd2:  return {2'b00, weight[31:2]};
+      -4'sd3:  return {3'b000, weight[31:3]};
+      -4'sd4:  return {4'b0000, weight[31:4]};
+      default: return weight;
+    endcase
+  endfunction
+
   assign sum       = remainder + delta - 28'(signed'({step_last, 10'd0}));
   assign whole     = 18'(sum >>> 10);
   assign lag       = 16'(remainder >>> 10);
@@ -89,9 +105,9 @@ module rx_pi_codes (
       quadrant  <= quadrant_next;
       position  <= position_next;
       quad_d    <= gray(quadrant_next);
-      w_d       <= thermometer(quadrant_next[0], position_next);
+      w_d       <= moved(w_d, quadrant[0] ? -step : step);
       quad_e    <= gray(quadrant_next + 2'd1);
-      w_e       <= thermometer(~quadrant_next[0], position_next);
+      w_e       <= moved(w_e, quadrant[0] ? step : -step);
     end
   end
 

@@ -28,11 +28,20 @@ package rx_pkg;
     return (5'(quarter[2:0]) + 5'(quarter[5:3])) + (5'(quarter[8:6]) + 5'(quarter[11:9]));
   endfunction
 
-  function automatic logic [7:0] count_ones128(input logic [127:0] bits);
-    logic [39:0] part;
-    for (int i = 0; i < 8; i++) part[5 * i +: 5] = count_ones16(bits[16 * i +: 16]);
+  // eight counts of 16 bits each
+  function automatic logic [7:0] sum_counts(input logic [39:0] part);
     return ((8'(part[4:0]) + 8'(part[9:5])) + (8'(part[14:10]) + 8'(part[19:15]))) +
            ((8'(part[24:20]) + 8'(part[29:25])) + (8'(part[34:30]) + 8'(part[39:35])));
+  endfunction
+
+  function automatic logic [39:0] count_groups(input logic [127:0] bits);
+    logic [39:0] part;
+    for (int i = 0; i < 8; i++) part[5 * i +: 5] = count_ones16(bits[16 * i +: 16]);
+    return part;
+  endfunction
+
+  function automatic logic [7:0] count_ones128(input logic [127:0] bits);
+    return sum_counts(count_groups(bits));
   endfunction
 
 endpackage

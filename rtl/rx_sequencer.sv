@@ -178,8 +178,9 @@ module rx_sequencer (
                 end
               end
 
+              // the slip reaches the remainder, and so the lag, two words after it is issued
               SLIP: begin
-                if (!slip_valid && lag <= 16'sd8 && lag >= -16'sd8) begin
+                if (phase_timer >= 16'd2 && lag <= 16'sd8 && lag >= -16'sd8) begin
                   phase       <= SETTLE;
                   phase_timer <= '0;
                 end
