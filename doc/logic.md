@@ -282,11 +282,43 @@ also prints measurements that gate no case:
 | sj_tolerance_uipp (10 MHz, from 0.2 UIpp in steps of 0.1 up to the first miss) | 0.70 |
 
 These come from the typical corner's parameters, run by hand with the logic bench alone (the
-model bench prints its own at each corner). The whole bench took 26 s on one core. Earlier, on
-the hand-made test parameters, with `cml_latency` raised by hand to 9.5, 13.5 and 17.5 ns in copies of the
-test parameters (D = 4, 4.5 and 5 words), prbs7, ppm_plus and ppm_minus passed, and the sweep
-tracked 330, 330 and 300 ppm.
+model bench prints its own at each corner). The whole bench took 26 s on one core. Before the
+move register was added, on the hand-made test parameters, with `cml_latency` raised by hand to
+9.5, 13.5 and 17.5 ns in copies of the test parameters (then D = 4, 4.5 and 5 words, now 5, 5.5
+and 6), prbs7, ppm_plus and ppm_minus passed, and the sweep tracked 330, 330 and 300 ppm.
+These runs have not been repeated with the move register.
 
 `tests/faults/lock_silence.patch` makes a window without transitions pass as lock. Applied to
 a copy of the tree, the silence case ends in ALIGN after LOCKED and the bench prints
 `failures = 1`.
+
+## Flow
+
+`flow/config.mk` takes the RTL through the stock OpenROAD-flow-scripts flow for ihp-sg13g2
+into `build/flow/rx_logic` (`make flow` by hand, bench `flow` in sign-off). The flow repairs
+at the slow and fast corners together, with a hold margin of 0.05 ns and a setup margin of
+0.1 ns, because global routing's parasitics take about 0.2 ns more from the stepper's paths
+than placement's estimate. `flow/rx_logic.sdc` declares ck250 (4 ns) and clk125 as ck250
+divided by 2 at the divider's output, a derate of 5 % early and late, and the port delays
+against ck250 or against clk125 where it leaves the logic. The interpolator codes must settle
+within half a word. `flow/corner_slack.tcl` times the final layout once more with its
+extracted parasitics, one corner to a session, because several corners in one session mix a
+divided clock's latency between them.
+
+| setting | value |
+|---|---|
+| CORE_UTILIZATION | 55 % |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um (the Liberty's fanout limit of 8) |
+| MAKE_TRACKS, ROUTING_LAYER_ADJUSTMENT | `flow/tracks.tcl` on the cells' grid, 0.3 |
+| SETUP_MOVE_SEQUENCE | unbuffer, sizeup, swap, clone |
+| TNS_END_PERCENT, SKIP_LAST_GASP | 100, 1 |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 (decap cells break M1.b) |
+| OR_SEED | 1 |
+
+The bench reads its figures from the flow's own reports: the router's DRC report (which must
+agree with the count in its log) and the last antenna check, the slack tables of
+`corner_slack.tcl`, and the derate from the written constraints.
+
+| figure | value |
+|---|---|
+FLOW_RESULTS
