@@ -42,10 +42,12 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # detailed placement then spreads into a longer path than sizing alone leaves.
 export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone
 
-# The word loop's paths stay short of the slow corner after every repair, so repair works on
-# the worst 5 % of endpoints and skips its last gasp, which otherwise costs minutes for nothing.
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP  = 1
+# The repair aims 0.1 ns above zero, because global routing's parasitics take about 0.2 ns
+# more from the stepper's paths than placement's estimate. Its last gasp costs minutes for
+# nothing here and is skipped.
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT    = 100
+export SKIP_LAST_GASP     = 1
 
 export OR_SEED = 1
 

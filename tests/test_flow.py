@@ -31,6 +31,10 @@ def test_slack_follows_the_section_names_and_not_their_order():
     assert flow.corner_slacks(case("corner_slack_fast_first.rpt")) == flow.corner_slacks(case("corner_slack.rpt"))
 
 
+def test_the_worst_group_wins_wherever_it_stands():
+    assert flow.corner_slacks(case("corner_slack_worst_first.rpt")) == flow.corner_slacks(case("corner_slack.rpt"))
+
+
 def test_a_missing_corner_section_fails():
     with pytest.raises(flow.FlowError, match="fast"):
         flow.corner_slacks(case("corner_slack_no_fast_hold.rpt"))
@@ -97,6 +101,14 @@ def test_the_derate_is_read_from_the_written_constraints():
 
 def test_the_smallest_derate_of_cells_nets_early_and_late_counts():
     assert flow.derate_pct(case("derate_unequal.sdc")) == pytest.approx(2.0)
+
+
+def test_a_smaller_late_derate_counts():
+    assert flow.derate_pct(case("derate_late_smaller.sdc")) == pytest.approx(3.0)
+
+
+def test_a_later_global_derate_overrides_the_earlier_ones():
+    assert flow.derate_pct(case("derate_overridden.sdc")) == pytest.approx(5.0)
 
 
 def test_a_derate_on_cells_alone_fails():
