@@ -319,6 +319,8 @@ The bench reads its figures from the flow's own reports: the router's DRC report
 agree with the count in its log) and the last antenna check, the slack tables of
 `corner_slack.tcl`, and the derate from the written constraints.
 
-| figure | value |
-|---|---|
-FLOW_RESULTS
+After global routing, with both corners in one session, the worst setup slack is +0.10 ns
+(from the move register to w_e[5] at the slow corner) and the worst hold slack +0.09 ns. The
+routed figures are not recorded yet. Detailed routing of the 10,300 nets takes most of the
+run, more than 30 minutes on two cores of a loaded machine, so the bench's time bound is
+three times the 35 minutes that the flow took on a quieter one.
