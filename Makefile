@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 TOOLS := verilator:verilator iverilog:iverilog g++:g++
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: setup build test pytest signoff lane slip ibis crossed plots sampler-seeds prbs31-long ber clean
+.PHONY: setup build test pytest signoff lane slip flow ibis crossed plots sampler-seeds prbs31-long ber clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -59,6 +59,10 @@ lane: build
 # the edge outputs and the word slip on transistors at tt, by hand
 slip: build
 	signoff sim signoff/lane.toml slip --corner tt
+
+# the logic through the OpenROAD flow into build/flow/rx_logic, by hand
+flow:
+	$(PYTHON) benches/flow.py
 
 # the receiver pin's clamp tables and C_comp at the three ibis corners, by hand, and the .ibs made
 # from them (model/vicinal_rx.py also writes the .ami and the .cpp)

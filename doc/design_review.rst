@@ -6,7 +6,8 @@ against the specification, the plan and the kit's model cards. A second reading 
 added two cases (R10 and R11). The first transistor lane was then read with short
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
-demux stage and the runs that join them added R27 to R32. Each finding below states the failing case, its severity, the
+demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -251,3 +252,13 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - the second demux rank is timed on clocks faster than it gets
      - None yet: the lane top must load each clock net with the cells it drives, and the pairing run take its clocks from the divider chain.
      - A hand run of bench ``div2``'s deck with the silicon second rank at ss_cold; pending ``second_rank_clock_loads``.
+   * - R41
+     - The loop filter's move, the code stepper (step, position adder, 32 - s for odd quadrants) and the thermometer decoder ran in one clk125 cycle and missed the kit's slow corner by 0.77 ns after routing.
+     - setup_slack_slow
+     - A register on the filter's move, weight registers that take a step by shifting their own contents, and a word's 128-bit error count summed over two words. The move register adds one word of loop latency, and SLIP waits two words before it checks the lag, which otherwise reads a stale lag. After global routing the slow corner has +0.101 ns of setup and +0.09 ns of hold; no routed run has finished (R42).
+     - The logic bench (12 cases, 0 failures) and the reset bench on the new logic; bench ``model`` at tt by hand (latency 20.637 ns, spread 0.038 UI, 360 ppm, 0.70 UIpp); the flow's global routing by hand; pending flow rows.
+   * - R42
+     - The stock flow's detailed routing leaves 4,000 to 5,200 violations after its first iteration, mostly Metal2 shorts and spacing, although global routing ends with no overflow, and the flow runs past 45 minutes on two cores.
+     - the flow does not fit a whole run
+     - None yet. The bench ``flow`` and its parsers are built and tested, and ``make flow`` runs it by hand; the bench joins the configuration once a routed run fits the CPU plan.
+     - ``tests/test_flow.py``; pending ``flow_violations``, ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``, ``hold_slack_fast``, ``flow_derate``.

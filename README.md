@@ -169,7 +169,7 @@ pending list.
 | `make slip` | runs the slip bench at tt by hand (edge outputs early and late, and the word slip) |
 | `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
-| `make flow` | runs the logic through the OpenROAD flow by hand, as bench `flow` does in CI |
+| `make flow` | runs the logic through the OpenROAD flow by hand and prints the figures read from its reports (not yet in the configuration) |
 | `make ibis` | runs the receiver pin's IBIS bench at tt, ss_hot and ff_cold and regenerates `model/vicinal_rx.ibs`, `.ami` and `.cpp` |
 | `make crossed` | runs each block's shortest bench at the six crossed corners and tt (`doc/crossed_corners.md`) |
 | `make sampler-seeds`, `make prbs31-long`, `make ber` | the long sweeps: the sampler's offset over 16 seeds, 512 million PRBS31 bits on the model, and the model's error-rate estimate (`doc/long_runs.md`) |
@@ -196,7 +196,7 @@ recorded in `doc/` with the commit and command that made them.
 | `benches/demux.sp`, `benches/decim.sp`, `benches/slice.sp` | the 2 mA demux cell, the decimator, and two slices on one clock cell |
 | `benches/logic/`, `benches/reset/` | the Verilator bench around the model, and the Icarus reset test |
 | `benches/rl.sp`, `benches/sampler.sp`, `benches/pi_op.py` | return loss, sampler offset, and the interpolator's operating points |
-| `benches/flow.py` | the `flow` bench: the OpenROAD flow and the figures read from its reports |
+| `benches/flow.py` | the logic's OpenROAD flow run and the figures read from its reports |
 | `benches/ibis.py` | the receiver pin's IBIS bench (clamp tables, termination and C_comp) |
 | `benches/div2.py` | the dividers on the lane's data clock path with the lane's loads (run by hand; no row uses it) |
 | `benches/crossed_corners.py`, `benches/sampler_seeds.py`, `benches/prbs31_long.py`, `benches/ber.py` | the crossed-corner sweep and the long sweeps |

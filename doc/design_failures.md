@@ -557,3 +557,55 @@ noopiter` in the deck, as `pi_op.py` sets, together with failing a state whose o
 under 0.25 V (the deck lands on balanced outputs at ss_cold_hv, ff_wcs and fs, and with
 `noopiter` at ss_bcs). Not applied yet.
 
+## The logic's slow-corner setup slack in the stock flow
+
+The flow routed the logic with no violation and met five of its six rows, but the slow-corner
+setup slack was -0.768 ns on a path of about 36 cells. The path ran from the acquire-gain
+select through the loop filter's sum and the code stepper to the code registers behind w_d and
+w_e, and it was already -0.70 ns after synthesis. Attempts 1 to 3 changed only the flow, and
+attempts 4 to 7 changed the RTL.
+
+1. Setup repair without buffer moves: -0.768 ns at the slow corner after routing. The path
+   lay in the RTL, so repair could not shorten it enough.
+2. Arithmetic swapping in synthesis: -8.83 ns after floorplan. Dropped.
+3. Synthesis against the slow Liberty, with padding: -1.310 ns. Dropped.
+4. A register on the loop filter's move (delta), between the filter and the code stepper.
+   The slow corner timed on the synthesised netlist with ideal clocks and no wires went from
+   -0.703 ns (the unchanged RTL, same measurement) to +0.829 ns for clk125. After global
+   routing the flow's repair left -0.524 ns (w_d[14] from filter.delta[10], both corners in
+   one session). Most of the path now lay in the stepper: the step, the 6-bit position adder,
+   32 - s for odd quadrants and the thermometer decoder, about 4 ns of the 8 ns word.
+   The run was stopped in detailed routing.
+5. The move register, and weight registers that take a step by shifting their own contents,
+   so no decoder of the next position follows the step. CORE_UTILIZATION was lowered from 55
+   to 40 % in the hope of a shorter detailed routing. After synthesis w_d had +1.78 ns. After
+   global routing the worst slack was -0.956 ns before repair and -0.287 ns after it. The
+   error count of a word (word_errors, 128 bits counted from the word register) and the
+   alignment compare (sequencer.candidate) had joined the code registers among the worst
+   endpoints, because the larger die lengthened every path that gathers the 128-bit word,
+   whose registers sit at their output pins. Detailed routing was not faster. Stopped in
+   detailed routing.
+6. Attempt 5 back at 55 %, with the word's error count summed over two words (eight counts of
+   16 bits registered, then their sum, and the count enable delayed with them). After global
+   routing the worst slack was -0.169 ns (w_e[5]) before repair and -0.052 ns after it,
+   because repair on the worst 5 % of the 34 failing endpoints stopped after two of them.
+   Stopped in detailed routing.
+7. Attempt 6 with SETUP_SLACK_MARGIN = 0.1 ns and TNS_END_PERCENT = 100, so repair works on
+   every failing endpoint and aims above zero. After global routing the repair reached
+   +0.101 ns (both corners in one session) in 50 s, with no setup violation left, and the
+   worst hold slack was +0.09 ns. The run reached the third
+   iteration of detailed routing (5206 violations after the first, 2694 after the second)
+   and was stopped by the bench's 45-minute time-out, so no routed figure exists yet, and the
+   six rows are not shown met. The best evidence is the global-routing slack above.
+
+The fix is in the RTL: the move register (one word of loop latency, D = 4 words from a word's
+last sample at the test parameters), the shifted weight registers (bit-exact with the old
+decoder) and the two-step error count. The logic bench gives the same results with and
+without the shifted weights.
+
+Detailed routing is where the flow's time goes. It lists no default via for Via1 and skips the
+LEF58 enclosure rules without a cut class, and its first iteration leaves 4,000 to 5,200
+violations (mostly Metal2 shorts and spacing) on about 10,300 nets at 55 % utilisation, 40 %
+being no better, although global routing ends with no overflow and 24 % of the routing
+resource used. It took 16 minutes for two iterations on two cores and over 30 minutes under
+load, so a whole run cannot hold the flow yet, and bench `flow` is not in the configuration.

@@ -298,7 +298,7 @@ a copy of the tree, the silence case ends in ALIGN after LOCKED and the bench pr
 ## Flow
 
 `flow/config.mk` takes the RTL through the stock OpenROAD-flow-scripts flow for ihp-sg13g2
-into `build/flow/rx_logic` (`make flow` by hand, bench `flow` in sign-off). The flow repairs
+into `build/flow/rx_logic` (`make flow`, by hand). The flow repairs
 at the slow and fast corners together, with a hold margin of 0.05 ns and a setup margin of
 0.1 ns, because global routing's parasitics take about 0.2 ns more from the stepper's paths
 than placement's estimate. `flow/rx_logic.sdc` declares ck250 (4 ns) and clk125 as ck250
@@ -325,5 +325,5 @@ agree with the count in its log) and the last antenna check, the slack tables of
 After global routing, with both corners in one session, the worst setup slack is +0.10 ns
 (from the move register to w_e[5] at the slow corner) and the worst hold slack +0.09 ns. The
 routed figures are not recorded yet. Detailed routing of the 10,300 nets takes most of the
-run, more than 30 minutes on two cores of a loaded machine, so the bench's time bound is
-three times the 35 minutes that the flow took on a quieter one.
+run, more than 30 minutes on two cores of a loaded machine, so the flow is not yet a bench of
+the sign-off configuration and its rows stand in `signoff/pending`.
