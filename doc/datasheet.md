@@ -99,6 +99,29 @@ best figure and the attempts made.
 <!-- figures: begin -->
 <!-- figures: end -->
 
+## Figures outside the sign-off run
+
+These figures come from benches and sweeps run by hand through `signoff sim` or a make target,
+with the commit of each run named. None of them is judged in CI.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | source | run |
+|---|---|---|---|---|---|---|
+| IBIS C_comp at 8 GHz, pins in antiphase, boost code 4 | 197.98 fF | 205.96 fF | | 188.68 fF | schematic, estimated pad capacitance | `make ibis` on bb00650 |
+| termination at the open pin | 49.81 ohm | 54.24 ohm | | 45.63 ohm | schematic | `make ibis` on bb00650 |
+| pin current at -1 V, and at vcc + 1 V | -82.4, 36.4 mA | -83.7, 42.2 mA | | -84.4, 32.6 mA | schematic | `make ibis` on bb00650 |
+| 4 GHz divider output swing (c4i, c4q) | 559, 576 mVppd | 521, 540 mVppd | 551, 572 mVppd | 562, 566 mVppd | schematic, extracted interpolator | bench `div2` on fd5eee8 |
+| 4 GHz duty, quadrature | 49.85 to 50.16 %, 88.94 deg | 49.87 to 50.17 %, 88.69 deg | 49.87 to 50.16 %, 88.77 deg | 49.99 to 50.00 %, 88.87 deg | schematic, extracted interpolator | bench `div2` on fd5eee8 |
+| 2 GHz clock ck2g swing, 20 to 80 % edges | 592 mVppd, 130 ps | 548 mVppd, 123 ps | 599 mVppd, 140 ps | 597 mVppd, 102 ps | schematic, extracted interpolator | bench `div2` on fd5eee8 |
+| sampler offset, seeds 1 to 16, 3 sigma about the mean | 10.39 mV (limit 10, not met) | | | | schematic | `make sampler-seeds` on 5338481 |
+| PRBS31 payload on the model, locked, in RUN | 0 errors in 512,000,000 bits | | | | model and RTL | `make prbs31-long` on 5338481 |
+| error ratio at the trained sampling point, estimate | 1e-110.9 | | | | model, assuming 1.0 ps rms RJ, 1.607 mV rms noise and a 10 mV offset | `make ber` on 5338481 |
+
+The IBIS columns are typ, min and max as the file gives them (doc/model.md). The PRBS31 run
+and the error ratio estimate are on the logic before its move register. The model adds no
+noise, so a run on it with no error bounds only the model's own rate, and the error ratio is
+an estimate from the assumed random jitter and noise. The crossed corners are recorded in
+`doc/crossed_corners.md`.
+
 ## Plots
 
 | plot | what it shows | source |
@@ -116,4 +139,4 @@ best figure and the attempts made.
 | transistor netlists | `ip/*.sp` |
 | interpolator layout | `layout/pi.py` (the GDS is built, not shipped) |
 | logic | `rtl/*.sv` |
-| IBIS-AMI model | `model/vicinal_rx.ibs`, `model/vicinal_rx.ami`, the model library built by `make -C model` |
+| IBIS-AMI model | `model/vicinal_rx.ibs` and `model/vicinal_rx.ami`, which `make -C model` places beside the model library it builds in `build/model/` |
