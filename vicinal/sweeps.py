@@ -35,25 +35,11 @@ class Placement(NamedTuple):
     count: int
 
 
-def _values(values, name, least=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} must be numeric") from error
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{name} must be a flat array of at least {least} values")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinity")
-    return array
+_values = budget._values
 
 
 def _number(value, name):
-    if isinstance(value, (str, bool)):
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} must be a number") from error
+    value = budget._number(value, name)
     if not math.isfinite(value):
         raise ValueError(f"{name} is not finite")
     return value
