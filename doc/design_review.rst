@@ -255,10 +255,10 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R41
      - The loop filter's move, the code stepper (step, position adder, 32 - s for odd quadrants) and the thermometer decoder ran in one clk125 cycle and missed the kit's slow corner by 0.77 ns after routing.
      - setup_slack_slow
-     - A register on the filter's move, weight registers that take a step by shifting their own contents, and a word's 128-bit error count summed over two words. The move register adds one word of loop latency, and SLIP waits two words before it checks the lag, which otherwise reads a stale lag. After global routing the slow corner has +0.101 ns of setup and +0.09 ns of hold; no routed run has finished (R42).
-     - The logic bench (12 cases, 0 failures) and the reset bench on the new logic; bench ``model`` at tt by hand (latency 20.637 ns, spread 0.038 UI, 360 ppm, 0.70 UIpp); the flow's global routing by hand; pending flow rows.
+     - A register on the filter's move, weight registers that take a step by shifting their own contents, and a word's 128-bit error count summed over two words. The move register adds one word of loop latency, and SLIP waits two words before it checks the lag, which otherwise reads a stale lag. The routed logic of ac12d42 has +0.628 ns of setup and +0.077 ns of hold at the slow corner, and +2.923 and +0.073 ns at the fast corner.
+     - The logic bench (12 cases, 0 failures) and the reset bench on the new logic; bench ``model`` at every corner in the whole run of ac12d42 (latency 20.48 to 20.87 ns, spread 0.038 to 0.150 UI, 330 to 360 ppm, 0.70 UIpp); the stock flow by hand on ac12d42 (0 violations); pending flow rows (R42).
    * - R42
-     - The stock flow's detailed routing leaves 4,000 to 5,200 violations after its first iteration, mostly Metal2 shorts and spacing, although global routing ends with no overflow, and the flow runs past 45 minutes on two cores.
+     - The stock flow's detailed routing leaves 4,000 to 5,200 violations after its first iteration, mostly Metal2 shorts and spacing, although global routing ends with no overflow, and takes 52 minutes (68 CPU minutes) on four threads before it ends with none.
      - the flow does not fit a whole run
-     - None yet. The bench ``flow`` and its parsers are built and tested, and ``make flow`` runs it by hand; the bench joins the configuration once a routed run fits the CPU plan.
+     - None yet. The bench ``flow`` and its parsers are built and tested, and ``make flow`` runs it by hand; the bench joins the configuration once detailed routing fits the CPU plan.
      - ``tests/test_flow.py``; pending ``flow_violations``, ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``, ``hold_slack_fast``, ``flow_derate``.

@@ -42,23 +42,24 @@ The benches simulate the extracted fingers that lie in parallel as one multi-fin
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit f5e2602 unless a row names another run. The transistor lane uses the drawn
+clone of commit ac12d42 unless a row names another run. The transistor lane uses the drawn
 interpolator's extracted netlist, and every other block as a schematic with the kit's devices,
 estimated pad capacitance and estimated wire loads (0.18 fF/um on a stated route length for
 every net between blocks). A figure marked extracted is from the interpolator's extracted
 netlist; the cell benches are schematic. Model figures are from
 the C++ model with this corner's fitted parameters, and a rate from the model is an estimate.
 A transistor run of 512 bits proves no low error rate, and ngspice's devices are silent in a
-transient. `doc/datasheet.md` is not written yet, so these tables are the reference.
+transient. `doc/datasheet.md` gives every row of the specification with its limit, its value at
+each corner, its source and its run, and these tables agree with it.
 
 ### Model and logic, every corner
 
 | corner | boosts | trained data code | eye height (noiseless) | eye width at 1e-12 | DJ | latency, worst of 10 retrains | latency spread | ppm tracked | SJ tolerated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2, 2 | 36 | 592 mVppd | 0.511 UI | 16.5 ps | 20.64 ns | 0.015 UI | 360 | 0.70 UIpp |
-| ss_hot | 2, 3 | 35 | 595 mVppd | 0.464 UI | 19.4 ps | 20.87 ns | 0.182 UI | 360 | 0.70 UIpp |
-| ss_cold | 1, 4 | 37 | 663 mVppd | 0.493 UI | 17.6 ps | 20.85 ns | 0.046 UI | 360 | 0.70 UIpp |
-| ff_cold | 1, 5 | 42 | 602 mVppd | 0.577 UI | 12.3 ps | 20.49 ns | 0.128 UI | 360 | 0.70 UIpp |
+| tt | 2, 2 | 35 | 598 mVppd | 0.510 UI | 16.5 ps | 20.64 ns | 0.038 UI | 360 | 0.70 UIpp |
+| ss_hot | 2, 3 | 34 | 606 mVppd | 0.464 UI | 19.4 ps | 20.87 ns | 0.150 UI | 330 | 0.70 UIpp |
+| ss_cold | 1, 4 | 37 | 663 mVppd | 0.508 UI | 16.6 ps | 20.85 ns | 0.066 UI | 360 | 0.70 UIpp |
+| ff_cold | 1, 5 | 40 | 611 mVppd | 0.562 UI | 13.3 ps | 20.48 ns | 0.061 UI | 360 | 0.70 UIpp |
 
 The limits are at least 0.25 UI of eye width, at most 40 ns of latency repeating within one UI
 over at least ten retrains, and, as stretch rows, 300 ppm and 0.2 UIpp. The eye width is a
@@ -67,7 +68,10 @@ model estimate that assumes 1.0 ps rms of RJ plus the integrated noise at the sa
 the logic bench measures on the model, the largest interpolator step (measured one code at a
 time beside each quadrant change and settled), the data-minus-edge INL and DCD added as DJ. The
 latency takes the measured delays of the sampler, the demux cells, the slices and the clock
-cell. `doc/bathtub.png` shows the bathtub at tt and at ss_hot, and `doc/training_tt.png` the
+cell. The loop registers the filter's move, so its latency is one word longer than in the runs
+before ac12d42, and the tracked offset at ss_hot fell from 360 to 330 ppm. The scans of both
+stretch rows stop at 360 ppm and 0.7 UIpp, so the other figures are lower bounds.
+`doc/bathtub.png` shows the bathtub at tt and at ss_hot, and `doc/training_tt.png` the
 state and data code of a PRBS7 bring-up at tt on the model (both from an earlier run, before
 the cells were benched).
 
@@ -80,13 +84,13 @@ are the extracted netlist.
 
 | corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | receiver power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 516 | 691 mVppd | 592 mVppd | 14.4 % | 4.5 ps | 4 (pending) | 286 mW |
-| ss_hot | 0 | 512 | 706 mVppd | 595 mVppd | 15.8 % | 4.1 ps | 4 (pending) | 264 mW |
+| tt | 0 | 516 | 699 mVppd | 597 mVppd | 14.6 % | 2.5 ps | 4 (pending) | 286 mW |
+| ss_hot | 0 | 512 | 717 mVppd | 605 mVppd | 15.7 % | 3.0 ps | 4 (pending) | 264 mW |
 | ss_cold | 0 | 512 | 825 mVppd | 663 mVppd | 19.6 % | 1.9 ps | 0 | 253 mW |
-| ff_cold | 0 | 512 | 735 mVppd | 601 mVppd | 18.2 % | 3.1 ps | 4 (pending) | 310 mW |
+| ff_cold | 0 | 512 | 742 mVppd | 610 mVppd | 17.8 % | 1.1 ps | 4 (pending) | 310 mW |
 
 The energy at tt is 22.9 pJ/bit. With the schematic interpolator the run of f59bcf5 gave the
-same error counts and 692, 718, 832 and 734 mVppd. In the whole run of e2e08e0 the lane's
+same error counts and 692, 718, 832 and 734 mVppd. The trained data codes are 35, 34, 37 and 40. In the whole run of e2e08e0 the lane's
 operating point failed at tt at data code 39 with every remedy. The bias nets had no initial
 guess, and the first Newton step overflowed the HBT self-heating from there (see the lane
 operating point in `doc/design_failures.md`). The lane deck now guesses them.
@@ -100,18 +104,19 @@ plus twelve `dmx12_2ma`, one `decim`, one `c2c_clk` and eighteen `c2c_slice` fro
 benches at tt. `doc/eye_tt.png` shows the eye at the sampler input of an earlier tt run.
 
 The slip run at tt, made by the lane bench beside its lane run with the extracted
-interpolator on the trained data code 36, counted 0 wrong edge bits in 144 with the edge code
+interpolator on the trained data code 35, counted 0 wrong edge bits in 144 with the edge code
 16 codes early and then late, and, turning both interpolators 64 codes in steps of 4, moved
 every 4 Gb/s data stream by exactly one bit with 0 errors in 304 bits and no missing or extra
-edge of the 4, 2 and 1 GHz clocks. It counted 77 thin-oxide breaches while the codes moved
-(pending `pi_oxide`; 159 with the schematic interpolator in the run of f59bcf5).
+edge of the 4, 2 and 1 GHz clocks. It counted 89 thin-oxide breaches while the codes moved
+(pending `pi_oxide`; 77 at data code 36 in the run of f5e2602, and 159 with the schematic
+interpolator in the run of f59bcf5).
 
 ### Interpolator, 128 codes
 
 | corner | INL, extracted | largest step, extracted | data-minus-edge INL, extracted | INL, schematic (f59bcf5) | largest step, schematic (f59bcf5) |
 |---|---|---|---|---|---|
 | tt | 3.46 deg | 5.27 deg | 2.32 deg | 3.03 deg | 5.40 deg |
-| ss_hot | 5.48 deg | 6.23 deg | 2.58 deg | 5.62 deg | 6.06 deg |
+| ss_hot | 5.47 deg | 6.23 deg | 2.58 deg | 5.62 deg | 6.06 deg |
 | ss_cold | 6.53 deg | 7.45 deg | 1.76 deg | 6.26 deg | 7.33 deg |
 | ff_cold | 2.61 deg | 3.79 deg | 1.73 deg | 3.23 deg | 3.86 deg |
 
@@ -145,12 +150,18 @@ ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
 | logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
 | output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
+| logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.628 and +0.077 ns slow, +2.923 and +0.073 ns fast; 5 % | 0; at least 0 ns; at least 5 % | the stock flow on the logic of ac12d42 by hand, four threads, 53.6 minutes (pending, not in CI) | routed logic |
+| IBIS C_comp, termination, typ (tt) | 197.98 fF, 49.81 ohm | none | `make ibis` on bb00650 (`doc/model.md`) | schematic |
+| sampler offset, 16 mismatch samples at tt | 10.39 mV | at most 10 | `make sampler-seeds` on 5338481 (`doc/long_runs.md`) | schematic |
 
 The rows that are not met stand in `signoff/pending` with their reason, among them the
 interpolator's oxide stress (`soa`), its mismatch INL (three attempts recorded, two that meet
-it by hand not yet adopted), the sampler's offset and the logic's flow. The run of f5e2602
-ended SIGNOFF OPEN for the lane configuration (only pending rows failed) and SIGNOFF PASS for
-the interpolator's, in 2511 s.
+it by hand not yet adopted), the sampler's offset and the logic's flow. The flow met its six
+rows on the logic of ac12d42 by hand, but its detailed routing alone took 52 minutes on four
+threads, so it is not yet a bench of the configuration and its rows stay pending. The run of
+ac12d42 ended SIGNOFF OPEN for the lane configuration (only pending rows failed) and SIGNOFF
+PASS for the interpolator's, in 3137 s, with that flow run on the same machine for the whole
+run (`doc/cpu_plan.md`).
 
 ## Use
 

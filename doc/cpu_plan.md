@@ -60,6 +60,21 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
+The whole run of ac12d42 (a fresh clone, empty HOME) took 3137 s (52.3 minutes), with a hand
+run of the logic's OpenROAD flow on four threads at the lowest priority on the same machine for
+the whole run. That flow run ended with the CI run and slowed the lanes' transients to 30 CPU
+minutes each and the lane benches to 45.5, 46.3, 46.2 and 50.7 minutes (tt, ss_hot, ss_cold,
+ff_cold), against the figures of f5e2602 below. The flow itself is not a bench of the
+configuration, because its detailed routing alone took 68 CPU minutes.
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lane (at tt with the slip run beside the lane run) | 45.5 min | 46.3 min | 46.2 min | 50.7 min |
+| model | 0.9 min | 5.3 min | 6.3 min | 5.0 min |
+
+### The run of f5e2602
+
+
 The figures below are from `.ci/run` on a fresh clone of commit f5e2602 (8 cores, both
 configurations side by side), the first whole run with the extracted interpolator in every
 lane run. A process of another job (an OpenROAD flow on two threads) shared the machine for

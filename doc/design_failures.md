@@ -595,8 +595,11 @@ attempts 4 to 7 changed the RTL.
    +0.101 ns (both corners in one session) in 50 s, with no setup violation left, and the
    worst hold slack was +0.09 ns. The run reached the third
    iteration of detailed routing (5206 violations after the first, 2694 after the second)
-   and was stopped by the bench's 45-minute time-out, so no routed figure exists yet, and the
-   six rows are not shown met. The best evidence is the global-routing slack above.
+   and was stopped by the bench's 45-minute time-out. The same logic and settings, run again
+   by hand on four threads (commit ac12d42), routed with 0 violations after four iterations
+   and met every row: setup +0.628 ns and hold +0.077 ns at the slow corner, setup +2.923 ns
+   and hold +0.073 ns at the fast corner, one corner to a session on the final layout, with a
+   5 % derate. That run took 53.6 minutes on a machine shared with a whole CI run.
 
 The fix is in the RTL: the move register (one word of loop latency, D = 4 words from a word's
 last sample at the test parameters), the shifted weight registers (bit-exact with the old
@@ -607,5 +610,6 @@ Detailed routing is where the flow's time goes. It lists no default via for Via1
 LEF58 enclosure rules without a cut class, and its first iteration leaves 4,000 to 5,200
 violations (mostly Metal2 shorts and spacing) on about 10,300 nets at 55 % utilisation, 40 %
 being no better, although global routing ends with no overflow and 24 % of the routing
-resource used. It took 16 minutes for two iterations on two cores and over 30 minutes under
-load, so a whole run cannot hold the flow yet, and bench `flow` is not in the configuration.
+resource used. The iterations left 5206, 2694, 51 and 0 violations, and detailed routing took
+52 minutes (68 CPU minutes) of the 53.6-minute run, so a whole run cannot hold the flow yet,
+and bench `flow` is not in the configuration.

@@ -324,6 +324,13 @@ agree with the count in its log) and the last antenna check, the slack tables of
 
 After global routing, with both corners in one session, the worst setup slack is +0.10 ns
 (from the move register to w_e[5] at the slow corner) and the worst hold slack +0.09 ns. The
-routed figures are not recorded yet. Detailed routing of the 10,300 nets takes most of the
-run, more than 30 minutes on two cores of a loaded machine, so the flow is not yet a bench of
-the sign-off configuration and its rows stand in `signoff/pending`.
+routed logic of ac12d42, timed one corner to a session, has no router or antenna violation
+and these slacks:
+
+| corner | setup | hold |
+|---|---|---|
+| slow (1.08 V, 125 C) | +0.628 ns (clk125) | +0.077 ns (clk125) |
+| fast (1.32 V, -40 C) | +2.923 ns (ck250) | +0.073 ns (clk125) |
+
+Detailed routing of the 10,300 nets took 52 of the run's 53.6 minutes on four threads, so the
+flow is not yet a bench of the sign-off configuration and its rows stand in `signoff/pending`.
