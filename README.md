@@ -161,7 +161,9 @@ rows on the logic of ac12d42 by hand, but its detailed routing alone took 52 min
 threads, so it is not yet a bench of the configuration and its rows stay pending. The run of
 ac12d42 ended SIGNOFF OPEN for the lane configuration (only pending rows failed) and SIGNOFF
 PASS for the interpolator's, in 3137 s, with that flow run on the same machine for the whole
-run (`doc/cpu_plan.md`).
+run. The run of a96cfdc, alone on the machine, gave the same figures in 3306 s, over the 45
+minutes that a whole run may take, because the lane transients ran about a third slower than
+in earlier runs of the same decks (`doc/cpu_plan.md`).
 
 ## Use
 

@@ -60,17 +60,23 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
-The whole run of ac12d42 (a fresh clone, empty HOME) took 3137 s (52.3 minutes), with a hand
-run of the logic's OpenROAD flow on four threads at the lowest priority on the same machine for
-the whole run. That flow run ended with the CI run and slowed the lanes' transients to 30 CPU
-minutes each and the lane benches to 45.5, 46.3, 46.2 and 50.7 minutes (tt, ss_hot, ss_cold,
-ff_cold), against the figures of f5e2602 below. The flow itself is not a bench of the
-configuration, because its detailed routing alone took 68 CPU minutes.
+The whole run of a96cfdc (a fresh clone, empty HOME, nothing else on the machine) took 3306 s
+(55.1 minutes), over the 45 minutes that a whole run may take, with the same figures as the run
+of ac12d42. The lane benches took 47.1, 48.8, 48.7 and 53.5 minutes (tt, ss_hot, ss_cold,
+ff_cold), with 10 to 11 minutes of characterisation each, and the transients about 35 CPU
+minutes. At ss_cold the lane ran the same deck as in the run of b928865 (boosts 1 and 4, data
+code 37), which took 32.3 minutes there, so the slower transients are this machine's and not
+the change's. ff_cold stands 6.5 minutes inside its bench's 60.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane (at tt with the slip run beside the lane run) | 45.5 min | 46.3 min | 46.2 min | 50.7 min |
-| model | 0.9 min | 5.3 min | 6.3 min | 5.0 min |
+| lane (at tt with the slip run beside the lane run) | 47.1 min | 48.8 min | 48.7 min | 53.5 min |
+| model | 1.1 min | 6.3 min | 7.2 min | 4.9 min |
+
+The whole run of ac12d42 (a fresh clone, empty HOME) took 3137 s (52.3 minutes), with a hand
+run of the logic's OpenROAD flow on four threads at the lowest priority on the same machine for
+the whole run. The lane benches took 45.5, 46.3, 46.2 and 50.7 minutes (tt, ss_hot, ss_cold, ff_cold). The flow itself is not a bench of the
+configuration, because its detailed routing alone took 68 CPU minutes.
 
 ### The run of f5e2602
 
