@@ -142,8 +142,10 @@ best figure and the attempts made.
 | slip_clocks | missing or extra edges of the 4, 2 and 1 GHz clocks while both interpolators turn | at most 0 | edges | 0 |  |  |  |  | schematic, extracted interpolator |
 | pi.pi_inl | interpolator INL over its 128 codes, untrimmed, extracted layout | at most 15 | deg | 3.462 | 5.475 | 6.534 | 2.609 |  | extracted |
 
-Made by benches/datasheet_figures.py from the values of the whole run of ac12d42 (.ci/run on a fresh clone, 2026-12-22). The run of a96cfdc gave the same values.
+Made by benches/datasheet_figures.py from the values of the whole run of ac12d42 (.ci/run on a fresh clone, 2026-12-22).
 <!-- figures: end -->
+
+The run of a96cfdc gave the same values.
 
 ## Figures outside the sign-off run
 
