@@ -18,6 +18,8 @@ from vicinal.characterise import characterise, settling_time
 from vicinal.decks import CLOCK_PERIOD, CLOCK_START, TX_START, UI
 
 COUNTED_BITS = 512
+# transients that share the counted bits, run side by side as one-thread processes
+LANE_PARTS = 2
 CODES = tuple(range(0, 128, 4))
 # the characterisation's step, noise and dc decks run at this boost, before the model chooses one
 CHARACTERISED_BOOST = 5
@@ -41,10 +43,10 @@ EDGE_EARLY = 16
 EDGE_LATE = 48
 ROTATION = 64
 ROTATION_STEP = 4
-# The logic moves the codes at most once a word cycle (8 ns). The run steps every 1 ns to keep
-# the rotation short, which is still four times the 250 ps in which the data and edge clocks
-# settle within 0.5 ps of their new phase after a step at tt.
-STEP_SPACING = 1e-9
+# The logic moves the codes at most once a word cycle (8 ns). The run steps every 0.5 ns to keep
+# the rotation short, which is still twice the 250 ps in which the data and edge clocks settle
+# within 0.5 ps of their new phase after a step at tt.
+STEP_SPACING = 0.5e-9
 AFTER_BITS = 132
 # a missing or extra edge moves an interval by half a 4 GHz period or more, a 4-code step by 4 ps
 CLOCK_TOLERANCE = UI / 2
@@ -149,22 +151,18 @@ def divider_start(data):
     return float(instants[0] if wrong.size == 0 else instants[wrong[-1] + 1])
 
 
-def sampler_eye(data, sent, offset, start, stop):
-    """Inner eye height at the lane's own sampling instants and their offset from the eye centre."""
-    period = sent[:127]
+def sampler_samples(data, sent, offset, start, stop):
+    """Sampler input at the lane's own sampling instants, and their offset from the eye centre."""
     time_axis = data["time"]
     values = data["v(xlane.smp_p)"] - data["v(xlane.smp_n)"]
     clock = data["v(xlane.ckd_p)"] - data["v(xlane.ckd_n)"]
     instants = np.sort(np.concatenate([wave.crossings(time_axis, clock, 0.0, +1),
                                        wave.crossings(time_axis, clock, 0.0, -1)])) + offset
     instants = instants[(instants > start) & (instants < stop - UI)]
-    samples = wave.sample(time_axis, values, instants)
-    shift = eye.align(samples, period)
-    height = eye.eye_height(samples, [period[(shift + index) % 127] for index in range(len(samples))])
     sampled = placement.circular_mean((instants - TX_START) % UI, UI)
     first = int((start - TX_START) / UI) + 1
     centre, _ = placement.eye_centre(time_axis, values, sent, TX_START + first * UI, int((stop - start) / UI) - 4)
-    return height, (sampled - centre + UI / 2) % UI - UI / 2, instants
+    return wave.sample(time_axis, values, instants), (sampled - centre + UI / 2) % UI - UI / 2, instants
 
 
 def report(name, value, scale=1.0, digits=2):
@@ -193,37 +191,64 @@ def counted_window(sent):
     return stop - (COUNTED_BITS + 1) * UI, stop
 
 
-def lane_figures(corner, measured, model, code):
-    ahead, behind, sent = pattern(measured)
-    data, log, devices = lane_run(corner, sent, (model["boost1"], model["boost2"]), code)
-    for name in list(data):
-        data[name] = np.real(data[name])
-    time_axis = data["time"]
-    stop = time_axis[-1]
-    start = stop - (COUNTED_BITS + 1) * UI
+def part_patterns(measured, parts=LANE_PARTS):
+    """Bits of each lane transient: its share of the counted bits with the pre-roll ahead and the
+    latency behind, cut from one PRBS7 stream, so the parts count the bits that one run would."""
+    ahead, behind = pre_roll(measured)
+    share = COUNTED_BITS // parts
+    stream = prbs.prbs7(ahead + COUNTED_BITS + behind)
+    return ahead, behind, [stream[index * share:index * share + ahead + share + behind] for index in range(parts)]
+
+
+def lane_part(corner, measured, model, code, sent, counted_bits, name):
+    """One lane transient: errors, eye samples, oxide breaches and power over its counted bits."""
+    data, log, devices = lane_run(corner, sent, (model["boost1"], model["boost2"]), code, name=name)
+    for vector in list(data):
+        data[vector] = np.real(data[vector])
+    stop = data["time"][-1]
+    start = stop - (counted_bits + 1) * UI
     clock_start = divider_start(data)
     if clock_start > start:
-        raise RuntimeError(f"the dividers settle at {clock_start * 1e9:.2f} ns, inside the counted window")
+        raise RuntimeError(f"{name}: the dividers settle at {clock_start * 1e9:.2f} ns, inside the counted window")
 
     streams, margin = decide_outputs(data, start, stop)
     errors, counted, _ = bits.compare(bits.interleave(streams), sent[:127])
-    height, offset, instants = sampler_eye(data, sent, measured["aperture"], start, stop)
+    samples, offset, instants = sampler_samples(data, sent, measured["aperture"], start, stop)
     model_time, model_wave = modelbench.waveform(model["path"], model["boost1"], model["boost2"], sent, stop)
-    model_height = modelbench.eye_height_at(model_time, model_wave, instants, sent[:127])
-    soa = probes.soa_count(log, spice.measures(log), devices)
-    power = energy.receiver_power(data, corner.vcc, corner.vdd, (start, stop))
+    return {"clock_start": clock_start, "margin": margin, "errors": errors, "counted": counted,
+            "samples": samples, "model_samples": wave.sample(model_time, model_wave, instants), "offset": offset,
+            "breaches": probes.breaches(log, spice.measures(log), devices), "devices": len(devices),
+            "power": energy.receiver_power(data, corner.vcc, corner.vdd, (start, stop))}
 
+
+def lane_figures(corner, measured, model, code):
+    """The counted bits in LANE_PARTS transients side by side; their bits and errors add, and the
+    eye, the margins and the oxide breaches are taken over all of them."""
+    ahead, behind, patterns = part_patterns(measured)
+    share = COUNTED_BITS // len(patterns)
+    with ThreadPoolExecutor(max_workers=len(patterns)) as pool:
+        runs = [pool.submit(lane_part, corner, measured, model, code, sent, share, f"lane{index + 1}")
+                for index, sent in enumerate(patterns)]
+    parts = [run.result() for run in runs]
+
+    period = patterns[0][:127]
+    height = eye.pooled_height([part["samples"] for part in parts], period)
+    model_height = eye.pooled_height([part["model_samples"] for part in parts], period)
+    offset = max((part["offset"] for part in parts), key=abs)
+    power = float(np.mean([part["power"] for part in parts]))
+
+    print(f"lane_parts = {len(parts)}")
     print(f"pre_roll_bits = {ahead + behind}")
-    report("divider_start_ns", clock_start, 1e9)
-    report("output_margin_mv", margin, 1e3)
-    print(f"thin_oxide_devices_probed = {len(devices)}")
-    print(f"bit_errors = {errors}")
-    print(f"bits_counted = {counted}")
+    report("divider_start_ns", max(part["clock_start"] for part in parts), 1e9)
+    report("output_margin_mv", min(part["margin"] for part in parts), 1e3)
+    print(f"thin_oxide_devices_probed = {parts[0]['devices']}")
+    print(f"bit_errors = {sum(part['errors'] for part in parts)}")
+    print(f"bits_counted = {sum(part['counted'] for part in parts)}")
     report("eye_height_mv", height, 1e3)
     report("eye_height_model_mv", model_height, 1e3)
     report("eye_height_error_pct", abs(model_height - height) / height, 100)
     report("sampling_offset_ps", offset, 1e12)
-    print(f"soa_warnings = {soa}")
+    print(f"soa_warnings = {len(set().union(*(part['breaches'] for part in parts)))}")
     report("receiver_power_mw", power, 1e3)
     if corner.name == "tt":
         report("receiver_energy_pj_per_bit", energy.energy_per_bit(power), 1e12)

@@ -16,31 +16,22 @@ from vicinal import raw
 UI = 62.5e-12
 
 
-def lane_raw(corner):
-    # the last lane run of make lane or of signoff run
-    runs = [ROOT / "build" / "signoff" / name / "spec" / "lane" / corner / "lane" / "lane.raw"
-            for name in ("lane.sim.lane", "lane")]
-    found = [path for path in runs if path.exists()]
+def lane_raws(corner):
+    # the parts of the last lane run of make lane or of signoff run
+    folders = [ROOT / "build" / "signoff" / name / "spec" / "lane" / corner for name in ("lane.sim.lane", "lane")]
+    found = [folder for folder in folders if (folder / "lane1" / "lane1.raw").exists()]
     if not found:
         raise FileNotFoundError(f"no lane run at {corner} under build/signoff")
-    return max(found, key=lambda path: path.stat().st_mtime)
+    folder = max(found, key=lambda path: (path / "lane1" / "lane1.raw").stat().st_mtime)
+    return sorted(folder.glob("lane[0-9]*/lane[0-9]*.raw"))
 
 
-def main(corner="tt", path=None):
-    path = Path(path) if path else lane_raw(corner)
-    data = raw.read_raw(path)
-    time_axis = data["time"]
-    values = data["v(xlane.smp_p)"] - data["v(xlane.smp_n)"]
-    clock = data["v(xlane.ckd_p)"] - data["v(xlane.ckd_n)"]
-
-    # fold on the data clock's rising crossings over the counted window
-    start = time_axis[-1] - 512 * UI
-    rising = np.nonzero((clock[:-1] < 0) & (clock[1:] >= 0) & (time_axis[:-1] > start))[0]
+def main(corner="tt", *paths):
+    paths = [Path(path) for path in paths] or lane_raws(corner)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     grid = np.linspace(-UI, UI, 201)
-    for index in rising[:-1]:
-        centre = time_axis[index]
-        axis.plot(grid * 1e12, np.interp(centre + grid, time_axis, values) * 1e3, color="tab:blue", alpha=0.08, lw=0.8)
+    for path in paths:
+        fold(raw.read_raw(path), grid, axis, 512 // len(paths))
     axis.axvline(0, color="black", lw=0.6)
     axis.set_xlabel("time from the data clock's rising crossing (ps)")
     axis.set_ylabel("sampler input (mV differential)")
@@ -50,6 +41,19 @@ def main(corner="tt", path=None):
     figure.savefig(out)
     print(f"wrote {out}")
     return 0
+
+
+def fold(data, grid, axis, counted):
+    time_axis = data["time"]
+    values = data["v(xlane.smp_p)"] - data["v(xlane.smp_n)"]
+    clock = data["v(xlane.ckd_p)"] - data["v(xlane.ckd_n)"]
+
+    # fold on the data clock's rising crossings over the counted window
+    start = time_axis[-1] - counted * UI
+    rising = np.nonzero((clock[:-1] < 0) & (clock[1:] >= 0) & (time_axis[:-1] > start))[0]
+    for index in rising[:-1]:
+        centre = time_axis[index]
+        axis.plot(grid * 1e12, np.interp(centre + grid, time_axis, values) * 1e3, color="tab:blue", alpha=0.08, lw=0.8)
 
 
 if __name__ == "__main__":

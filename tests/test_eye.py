@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vicinal.eye import align, eye_height, eye_scan
+from vicinal.eye import align, eye_height, eye_scan, pooled_height
 from vicinal.prbs import prbs7
 
 PERIOD = prbs7(127)
@@ -99,3 +99,31 @@ def test_align_and_scan_bad_input_raise():
         eye_scan(t, v, 0.0, UI, 127, PERIOD, [])
     with pytest.raises(ValueError):
         eye_scan(t[:-1], v, 0.0, UI, 127, PERIOD, [0.5 * UI])
+
+
+def rotated_samples(high, low, shift, count=254):
+    """Samples of the sent period from bit shift on, ones at high and zeros at -low."""
+    bits = np.array([PERIOD[(index + shift) % 127] for index in range(count)])
+    return np.where(bits == 1, high, -low)
+
+
+def test_pooled_height_takes_the_worst_of_both_runs_in_either_order():
+    first = rotated_samples(0.30, 0.25, 0)
+    second = rotated_samples(0.20, 0.35, 40)
+    # lowest one of the second run minus highest zero of the first
+    assert pooled_height([first, second], PERIOD) == pytest.approx(0.20 + 0.25)
+    assert pooled_height([second, first], PERIOD) == pytest.approx(0.20 + 0.25)
+    assert pooled_height([first], PERIOD) == pytest.approx(0.55)
+
+
+def test_pooled_height_aligns_each_run_on_its_own():
+    # one label set for both runs would read the shifted run as closed
+    first = rotated_samples(0.3, 0.3, 0)
+    second = rotated_samples(0.3, 0.3, 77)
+    assert pooled_height([first, second], PERIOD) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("groups", [[], [[0.1, float("nan")] * 127], [np.zeros(10)]])
+def test_pooled_height_bad_input_raises(groups):
+    with pytest.raises(ValueError):
+        pooled_height(groups, PERIOD)

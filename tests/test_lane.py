@@ -121,3 +121,61 @@ def test_lane_and_slip_prints_both_runs_and_fails_with_either(monkeypatch, capsy
     monkeypatch.setattr(lane, "slip_figures", failed_slip)
     with pytest.raises(RuntimeError):
         lane.lane_and_slip(None, {}, {"code": 38})
+
+
+def settling_measured(ahead_tau=100e-12):
+    dt = 1e-12
+    time_axis = np.arange(0.0, 3.5e-9, dt)
+    return {"channel": {"dt": dt, "step": 1 - np.exp(-time_axis / ahead_tau)},
+            "data_path_delay": 250e-12, "delays": {"sampler": 10e-12, "dmx12": 10e-12}}
+
+
+def test_parts_count_the_bits_of_one_run():
+    measured = settling_measured()
+    ahead, behind, parts = lane.part_patterns(measured)
+    share = lane.COUNTED_BITS // lane.LANE_PARTS
+    assert len(parts) == lane.LANE_PARTS == 2
+    stream = prbs.prbs7(ahead + lane.COUNTED_BITS + behind)
+    assert all(len(part) == ahead + share + behind for part in parts)
+    counted = [bit for part in parts for bit in part[ahead:ahead + share]]
+    assert counted == list(stream[ahead:ahead + lane.COUNTED_BITS])
+    # each part carries the channel's memory of its own counted bits
+    assert list(parts[1][:ahead]) == list(stream[share:share + ahead])
+
+
+def lane_parts_result(errors, counted, margin, clock_start, breaches, offset, power, high=0.3):
+    samples = np.where(np.array([prbs.prbs7(254)]).ravel() == 1, high, -0.3)
+    return {"clock_start": clock_start, "margin": margin, "errors": errors, "counted": counted,
+            "samples": samples, "model_samples": samples * 0.8, "offset": offset, "breaches": breaches,
+            "devices": 460, "power": power}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lane_figures_add_the_parts_and_take_the_worst(monkeypatch, capsys, order):
+    results = [lane_parts_result(2, 260, 0.30, 0.5e-9, {("xm1", "vgd"), ("xm2", "vds")}, -3e-12, 0.28, high=0.3),
+               lane_parts_result(1, 256, 0.25, 0.7e-9, {("xm1", "vgd")}, 2e-12, 0.30, high=0.2)]
+    results = [results[index] for index in order]
+    calls = iter(results)
+    monkeypatch.setattr(lane, "lane_part", lambda *args: next(calls))
+    monkeypatch.setattr(lane, "part_patterns", lambda measured: (30, 10, [prbs.prbs7(296)] * 2))
+    lane.lane_figures(type("Corner", (), {"name": "ss_hot"})(), {}, {}, 35)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert printed["bit_errors"] == "3" and printed["bits_counted"] == "516"
+    assert printed["output_margin_mv"] == "250.00" and printed["divider_start_ns"] == "0.70"
+    assert printed["soa_warnings"] == "2" and printed["sampling_offset_ps"] == "-3.00"
+    assert printed["receiver_power_mw"] == "290.00"
+    # lowest one of the second part minus highest zero of either
+    assert printed["eye_height_mv"] == "500.00" and printed["eye_height_model_mv"] == "400.00"
+    assert printed["eye_height_error_pct"] == "20.00"
+
+
+def test_lane_figures_fail_with_either_part(monkeypatch):
+    def failing(corner, measured, model, code, sent, counted_bits, name):
+        if name == "lane2":
+            raise RuntimeError("no operating point")
+        return lane_parts_result(0, 256, 0.3, 0.5e-9, set(), 0.0, 0.3)
+
+    monkeypatch.setattr(lane, "lane_part", failing)
+    monkeypatch.setattr(lane, "part_patterns", lambda measured: (30, 10, [prbs.prbs7(296)] * 2))
+    with pytest.raises(RuntimeError):
+        lane.lane_figures(type("Corner", (), {"name": "ss_hot"})(), {}, {}, 35)

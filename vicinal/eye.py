@@ -42,6 +42,18 @@ def labels(count, sent_period, offset):
     return period[(np.arange(count) + offset) % period.size]
 
 
+def pooled_height(groups, sent_period):
+    """Inner eye height over several runs' samples, each run aligned to the sent period on its own."""
+    if len(groups) == 0:
+        raise ValueError("no runs to pool")
+    values, bits = [], []
+    for group in groups:
+        group = as_values(group)
+        values.append(group)
+        bits.append(labels(group.size, sent_period, align(group, sent_period)))
+    return eye_height(np.concatenate(values), np.concatenate(bits))
+
+
 def eye_scan(t, v, first_bit_time, ui, count, sent_period, phases):
     """Inner eye height for each phase, sampling bits at first_bit_time + phase + k ui."""
     try:
