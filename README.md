@@ -236,7 +236,8 @@ The `model` bench goes on to the model's eye at the sampler input (noiseless, th
 bits and sampling instants as the lane), the timing budget at 1e-12 with 1.0 ps rms of RJ
 assumed, and ten retrains from random start phases and divider states for the latency rows.
 The `lane` bench runs PRBS7 through the transistor lane on the trained data and edge codes,
-with the channel's settling time as pre-roll and 512 counted bits. The four data outputs are
+with 512 counted bits in two transients of 256 side by side, each with the channel's settling
+time as pre-roll, whose bits and errors add. The four data outputs are
 decided at every edge of the 2 GHz clock `ck2g` that the next demux stage captures on,
 interleaved in the order d4g0, d4g2, d4g1, d4g3, and compared with the sent pattern at its
 best cyclic offset. The model's eye is evaluated at the lane's own sampling instants for the

@@ -39,17 +39,28 @@ The settled deck at the quadrant changes is the longest of the parallel decks.
 
 ## Lane transient
 
+The 512 counted bits run as two transients of 256 bits side by side, each a one-thread process
+with its own operating point and pre-roll. Both are cut from one PRBS7 stream, so together they
+count the same bits as one run would, each behind the channel's memory of its own counted bits.
+Their bits and errors add, and the eye height is taken over the samples of both, each aligned
+to the sent pattern on its own.
+
 The bits ahead of the counted ones cover the channel's memory at the CTLE input, taken as the
 time after which the channel's step stays within 1 % of its final value (1.51 ns at tt, so 27
 bits with two to spare). The bits after them cover the latency from the transmitter to the
 4 Gb/s outputs (the data-path delay, the sampler and dmx12 delays and the dmx12's two-bit
-collection, 0.51 ns at tt, so 10 bits). The lane prints `divider_start_ns` and fails if the
-2 GHz clock is not toggling regularly before the counted window begins. The first lane sent
-652 bits (100 ahead, 512 counted, 40 behind), so the transient is 16 % shorter.
+collection, 0.51 ns at tt, so 10 bits). Each transient prints nothing until both have ended,
+and the bench fails if the 2 GHz clock is not toggling regularly before either counted window
+begins. The first lane sent 652 bits (100 ahead, 512 counted, 40 behind) in one run.
 
-The front-end transients that chose the boost (five runs of 177 bits) are gone. The boost is a
-parameter of the lane step (`--boost`, 5 by default) until the model's peak-distortion analysis
-chooses it.
+A hand run of the lane bench at tt on 55976ef (`signoff sim signoff/lane.toml lane --corner
+tt`, with three other jobs on the machine) took 21.6 minutes and 55 CPU minutes: 4.2 minutes of
+characterisation, 11.5 minutes for each 294-bit transient (2.35 CPU seconds a bit) and 18.5
+minutes for the 463-bit slip run beside them. It gave 0 errors in 520 bits, 700.32 mVppd,
+14.63 % agreement and 22.96 pJ/bit, against 0 in 516, 699.00 mVppd, 14.56 % and 22.92 pJ/bit
+from one 550-bit transient in the whole run of a96cfdc. In that whole run the same transient
+cost 3.8 CPU seconds a bit. The likely cause is that eight busy cores share 8 MB of cache,
+which was not measured, so CPU minutes measured alone understate a whole run's.
 
 The transient keeps a 2 ps step ceiling. A 4 ps ceiling saved 17 % (329 s against 397 s over
 12 ns of the first lane) and moved the sampler input by up to 9 mV and the data clock's
