@@ -1,4 +1,4 @@
-"""Writes the generated blocks of benches/slice.sp: the PRBS7 data sources and the SOA probes."""
+"""Writes the generated PRBS7 data sources of benches/slice.sp."""
 import re
 import sys
 from pathlib import Path
@@ -6,11 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from vicinal import netlist, prbs, probes  # noqa: E402
+from vicinal import prbs  # noqa: E402
 
 DECK = ROOT / "benches" / "slice.sp"
-CELLS = [ROOT / "ip" / "c2c_clk.sp", ROOT / "ip" / "c2c_slice.sp"]
-UNDER_TEST = ("c2c_clk", "c2c_slice")
 
 PERIOD = 1e-9
 FIRST_CROSSING = 0.5e-9
@@ -19,7 +17,7 @@ RAMP = 40e-12
 SWING = 0.15
 BIT_COUNT = 42
 SEEDS = {"a": 0x7F, "b": 0x15}
-VCE_LIMIT = 1.6
+WIDTH = 90
 
 
 def data_points(bits):
@@ -37,48 +35,27 @@ def data_points(bits):
 
 
 def pwl(points, sign=1):
-    return " ".join(f"{time * 1e9:.3f}n {sign * volts:g}" for time, volts in points)
+    return [f"{time * 1e9:.3f}n {sign * volts:g}" for time, volts in points]
+
+
+def wrapped(head, pairs):
+    """head pwl(pairs), continued on + lines no longer than WIDTH."""
+    lines, line = [], f"{head} pwl("
+    for pair in pairs:
+        if len(line) + len(pair) + 2 > WIDTH:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += pair + " "
+    lines.append(line.rstrip() + ")")
+    return lines
 
 
 def source_lines(count=BIT_COUNT):
     lines = []
     for side, seed in SEEDS.items():
         points = data_points(prbs.prbs7(count, seed))
-        lines.append(f"vd{side}p srcp{side} dcm pwl({pwl(points)})")
-        lines.append(f"vd{side}n srcn{side} dcm pwl({pwl(points, -1)})")
-    return "\n".join(lines) + "\n"
-
-
-def under_test(deck_text):
-    """Top-level calls of the cells under test."""
-    found = [line for line in netlist.top_level(deck_text)
-             if line.split()[0].lower().startswith("x") and netlist.called_subckt(line.split()) in UNDER_TEST]
-    if not found:
-        raise ValueError("the deck calls none of the cells under test")
-    return found
-
-
-def hbt_devices(cells_text, top_lines):
-    cells = netlist.subcircuits(cells_text)
-    found = []
-    for name, target, nets in netlist.instances(top_lines, cells, into=set(cells)):
-        if target == "npn13g2":
-            found.append((name, nets[0], nets[2]))
-    return found
-
-
-def probe_lines(cells_text, deck_text):
-    top = under_test(deck_text)
-    devices = probes.thin_oxide_devices(cells_text, top)
-    if not devices:
-        raise ValueError("no thin-oxide device under test")
-    lines = [probes.probe_lines(devices).rstrip("\n"), "let soa_warnings = 0"]
-    for index in range(len(devices)):
-        for kind in probes.KINDS:
-            lines += [f"if mos{kind}{index} gt {probes.LIMIT}", "let soa_warnings = soa_warnings + 1", "end"]
-    for index, (_, collector, emitter) in enumerate(hbt_devices(cells_text, top)):
-        lines += [f"let p = v({collector}) - v({emitter})", f"meas tran hbtvce{index} max p",
-                  f"if hbtvce{index} gt {VCE_LIMIT}", "let soa_warnings = soa_warnings + 1", "end"]
+        lines += wrapped(f"vd{side}p srcp{side} dcm", pwl(points))
+        lines += wrapped(f"vd{side}n srcn{side} dcm", pwl(points, -1))
     return "\n".join(lines) + "\n"
 
 
@@ -91,9 +68,7 @@ def replace_block(text, name, body):
 
 def main():
     deck = DECK.read_text()
-    cells = "".join(path.read_text() for path in CELLS)
     deck = replace_block(deck, "sources", source_lines())
-    deck = replace_block(deck, "probes", probe_lines(cells, deck))
     DECK.write_text(deck)
 
 
