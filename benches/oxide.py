@@ -179,7 +179,7 @@ def report(mos, hbt, peak, over):
             notes.append(f"worst |{kind}| {value:.4f} V at {name}")
     for name, kind in over:
         value = peak.get((name, kind))
-        shown = f"{value:.4f} V" if value is not None else "a warning of the kit's model"
+        shown = f"{value:.4f} V" if value is not None and value > limit(kind) else "a warning of the kit's model"
         notes.append(f"over the limit: |{kind}| of {name}, {shown}")
     return "\n".join(lines + notes) + "\n"
 
