@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, and the deck benches' oxide probes R43 and R44. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -262,3 +262,13 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - the flow does not fit a whole run
      - None yet. The bench ``flow`` and its parsers are built and tested, and ``make flow`` runs it by hand; the bench joins the configuration once detailed routing fits the CPU plan.
      - ``tests/test_flow.py``; pending ``flow_violations``, ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``, ``hold_slack_fast``, ``flow_derate``.
+   * - R43
+     - The slice, decimator and demux decks printed ``soa_warnings`` but no row read it, so an overstressed device in ``c2c_clk``, ``c2c_slice``, ``decim`` or ``dmx12_2ma`` passed, and the sampler's deck probed nothing. The decks also counted in three ways (signed or absolute Vce, with or without Vbe, none with the kit's HBT warnings), and their generated probe blocks (7,700 lines in the slice deck) missed a device added to a cell until they were regenerated.
+     - overstress not gated
+     - One post script, ``benches/oxide.py``, finds every thin-oxide MOS and HBT below the cells under test in the run's own netlist and reads each |Vgs|, |Vgd|, |Vds|, |Vgb|, |Vce| and |Vbe| from the run's saved node voltages, counting each device and quantity over its limit once with the kit's warnings. A missing node, vector or file fails the run. Rows ``slice_soa``, ``decim_soa``, ``demux_soa`` and ``sampler_soa`` gate it at 0.
+     - ``tests/test_oxide.py`` (each quantity alone, the kit warning, missing and garbled inputs, each deck's saved nodes against its cells); the four benches by hand at every corner (``signoff sim``, schematic), every earlier figure unchanged and 0 breaches.
+   * - R44
+     - The keeper ``xmj1_17`` of ``c2c_clk``'s divide-by-4 reaches |Vds| 1.3181 V at ff_cold, 1.9 mV inside 1.32 V, because its drain undershoots vss by about 58 mV on the stage's edges.
+     - margin too thin
+     - None yet. The stage's edges or the keeper's coupling want softening, as the ck250 feedback inverter's were.
+     - Row ``slice_soa`` at ff_cold (``benches/oxide.py`` names the device and its worst value).

@@ -214,7 +214,8 @@ recorded in `doc/` with the commit and command that made them.
 | `benches/div2.py` | the dividers on the lane's data clock path with the lane's loads (run by hand; no row uses it) |
 | `benches/crossed_corners.py`, `benches/sampler_seeds.py`, `benches/prbs31_long.py`, `benches/ber.py` | the crossed-corner sweep and the long sweeps |
 | `benches/blocks/` | the blocks' own benches, run by hand while designing |
-| `benches/parts/` | the channel, a bench part, and the generators of the decimator's and slices' decks |
+| `benches/oxide.py` | the deck benches' post script, which reads every thin-oxide and HBT limit of the cells under test from the run's saved node voltages |
+| `benches/parts/` | the channel, a bench part, the generators of the decimator's and slices' decks, and `oxide_nodes.py`, which writes each deck's list of saved nodes |
 | `vicinal/` | deck building, characterisation and measurement code, the model's analysis (fits, peak distortion, timing budget, parameter file) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
