@@ -265,10 +265,10 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R43
      - The slice, decimator and demux decks printed ``soa_warnings`` but no row read it, so an overstressed device in ``c2c_clk``, ``c2c_slice``, ``decim`` or ``dmx12_2ma`` passed, and the sampler's deck probed nothing. The decks also counted in three ways (signed or absolute Vce, with or without Vbe, none with the kit's HBT warnings), and their generated probe blocks (7,700 lines in the slice deck) missed a device added to a cell until they were regenerated.
      - overstress not gated
-     - One post script, ``benches/oxide.py``, finds every thin-oxide MOS and HBT below the cells under test in the run's own netlist and reads each |Vgs|, |Vgd|, |Vds|, |Vgb|, |Vce| and |Vbe| from the run's saved node voltages, counting each device and quantity over its limit once with the kit's warnings. A missing node, vector or file fails the run. Rows ``slice_soa``, ``decim_soa``, ``demux_soa`` and ``sampler_soa`` gate it at 0.
+     - One post script, ``benches/oxide.py``, finds every thin-oxide MOS and HBT below the cells under test in the run's own netlist and reads each \|Vgs\|, \|Vgd\|, \|Vds\|, \|Vgb\|, \|Vce\| and \|Vbe\| from the run's saved node voltages, counting each device and quantity over its limit once with the kit's warnings. A missing node, vector or file fails the run. Rows ``slice_soa``, ``decim_soa``, ``demux_soa`` and ``sampler_soa`` gate it at 0.
      - ``tests/test_oxide.py`` (each quantity alone, the kit warning, missing and garbled inputs, each deck's saved nodes against its cells); the four benches by hand at every corner (``signoff sim``, schematic), every earlier figure unchanged and 0 breaches.
    * - R44
-     - The keeper ``xmj1_17`` of ``c2c_clk``'s divide-by-4 reaches |Vds| 1.3181 V at ff_cold, 1.9 mV inside 1.32 V, because its drain undershoots vss by about 58 mV on the stage's edges.
+     - The keeper ``xmj1_17`` of ``c2c_clk``'s divide-by-4 reaches \|Vds\| 1.3181 V at ff_cold, 1.9 mV inside 1.32 V, because its drain undershoots vss by about 58 mV on the stage's edges.
      - margin too thin
      - None yet. The stage's edges or the keeper's coupling want softening, as the ck250 feedback inverter's were.
      - Row ``slice_soa`` at ff_cold (``benches/oxide.py`` names the device and its worst value).
