@@ -419,6 +419,9 @@ def model_figures(measured, model):
     pulse = pda.sampler_pulse(measured["channel"], model["fits"][1][model["boost1"]], model["fits"][2][model["boost2"]])
     slew = modelbench.crossing_slew(time_axis[time_axis > start], values_wave[time_axis > start])
     terms = modelbench.jitter_terms(values, pulse, figures["train_dither_codes"], slew)
+    # bench pi prints no edge curve of a mismatch sample yet, so the budget takes the stand-in
+    print("pi_inl_edge_stand_in = 1")
+    report("pi_inl_stand_in_mismatch_deg", budget.STAND_IN_MISMATCH_DEG, 1, 1)
     result = budget.jitter_budget(terms)
     for term in result.terms:
         report(f"jitter_{term.name}_ps", term.ps)

@@ -115,21 +115,37 @@ def inl_curves(data_peak, edge_peak, data_code, edge_code):
     return data, edge
 
 
-def test_inl_difference_takes_the_data_curve_32_codes_on():
-    # 10 degrees at data code 40 against -10 degrees at edge code 8 is 20 degrees, 6.94 ps
-    data, edge = inl_curves(10.0, -10.0, 40, 8)
+def test_inl_difference_pairs_the_edge_32_codes_above_the_data():
+    # 10 degrees at data code 40 against -10 degrees at edge code 72 is 20 degrees, 6.94 ps
+    data, edge = inl_curves(10.0, -10.0, 40, 72)
     assert budget.inl_difference_ps(data, edge) == pytest.approx(20 / 360 * 125)
-    # the same errors 32 codes the other way do not line up
-    data, edge = inl_curves(10.0, -10.0, 8, 40)
+    data, edge = inl_curves(-10.0, 10.0, 40, 72)
+    assert budget.inl_difference_ps(data, edge) == pytest.approx(20 / 360 * 125)
+    # edge code 8 is 32 codes below data code 40, which the logic never drives
+    data, edge = inl_curves(10.0, -10.0, 40, 8)
     assert budget.inl_difference_ps(data, edge) == pytest.approx(10 / 360 * 125)
 
 
-def test_inl_difference_in_both_orders():
-    data, edge = inl_curves(10.0, 4.0, 40, 100)
+def test_inl_difference_wraps_at_the_last_code():
+    data, edge = inl_curves(10.0, -10.0, 100, 4)
+    assert budget.inl_difference_ps(data, edge) == pytest.approx(20 / 360 * 125)
+
+
+def test_inl_difference_of_unequal_curves_in_both_orders():
+    data, edge = inl_curves(10.0, -4.0, 40, 72)
     assert budget.inl_difference_ps(data, edge) == pytest.approx(14 / 360 * 125)
-    assert budget.inl_difference_ps(edge, data) == pytest.approx(14 / 360 * 125)
-    data, edge = inl_curves(4.0, 10.0, 40, 100)
+    # swapped, the two errors sit 64 codes apart and no longer line up
+    assert budget.inl_difference_ps(edge, data) == pytest.approx(10 / 360 * 125)
+    data, edge = inl_curves(4.0, -10.0, 40, 72)
     assert budget.inl_difference_ps(data, edge) == pytest.approx(14 / 360 * 125)
+    assert budget.inl_difference_ps(edge, data) == pytest.approx(10 / 360 * 125)
+
+
+def test_one_curve_twice_keeps_only_its_own_shape():
+    codes = np.arange(128)
+    data = 3.0 * np.sin(2 * np.pi * codes / 128)
+    # a whole-period sine 32 codes on is a cosine, so the difference spans 2 sqrt(2) times 3 degrees
+    assert budget.inl_difference_ps(data, data) == pytest.approx(6 * np.sqrt(2) / 360 * 125, rel=1e-3)
 
 
 def test_inl_difference_garbage_raises():
@@ -137,6 +153,51 @@ def test_inl_difference_garbage_raises():
         budget.inl_difference_ps(np.zeros(127), np.zeros(128))
     with pytest.raises(ValueError):
         budget.inl_difference_ps(np.zeros(128), np.full(128, np.nan))
+    with pytest.raises(ValueError):
+        budget.inl_difference_ps(np.zeros(128), ["x"] * 128)
+    with pytest.raises(ValueError):
+        budget.inl_difference_ps(np.zeros(129), np.zeros(129))
+
+
+@pytest.mark.parametrize("data", [
+    np.zeros(128),
+    inl_curves(10.0, 0.0, 40, 0)[0],
+    inl_curves(-6.0, 0.0, 90, 0)[0],
+    3.0 * np.sin(2 * np.pi * np.arange(128) / 128),
+])
+def test_stand_in_widens_the_difference_by_its_peak_to_peak(data):
+    own = budget.inl_difference_ps(data, data)
+    edge = budget.stand_in_edge_inl(data)
+    assert budget.inl_difference_ps(data, edge) == pytest.approx(own + 20 / 360 * 125)
+    mismatch = edge - data
+    assert np.ptp(mismatch) == pytest.approx(20.0)
+    assert np.mean(mismatch) == pytest.approx(0.0, abs=1e-12)
+    assert set(np.round(mismatch, 9)) == {-10.0, 10.0}
+
+
+def test_stand_in_is_no_smaller_than_other_mismatch_of_its_size():
+    rng = np.random.default_rng(5)
+    data = rng.normal(0, 2, 128)
+    worst = budget.inl_difference_ps(data, budget.stand_in_edge_inl(data))
+    for _ in range(50):
+        mismatch = rng.normal(0, 1, 128)
+        mismatch *= 20 / np.ptp(mismatch)
+        assert budget.inl_difference_ps(data, data + mismatch) <= worst + 1e-9
+
+
+def test_stand_in_size_sets_the_figure():
+    data = np.zeros(128)
+    assert budget.inl_difference_ps(data, budget.stand_in_edge_inl(data, 40.0)) == pytest.approx(40 / 360 * 125)
+    assert budget.inl_difference_ps(data, budget.stand_in_edge_inl(data, 0.0)) == 0.0
+
+
+@pytest.mark.parametrize("data, size", [
+    (np.zeros(127), 20.0), (np.full(128, np.nan), 20.0), (np.zeros(128), -1.0), (np.zeros(128), "20"),
+    (np.zeros(128), float("inf")),
+])
+def test_stand_in_garbage_raises(data, size):
+    with pytest.raises(ValueError):
+        budget.stand_in_edge_inl(data, size)
 
 
 def test_bathtub_opening_at_1e_12_is_the_budget_eye_width():

@@ -67,6 +67,29 @@ def test_jitter_terms_dcd_and_dither():
     assert abs(terms["pi_step"] - 125 / 128) < 1e-6
 
 
+def test_jitter_terms_take_the_edge_curve_32_codes_above():
+    params = linear_params()
+    params["noise_rms"] = 1e-3
+    time_axis = np.arange(0, 200e-12, 0.1e-12)
+    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    edge = np.zeros(128)
+    edge[72] = -10.0
+    edge -= edge.mean()
+    measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, edge)
+    assert measured["pi_inl_difference"] == pytest.approx(10 / 360 * 125, rel=1e-6)
+    # a linear data curve with the stand-in mismatch gives the stand-in alone
+    stand_in = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
+    assert stand_in["pi_inl_difference"] == pytest.approx(20 / 360 * 125, rel=1e-6)
+
+
+def test_edge_curve_says_which_was_taken():
+    data = np.zeros(128)
+    curve, stand_in = modelbench.edge_inl(data)
+    assert stand_in and np.ptp(curve) == pytest.approx(20.0)
+    curve, stand_in = modelbench.edge_inl(data, np.ones(128))
+    assert not stand_in and np.all(curve == 1.0)
+
+
 def test_parse_logic_reads_figures_and_cases():
     text = "case train      pass state=4\ncase silence    FAIL state=5\ntrain_data_code = 38\ncases = 2\nfailures = 1\n"
     figures, outcomes = modelbench.parse_logic(text)

@@ -9,6 +9,8 @@ CLOCK_PERIOD_PS = 125.0
 CODES = 128
 EDGE_OFFSET = 32
 BER = 1e-12
+# until bench pi prints the curves of its worst mismatch sample
+STAND_IN_MISMATCH_DEG = 20.0
 
 DJ_TERMS = ("residual_isi", "cdr_dither", "pi_step", "pi_inl_difference", "dcd")
 RJ_TERMS = ("random", "noise")
@@ -95,18 +97,43 @@ def noise_timing(sigma_v, slew):
     return sigma_v / _positive(abs(slew), "slew rate")
 
 
-def inl_difference_ps(inl_data_deg, inl_edge_deg, period_ps=CLOCK_PERIOD_PS, offset=EDGE_OFFSET):
-    """Peak-to-peak of INL_d(c + 32) - INL_e(c) over every code, in ps.
+def _curve(values, name):
+    curve = _values(values, name, CODES)
+    if curve.size != CODES:
+        raise ValueError(f"{name} needs exactly {CODES} codes")
+    return curve
 
-    The loop locks the edge interpolator to the crossings and samples with the data
-    interpolator 32 codes away, so the sampling error is the difference of the two curves.
+
+def inl_difference_ps(inl_data_deg, inl_edge_deg, period_ps=CLOCK_PERIOD_PS, offset=EDGE_OFFSET):
+    """Peak-to-peak of INL_d(c) - INL_e(c + 32) over every data code c, in ps.
+
+    The logic drives the edge interpolator 32 codes above the data interpolator and locks it to
+    the crossings, so the sampling error is the difference of the two curves at those codes.
     """
-    data = _values(inl_data_deg, "inl_data_deg", CODES)
-    edge = _values(inl_edge_deg, "inl_edge_deg", CODES)
-    if data.size != CODES or edge.size != CODES:
-        raise ValueError(f"each INL curve needs exactly {CODES} codes")
-    difference = np.roll(data, -offset) - edge
+    data = _curve(inl_data_deg, "inl_data_deg")
+    edge = _curve(inl_edge_deg, "inl_edge_deg")
+    difference = data - np.roll(edge, -offset)
     return float(np.ptp(difference)) / 360.0 * _positive(period_ps, "period_ps")
+
+
+def stand_in_edge_inl(inl_data_deg, mismatch_pp_deg=STAND_IN_MISMATCH_DEG, offset=EDGE_OFFSET):
+    """Edge interpolator curve for the budget while no mismatch sample's own curve is measured.
+
+    It is the data curve plus a square wave of half the peak to peak either way. The wave is
+    negative at the edge codes paired with the upper half (by rank) of the difference that equal
+    curves give, and positive at the others, so the difference widens by the whole peak to peak.
+    No mismatch curve of that peak to peak can widen it more, because the peak to peak of a sum
+    is at most the sum of the peaks to peak.
+    """
+    data = _curve(inl_data_deg, "inl_data_deg")
+    mismatch_pp_deg = _number(mismatch_pp_deg, "mismatch_pp_deg")
+    if not (math.isfinite(mismatch_pp_deg) and mismatch_pp_deg >= 0):
+        raise ValueError(f"mismatch_pp_deg must be finite and not negative, not {mismatch_pp_deg}")
+    own = data - np.roll(data, -offset)
+    wave = np.full(CODES, mismatch_pp_deg / 2)
+    wave[np.argsort(own, kind="stable")[CODES // 2:]] = -mismatch_pp_deg / 2
+    # the wave is indexed by data code and lands on the edge code 32 above it
+    return data + np.roll(wave, offset)
 
 
 def rj_multiplier(ber=BER):
