@@ -88,6 +88,26 @@ void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_
     }
 }
 
+void model_codes(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e) {
+    if (!is_open("model_codes") || !w_d || !w_e) return;
+    lane->codes({quad_d, w_d[0]}, {quad_e, w_e[0]});
+}
+
+void model_edge(uint32_t *data, uint32_t *edges) {
+    if (!is_open("model_edge")) {
+        data[0] = data[1] = 0;
+        edges[0] = 0;
+        return;
+    }
+    try {
+        lane->edge(data, edges);
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "model_edge: %s\n", error.what());
+        data[0] = data[1] = 0;
+        edges[0] = 0;
+    }
+}
+
 double model_time(void) {
     if (!is_open("model_time")) return std::numeric_limits<double>::quiet_NaN();
     return lane->time();

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <limits>
+#include <stdexcept>
 
 namespace vicinal {
 
@@ -184,6 +185,8 @@ void Lane::restart(uint64_t seed) {
     edge_decoder_.restart();
     cycle_ = 0;
     time_ = std::numeric_limits<double>::quiet_NaN();
+    placed_ = false;
+    has_first_codes_ = false;
 }
 
 long Lane::transmitter_bit(double sample_time, double delay) const {
@@ -194,17 +197,19 @@ long Lane::transmitter_bit(double sample_time, double delay) const {
     return k;
 }
 
-void Lane::cycle(const CodeInput &data_code, const CodeInput &edge_code, uint32_t *data, uint32_t *edges) {
-    bool data_fault = false, edge_fault = false;
-    int data_value = data_decoder_.decode(data_code, data_fault);
-    int edge_value = edge_decoder_.decode(edge_code, edge_fault);
-    faults_ += data_fault + edge_fault;
+void Lane::place(int data_value, int edge_value) {
+    data_clock_.restart(data_value);
+    edge_clock_.restart(data_value + static_cast<int>(floor_mod(edge_value - data_value, kCodes)));
+    placed_ = true;
+}
 
+double Lane::edge_time_at_logic(long n) { return data_clock_.edge_time(64 * n + 2 * divider_state_) + p_.clock_path; }
+
+void Lane::edge(uint32_t *data, uint32_t *edges) {
     long n = cycle_;
-    if (n == 0) {
-        data_clock_.restart(data_value);
-        edge_clock_.restart(data_value + static_cast<int>(floor_mod(edge_value - data_value, kCodes)));
-    } else {
+    if (n == 0 && has_first_codes_) place(first_data_, first_edge_);
+    if (n > 0) {
+        if (!placed_) throw std::logic_error("no codes were given since the restart");
         // sample the group of the cycle that ends here
         long start = 64 * (n - 1) + 2 * divider_state_;
         Group &group = groups_[(n - 1) % kHistory];
@@ -221,13 +226,7 @@ void Lane::cycle(const CodeInput &data_code, const CodeInput &edge_code, uint32_
             if (waveform_.at(time) > 0) group.edges |= 1u << j;
         }
     }
-
-    time_ = data_clock_.edge_time(64 * n + 2 * divider_state_) + p_.clock_path;
-    if (n > 0) {
-        data_clock_.drive(time_, data_value);
-        edge_clock_.drive(time_, edge_value);
-    }
-
+    time_ = placed_ ? edge_time_at_logic(n) : std::numeric_limits<double>::quiet_NaN();
     long delivered = n - latency_cycles_;
     if (delivered >= 0) {
         const Group &group = groups_[delivered % kHistory];
@@ -239,6 +238,30 @@ void Lane::cycle(const CodeInput &data_code, const CodeInput &edge_code, uint32_
         edges[0] = 0;
     }
     ++cycle_;
+}
+
+void Lane::codes(const CodeInput &data_code, const CodeInput &edge_code) {
+    bool data_fault = false, edge_fault = false;
+    int data_value = data_decoder_.decode(data_code, data_fault);
+    int edge_value = edge_decoder_.decode(edge_code, edge_fault);
+    faults_ += data_fault + edge_fault;
+    if (cycle_ == 0) {
+        // no edge yet since the restart: the first edge starts with these codes
+        has_first_codes_ = true;
+        first_data_ = data_value;
+        first_edge_ = edge_value;
+    } else if (!placed_) {
+        place(data_value, edge_value);
+        time_ = edge_time_at_logic(cycle_ - 1);
+    } else {
+        data_clock_.drive(time_, data_value);
+        edge_clock_.drive(time_, edge_value);
+    }
+}
+
+void Lane::cycle(const CodeInput &data_code, const CodeInput &edge_code, uint32_t *data, uint32_t *edges) {
+    edge(data, edges);
+    codes(data_code, edge_code);
 }
 
 double Lane::pad_time(int cycles_ago, int bit) const {

@@ -74,6 +74,10 @@ class Lane {
     void boost(int boost1, int boost2);
     void restart(uint64_t seed);
     void transmitter_phase(double phase) { fixed_phase_ = phase; }
+    // the next ck250 edge and the group that reaches the logic at it
+    void edge(uint32_t *data, uint32_t *edges);
+    // the codes that the logic drives from the present edge on
+    void codes(const CodeInput &data_code, const CodeInput &edge_code);
     void cycle(const CodeInput &data_code, const CodeInput &edge_code, uint32_t *data, uint32_t *edges);
     double time() const { return time_; }
     double pad_time(int cycles_ago, int bit) const;
@@ -89,6 +93,8 @@ class Lane {
     static constexpr int kHistory = 512;
     static constexpr int kPadHistory = 250;
     long transmitter_bit(double sample_time, double path_delay) const;
+    void place(int data_value, int edge_value);
+    double edge_time_at_logic(long n);
 
     Parameters p_;
     Transmitter transmitter_;
@@ -104,6 +110,10 @@ class Lane {
     long cycle_ = 0;
     double time_ = 0;
     int faults_ = 0;
+    bool placed_ = false;
+    bool has_first_codes_ = false;
+    int first_data_ = 0;
+    int first_edge_ = 0;
     std::vector<Group> groups_;
 };
 

@@ -18,6 +18,8 @@ void model_restart(int seed);
 void model_transmitter_phase(double phase);
 void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data,
                  uint32_t *edges);
+void model_codes(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e);
+void model_edge(uint32_t *data, uint32_t *edges);
 double model_time(void);
 double model_pad_time(int cycles_ago, int bit);
 int model_code_faults(void);

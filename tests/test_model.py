@@ -31,6 +31,8 @@ def lib():
     library.model_configure.argtypes = [ctypes.c_int, ctypes.c_double, ctypes.c_double, ctypes.c_double,
                                         ctypes.c_int, ctypes.c_int]
     library.model_time.restype = ctypes.c_double
+    library.model_codes.argtypes = [ctypes.c_int, ctypes.POINTER(ctypes.c_uint32), ctypes.c_int,
+                                    ctypes.POINTER(ctypes.c_uint32)]
     library.model_pad_time.restype = ctypes.c_double
     library.model_waveform.argtypes = [ctypes.c_char_p, ctypes.c_int, ctypes.c_int, ctypes.POINTER(ctypes.c_int),
                                        ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_int]
@@ -468,6 +470,67 @@ def test_schedule_trains_aligns_then_sends_the_payload(lib, centre, pattern):
     sent = [0] * max(0, -first) + sent[max(0, first):]
     assert bits[:len(sent)] == sent[:len(bits)]
     assert len(bits) > 128 * (train + align) + 200
+
+
+def stepped_pad_times(lib, centre, step_edge, cycles=24, split=True):
+    """Pad times of each delivered group, with the data code half a turn on from step_edge on.
+
+    The model takes a move of 64 codes as 64 down, so every moved sample takes the bit before.
+
+    split drives the codes in the logic bench's order, after the edge that they start from;
+    otherwise each edge's codes reach model_cycle one edge late, as they once did.
+    """
+    assert lib.model_open(str(PARAMS).encode()) == 0
+    lib.model_configure(1, 0.0, 0.0, 0.0, 4, 3)
+    lib.model_restart(3)
+    data = (ctypes.c_uint32 * 2)()
+    edges = (ctypes.c_uint32 * 1)()
+    code = [centre if n < step_edge else centre + 64 for n in range(cycles)]
+    pads = []
+    if split:
+        lib.model_codes(*code_word(code[0]), *code_word(code[0] + 32))
+    for n in range(cycles):
+        if split:
+            lib.model_edge(data, edges)
+            lib.model_codes(*code_word(code[n]), *code_word(code[n] + 32))
+        else:
+            late = code[max(n - 1, 0)]
+            lib.model_cycle(*code_word(late), *code_word(late + 32), data, edges)
+        pads.append([lib.model_pad_time(0, i) for i in range(64)])
+    return np.array(pads)
+
+
+@pytest.mark.parametrize("step_edge", [8, 9])
+def test_code_step_moves_the_group_that_starts_after_its_edge(lib, centre, step_edge):
+    held = stepped_pad_times(lib, centre, 10 ** 6)
+    moved = stepped_pad_times(lib, centre, step_edge)
+    shift = moved - held
+    # the group delivered at edge n was sampled in cycle n - LATENCY
+    sampled = step_edge + LATENCY
+    assert np.all(np.isnan(held[:LATENCY])) and np.all(np.isfinite(held[LATENCY:]))
+    assert np.all(shift[LATENCY:sampled] == 0)
+    # cycle step_edge began clock_path before the edge, so its first sample keeps the old code
+    assert shift[sampled][0] == 0 and np.any(shift[sampled] != 0)
+    assert np.allclose(shift[sampled + 1:sampled + 4], -UI, rtol=0, atol=1e-15)
+
+
+def test_codes_one_edge_late_miss_the_first_sample_of_the_next_group(lib, centre):
+    held = stepped_pad_times(lib, centre, 10 ** 6, split=False)
+    late = stepped_pad_times(lib, centre, 8, split=False) - held
+    assert np.all(late[LATENCY:9 + LATENCY] == 0)
+    assert late[9 + LATENCY][0] == 0 and np.allclose(late[10 + LATENCY], -UI, rtol=0, atol=1e-15)
+
+
+def test_an_edge_without_codes_fails(lib, capfd):
+    assert lib.model_open(str(PARAMS).encode()) == 0
+    lib.model_restart(1)
+    data = (ctypes.c_uint32 * 2)(7, 7)
+    edges = (ctypes.c_uint32 * 1)(7)
+    lib.model_edge(data, edges)
+    capfd.readouterr()
+    lib.model_edge(data, edges)
+    assert "no codes were given since the restart" in capfd.readouterr().err
+    assert list(data) == [0, 0] and edges[0] == 0
 
 
 # code inputs

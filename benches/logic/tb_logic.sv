@@ -20,20 +20,21 @@ module tb_logic (
   output logic [127:0] pattern
 );
 
-  import "DPI-C" function void model_cycle(input int quad_d, input bit [31:0] w_d, input int quad_e,
-                                           input bit [31:0] w_e, output bit [63:0] data,
-                                           output bit [7:0] edges);
+  import "DPI-C" function void model_codes(input int quad_d, input bit [31:0] w_d, input int quad_e,
+                                           input bit [31:0] w_e);
+  import "DPI-C" function void model_edge(output bit [63:0] data, output bit [7:0] edges);
 
   logic [63:0] d250 = '0;
   logic [7:0]  e250 = '0;
 
   rx_logic dut (.*);
 
-  // the model answers each ck250 edge with the codes that the logic holds before it
+  // the codes that the logic drives from the last rising edge on, then the group for the next one
   always @(negedge ck250) begin
     bit [63:0] data;
     bit [7:0]  edges;
-    model_cycle({30'd0, quad_d}, w_d, {30'd0, quad_e}, w_e, data, edges);
+    model_codes({30'd0, quad_d}, w_d, {30'd0, quad_e}, w_e);
+    model_edge(data, edges);
     d250 <= data;
     e250 <= edges;
   end

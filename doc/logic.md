@@ -122,9 +122,10 @@ entering at bit 0 as the weight grows, so no decoder of the position lies behind
 A group reaches the logic two ck250 cycles after its last sample at the test parameters (CML
 2 ns and CMOS 4.5 ns of demux latency). The pair is loaded on that edge, the word and its vote
 one cycle later, the move register on the following clk125 edge, and the code register on the
-clk125 edge after that, so the new code takes effect eight ck250 cycles after the word's last
-sample. The loop latency D is therefore 4 words from a word's last sample, or 5 words from its
-first. Each further ck250 cycle of demux latency adds half a word.
+clk125 edge after that. The new code drives the interpolators from that edge on, so the loop
+latency D is 2 + 1 + 2 + 2 = 7 ck250 cycles, 3.5 words from a word's last sample. Each further
+ck250 cycle of demux latency adds half a word. The word-by-word model below takes whole words,
+and D = 4 is the nearest whole number that is not shorter.
 
 A bang-bang loop dithers by (2D + 1) Kp codes, 2.25 codes at D = 4 with the tracking Kp. The
 tracking Kp moves the phase by far less than the 2.46 codes a word of 300 ppm, so the integral
@@ -138,8 +139,8 @@ vote:
 |---|---|---|---|---|
 | pull-in limit (codes a word) | 4.5 | 3.5 | 2.9 | 2.4 |
 
-300 ppm cannot be acquired at D = 6. The acquisition gains are sized for D = 5, two ck250
-cycles more demux latency than the test parameters. Over 20 seeds at each sign of 300 ppm the
+300 ppm cannot be acquired at D = 6. The acquisition gains are sized for D = 5, which leaves
+three ck250 cycles of demux latency beyond the test parameters. Over 20 seeds at each sign of 300 ppm the
 model's last cycle slip falls at word 457 at worst (282 at D = 4), and with the tracking gains
 afterwards the phase error spans 5.2 codes at most with no slip. The acquisition phase is
 1024 words, more than twice the worst case. The lock check then waits 64 words and judges
@@ -241,9 +242,10 @@ reg_rdata moved by hand into a register without reset, on a copy of the tree, it
 `unknown_outputs = 32`.
 
 The logic bench (`make -C benches/logic`, Verilator) closes the loop around the C++ model.
-`tb_logic.sv` calls `model_cycle` through DPI on every falling edge of ck250 with the codes
-that the logic holds and drives d250 and e250 from its answer, which the model delays by the
-corner's demux latency. `bench.cpp` runs the cases by cycle counts and reads the latency from
+On every falling edge of ck250, `tb_logic.sv` hands the model the codes that the logic drives
+from the rising edge before (`model_codes`) and then takes the group for the next rising edge
+(`model_edge`), which the model delays by the corner's demux latency. The codes therefore reach
+the model at the edge where the logic drives them. `bench.cpp` runs the cases by cycle counts and reads the latency from
 `model_time` and `model_pad_time(WORD_LATENCY, 0)` on the clk125 edge that first presents a
 word in RUN. It takes the parameter file and a case list (`PARAMS=... CASES="retrains
 ppm_sweep"`; by default `benches/logic/params_tt.txt`, the typical corner's parameters as the
@@ -257,16 +259,16 @@ fails on a bring-up longer than 9000 words.
 | case | requirement | result with `benches/logic/params_tt.txt` |
 |---|---|---|
 | registers | ID, read back, BOOST on b1 and b2, CODES against the outputs, read-only and bad addresses raise reg_error and read 0, generator streams | pass |
-| prbs7 | RUN, payload clean | pass, RUN at word 3864, dither 3 codes peak to peak |
+| prbs7 | RUN, payload clean | pass, RUN at word 4402, dither 3 codes peak to peak |
 | prbs31 | RUN with the PRBS31 check, payload clean | pass |
 | silence | no transitions: FAIL 1, never LOCKED, ALIGN or RUN | pass, FAIL 1 at word 2573 |
 | no_align | PRBS7 throughout: through ALIGN to FAIL 3 | pass |
-| ppm_plus, ppm_minus | +300 and -300 ppm from reset, empty integral, through ALIGN to RUN | pass, integral 2.442 and -2.452 codes a word, slips -5440 and +2560 codes |
+| ppm_plus, ppm_minus | +300 and -300 ppm from reset, empty integral, through ALIGN to RUN | pass, integral 2.450 and -2.456 codes a word, slips -5504 and +2624 codes |
 | sj | 0.2 UIpp at 10 MHz, above the loop bandwidth | pass |
 | reset_run | reset in RUN, then RUN again | pass |
 | quadrant | +100 ppm, quadrant turns while tracking | pass, 91 turns in 1500 words |
 | retrains | ten restarts from random start codes and model seeds | pass, 10 of 10 |
-| train | PRBS7 with the bench's own transmitter timing, for the transistor lane's codes | pass, data code 38 |
+| train | PRBS7 with the bench's own transmitter timing, for the transistor lane's codes | pass, data code 39 |
 
 Case `prbs31_long` is left out of the default list. It checks 4,000,000 PRBS31 payload words from
 model seed 31 and is run by `make prbs31-long`, outside CI, with the long runs.
@@ -278,7 +280,7 @@ also prints measurements that gate no case:
 | figure | value |
 |---|---|
 | latency_ns (worst of the retrains) | 20.37 |
-| latency_spread_ui | 0.071 |
+| latency_spread_ui | 0.024 |
 | dither_codes (dither_ps) | 3 (2.9) |
 | data_code, edge_code (codes at the end of the prbs7 case) | 57, 89 |
 | ppm_tracked (both signs, from 300 ppm in steps of 30 up to the first miss) | 360 |
@@ -287,8 +289,8 @@ also prints measurements that gate no case:
 These come from the typical corner's parameters, run by hand with the logic bench alone (the
 model bench prints its own at each corner). The whole bench took 26 s on one core. Before the
 move register was added, on the hand-made test parameters, with `cml_latency` raised by hand to
-9.5, 13.5 and 17.5 ns in copies of the test parameters (then D = 4, 4.5 and 5 words, now 5, 5.5
-and 6), prbs7, ppm_plus and ppm_minus passed, and the sweep tracked 330, 330 and 300 ppm.
+9.5, 13.5 and 17.5 ns in copies of the test parameters (then D = 4, 4.5 and 5 words, now 4.5,
+5 and 5.5), prbs7, ppm_plus and ppm_minus passed, and the sweep tracked 330, 330 and 300 ppm.
 These runs have not been repeated with the move register.
 
 `tests/faults/lock_silence.patch` makes a window without transitions pass as lock. Applied to

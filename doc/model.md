@@ -113,14 +113,19 @@ lane, so one simulation process runs one lane.
 | `void model_boost(int boost1, int boost2)` | sets the CTLE codes (0 to 7) |
 | `void model_restart(int seed)` | restarts the schedule and draws the divider state, transmitter phase and jitter phase from the seed |
 | `void model_transmitter_phase(double phase)` | fixes the transmitter's start phase (s after `tx_start`) for every later restart, so a trained code applies to a transistor run with the bench's own timing; a negative phase draws it from the seed again (the default) |
-| `void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data, uint32_t *edges)` | one ck250 edge. Takes the codes that the logic drives from this edge on (quad = quad0 \| quad1 << 1, w bit j = unit j on Q) and returns the group that reaches the logic at this edge (`data[0]` = d250[31:0], `data[1]` = d250[63:32], `edges[0]` bits 7:0) |
+| `void model_edge(uint32_t *data, uint32_t *edges)` | moves to the next ck250 edge and returns the group that reaches the logic at it (`data[0]` = d250[31:0], `data[1]` = d250[63:32], `edges[0]` bits 7:0) |
+| `void model_codes(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e)` | the codes that the logic drives from the present edge on (quad = quad0 \| quad1 << 1, w bit j = unit j on Q). Given before the first edge after a restart, they are the codes that the first edge starts with. An edge after the first with no codes given since the restart is an error |
+| `void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data, uint32_t *edges)` | `model_edge` and then `model_codes`: one ck250 edge with the codes that the logic drives from it |
 | `double model_time(void)` | time of the present ck250 edge at the logic, in seconds, NaN before the first cycle |
 | `double model_pad_time(int cycles_ago, int bit)` | pad time of d250[bit] of the group returned cycles_ago calls ago (0 is the present one), NaN for a group not yet delivered or older than 250 cycles |
 | `int model_code_faults(void)` | code inputs since `model_open` that were no thermometer, changed the quadrant while the weight was off the shared phase, or moved more than 4 codes. Each of the two codes counts at most once a cycle |
 | `int model_waveform(const char *params_path, int boost1, int boost2, const int *bits, int count, double dt, double *out, int out_count)` | sampler-input waveform on t = k dt for bits sent from `tx_start` with no phase offset or jitter (the last bit is held), returns 0 on success |
 | `void model_close(void)` | releases the lane |
 
-The first `model_cycle` after a restart sets both codes without a move check. The quadrant may
+A testbench calls `model_codes` after the rising edge with the codes that the logic has just
+driven, and then `model_edge` for the group that the logic takes at the next rising edge. The
+group at an edge was sampled at least one cycle before it, so it never depends on the codes
+given at that edge. The first codes after a restart set both interpolators without a move check. The quadrant may
 change only in an update whose old and new weights both sit on the shared phase, which is
 weight 32 at the boundary after quadrants 0 and 2 and weight 0 at the boundary after quadrants 1
 and 3. Crossing a boundary therefore takes an update that reaches the boundary in the old
@@ -138,6 +143,9 @@ import "DPI-C" function void model_configure(input int pattern, input real ppm, 
 import "DPI-C" function void model_boost(input int boost1, input int boost2);
 import "DPI-C" function void model_restart(input int seed);
 import "DPI-C" function void model_transmitter_phase(input real phase);
+import "DPI-C" function void model_codes(input int quad_d, input bit [31:0] w_d, input int quad_e,
+                                         input bit [31:0] w_e);
+import "DPI-C" function void model_edge(output bit [63:0] data, output bit [7:0] edges);
 import "DPI-C" function void model_cycle(input int quad_d, input bit [31:0] w_d, input int quad_e,
                                          input bit [31:0] w_e, output bit [63:0] data, output bit [7:0] edges);
 import "DPI-C" function real model_time();
@@ -261,6 +269,8 @@ the limiters. The channel sum grows with the length of `channel_step`.
   one-bit word slip for a rotation of 64 codes either way
 - the aperture, clock tables written modulo the period, and the divider state drawn per restart
 - the schedule with PRBS7 and PRBS31 payloads, and a pattern with no transitions
+- a code step given after edge k, which moves every sample of the group that starts after edge k
+  and none before it, where codes given one edge late miss that group's first sample
 - the code-fault rules, and missing or garbled parameter files
 - the IBIS-AMI functions through pyibis-ami (`AMIModel`), the `.ibs` through `IBISModel`, and
   the generated files against a fresh run of the configurator
