@@ -4,11 +4,11 @@ REQUIRED := -std=c++17 -fPIC -fno-semantic-interposition -fopenmp-simd -Wall -We
 PYTHON ?= python3
 BUILD ?= ../build/model
 
-SOURCES := parameters.cpp analog.cpp lane.cpp dpi.cpp ami.cpp vicinal_rx.cpp
+SOURCES := parameters.cpp analog.cpp lane.cpp dpi.cpp ami.cpp vicinal_rx.cpp vicinal_rx_corners.cpp
 OBJECTS := $(SOURCES:%.cpp=$(BUILD)/%.o)
 LIBRARY := $(BUILD)/libvicinal_model.so
 AMI_LIBRARY := $(BUILD)/vicinal_rx_x86_amd64.so
-SHIPPED := $(BUILD)/vicinal_rx.ibs $(BUILD)/vicinal_rx.ami
+SHIPPED := $(BUILD)/vicinal_rx.ibs $(BUILD)/vicinal_rx.ami $(addprefix $(BUILD)/,$(wildcard ami_tests/*.txt))
 
 .PHONY: all generate clean
 
@@ -25,6 +25,7 @@ $(AMI_LIBRARY): $(LIBRARY)
 
 # IBIS wants the .ibs, the .ami and the library in one folder
 $(SHIPPED): $(BUILD)/%: % | $(BUILD)
+	mkdir -p $(dir $@)
 	cp $< $@.part
 	mv $@.part $@
 

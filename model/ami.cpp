@@ -1,4 +1,5 @@
 #include "ami.h"
+#include "corners.h"
 
 #include <cctype>
 #include <cmath>
@@ -110,7 +111,18 @@ void AmiRx::init(double *impulse_matrix, long rows, long aggressors, double samp
     if (boost1_ < 0 || boost1_ >= kBoosts || boost2_ < 0 || boost2_ >= kBoosts)
         throw std::runtime_error("AMI_Init: boosts must be 0 to 7");
     if (data_code_ < 0 || data_code_ >= kCodes) throw std::runtime_error("AMI_Init: data_code must be 0 to 127");
-    p_ = Parameters::read(params_file_);
+    if (params_file_.empty()) {
+        const CornerText *chosen = nullptr;
+        for (const auto &entry : kCornerTexts)
+            if (corner_ == entry.column) chosen = &entry;
+        if (!chosen) throw std::runtime_error("AMI_Init: corner must be typ, min or max, not '" + corner_ + "'");
+        std::istringstream text(chosen->text);
+        p_ = Parameters::parse(text, std::string("built-in ") + chosen->column + " parameters");
+        source_ = chosen->source;
+    } else {
+        p_ = Parameters::read(params_file_);
+        source_ = params_file_;
+    }
     sample_interval_ = sample_interval;
     bit_time_ = bit_time;
 
@@ -141,7 +153,7 @@ void AmiRx::init(double *impulse_matrix, long rows, long aggressors, double samp
 
     std::ostringstream text;
     text << name_ << ": corner " << p_.corner << ", boosts " << boost1_ << " and " << boost2_ << ", data code "
-         << data_code_ << ", parameters from " << params_file_;
+         << data_code_ << ", parameters from " << source_;
     message_ = text.str();
     parameters_out_ = "(" + name_ + ")";
 }
@@ -165,7 +177,10 @@ void AmiRx::get_wave(double *wave, long size, double *clock_times) {
     for (long n = 0; n < size; ++n) {
         double at = first + n - shift;
         long j = static_cast<long>(std::floor(at));
-        wave[n] = delayed(j) + (at - j) * (delayed(j + 1) - delayed(j));
+        // with no delay the newest sample is read alone, because the one after it is not there yet
+        double fraction = at - j;
+        double before = delayed(j);
+        wave[n] = fraction > 0 ? before + fraction * (delayed(j + 1) - before) : before;
     }
     samples_ += size;
 

@@ -37,6 +37,7 @@ class AmiRx {
     virtual void configure(const AmiParameters &in) = 0;
     std::string name_ = "vicinal_rx";
     std::string params_file_;
+    std::string corner_ = "typ";
     int boost1_ = 0;
     int boost2_ = 0;
     int data_code_ = 0;
@@ -44,6 +45,7 @@ class AmiRx {
   private:
     double delayed(long index) const;
     Parameters p_;
+    std::string source_;
     Ctle ctle_;
     double sample_interval_ = 0;
     double bit_time_ = 0;

@@ -61,7 +61,10 @@ void unwrap(std::vector<double> &table, double period, const std::string &where)
 Parameters Parameters::read(const std::string &path) {
     std::ifstream file(path);
     if (!file) throw ParameterError(path + ": cannot open the parameter file");
+    return parse(file, path);
+}
 
+Parameters Parameters::parse(std::istream &file, const std::string &path) {
     auto counts = expected_counts();
     std::map<std::string, std::vector<std::string>> words;
     std::string line;

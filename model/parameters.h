@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <istream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -46,6 +47,8 @@ struct Parameters {
     int boost2 = 0;
 
     static Parameters read(const std::string &path);
+    // path names the text in messages
+    static Parameters parse(std::istream &text, const std::string &path);
 };
 
 class ParameterError : public std::runtime_error {

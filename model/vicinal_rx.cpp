@@ -7,7 +7,8 @@ class VicinalRx : public AmiRx {
   protected:
     void configure(const AmiParameters &in) override {
         name_ = "vicinal_rx";
-        params_file_ = in.get_string("params_file", std::string("vicinal_model_params.txt"));
+        corner_ = in.get_string("corner", std::string("typ"));
+        params_file_ = in.get_string("params_file", std::string(""));
         boost1_ = in.get_int("boost1", 4);
         boost2_ = in.get_int("boost2", 4);
         data_code_ = in.get_int("data_code", 0);

@@ -3,7 +3,8 @@
 bench runs through vicinal_ibis.py.
 
 Run it from any directory after changing a parameter below or vicinal_rx.cpp.em, or after new
-ibis bench runs (make ibis), and commit the three generated files with it.
+ibis bench runs (make ibis), and commit the three generated files with it. With
+--without-ibis-runs it rewrites the .ibs's [Algorithmic Model] alone, in the shipped file.
 """
 
 import argparse
@@ -28,7 +29,8 @@ DESCRIPTION = (
 # the .ibs with c_comp, the clamp tables and both ranges from the ibis bench runs, and takes only
 # the names and the package from here
 ibis_params = {
-    "version": "7.0",
+    # [AMI Test Configuration] is an IBIS 8.0 keyword
+    "version": "8.0",
     "file_name": NAME + ".ibs",
     "file_rev": "0.1",
     "copyright": "vicinal-edge project",
@@ -76,12 +78,22 @@ ami_params = {
         },
     },
     "model": {
+        "corner": {
+            "type": "STRING",
+            "usage": "In",
+            "format": "List",
+            "default": '"typ"',
+            "values": ['"typ"', '"min"', '"max"'],
+            "labels": ['"tt"', '"ss_hot"', '"ff_cold"'],
+            "description": '"Model parameters built into the library: typ, min or max, from the model bench at tt, '
+                           'ss_hot and ff_cold."',
+        },
         "params_file": {
             "type": "STRING",
             "usage": "In",
             "format": "Value",
-            "default": '"vicinal_model_params.txt"',
-            "description": '"Model parameter file of one corner."',
+            "default": '""',
+            "description": '"Model parameter file that replaces the built-in corner, empty for none."',
         },
         "boost1": {
             "type": "INT",
@@ -114,23 +126,32 @@ ami_params = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the .ami, .cpp and .ibs of the receiver model")
-    parser.add_argument("--runs", nargs=3, metavar=("TT", "SS_HOT", "FF_COLD"),
-                        help="the three run folders of the ibis bench (default: under build/ibis)")
-    arguments = parser.parse_args(argv)
-    folders = arguments.runs or [vicinal_ibis.default_folder(corner) for _, corner in vicinal_ibis.CORNERS]
-
-    # the runs are read first, so that a missing run leaves every file as it was
-    for folder, (_, corner) in zip(folders, vicinal_ibis.CORNERS):
-        vicinal_ibis.read_run(folder, corner)
-
+def write_ami_and_cpp():
     # mk_model writes all three files, and the template's .ibs is left behind in the scratch folder
     with tempfile.TemporaryDirectory() as scratch:
         shutil.copy(HERE / f"{NAME}.cpp.em", scratch)
         mk_model(ibis_params, ami_params, NAME, DESCRIPTION, out_dir=scratch)
         for suffix in (".cpp", ".ami"):
             shutil.copy(Path(scratch) / f"{NAME}{suffix}", HERE / f"{NAME}{suffix}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the .ami, .cpp and .ibs of the receiver model")
+    parser.add_argument("--runs", nargs=3, metavar=("TT", "SS_HOT", "FF_COLD"),
+                        help="the three run folders of the ibis bench (default: under build/ibis)")
+    parser.add_argument("--without-ibis-runs", action="store_true",
+                        help="write the .ami and .cpp, and only the [Algorithmic Model] of the shipped .ibs")
+    arguments = parser.parse_args(argv)
+    if arguments.without_ibis_runs:
+        write_ami_and_cpp()
+        print(vicinal_ibis.refresh_algorithmic_model(HERE / f"{NAME}.ibs", ibis_params["version"]))
+        return
+    folders = arguments.runs or [vicinal_ibis.default_folder(corner) for _, corner in vicinal_ibis.CORNERS]
+
+    # the runs are read first, so that a missing run leaves every file as it was
+    for folder, (_, corner) in zip(folders, vicinal_ibis.CORNERS):
+        vicinal_ibis.read_run(folder, corner)
+    write_ami_and_cpp()
     print(vicinal_ibis.generate(ibis_params, ami_params, folders, HERE / f"{NAME}.ibs"))
 
 

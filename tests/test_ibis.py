@@ -349,8 +349,12 @@ def test_shipped_file_comes_from_the_current_bench():
 
 def test_extra_executable_is_refused(tmp_path):
     extra = "Executable Windows_VisualStudio_64   vicinal_rx_x86_amd64.dll  vicinal_rx.ami\n"
-    copy = copy_with(tmp_path, lambda text: text.replace("[End Algorithmic Model]", extra + "[End Algorithmic Model]"))
+    copy = copy_with(tmp_path, lambda text: text.replace("[Algorithmic Model]\n", "[Algorithmic Model]\n" + extra))
     with pytest.raises(vicinal_ibis.IbisCheckError, match="no other"):
+        vicinal_ibis.check(copy)
+    # after the test configurations pyibis-ami takes the line as a subparameter of the last one
+    copy = copy_with(tmp_path, lambda text: text.replace("[End Algorithmic Model]", extra + "[End Algorithmic Model]"))
+    with pytest.raises(vicinal_ibis.IbisCheckError, match="max_time_domain holds executable"):
         vicinal_ibis.check(copy)
 
 

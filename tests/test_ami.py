@@ -1,0 +1,347 @@
+import ctypes
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+BUILT = ROOT / "build" / "model"
+sys.path.insert(0, str(MODEL))
+
+import vicinal_ami_tests  # noqa: E402
+
+UI = 62.5e-12
+CORNERS = {"typ": "tt", "min": "ss_hot", "max": "ff_cold"}
+
+# AMI_Init and AMI_GetWave on a library given as argv[1], at the boosts given after it, for each
+# corner built into it; any read past a std::vector aborts under -D_GLIBCXX_ASSERTIONS
+DRIVER = r"""
+import ctypes, sys
+import numpy as np
+from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+library, boosts = sys.argv[1], [int(word) for word in sys.argv[2:]]
+dt = 62.5e-12 / 16
+for corner in ("typ", "min", "max"):
+    for boost1, boost2 in zip(boosts[::2], boosts[1::2]):
+        model = AMIModel(library)
+        impulse = np.zeros(256)
+        impulse[8] = 1.0
+        initializer = AMIModelInitializer(
+            {"root_name": "vicinal_rx", "corner": corner, "boost1": boost1, "boost2": boost2, "data_code": 0},
+            row_size=256, num_aggressors=0, sample_interval=ctypes.c_double(dt), bit_time=ctypes.c_double(62.5e-12))
+        initializer.channel_response = impulse.tolist()
+        model.initialize(initializer)
+        assert model.msg.startswith(b"vicinal_rx: corner "), model.msg
+        wave = np.where(np.arange(64 * 16) // 16 % 3 == 0, 0.2, -0.2)
+        out, _, _ = model.getWave(wave, bits_per_call=8)
+        assert np.all(np.isfinite(out))
+print("driven")
+"""
+
+
+def ami_library(path):
+    library = ctypes.CDLL(str(path))
+    library.AMI_Init.restype = ctypes.c_long
+    library.AMI_Init.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.c_long, ctypes.c_double,
+                                 ctypes.c_double, ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p),
+                                 ctypes.POINTER(ctypes.c_void_p), ctypes.POINTER(ctypes.c_char_p)]
+    library.AMI_GetWave.restype = ctypes.c_long
+    library.AMI_GetWave.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.POINTER(ctypes.c_double),
+                                    ctypes.POINTER(ctypes.c_char_p), ctypes.c_void_p]
+    library.AMI_Close.argtypes = [ctypes.c_void_p]
+    return library
+
+
+@pytest.fixture(scope="module")
+def built():
+    subprocess.run(["make", "-s", "-C", str(MODEL), "-j2"], check=True)
+    return ami_library(BUILT / "vicinal_rx_x86_amd64.so")
+
+
+def init(library, text, rows=64, dt=UI / 16):
+    impulse = (ctypes.c_double * rows)()
+    impulse[4] = 1.0
+    out, memory, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
+    status = library.AMI_Init(impulse, rows, 0, dt, UI, text.encode(), ctypes.byref(out), ctypes.byref(memory),
+                              ctypes.byref(msg))
+    return status, msg.value.decode(), memory, np.array(impulse[:])
+
+
+def built_in_parameters(column):
+    """The parameter text that vicinal_rx_corners.cpp carries for one column."""
+    text = (MODEL / "vicinal_rx_corners.cpp").read_text()
+    found = re.search(rf'\{{"{column}", "(\w+)", "[^"]*", R"params\(\n(.*?)\n\)params"\}}', text, re.S)
+    assert found, column
+    values = {}
+    for line in found.group(2).splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            values[words[0]] = words[1:]
+    return found.group(1), values
+
+
+# the shipped model with nothing beside it
+
+def test_ami_defaults_alone_run_the_typical_corner(built):
+    from pyibisami.ami.parser import AMIParamConfigurator
+
+    configurator = AMIParamConfigurator((MODEL / "vicinal_rx.ami").read_text())
+    assert not configurator.ami_parsing_errors
+    values = configurator.input_ami_params
+    assert values["corner"] == "typ" and values["params_file"] == ""
+    from pyibisami.ami.model import ami_params_string
+
+    status, message, memory, _ = init(built, ami_params_string(values))
+    built.AMI_Close(memory)
+    assert status == 1, message
+    assert "corner tt" in message and "model bench at tt" in message
+
+
+@pytest.mark.parametrize("column", CORNERS)
+def test_each_built_in_corner_is_its_own_run(built, column):
+    corner, values = built_in_parameters(column)
+    assert corner == CORNERS[column] and values["corner"] == [corner]
+    status, message, memory, _ = init(built, f"(vicinal_rx (corner {column}))")
+    built.AMI_Close(memory)
+    assert status == 1, message
+    assert f"corner {corner}," in message and f"model bench at {corner}," in message
+
+
+def test_built_in_corners_differ():
+    texts = [built_in_parameters(column)[1] for column in CORNERS]
+    assert texts[0]["ctle1_limit"] != texts[1]["ctle1_limit"] != texts[2]["ctle1_limit"]
+    assert texts[0]["clock_rise"] != texts[2]["clock_rise"]
+
+
+def test_generated_corners_name_their_runs():
+    lines = (MODEL / "vicinal_rx_corners.cpp").read_text().splitlines()
+    assert lines[0].startswith("// generated by model/vicinal_corners.py")
+    for column, corner in CORNERS.items():
+        index = next(k for k, line in enumerate(lines) if line.startswith(f"// {column}: {corner}, "))
+        assert re.search(r"tree of commit [0-9a-f]{12}$", lines[index])
+        assert re.match(rf"//   signoff sim signoff/lane.toml model --corner {corner} --out \S+$", lines[index + 1])
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("(vicinal_rx (corner nominal))", "corner must be typ, min or max"),
+    ("(vicinal_rx (corner typ) (params_file /nonexistent/params.txt))", "cannot open"),
+    ("(vicinal_rx (corner typ) (boost1 9))", "boosts must be 0 to 7"),
+    ("(vicinal_rx (corner typ", "unbalanced"),
+])
+def test_bad_parameters_fail(built, text, reason):
+    status, message, memory, _ = init(built, text)
+    built.AMI_Close(memory)
+    assert status == 0 and reason in message
+
+
+def test_init_response_integrates_to_the_stage_gains(built):
+    _, values = built_in_parameters("typ")
+    gain = float(values["ctle1_code4"][0]) * float(values["ctle2_code4"][0])
+    impulse = (ctypes.c_double * 2048)()
+    impulse[4] = 1.0
+    out, memory, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
+    status = built.AMI_Init(impulse, 2048, 0, UI / 16, UI, b"(vicinal_rx (corner typ))", ctypes.byref(out),
+                            ctypes.byref(memory), ctypes.byref(msg))
+    built.AMI_Close(memory)
+    assert status == 1
+    # a unit sample through the linear stages sums to their DC gain
+    assert sum(impulse) == pytest.approx(gain, rel=1e-3)
+
+
+# the read past the history with no stage delay
+
+def test_no_delay_reads_no_sample_past_the_history(tmp_path):
+    build = tmp_path / "model"
+    made = subprocess.run(["make", "-s", "-C", str(MODEL), f"BUILD={build}", "CXXFLAGS=-O1 -D_GLIBCXX_ASSERTIONS",
+                           str(build / "vicinal_rx_x86_amd64.so")], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, timeout=600)
+    assert made.returncode == 0, made.stdout
+    _, values = built_in_parameters("typ")
+    # boosts 3 and 2 have no delay in either stage at tt, and the .ami's defaults are 4 and 4
+    assert float(values["ctle1_code3"][4]) == 0 and float(values["ctle2_code2"][4]) == 0
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    run = subprocess.run([sys.executable, "-c", DRIVER, str(build / "vicinal_rx_x86_amd64.so"), "3", "2", "4", "4"],
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600, env=environment)
+    assert run.returncode == 0 and run.stdout.strip().endswith("driven"), run.stdout
+
+
+def test_no_delay_passes_the_limited_wave_through_unshifted(built):
+    status, message, memory, _ = init(built, "(vicinal_rx (corner typ) (boost1 3) (boost2 2))")
+    assert status == 1, message
+    wave = (ctypes.c_double * 320)(*([-0.2] * 160 + [0.2] * 160))
+    clocks = (ctypes.c_double * 400)()
+    out = ctypes.c_char_p()
+    assert built.AMI_GetWave(wave, 320, clocks, ctypes.byref(out), memory) == 1
+    built.AMI_Close(memory)
+    values = np.array(wave[:])
+    # the first sample after the step already answers it, and the last one has settled high
+    assert values[159] < 0 < values[-1]
+    assert values[160] - values[159] > 0.01
+
+
+# the test configurations, through check-ami
+
+def test_check_ami_passes_every_configuration(built):
+    printed = vicinal_ami_tests.check_ami(BUILT)
+    assert printed.count("PASS") >= len(vicinal_ami_tests.CONFIGS)
+
+
+def copy_of_built(tmp_path):
+    folder = tmp_path / "model"
+    shutil.copytree(BUILT, folder, ignore=shutil.ignore_patterns("*.o"))
+    return folder
+
+
+def test_check_ami_fails_on_a_changed_golden_wave(built, tmp_path):
+    folder = copy_of_built(tmp_path)
+    golden = folder / "ami_tests" / "min_time_domain_wave.txt"
+    values = np.loadtxt(golden)
+    values[500] += 1e-4
+    np.savetxt(golden, values)
+    with pytest.raises(vicinal_ami_tests.AmiTestError, match="'min_time_domain': 'FAIL'"):
+        vicinal_ami_tests.check_ami(folder)
+
+
+def test_check_ami_fails_on_a_missing_golden_file(built, tmp_path):
+    folder = copy_of_built(tmp_path)
+    (folder / "ami_tests" / "typ_statistical_ir.txt").unlink()
+    with pytest.raises(vicinal_ami_tests.AmiTestError, match="typ_statistical_ir.txt"):
+        vicinal_ami_tests.check_ami(folder)
+
+
+def test_a_short_golden_file_fails(built, tmp_path):
+    folder = copy_of_built(tmp_path)
+    golden = folder / "ami_tests" / "typ_time_domain_wave.txt"
+    golden.write_text("\n".join(golden.read_text().splitlines()[:100]) + "\n")
+    with pytest.raises(vicinal_ami_tests.AmiTestError, match="holds 99 samples"):
+        vicinal_ami_tests.check_ami(folder)
+
+
+def test_an_ibs_without_configurations_is_no_pass(built, tmp_path):
+    folder = copy_of_built(tmp_path)
+    ibs = folder / "vicinal_rx.ibs"
+    lines = ibs.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(("[AMI Test Configuration]", "Executable_index", "Type ",
+                                                             "AMI_input", "Input_", "Golden_"))]
+    ibs.write_text("\n".join(kept) + "\n")
+    # check-ami itself exits 0 here, having nothing to run
+    with pytest.raises(vicinal_ami_tests.AmiTestError, match="no verdict"):
+        vicinal_ami_tests.check_ami(folder)
+
+
+def test_golden_files_are_generated():
+    for path in (MODEL / "ami_tests").iterdir():
+        first = path.read_text().splitlines()[0]
+        assert "generated by model/vicinal_ami_tests.py" in first, path.name
+
+
+# GetWave applies the limiters and Init does not
+
+def test_getwave_is_the_limited_path_and_init_the_linear_one(built):
+    dt = UI / 16
+    impulse = (ctypes.c_double * 512)()
+    impulse[0] = 1.0
+    status, message, memory, _ = init(built, "(vicinal_rx (corner typ))", rows=512, dt=dt)
+    built.AMI_Close(memory)
+    out, memory, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
+    assert built.AMI_Init(impulse, 512, 0, dt, UI, b"(vicinal_rx (corner typ))", ctypes.byref(out),
+                          ctypes.byref(memory), ctypes.byref(msg)) == 1
+    response = np.array(impulse[:])
+    swing = 0.2
+    wave = np.concatenate([np.full(400, -swing), np.full(1200, swing)])
+    gain = response.sum()
+    linear = wave[0] * gain + np.convolve(wave - wave[0], response)[:wave.size]
+    data = (ctypes.c_double * wave.size)(*wave)
+    clocks = (ctypes.c_double * 1000)()
+    assert built.AMI_GetWave(data, wave.size, clocks, ctypes.byref(out), memory) == 1
+    built.AMI_Close(memory)
+    limited = np.array(data[:])
+    _, values = built_in_parameters("typ")
+    settled = swing * float(values["ctle1_code4"][0]) * float(values["ctle2_code4"][0])
+    assert linear[-1] == pytest.approx(settled, rel=1e-3)
+    limit1, limit2 = float(values["ctle1_limit"][0]), float(values["ctle2_limit"][0])
+    gain1, gain2 = float(values["ctle1_code4"][0]), float(values["ctle2_code4"][0])
+    expected = limit2 * math.tanh(gain2 * limit1 * math.tanh(gain1 * swing / limit1) / limit2)
+    assert limited[-1] == pytest.approx(expected, rel=1e-4)
+    assert abs(limited[-1]) < abs(linear[-1])
+
+
+# the generator of the built-in corners
+
+import vicinal_corners  # noqa: E402
+
+HEAD = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], stdout=subprocess.PIPE, text=True).stdout.strip()
+
+
+def stand_in_run(tmp_path, corner, change=None):
+    folder = tmp_path / f"run_{corner}"
+    path = vicinal_corners.params_path(folder, corner)
+    path.parent.mkdir(parents=True)
+    text = (ROOT / "benches" / "logic" / "params_tt.txt").read_text()
+    text = re.sub(r"^corner \w+$", f"corner {corner}", text, flags=re.M)
+    path.write_text(change(text) if change else text)
+    (path.parent.parent / "command.log").write_text("eye_width_ui = 0.5\n")
+    return folder
+
+
+def test_corner_generator_names_each_run(tmp_path):
+    folders = [stand_in_run(tmp_path, corner) for corner in CORNERS.values()]
+    output = tmp_path / "corners.cpp"
+    vicinal_corners.generate(folders, [HEAD] * 3, output)
+    text = output.read_text()
+    assert text.startswith(vicinal_corners.GENERATED)
+    for column, corner in CORNERS.items():
+        assert re.search(rf"^// {column}: {corner}, .*tree of commit {HEAD[:12]}\n//   signoff sim signoff/lane.toml "
+                         rf"model --corner {corner} --out \S+run_{corner}$", text, re.M)
+        assert re.search(rf'\{{"{column}", "{corner}", "model bench at {corner}, ', text)
+    assert text.count('R"params(') == 3 and text.count(')params"}') == 3
+
+
+REFUSALS = {"missing": "No such file", "wrong corner": "holds corner tt, not ff_cold", "unknown key": "unknown key shoe_size",
+            "no log": "did not finish", "unknown commit": "no commit", "order": "run_ff_cold/spec/model/tt/model/params.txt"}
+
+
+@pytest.mark.parametrize("case", REFUSALS)
+def test_corner_generator_refuses_bad_runs(tmp_path, case):
+    corners = list(CORNERS.values())
+    folders = [stand_in_run(tmp_path, corner) for corner in corners]
+    commits = [HEAD] * 3
+    if case == "missing":
+        shutil.rmtree(folders[1])
+    elif case == "wrong corner":
+        path = vicinal_corners.params_path(folders[2], "ff_cold")
+        path.write_text(path.read_text().replace("corner ff_cold", "corner tt"))
+    elif case == "unknown key":
+        path = vicinal_corners.params_path(folders[0], "tt")
+        path.write_text(path.read_text() + "shoe_size 9\n")
+    elif case == "no log":
+        (vicinal_corners.params_path(folders[0], "tt").parent.parent / "command.log").unlink()
+    elif case == "unknown commit":
+        commits[1] = "0" * 40
+    else:
+        folders = folders[::-1]
+    output = tmp_path / "corners.cpp"
+    with pytest.raises(vicinal_corners.CornerError, match=REFUSALS[case]):
+        vicinal_corners.generate(folders, commits, output)
+    assert not output.exists()
+
+
+def test_limited_path_falls_below_the_linear_one_only_at_a_large_swing(built):
+    library = BUILT / "vicinal_rx_x86_amd64.so"
+    assert abs(vicinal_ami_tests.limited_below_linear(library, "typ", (4, 4), swing=1e-4)) < 0.005
+    large = vicinal_ami_tests.limited_below_linear(library, "typ", (4, 4))
+    small = vicinal_ami_tests.limited_below_linear(library, "typ", (0, 0))
+    assert 0.5 < large < 0.9 and 0.05 < small < 0.25
+
+
+def test_comparison_refuses_an_unknown_corner(built):
+    with pytest.raises(vicinal_ami_tests.AmiTestError):
+        vicinal_ami_tests.limited_below_linear(BUILT / "vicinal_rx_x86_amd64.so", "nominal", (4, 4))

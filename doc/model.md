@@ -163,13 +163,27 @@ allocates its own receiver, so several instances can run in one process. The fun
 
 | parameter | type | use |
 |---|---|---|
-| `params_file` | String | model parameter file of one corner |
-| `boost1`, `boost2` | Integer, 0 to 7 | CTLE codes |
-| `data_code` | Integer, 0 to 127 | data interpolator code that places `clock_times` |
+| `corner` | String, typ, min or max (default typ) | model parameters built into the library, from the model bench at tt, ss_hot and ff_cold |
+| `params_file` | String (default empty) | a model parameter file that replaces the built-in corner, for the project's own tests |
+| `boost1`, `boost2` | Integer, 0 to 7 (default 4) | CTLE codes |
+| `data_code` | Integer, 0 to 127 (default 0) | data interpolator code that places `clock_times` |
+
+The library carries the parameters of its three corners, so the `.ibs`, the `.ami` and the
+library run as shipped with nothing beside them. `model/vicinal_corners.py` writes them into
+`model/vicinal_rx_corners.cpp` from one model bench run at each corner
+(`signoff sim signoff/lane.toml model --corner C --out DIR`), and the generated file names each
+run, its date and the commit of its tree. `AMI_Init` names the corner and its run in `msg`.
 
 `AMI_Init` passes the impulse response and every aggressor row through the linear part of both
 stages and their delays, on the caller's sample interval. `AMI_GetWave` passes the waveform
-through both stages with their limiters and keeps its state from call to call. It returns in
+through both stages with their limiters and keeps its state from call to call. The two
+therefore differ wherever a stage comes near its limit, and `AMI_GetWave` is the figure of
+record. With PRBS7 of 200 mV straight into the receiver at 16 samples a UI, the peak to peak of
+the `AMI_GetWave` output lies 9 to 18 % below the linear response at boosts 0 and 0, and 59 to
+83 % below at boosts 4 and 4 or 7 and 7, over the three corners
+(`python3 model/vicinal_ami_tests.py --compare`). A statistical simulation from
+`AMI_Init` alone is therefore optimistic at the higher boosts. With no stage delay the newest
+sample is passed through alone, so `AMI_GetWave` never reads past its history. It returns in
 `clock_times` each data-clock crossing (rising and falling, from `clock_start`, `clock_rise`,
 `clock_fall` and `aperture` at the fixed code) less half a UI, because an AMI simulator samples
 half a UI after each clock time. Time 0 is the first sample of the first `AMI_GetWave` call.
@@ -182,7 +196,28 @@ below it, so `make -C model` also copies `vicinal_rx.ibs` and `vicinal_rx.ami` i
 writes `vicinal_rx.ami` and, from the template `vicinal_rx.cpp.em`, the receiver class
 `vicinal_rx.cpp` that reads the parameters above. It then has `model/vicinal_ibis.py` write
 `vicinal_rx.ibs` from the runs of the `ibis` bench. The three files are generated and committed
-with their generators.
+with their generators. `vicinal_rx.py --without-ibis-runs` writes the `.ami` and the `.cpp`, and
+rewrites only the `[Algorithmic Model]` block of the shipped `.ibs`, so a change there needs no
+transistor run.
+
+The `[Algorithmic Model]` holds five `[AMI Test Configuration]` blocks (IBIS 8.0, section
+10.11), which any client can run against their golden files. `model/vicinal_ami_tests.py`
+writes the input and golden files into `model/ami_tests/` from the built library, and
+`make -C model` copies them beside the `.ibs`.
+
+| configuration | type | corner | boosts |
+|---|---|---|---|
+| typ_statistical | Statistical | typ | 4, 4 |
+| typ_time_domain | Time_domain | typ | 4, 4 |
+| typ_time_domain_boosts_3_2 | Time_domain | typ | 3, 2 (no delay in either stage at tt) |
+| min_time_domain | Time_domain | min | 4, 4 |
+| max_time_domain | Time_domain | max | 4, 4 |
+
+The impulse input is a unit sample rather than one of height 1/dt, because `check-ami` compares
+with an absolute tolerance of 1e-6 and the golden response would otherwise reach 1e11. The
+waveform input is 128 bits of PRBS7 at 200 mV and 16 samples a UI. `check-ami` exits 0 for an
+`.ibs` without any configuration, so the project's check also requires a pass for each of the
+five by name.
 
 ## IBIS file
 
@@ -238,7 +273,10 @@ fail.
 | `model/lane.cpp` | code decoding, interpolators, dividers, samplers and delivery to the logic |
 | `model/dpi.cpp`, `model/vicinal_model.h` | the DPI face |
 | `model/ami.cpp`, `model/vicinal_rx.cpp` | the IBIS-AMI receiver (the second generated) |
+| `model/corners.h`, `model/vicinal_rx_corners.cpp` | the built-in corner parameters (the second generated) |
 | `model/vicinal_rx.py`, `model/vicinal_rx.cpp.em` | the configurator and its template |
+| `model/vicinal_corners.py` | writes `vicinal_rx_corners.cpp` from the model bench runs |
+| `model/vicinal_ami_tests.py`, `model/ami_tests/` | the AMI test configurations' generator and its files |
 | `model/vicinal_rx.ami`, `model/vicinal_rx.ibs` | generated AMI and IBIS files |
 
 ## Speed
@@ -274,6 +312,13 @@ the limiters. The channel sum grows with the length of `channel_step`.
 - the code-fault rules, and missing or garbled parameter files
 - the IBIS-AMI functions through pyibis-ami (`AMIModel`), the `.ibs` through `IBISModel`, and
   the generated files against a fresh run of the configurator
+
+`tests/test_ami.py` loads the `.ami`'s own defaults with nothing beside the library, checks
+each built-in corner against its run, the linear response's DC gain and the limited step, and
+builds the library once more with `-D_GLIBCXX_ASSERTIONS` to run both stages with no delay
+(boosts 3 and 2, and 4 and 4). It runs `check-ami` on `build/model/vicinal_rx.ibs` and
+requires a pass for every configuration, and a changed or missing golden file, or an `.ibs`
+without configurations, must fail.
 
 `tests/cases/model_params_test.txt` is a hand-made parameter file for these tests, with an
 analytic one-pole channel of 15 dB loss at 8 GHz and linear clock tables.
