@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, and the deck benches' oxide probes R43 and R44. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -40,7 +40,9 @@ built yet says so, and its row or part stands in ``signoff/pending``.
        0.19 to 0.23 UI of eye width.
      - blocks eye width
      - Kp of a quarter code through a fractional accumulator, each interpolator designed to
-       8 degrees of INL, the INL difference budgeted at 20 degrees peak to peak.
+       8 degrees of INL, the INL difference budgeted at 20 degrees peak to peak. That budget
+       entered the figures only with R46: until then the bench paired the wrong codes on one
+       curve.
      - The ``model`` bench prints every term of the budget and ``eye_width_ui`` at every corner, with the dither measured by the logic bench on the corner's model. ``tests/test_budget.py`` holds the known answers.
    * - R4
      - The interpolator's I and Q pairs took their bases from emitter followers with loads to
@@ -272,3 +274,18 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - margin too thin
      - None yet. The stage's edges or the keeper's coupling want softening, as the ck250 feedback inverter's were.
      - Row ``slice_soa`` at ff_cold (``benches/oxide.py`` names the device and its worst value).
+   * - R45
+     - The IBIS-AMI receiver did not run as shipped: with the ``.ami``'s defaults AMI_Init returned 0 because the parameter file it names was not shipped, and AMI_GetWave read one sample past its history when neither CTLE stage had a delay (boosts 3 and 2 at tt, and 4 and 4).
+     - the IBIS-AMI view does not load as shipped
+     - The library carries the typ, min and max parameters of the model bench runs at tt, ss_hot and ff_cold (generated, naming each run), selected by the ``.ami``'s ``corner``; the newest sample is passed alone when the delay leaves no fraction; five ``[AMI Test Configuration]`` blocks with generated golden files. Init stays linear and GetWave limited, GetWave being the figure of record (9 to 83 % below the linear peak to peak at 200 mV, doc/model.md).
+     - ``tests/test_ami.py`` (the ``.ami``'s defaults alone, each corner against its run, a ``-D_GLIBCXX_ASSERTIONS`` build at boosts 3, 2 and 4, 4, check-ami passing all five configurations, and a changed, short or missing golden file or an ``.ibs`` without configurations failing); ``tests/test_ibis.py``.
+   * - R46
+     - The budget's data-minus-edge INL paired the edge interpolator 32 codes below the data interpolator where the logic drives it 32 above, and the model bench passed one curve twice, so neither the edge interpolator nor mismatch entered the budget (0.54 ps at tt).
+     - eye width optimistic
+     - INL_d(c) - INL_e(c + 32); until bench pi prints its worst mismatch sample's curves, the edge curve is the data curve plus a 20 degree peak-to-peak square wave placed to widen the difference fully, and the bench prints that the stand-in was used.
+     - ``tests/test_budget.py`` (6.94 ps for +10 at data code 40 and -10 at edge code 72, both signs, both orders of unequal curves, the stand-in's bound); bench ``model`` at tt (7.49 ps, 0.415 UI) and ff_cold (7.38 ps, 0.466 UI).
+   * - R47
+     - The logic bench applied the codes one ck250 cycle after the edge where the logic drives them, and the logic description's loop latency (8 cycles) carried that cycle.
+     - loop results pessimistic by half a word
+     - The model takes the codes for the present edge (``model_codes``) apart from the next edge (``model_edge``), and the testbench gives the codes first; the latency is stated once from the chain (7 cycles, 3.5 words).
+     - ``tests/test_model.py`` (a code step after edge k moves every sample of the group that starts after it and none before; the old order misses that group's first sample); logic bench 12 cases, 0 failures; reset bench 0 unknown outputs.

@@ -613,3 +613,32 @@ being no better, although global routing ends with no overflow and 24 % of the r
 resource used. The iterations left 5206, 2694, 51 and 0 violations, and detailed routing took
 52 minutes (68 CPU minutes) of the 53.6-minute run, so a whole run cannot hold the flow yet,
 and bench `flow` is not in the configuration.
+
+## AMI receiver that did not run as shipped
+
+The `.ami` named a parameter file, `vicinal_model_params.txt`, that no part of the model
+shipped, so AMI_Init returned 0 with its defaults and an integrator had nothing to run. The
+library now carries the typ, min and max parameters of the model bench runs at tt, ss_hot and
+ff_cold (generated into `model/vicinal_rx_corners.cpp`, naming each run) and the `.ami` selects
+them with `corner`. AMI_GetWave also read one sample past its history when neither stage had a
+delay (boosts 3 and 2 at tt, and 4 and 4, the `.ami`'s defaults); a build with
+`-D_GLIBCXX_ASSERTIONS` aborted there. The newest sample is now passed alone when the delay
+leaves no fraction.
+
+## Data-minus-edge INL taken on the wrong pair and on one curve
+
+The budget paired the edge interpolator 32 codes below the data interpolator, where the logic
+drives it 32 codes above, and the model bench passed the data curve for both, so neither the
+edge interpolator nor mismatch entered the term (0.54 ps at tt in the whole run of fcc3f02). Data
+at +10 degrees on code 40 with edge at -10 degrees on code 72 gave 3.47 ps where 6.94 ps is
+right. The pairing is fixed, and until bench pi prints the curves of its worst mismatch sample
+the edge curve is the data curve with a 20 degree stand-in mismatch shaped to widen the
+difference fully. At tt the term is 7.49 ps and the eye width 0.415 UI (was 0.510).
+
+## Logic bench codes one ck250 cycle late
+
+`tb_logic.sv` called `model_cycle` on each falling edge with the codes that the logic had driven
+at the rising edge before, and the model applied them from the next rising edge, one ck250 cycle
+after the chip. The loop latency stated in doc/logic.md (8 cycles, D = 4 words) carried that
+cycle. The model now takes the codes for the present edge and the next edge in two calls, and
+the chain is 7 cycles (3.5 words).
