@@ -13,7 +13,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow" / "rx_logic"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "rx_logic"
-CORES = 2
+CORES = 4
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
@@ -175,7 +175,16 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def thread_count(environment):
+    """Threads for the flow: FLOW_CORES where it is set, otherwise the CI's own."""
+    text = environment.get("FLOW_CORES", str(CORES))
+    if not text.isdigit() or int(text) < 1:
+        raise FlowError(f"FLOW_CORES: {text!r} is not a positive whole number")
+    return int(text)
+
+
 def run_flow():
+    cores = thread_count(os.environ)
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name an OpenROAD-flow-scripts flow folder")
@@ -186,7 +195,7 @@ def run_flow():
     # yosys-abc hangs where TERM is unset or dumb and TMPDIR is long
     environment = dict(os.environ, TMPDIR="/tmp")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
-               f"NUM_CORES={CORES}", "finish"]
+               f"NUM_CORES={cores}", "finish"]
     start = time.monotonic()
     with open(WORK / "make.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)

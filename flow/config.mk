@@ -22,6 +22,12 @@ export HOLD_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION       = 55
 export PLACE_DENSITY_LB_ADDON = 0.05
 
+# A free site on each side of every cell keeps rows of abutting cells out of pin access,
+# which otherwise took minutes in each of global routing, detailed routing and the
+# antenna repair's second routing.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # A buffer on the clk125 port, which the divider register drives, makes the tree builder
 # skip the word clock (CTS-0105), so only inputs are buffered.
 export BUFFER_PORTS_ARGS = -inputs
@@ -30,10 +36,9 @@ export BUFFER_PORTS_ARGS = -inputs
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# routing grid, and a layer adjustment in place of the platform's global routing script
-export MAKE_TRACKS              = $(FLOW_DIR)/tracks.tcl
-export FASTROUTE_TCL            =
-export ROUTING_LAYER_ADJUSTMENT = 0.3
+# routing grid, and layer adjustments in place of the platform's global routing script
+export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # decap cells break the M1.b rule beside other cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -134,6 +134,19 @@ def test_a_report_without_cell_usage_fails():
         flow.cell_count("Report metrics stage 6, finish...\n")
 
 
+# threads
+
+def test_the_flow_runs_on_the_ci_threads_unless_told():
+    assert flow.thread_count({}) == 4
+    assert flow.thread_count({"FLOW_CORES": "3"}) == 3
+
+
+def test_a_garbled_or_zero_thread_count_fails():
+    for text in ("three", "", "0", "-2", "2.5"):
+        with pytest.raises(flow.FlowError, match="FLOW_CORES"):
+            flow.thread_count({"FLOW_CORES": text})
+
+
 # the whole reading
 
 def work_tree(root):
@@ -183,3 +196,13 @@ def test_a_failed_make_fails_the_bench(tmp_path, monkeypatch, capsys):
     assert captured.out == ""
     assert "routing stopped" in captured.err
     assert "exit code" in captured.err
+
+
+def test_the_thread_count_reaches_make(tmp_path, monkeypatch, capsys):
+    (tmp_path / "Makefile").write_text("finish:\n\t@echo threads $(NUM_CORES)\n\t@exit 3\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("FLOW_CORES", "3")
+    monkeypatch.setattr(flow, "WORK", tmp_path / "work")
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    assert flow.main() == 1
+    assert "threads 3" in capsys.readouterr().err
