@@ -298,21 +298,23 @@ a copy of the tree, the silence case ends in ALIGN after LOCKED and the bench pr
 ## Flow
 
 `flow/config.mk` takes the RTL through the stock OpenROAD-flow-scripts flow for ihp-sg13g2
-into `build/flow/rx_logic` (`make flow`, by hand). The flow repairs
-at the slow and fast corners together, with a hold margin of 0.05 ns and a setup margin of
-0.1 ns, because global routing's parasitics take about 0.2 ns more from the stepper's paths
-than placement's estimate. `flow/rx_logic.sdc` declares ck250 (4 ns) and clk125 as ck250
-divided by 2 at the divider's output, a derate of 5 % early and late, and the port delays
-against ck250 or against clk125 where it leaves the logic. The interpolator codes must settle
-within half a word. `flow/corner_slack.tcl` times the final layout once more with its
-extracted parasitics, one corner to a session, because several corners in one session mix a
-divided clock's latency between them.
+into `build/flow/rx_logic` (bench `flow` of the lane configuration, or `make flow`). The flow
+repairs at the slow and fast corners together, with a hold margin of 0.05 ns and a setup
+margin of 0.1 ns, because global routing's parasitics take about 0.2 ns more from the
+stepper's paths than placement's estimate. `flow/rx_logic.sdc` declares ck250 (4 ns) and
+clk125 as ck250 divided by 2 at the divider's output, a derate of 5 % early and late, and the
+port delays against ck250 or against clk125 where it leaves the logic. The interpolator codes
+must settle within half a word. `flow/corner_slack.tcl` times the final layout once more with
+its extracted parasitics, one corner to a session, because several corners in one session mix
+a divided clock's latency between them.
 
 | setting | value |
 |---|---|
 | CORE_UTILIZATION | 55 % |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um (the Liberty's fanout limit of 8) |
-| MAKE_TRACKS, ROUTING_LAYER_ADJUSTMENT | `flow/tracks.tcl` on the cells' grid, 0.3 |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 site, 1 site |
+| MAKE_TRACKS | `flow/tracks.tcl` on the cells' grid |
+| FASTROUTE_TCL | `flow/fastroute.tcl`: layer adjustments of 0.85 on Metal2, 0.5 on Metal3, 0.15 on Metal4 and Metal5 |
 | SETUP_MOVE_SEQUENCE | unbuffer, sizeup, swap, clone |
 | TNS_END_PERCENT, SKIP_LAST_GASP | 100, 1 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 (decap cells break M1.b) |
@@ -322,15 +324,23 @@ The bench reads its figures from the flow's own reports: the router's DRC report
 agree with the count in its log) and the last antenna check, the slack tables of
 `corner_slack.tcl`, and the derate from the written constraints.
 
-After global routing, with both corners in one session, the worst setup slack is +0.10 ns
-(from the move register to w_e[5] at the slow corner) and the worst hold slack +0.09 ns. The
-routed logic of ac12d42, timed one corner to a session, has no router or antenna violation
-and these slacks:
+Every pin is reached through Via1 onto a Metal2 pad of minimum area, so the pads fill a band
+across each row that global routing does not count. The layer adjustments leave Metal2 to
+these pads and short connections and take long vertical runs to Metal4. The padding keeps
+rows of abutting cells out of pin access, which otherwise took minutes in global routing, in
+detailed routing and again in the routing after the antenna repair.
+
+After global routing, with both corners in one session, the worst setup slack is -0.234 ns
+(w_d[12]) after repair. The routed logic of 724c91e, timed one corner to a session, has no
+router or antenna violation and these slacks:
 
 | corner | setup | hold |
 |---|---|---|
-| slow (1.08 V, 125 C) | +0.628 ns (clk125) | +0.077 ns (clk125) |
-| fast (1.32 V, -40 C) | +2.923 ns (ck250) | +0.073 ns (clk125) |
+| slow (1.08 V, 125 C) | +0.578 ns (clk125) | +0.042 ns (clk125) |
+| fast (1.32 V, -40 C) | +2.802 ns (ck250) | +0.047 ns (clk125) |
 
-Detailed routing of the 10,300 nets took 52 of the run's 53.6 minutes on four threads, so the
-flow is not yet a bench of the sign-off configuration and its rows stand in `signoff/pending`.
+Detailed routing of the 11,400 nets leaves 2305, 251, 163 and 0 violations in its four
+iterations. Among the early ones are same-net notches of 0.175 um between a Via2's Metal2 pad
+(0.21 um wide, above the 0.20 um wire) and a Metal2 jog one track away. The antenna repair
+then adds one diode, and a second routing ends with none. The whole run took 16.9 minutes on
+three threads, and 20.5 minutes on three threads beside other jobs.
