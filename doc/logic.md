@@ -300,7 +300,7 @@ a copy of the tree, the silence case ends in ALIGN after LOCKED and the bench pr
 ## Flow
 
 `flow/config.mk` takes the RTL through the stock OpenROAD-flow-scripts flow for ihp-sg13g2
-into `build/flow/rx_logic` (bench `flow` of the lane configuration, or `make flow`). The flow
+into `build/flow/rx_logic` (bench `flow`, run by hand with `make flow`). The flow
 repairs at the slow and fast corners together, with a hold margin of 0.05 ns and a setup
 margin of 0.1 ns, because global routing's parasitics take about 0.2 ns more from the
 stepper's paths than placement's estimate. `flow/rx_logic.sdc` declares ck250 (4 ns) and
@@ -345,4 +345,7 @@ Detailed routing of the 11,400 nets leaves 2305, 251, 163 and 0 violations in it
 iterations. Among the early ones are same-net notches of 0.175 um between a Via2's Metal2 pad
 (0.21 um wide, above the 0.20 um wire) and a Metal2 jog one track away. The antenna repair
 then adds one diode, and a second routing ends with none. The whole run took 16.9 minutes on
-three threads, and 20.5 minutes on three threads beside other jobs.
+three threads, and 20.5 minutes on three threads beside other jobs (`signoff sim
+signoff/lane.toml flow --corner tt` with FLOW_CORES=3). That is about 50 CPU minutes, which
+a whole run does not hold yet (the CPU plan), so the bench is not in the lane configuration
+and the flow rows stay pending.
