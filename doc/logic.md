@@ -346,6 +346,6 @@ iterations. Among the early ones are same-net notches of 0.175 um between a Via2
 (0.21 um wide, above the 0.20 um wire) and a Metal2 jog one track away. The antenna repair
 then adds one diode, and a second routing ends with none. The whole run took 16.9 minutes on
 three threads, and 20.5 minutes on three threads beside other jobs (`signoff sim
-signoff/lane.toml flow --corner tt` with FLOW_CORES=3). That is about 50 CPU minutes, which
-a whole run does not hold yet (the CPU plan), so the bench is not in the lane configuration
+signoff/lane.toml flow --corner tt` with FLOW_CORES=3), 40 and 46 CPU minutes. A whole run
+does not hold that yet (the CPU plan), so the bench is not in the lane configuration
 and the flow rows stay pending.
