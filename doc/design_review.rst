@@ -260,10 +260,10 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - A register on the filter's move, weight registers that take a step by shifting their own contents, and a word's 128-bit error count summed over two words. The move register adds one word of loop latency, and SLIP waits two words before it checks the lag, which otherwise reads a stale lag. The routed logic of ac12d42 has +0.628 ns of setup and +0.077 ns of hold at the slow corner, and +2.923 and +0.073 ns at the fast corner.
      - The logic bench (12 cases, 0 failures) and the reset bench on the new logic; bench ``model`` at every corner in the whole run of ac12d42 (latency 20.48 to 20.87 ns, spread 0.038 to 0.150 UI, 330 to 360 ppm, 0.70 UIpp); the stock flow by hand on ac12d42 (0 violations); pending flow rows (R42).
    * - R42
-     - The stock flow's detailed routing leaves 4,000 to 5,200 violations after its first iteration, mostly Metal2 shorts and spacing, although global routing ends with no overflow, and takes 52 minutes (68 CPU minutes) on four threads before it ends with none.
+     - The stock flow's detailed routing left 5,206 violations after its first iteration, mostly Metal2 shorts and spacing, although global routing ended with no overflow, and took 52 minutes (68 CPU minutes) on four threads. Global routing gave Metal2 49 % of the demand while every pin already takes a minimum-area Metal2 pad in a band across each row, and pin access on rows of abutting cells took about 4 CPU minutes each of the three times it runs.
      - the flow does not fit a whole run
-     - None yet. The bench ``flow`` and its parsers are built and tested, and ``make flow`` runs it by hand; the bench joins the configuration once detailed routing fits the CPU plan.
-     - ``tests/test_flow.py``; pending ``flow_violations``, ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``, ``hold_slack_fast``, ``flow_derate``.
+     - Layer adjustments of 0.85 on Metal2, 0.5 on Metal3 and 0.15 on Metal4 and Metal5 (``flow/fastroute.tcl``) and one site of padding beside every cell. The whole flow then takes 16.9 minutes on three threads (40 CPU minutes) with 2305, 251, 163 and 0 violations. Same-net notches between a Via2's Metal2 pad and a jog one track away still cost the later iterations. The bench stays out of the configuration until a whole run has room for its CPU minutes.
+     - Bench ``flow`` by hand on 724c91e (``signoff sim``, three threads, 20.5 minutes): 0 violations, +0.578 and +0.042 ns at the slow corner, +2.802 and +0.047 ns at the fast corner, 5 %; ``tests/test_flow.py``; pending ``flow_violations``, ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``, ``hold_slack_fast``, ``flow_derate``.
    * - R43
      - The slice, decimator and demux decks printed ``soa_warnings`` but no row read it, so an overstressed device in ``c2c_clk``, ``c2c_slice``, ``decim`` or ``dmx12_2ma`` passed, and the sampler's deck probed nothing. The decks also counted in three ways (signed or absolute Vce, with or without Vbe, none with the kit's HBT warnings), and their generated probe blocks (7,700 lines in the slice deck) missed a device added to a cell until they were regenerated.
      - overstress not gated

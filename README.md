@@ -150,7 +150,7 @@ ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
 | logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
 | output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
-| logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.628 and +0.077 ns slow, +2.923 and +0.073 ns fast; 5 % | 0; at least 0 ns; at least 5 % | the stock flow on the logic of ac12d42 by hand, four threads, 53.6 minutes (pending, not in CI) | routed logic |
+| logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.578 and +0.042 ns slow, +2.802 and +0.047 ns fast; 5 % | 0; at least 0 ns; at least 5 % | bench `flow` on 724c91e by hand (`signoff sim`, three threads, 20.5 minutes; pending, not in CI) | routed logic |
 | IBIS C_comp, termination, typ (tt) | 197.98 fF, 49.81 ohm | none | `make ibis` on bb00650 (`doc/model.md`) | schematic |
 | sampler offset, 16 mismatch samples at tt | 10.39 mV | at most 10 | `make sampler-seeds` on 5338481 (`doc/long_runs.md`) | schematic |
 

@@ -599,7 +599,8 @@ attempts 4 to 7 changed the RTL.
    by hand on four threads (commit ac12d42), routed with 0 violations after four iterations
    and met every row: setup +0.628 ns and hold +0.077 ns at the slow corner, setup +2.923 ns
    and hold +0.073 ns at the fast corner, one corner to a session on the final layout, with a
-   5 % derate. That run took 53.6 minutes on a machine shared with a whole CI run.
+   5 % derate. That run's steps took 60.7 minutes (53.6 of them the detailed-routing step)
+   on a machine shared with a whole CI run.
 
 The fix is in the RTL: the move register (one word of loop latency, D = 4 words from a word's
 last sample at the test parameters), the shifted weight registers (bit-exact with the old
@@ -611,8 +612,54 @@ LEF58 enclosure rules without a cut class, and its first iteration leaves 4,000 
 violations (mostly Metal2 shorts and spacing) on about 10,300 nets at 55 % utilisation, 40 %
 being no better, although global routing ends with no overflow and 24 % of the routing
 resource used. The iterations left 5206, 2694, 51 and 0 violations, and detailed routing took
-52 minutes (68 CPU minutes) of the 53.6-minute run, so a whole run cannot hold the flow yet,
-and bench `flow` is not in the configuration.
+52 minutes (68 CPU minutes) of the 60.7-minute run, so a whole run could not hold the flow,
+and bench `flow` was not in the configuration. The next section gives its causes and the
+attempts that cut the run to 16.9 minutes.
+
+## The logic flow's detailed routing time
+
+The stock flow routed the logic with no violation, but detailed routing took 52 minutes (67.7
+CPU minutes) on four threads and the whole run 60.7 minutes (the sum of its steps, 3640 s),
+beside a whole CI run. Global routing ended with no overflow, yet the first iteration of
+detailed routing left 5206 violations (2105 Metal2 shorts, 1360 Metal2 spacing), then 2694,
+2358, 51 and 0. Global routing gave Metal2 49 % of the demand and Metal4 and Metal5 only 7 %
+and 2 %, while every pin is reached through a Via1 and a Metal2 pad of minimum area (0.72 um
+long) in a band across each row, which global routing does not count. Attempts 1 and 2 reran
+global and detailed routing from the hand run's clock tree.
+
+1. Layer adjustments Metal2 0.7, Metal3 0.4, Metal4 0.1 and Metal5 0.1: 2683 violations after
+   the first iteration (7.7 CPU minutes against 20.7) and 671 after the second.
+2. Metal2 0.85, Metal3 0.5, Metal4 and Metal5 0.15: 2104 after the first iteration (7.8 CPU
+   minutes), 110 of them Metal2 shorts. Of the 490 same-net Metal2 spacing markers, 406 were
+   0.175 um notches between a Via2 pad (0.21 um wide, above the 0.20 um wire) and a Metal2 jog
+   one Metal3 track (0.42 um) away.
+3. Attempt 2 in a whole run: 2132, 347, 246 and 0 violations, then one antenna diode and a
+   second routing. 19.6 minutes on three threads, every row met, slow-corner hold +0.006 ns.
+4. Attempt 3 with one site of padding on each side of every cell: pin access fell from about
+   4.3 to 0.5 CPU minutes each of the three times it runs. 2305, 251, 163 and 0 violations.
+   16.9 minutes on three threads (20.5 minutes at a load of 8 in the bench run), every row
+   met.
+5. Attempt 4 with the Metal3 tracks half a pitch (0.21 um) off, rerouted from attempt 4's clock
+   tree, to move the Via2s off the Metal2 jogs: 1779, 138, 71 and 0 violations with no antenna
+   repair after routing, but 21.3 routing CPU minutes against 18.8 (at a higher load), and 232 of the first 1779
+   markers were still 0.175 um notches, because the router puts Metal2 jogs on the Metal3
+   grid too. Not adopted.
+6. Attempt 4 with the CUGR global router (-use_cugr): 3765 violations after the first
+   iteration (10.6 CPU minutes), 51 nets whose guides miss a pin, and 11 % more wire. Dropped.
+7. Attempt 5's tracks in a whole run: 1850, 224 and 114 violations, then 9 Metal3 spacing
+   markers that stayed from the fourth iteration to the sixteenth. Stopped after 24.7
+   minutes. Dropped.
+
+The fix is in `flow/fastroute.tcl` (the layer adjustments of attempt 2) and the cell padding.
+The platform's tracks were not tried in a run, because they leave 78 % of the signal pins
+without an on-grid Via1 against 7 % on the project's tracks. Detailed routing still needs four
+iterations, with the Via2 notches among the markers that the first leaves, and the whole run
+does not reach 12 minutes.
+
+With these settings the flow needs 40 to 46 CPU minutes, and a whole run does not have them
+yet (the CPU plan), so bench `flow` stays out of the configuration and its six rows stay
+pending with the figures of attempt 4.
+
 
 ## AMI receiver that did not run as shipped
 
