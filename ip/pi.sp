@@ -45,20 +45,41 @@ xr5 vcc out_p vss rppd w=4u l=1.1u    $ 85 ohm with contacts, 0.35 Vpp on an axi
 xr6 vcc out_n vss rppd w=4u l=1.1u
 
 * sign switches
+* an off switch's gate rests at vlo, not vss, so its oxide sees about 1.2 V from the idle
+* emitter instead of 1.6 V while its vgs stays negative or near zero at every corner
 xm1 ei_plus quad0_n n_i vss sg13_lv_nmos w=40u l=0.13u ng=8    $ 4 mA at 100 uA/um, wide for the units' headroom at ss_cold
-xm2 ei_minus quad0 n_i vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm2 ei_minus quad0_b n_i vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm3 eq_plus quad1_n n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
-xm4 eq_minus quad1 n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm4 eq_minus quad1_b n_q vss sg13_lv_nmos w=40u l=0.13u ng=8
 xr7 ei_plus n_i vss rhigh w=0.5u l=18.5u    $ 50 kohm keeps the idle pair's emitter low so the open switch stays under 1.32 V
 xr8 ei_minus n_i vss rhigh w=0.5u l=18.5u
 xr9 eq_plus n_q vss rhigh w=0.5u l=18.5u
 xr10 eq_minus n_q vss rhigh w=0.5u l=18.5u
 xmk1 n_i ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper holds n_i near its working level when every unit is on q
 xmk2 n_q ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper for n_q
-xm5 quad0_n quad0 vdd vdd sg13_lv_pmos w=1u l=0.13u    $ static select, minimum inverter
-xm6 quad0_n quad0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm7 quad1_n quad1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm8 quad1_n quad1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* select drivers between vdd and vlo
+xrl1 vdd vlo vss rhigh w=0.5u l=14.4u    $ 39 kohm over 21 kohm puts vlo near 0.35 vdd at about 20 uA
+xrl2 vlo vss vss rhigh w=0.5u l=7.8u
+xcl vlo vss cap_cmim w=26u l=26u    $ 1 pF takes the charge of a gate pulled down at a quadrant change
+xm5 quad0_x quad0 vdd vdd sg13_lv_pmos w=1u l=0.13u    $ full-swing copy, so the second driver's pmos sees all of vdd
+xm6 quad0_x quad0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm7 quad1_x quad1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm8 quad1_x quad1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm9 quad0_n quad0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6    $ lifts the hold cap and a switch gate in 0.25 ns
+xm10 quad0_n quad0 vlo vss sg13_lv_nmos w=8u l=0.13u ng=8    $ wide for the 0.8 V of drive above vlo, 0.3 ns to turn a switch off
+xm11 quad0_b quad0_x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6
+xm12 quad0_b quad0_x vlo vss sg13_lv_nmos w=8u l=0.13u ng=8
+xm13 quad1_n quad1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6
+xm14 quad1_n quad1 vlo vss sg13_lv_nmos w=8u l=0.13u ng=8
+xm15 quad1_b quad1_x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6
+xm16 quad1_b quad1_x vlo vss sg13_lv_nmos w=8u l=0.13u ng=8
+* each switch gate is held to vss about twice its channel capacitance, so the emitters' 8 GHz
+* ripple through the switch's overlap capacitance does not lift an on gate over the oxide limit
+xcs1 quad0_n vss cap_cmim w=10u l=10u    $ 150 fF
+xcs2 quad0_b vss cap_cmim w=10u l=10u
+xcs3 quad1_n vss cap_cmim w=10u l=10u
+xcs4 quad1_b vss cap_cmim w=10u l=10u
 
 * weight units, w high steers the unit to q
 xmu0 s0 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2    $ 125 uA unit, 32 make 4 mA

@@ -116,7 +116,8 @@ PITCH = 5.0
 COLUMNS = 37
 ROW_W = PITCH * COLUMNS
 Y_NQ, Y_NI, Y_IB, Y_VDD, Y_VSS0, Y_VSS1 = 8.0, 9.0, 16.39, 5.4, 0.5, 17.7
-Y_QUAD = dict(quad0=18.7, quad0_n=19.3, quad1=19.9, quad1_n=20.5)
+Y_QUAD = dict(quad0_b=18.7, quad0_n=19.3, quad1_b=19.9, quad1_n=20.5)
+Y_IN = dict(quad0=21.2, quad0_x=21.8, quad1=22.4, quad1_x=23.0)
 
 place(pcell("ptap1", w=f"{ROW_W}u", l="1u"), 0, 0)
 place(pcell("ntap1", w=f"{ROW_W}u", l="1u"), 0, 4.9)
@@ -173,10 +174,10 @@ def source_gate_top(x0, y_top):
 
 def quad_inverter(x0, name):
     inverter(x0)
-    vline("m2", x0 + 1.005, -0.5, Y_QUAD[name], 0.2)
-    vline("m2", x0 + 2.605, 2.8, Y_QUAD[name + "_n"], 0.2)
-    via(x0 + 1.005, Y_QUAD[name], "m2", "m3")
-    via(x0 + 2.605, Y_QUAD[name + "_n"], "m2", "m3")
+    vline("m2", x0 + 1.005, -0.5, Y_IN[name], 0.2)
+    vline("m2", x0 + 2.605, 2.8, Y_IN[name + "_x"], 0.2)
+    via(x0 + 1.005, Y_IN[name], "m2", "m3")
+    via(x0 + 2.605, Y_IN[name + "_x"], "m2", "m3")
     label("m2", name, x0 + 1.005, -0.3)
 
 
@@ -231,6 +232,9 @@ def drop(x, y_from, y_to, bottom="m1"):
     via(x, y_to, "m3", "m4")
 
 
+# select drivers, right of the switch row
+X_DRIVER = dict(quad0_n=169.0, quad0_b=175.5, quad1_n=182.0, quad1_b=188.5)
+
 # tails and sign switches
 Y_S = 22.5
 CELL = 6.7
@@ -249,13 +253,13 @@ for tail in (tail_i, tail_q):
     drop(tail["gate"][0], tail["gate"][1], Y_IB)
 
 emitters = [CELL * 6, CELL * 10, CELL * 14, CELL * 18]
-switch_gate = ["quad0_n", "quad0", "quad1_n", "quad1"]
+switch_gate = ["quad0_n", "quad0_b", "quad1_n", "quad1_b"]
 switch_line = [Y_NI, Y_NI, Y_NQ, Y_NQ]
 for xe, gate_net, y_line in zip(emitters, switch_gate, switch_line):
     switch = fingers("nmos", 40, 0.13, 8, xe - 2.19, Y_S)
     drop(switch["left"] + 0.5, switch["source"], y_line)
     drop(switch["gate"][0], switch["gate"][1], Y_QUAD[gate_net])
-    hline("m3", switch["gate"][0] - 0.15, PITCH * (32 if gate_net.startswith("quad0") else 33) + 3, Y_QUAD[gate_net], 0.3)
+    hline("m3", switch["gate"][0] - 0.15, X_DRIVER[gate_net] + 1.65, Y_QUAD[gate_net], 0.3)
 
     # idle keeper from the emitter node to the switch source
     pads = resistor("rhigh", 0.5, 18.5, xe + 0.28, 30.5, 3)
@@ -269,6 +273,77 @@ for xe, gate_net, y_line in zip(emitters, switch_gate, switch_line):
 for x, tail in ((CELL * 2, tail_i), (WIDTH_H - CELL * 2, tail_q)):
     vline("m2", x, tail["drain"], Y_H, 1.0)
     via(x, tail["drain"], "m1", "m2", 3)
+
+# select drivers: nmos to vlo below, pmos to vdd above, switch gates down to the quad lines
+Y_DN, Y_DP, Y_DTAP, Y_NTAP = 26.0, 31.0, 23.2, 34.0
+X_VSS, X_VLO, X_VDD = 165.0, 179.1, 197.0
+DRIVER_IN = dict(quad0_n="quad0", quad0_b="quad0_x", quad1_n="quad1", quad1_b="quad1_x")
+
+place(pcell("ptap1", w="29u", l="1u"), 168.5, Y_DTAP)
+place(pcell("ntap1", w="29u", l="1u"), 168.5, Y_NTAP)
+rect("nwell", 168.0, Y_DP - 1.7, 198.0, Y_NTAP + 1.4)
+for out, x in X_DRIVER.items():
+    low = fingers("nmos", 8, 0.13, 8, x, Y_DN)
+    high = fingers("pmos", 6, 0.13, 6, x, Y_DP)
+    xg = low["gate"][0]
+    hline("m1", high["gate"][0], xg + 0.15, high["gate"][1], 0.3)
+    via(xg, low["gate"][1], "m1", "m2")
+    via(xg, high["gate"][1], "m1", "m2")
+    vline("m2", xg, Y_IN[DRIVER_IN[out]], high["gate"][1], 0.2)
+    via(xg, Y_IN[DRIVER_IN[out]], "m2", "m3")
+    column = PITCH * (33 if DRIVER_IN[out].startswith("quad1") else 32)
+    hline("m3", column + (2.605 if DRIVER_IN[out].endswith("_x") else 1.005) - 0.15, xg + 0.15, Y_IN[DRIVER_IN[out]], 0.3)
+    xo = x + 1.5
+    vline("m2", xo, Y_QUAD[out], high["drain"], 0.3)
+    via(xo, low["drain"], "m1", "m2")
+    via(xo, high["drain"], "m1", "m2")
+    via(xo, Y_QUAD[out], "m2", "m3")
+
+left, right = X_DRIVER["quad0_n"], X_DRIVER["quad1_b"]
+hline("m1", left + 0.07, right + 4.31, low["source"], 0.28)
+hline("m1", left + 0.07, X_VDD + 0.15, high["source"], 0.28)
+via(X_VLO, low["source"], "m1", "m2")
+via(X_VDD, high["source"], "m1", "m4")
+hline("m1", 196.0, X_VDD + 0.15, Y_NTAP + 0.5, 0.3)
+via(X_VDD, Y_NTAP + 0.5, "m1", "m4")
+hline("m1", X_VSS - 0.15, 169.0, Y_DTAP + 0.5, 0.3)
+via(X_VSS, Y_DTAP + 0.5, "m1", "m4")
+
+# vdd and vss up to the drivers on m4
+hline("m3", ROW_W, X_VDD + 0.3, Y_VDD, 0.6)
+via(X_VDD, Y_VDD, "m3", "m4")
+via(X_VSS, Y_VSS1, "m3", "m4")
+
+# vlo divider and its hold cap
+Y_DIV = 38.0
+near, far = resistor("rhigh", 0.5, 7.8, 169.0, Y_DIV, 3)
+hline("m1", X_VSS - 0.15, near[0], near[1], 0.3)
+via(X_VSS, near[1], "m1", "m4")
+vlo_pad = far
+near, far = resistor("rhigh", 0.5, 14.4, 181.0, Y_DIV, 3)
+hline("m1", vlo_pad[0], near[0], near[1], 0.3)
+via(X_VLO, near[1], "m1", "m2")
+vline("m2", X_VLO, low["source"], Y_DIV + 1.5, 0.3)
+hline("m1", far[0], X_VDD + 0.15, far[1], 0.3)
+via(X_VDD, far[1], "m1", "m4")
+vline("m4", X_VDD, Y_VDD, far[1], 0.4)
+vline("m4", X_VSS, Y_VSS1, 41.2, 0.4)
+
+cap(26, 164.6, 41.5)
+via(X_VSS, 41.2, "m4", "m5")
+via(X_VLO, Y_DIV + 1.5, "m2", "tm1")
+rect("tm1", X_VLO - 0.82, Y_DIV + 1.5 - 0.82, X_VLO + 0.82, 43.0)
+
+# switch gate hold caps over the unit row
+for k, net in enumerate(("quad0_b", "quad0_n", "quad1_b", "quad1_n")):
+    x = 124.0 + 12.0 * k
+    cap(10, x, 4.0)
+    via(x + 0.5, 3.7, "m4", "m5")
+    vline("m4", x + 0.5, Y_VSS0, 3.7, 0.3)
+    via(x + 0.5, Y_VSS0, "m3", "m4")
+    xt = x + 8.0
+    via(xt, Y_QUAD[net], "m3", "tm1")
+    rect("tm1", xt - 0.82, 12.0, xt + 0.82, Y_QUAD[net] + 0.82)
 
 # hbt row
 kit = pya.Layout()
