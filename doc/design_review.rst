@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, and the sign switches' vlo R48. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -111,12 +111,12 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R12
      - The interpolator's sign switches were thin oxide with the gate at 0 V when off while the idle pair's emitter sat near 1.6 V, so \|Vgd\| reached 1.58 V at tt and 1.64 V at ff_cold. The lane's probes read only \|Vgs\| and \|Vds\|, so soa_warnings read 0.
      - overstress hidden
-     - The lane's probes read \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| of every thin-oxide MOS. A repair (gate drivers returned to the common source, 50 uA keepers) met the limit in ``pi_op`` at every corner but stalled the whole lane's operating point, and with smaller keepers it broke the limit again, so it is not in the lane yet (design failures, three attempts).
-     - Bench ``pi_op`` (108 operating points over quadrants, weights and clock levels) at every corner, and ``tests/test_probes.py`` (a device whose Vgd alone, then Vgb alone, breaks the limit). Pending ``lane:spec:soa`` and ``pi_oxide``.
+     - The lane's probes read \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| of every thin-oxide MOS. The switch gates now swing between vdd and vlo, about 0.35 vdd from an rhigh divider held by 1 pF, with a full-swing copy of each select bit and a driver for every gate, so an off gate sits about 1.2 V below the idle emitter (design failures, fourth attempt). The unit inverters still overshoot while the codes move (R21).
+     - Bench ``pi_op`` at every corner on the extracted layout (0 probes over 1.32 V, worst 1.294 V, hand runs on 327465c), the lane's ``soa`` row at every corner (0 at tt and ff_cold by hand, and in the whole run), and ``tests/test_probes.py`` (a device whose Vgd alone, then Vgb alone, breaks the limit). Pending ``pi_oxide`` for the moving codes.
    * - R13
      - Five vdd inverters (CTLE boost drivers and the interpolator's sign-switch drivers) rang to 1.321 to 1.325 V at ff_cold.
      - overstress
-     - The CTLE's switch gates carry a MIM capacitor to vss of about twice their channel capacitance, so they no longer follow the emitters. The interpolator's drivers wait for its repair (R12).
+     - The CTLE's switch gates carry a MIM capacitor to vss of about twice their channel capacitance, so they no longer follow the emitters, and the interpolator's sign-switch gates carry 150 fF each (R12).
      - ``soa_warnings`` of the lane at every corner.
    * - R14
      - Only rx_term carried a wire capacitor. 40 fF on ckd cut the clock buffer's swing from 625 to 563 mVppd, and ckd and cke were loaded differently (a static data-to-edge skew).
@@ -289,3 +289,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - loop results pessimistic by half a word
      - The model takes the codes for the present edge (``model_codes``) apart from the next edge (``model_edge``), and the testbench gives the codes first; the latency is stated once from the chain (7 cycles, 3.5 words).
      - ``tests/test_model.py`` (a code step after edge k moves every sample of the group that starts after it and none before; the old order misses that group's first sample); logic bench 12 cases, 0 failures; reset bench 0 unknown outputs.
+   * - R48
+     - Each quadrant change pulls one sign-switch gate and its hold capacitor down into vlo, about 0.15 pC, so vlo rises by about 0.11 V and returns over about 14 ns, and the off switches' Vgs rises with it (0.09 V at ss_hot becomes about 0.2 V).
+     - minor
+     - None. A quadrant's first code puts no unit on the pair that changed sign, and the next codes settle before they are read. The off switch's leakage at the raised Vgs was not measured.
+     - Bench ``pi`` at every corner on the extracted layout (INL 3.03, 5.11, 6.01 and 3.43 degrees at tt, ss_hot, ss_cold and ff_cold, 0 monotonic violations, hand runs on 327465c).

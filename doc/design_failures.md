@@ -165,27 +165,52 @@ them, and those fall in the long window.
 ## Interpolator sign switches over the oxide limit
 
 The sign switches are thin oxide with their gate at 0 V when off, while the idle pair's
-emitter sits near 1.6 V, so |Vgd| reaches 1.58 V at tt and 1.66 V at ff_cold. The lane's
-probes read only |Vgs| and |Vds| and counted none of it, and now read |Vgd| and |Vgb| of every
-thin-oxide device as well. The interpolator in use still has this fault, because the repair
-below could not yet be brought into the lane.
+emitter sits near 1.6 V, so |Vgd| reached 1.44 V at tt and 1.51 V at ff_cold (1.58 and 1.66 V in an
+earlier version of the cell). The lane's probes once read only |Vgs| and |Vds| and counted
+none of it, and now read |Vgd| and |Vgb| of every thin-oxide device as well.
 
-Three attempts were made. First, the switches' gate drivers were returned to the common
-source (n_i or n_q) instead of vss through an NMOS alone, so an off switch has Vgs of 0. The
-NMOS had only vdd - n_i of drive and body effect, so a gate that should have turned off stayed
-high while n_i idled high, and both switches of a pair conducted after each quadrant change
-(17.3 degrees of INL and 6 monotonic violations at tt). A 300 fF gate capacitor tried against
-ripple dumped its charge into the idle n_i at each quadrant change and stalled the phase for
-about 1 ns. Second, a parallel PMOS, 8 um drivers and 50 uA keepers on n_i and n_q (the idle
-emitters took about 1 ns to settle with 12 uA) met the limit at 108 operating points at every
-corner (worst 1.21 V, Vds at ss_hot), with INL of 4.4, 8.0 and 3.2 degrees at tt, ss_cold and
-ff_cold. The whole lane's operating point then failed at tt with every remedy. Third, with the
-keepers back at a few uA the lane converged at tt and ss_hot but not at ff_cold, and pi_op
-counted 1776 probes over the limit at ff_cold (worst 1.50 V), because the idle nodes drift
-without the keeper. The lane keeps the interpolator of the first lane until the operating
-point of the repaired one is understood. The repaired design also matched the reference
-mirror's fingers to the tails (5 um), which left the buffer tails at 1.66 mA against 1.5 mA,
-because the reference runs in weak inversion at a lower Vds.
+Four attempts were made.
+
+1. The switches' gate drivers were returned to the common source (n_i or n_q) instead of vss
+   through an NMOS alone, so an off switch has Vgs of 0. The NMOS had only vdd - n_i of drive
+   and body effect, so a gate that should have turned off stayed high while n_i idled high, and
+   both switches of a pair conducted after each quadrant change (17.3 degrees of INL and 6
+   monotonic violations at tt). A 300 fF gate capacitor tried against ripple dumped its charge
+   into the idle n_i at each quadrant change and stalled the phase for about 1 ns.
+2. A parallel PMOS, 8 um drivers and 50 uA keepers on n_i and n_q (the idle emitters took about
+   1 ns to settle with 12 uA) met the limit at 108 operating points at every corner (worst
+   1.21 V, Vds at ss_hot), with INL of 4.4, 8.0 and 3.2 degrees at tt, ss_cold and ff_cold. The
+   whole lane's operating point then failed at tt with every remedy.
+3. With the keepers back at a few uA the lane converged at tt and ss_hot but not at ff_cold,
+   and pi_op counted 1776 probes over the limit at ff_cold (worst 1.50 V), because the idle
+   nodes drift without the keeper. That design also matched the reference mirror's fingers to
+   the tails (5 um), which left the buffer tails at 1.66 mA against 1.5 mA, because the
+   reference runs in weak inversion at a lower Vds.
+4. The switches, their sizes, the keepers and n_i were left alone, and the off level was raised
+   instead of the drive. The switch drivers swing between vdd and vlo, about 0.35 vdd from an
+   rhigh divider (39 and 21 kohm, 20 uA) held by 1 pF. A driver fed from another vdd/vlo node had
+   only 0.65 to 0.8 V of PMOS drive and took 1 to 2.9 ns to turn a switch on, so each select bit
+   has a full-swing minimum inverter, and every switch gate has its own driver (PMOS 6 um, NMOS
+   8 um). On a first version with minimum drivers and no hold capacitors the schematic lane
+   at ff_cold counted 3 breaches, |Vgb| of 1.320 to 1.330 V at the on gates, which the
+   emitters' 8 GHz ripple lifted through the switch's overlap capacitance against vdd of
+   1.26 V. Each gate therefore has a 150 fF MIM capacitor to vss, as the CTLE's boost gates do.
+   With the extracted layout, pi_op counts 0 probes over 1.32 V at tt, ss_hot, ss_cold and
+   ff_cold (worst 1.294 V, the keepers' Vds at the idle node at ff_cold, unchanged by this
+   repair), the worst switch probe is 1.208 V (Vds at ss_hot), vlo is 0.402 to 0.445 V, and an
+   off switch sits at Vgs of 0.09 V at ss_hot and 0.12 V at ss_cold, below threshold. The lane
+   converged at ff_cold by source stepping, as before, with 0 errors in 512 bits and soa 0,
+   and at tt by true gmin stepping with 0 errors in 520 bits and soa 0; the slip run at tt
+   kept 0 errors and counted 73 probes over the limit, all still at the unit inverters.
+
+A pulled-down switch gate and its hold capacitor put about 0.15 pC into vlo, which rises by
+about 0.11 V at each quadrant change and returns over about 14 ns (hand deck at tt on the
+schematic). The off switches' Vgs rises by as much while it returns. A quadrant's first code
+puts no unit on the pair that changes sign, and bench pi on the extracted layout shows no step
+out of line at the quadrant changes. Its INL is 3.03, 5.11 and 6.01 degrees at tt, ss_hot and
+ss_cold against 3.46, 5.48 and 6.53 before, and 3.43 degrees at ff_cold against 2.61, with the
+largest errors in the middle of quadrants 0 and 3 (codes 22 and 106). The cause of that rise at
+ff_cold was not traced.
 
 ## CTLE boost gate drivers over the oxide limit
 
