@@ -516,10 +516,11 @@ with a rising pin voltage and the tt figures unchanged to the fourth digit.
 
 ## Interpolator unit switches over the oxide limit at bcs resistors
 
-The crossed-corner sweep's `pi_op` (108 operating points, extracted interpolator) counts 1848
+The crossed-corner sweep's `pi_op` (108 operating points, extracted interpolator) counted 1848
 thin-oxide probes over 1.32 V at ff_hot_lv and ss_bcs against 216 at tt, ss_cold_hv, ff_wcs, sf
-and fs. The 216 are the sign switches (pending `pi_oxide`). The other 1632 were traced in three
-attempts.
+and fs. The 216 were the sign switches, which now rest at vlo: on the interpolator of 327465c
+the sweep counts 1584 at ff_hot_lv and ss_bcs, all from the idle node, and 0 at the other
+crossed corners. The idle-node breaches were traced in three attempts.
 
 1. The operating points were read at weights 0 and 32. With every unit steered to one side, the
    idle common node (n_i or n_q) carries only its 12 uA keeper, which flows from the core
