@@ -101,3 +101,34 @@ def test_bias_pins_get_their_block_voltage_and_supplies_none(tmp_path, monkeypat
     assert ".nodeset v(ibx)=0.832\n" in text
     assert ".nodeset v(xs.mid)=1.7\n" in text and ".nodeset v(e)=2.4\n" in text
     assert "v(vcc)" not in text and "v(0)" not in text
+
+
+def test_threads_asking_one_state_run_its_deck_once(monkeypatch):
+    import threading
+    import time
+
+    runs = []
+
+    def slow_state(corner, cell, codes, key):
+        runs.append(key)
+        time.sleep(0.2)
+        corner.states[key] = {"x": 1.0}
+        return corner.states[key]
+
+    class Corner:
+        states = {}
+
+    monkeypatch.setattr(opguess, "_block_state", slow_state)
+    corner = Corner()
+    results = []
+    threads = [threading.Thread(target=lambda: results.append(opguess.block_state(corner, "ctle", {"b0": 1})))
+               for _ in range(4)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(runs) == 1
+    assert results == [{"x": 1.0}] * 4
+    # another state is not held behind the first
+    opguess.block_state(corner, "ctle", {"b0": 0})
+    assert len(runs) == 2

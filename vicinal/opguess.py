@@ -22,6 +22,9 @@ SUPPLY_PINS = {"vcc", "vdd", "vss", "vtt", "ib"}
 SUPPLY_NETS = ("0", "vcc", "vdd", "vtt", "vnext")
 
 _lock = threading.Lock()
+# one lock a block state, so two lane transients of one bench never run the same state deck
+# into one folder at once, where one thread read a raw file that the other was copying
+_state_locks = {}
 
 
 def simulate(corner, title, body, folder, name, share=False):
@@ -65,6 +68,15 @@ def block_state(corner, cell, codes):
     with _lock:
         if key in corner.states:
             return corner.states[key]
+        guard = _state_locks.setdefault((id(corner), key), threading.Lock())
+    with guard:
+        with _lock:
+            if key in corner.states:
+                return corner.states[key]
+        return _block_state(corner, cell, codes, key)
+
+
+def _block_state(corner, cell, codes, key):
     ports = netlist.subcircuits(corner.netlist)[cell]["ports"]
     body = supplies(corner, ports) + "iref ib_src ib 100u\nvib ib_src vcc 0\n"
     for port in ports:
