@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -453,9 +452,6 @@ def main():
     if args.bench == "slip" and corner.name != "tt":
         raise RuntimeError(f"the slip bench runs at tt only, not at {corner.name}")
 
-    # the lane and model benches of one corner build the same characterisation decks: each deck
-    # runs once in a sign-off run, in whichever bench reaches it first
-    spice.SHARED = Path(os.environ["SIGNOFF_DIR"]).parent.parent / ".shared_decks"
     # the cells outside the transistor lane give the model its latency terms, and the lane its energy at tt
     cell_benches = args.bench == "model" or (args.bench == "lane" and corner.name == "tt")
     measured = characterise(corner, CHARACTERISED_BOOST, CODES, args.workers, cell_benches)

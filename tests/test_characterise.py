@@ -238,3 +238,12 @@ def test_cell_latencies_refuse_a_garbled_figure():
         characterise.cell_latencies(delays, {"slice": {"latency_ns": -1.0, "ck250_delay_ps": 560.0}})
     with pytest.raises(ValueError):
         characterise.cell_latencies(delays, {"slice": {"latency_ns": float("nan"), "ck250_delay_ps": 560.0}})
+
+
+def test_each_boundary_deck_walks_one_code_at_a_time_across_one_quadrant_change():
+    from vicinal import characterise
+    quadrants = set()
+    for triple in characterise.BOUNDARY_TRIPLES:
+        assert [(code - triple[0]) % 128 for code in triple] == [0, 1, 2]
+        quadrants.add(triple[1])
+    assert quadrants == {0, 32, 64, 96}

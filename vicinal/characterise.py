@@ -16,8 +16,13 @@ STEP_LEAD = 8
 CLOCK_PARTS = 2
 # codes on both sides of each quadrant change, held long enough to settle: after a change the
 # idle side moves only through its keeper, so the first code of a quadrant still drifts after
-# four periods, and the largest step of the interpolator lies there
-BOUNDARY_CODES = (127, 0, 1, 31, 32, 33, 63, 64, 65, 95, 96, 97)
+# four periods, and the largest step of the interpolator lies there. Each triple runs as a deck
+# of its own from the operating point at its first code, because a jump of 30 codes inside one
+# quadrant (65 to 95) left that code 2.8 ps early after 1.25 ns and 0.6 ps early after 5 ns at
+# ss_cold, while one code at a time it settles within 0.2 ps in 1.25 ns; the loop moves one code
+# at a time, so the settled phase is the one the lane samples with
+BOUNDARY_TRIPLES = ((127, 0, 1), (31, 32, 33), (63, 64, 65), (95, 96, 97))
+BOUNDARY_CODES = tuple(code for triple in BOUNDARY_TRIPLES for code in triple)
 BOUNDARY_PERIODS = 10
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -164,7 +169,7 @@ class Deck:
         self.folder = corner.folder / name
 
     def __call__(self):
-        log = opguess.simulate(self.corner, self.title, self.body, self.folder, self.name, share=True)
+        log = opguess.simulate(self.corner, self.title, self.body, self.folder, self.name)
         return self.read(self.folder, log)
 
 
@@ -417,7 +422,8 @@ def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WOR
     """
     parts = split_codes(codes)
     clocks = [clock_deck(corner, part, "clock" if index == 0 else f"clock{index}") for index, part in enumerate(parts)]
-    clocks.append(clock_deck(corner, list(BOUNDARY_CODES), "clock_boundaries", BOUNDARY_PERIODS))
+    clocks += [clock_deck(corner, list(triple), f"clock_boundary{triple[1]}", BOUNDARY_PERIODS)
+               for triple in BOUNDARY_TRIPLES]
     jobs = [Aperture(corner), *clocks, step_deck(corner, boost), ac_deck(corner),
             dc_deck(corner, boost), noise_deck(corner, boost), delay_deck(corner)]
     benches = benched_cells(corner) if cell_benches else {}
@@ -501,7 +507,7 @@ class CellBench:
     def __call__(self):
         body = plain_deck_body(self.path.read_text())
         text = f"* {self.path.stem} bench\n{self.corner.header}{self.corner.netlist}{body}.end\n"
-        found = spice.measures(spice.run(text, self.folder, self.name, share=True))
+        found = spice.measures(spice.run(text, self.folder, self.name))
         missing = [name for name in self.figures if name not in found]
         if missing:
             raise RuntimeError(f"{self.path.name} printed no {', '.join(missing)}")

@@ -27,7 +27,7 @@ _lock = threading.Lock()
 _state_locks = {}
 
 
-def simulate(corner, title, body, folder, name, share=False):
+def simulate(corner, title, body, folder, name):
     """Run a deck, retrying the operating point with the next remedy when it fails.
 
     A remedy that the deck's body holds already is left out, because the same run would fail
@@ -36,7 +36,7 @@ def simulate(corner, title, body, folder, name, share=False):
     remedies = [remedy for remedy in REMEDIES if not remedy or remedy not in body]
     for attempt, remedy in enumerate(remedies):
         try:
-            return spice.run(corner.deck(title, body, remedy), folder, name, share=share)
+            return spice.run(corner.deck(title, body, remedy), folder, name)
         except spice.SpiceError:
             log = Path(folder) / f"{name}.log"
             text = log.read_text() if log.exists() else ""
@@ -90,7 +90,7 @@ def _block_state(corner, cell, codes, key):
     body += ".control\nset num_threads=1\nset filetype=binary\nop\nwrite state.raw all\n.endc\n"
     name = f"{cell}_" + "".join(str(codes[pin]) for pin in sorted(codes)) if codes else cell
     folder = corner.folder / "states" / name
-    simulate(corner, f"operating point of {cell}", body, folder, "state", share=True)
+    simulate(corner, f"operating point of {cell}", body, folder, "state")
     data = raw.read_raw(folder / "state.raw")
     state = {}
     for vector, values in data.items():

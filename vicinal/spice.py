@@ -1,8 +1,5 @@
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,10 +10,6 @@ WORKERS = 4
 # scheduling priority of every ngspice run of this process: the benches off the CI's critical
 # path raise it, so that the lane runs get the cores first
 NICENESS = 0
-# folder in which the runs asked to share keep their outputs, under the hash of their deck, so
-# that a second bench of the same run that simulates the same deck (the lane and model benches
-# characterise each corner alike) waits for the first and takes its files instead of running it
-SHARED = None
 
 
 class SpiceError(RuntimeError):
@@ -36,54 +29,10 @@ def spiceinit():
     return "".join(f"osdi '{osdi / name}'\n" for name in names)
 
 
-def run(deck_text, folder, name="deck", timeout=3600, share=False):
-    """Run one deck as run_deck does, or with share and a SHARED folder, take the outputs of
-    the same deck text run earlier in this sign-off run, waiting while another bench runs it.
-
-    A run that failed is kept as failed, with its log, and raises the same error again.
-    ngspice runs one thread and its result follows the deck text alone, so a deck's outputs do
-    not depend on which bench ran it.
-    """
-    if not share or SHARED is None:
-        return run_deck(deck_text, folder, name, timeout)
-    folder = Path(folder)
-    # comment lines (the title, and the line naming the bench atop signoff's netlist) do not
-    # change a run, and would keep two benches from sharing it
-    lines = [line for line in deck_text.splitlines() if not line.lstrip().startswith("*")]
-    key = hashlib.sha256("\n".join([name] + lines).encode()).hexdigest()[:24]
-    store = Path(SHARED) / key
-    Path(SHARED).mkdir(parents=True, exist_ok=True)
-    with open(Path(SHARED) / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "done").exists() or (store / "failed").exists():
-            folder.mkdir(parents=True, exist_ok=True)
-            for kept in store.iterdir():
-                if kept.name not in ("done", "failed"):
-                    shutil.copyfile(kept, folder / kept.name)
-            (folder / f"{name}.sp").write_text(deck_text)
-            if (store / "failed").exists():
-                raise SpiceError((store / "failed").read_text().strip())
-            return (folder / f"{name}.log").read_text()
-        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir()} if folder.exists() else {}
-        try:
-            log = run_deck(deck_text, folder, name, timeout)
-        except SpiceError as error:
-            keep(folder, store, before, name)
-            (store / "failed").write_text(f"{error}\n")
-            raise
-        keep(folder, store, before, name)
-        (store / "done").write_text(key + "\n")
-        return log
-
-
-def keep(folder, store, before, name):
-    """Copy the files that a run wrote into its folder to the store, as copies and not hard
-    links, so that a later run writing the same name in its folder cannot change a kept file."""
-    store.mkdir(parents=True, exist_ok=True)
-    for path in folder.iterdir():
-        written = path.name not in before or before[path.name] != path.stat().st_mtime_ns
-        if path.is_file() and written and path.name not in (".spiceinit", f"{name}.sp"):
-            shutil.copyfile(path, store / path.name)
+def run(deck_text, folder, name="deck", timeout=3600):
+    """Run one deck in its own folder, as run_deck does. Benches share no runs: each bench
+    simulates every deck it reads in its own folder."""
+    return run_deck(deck_text, folder, name, timeout)
 
 
 def run_deck(deck_text, folder, name="deck", timeout=3600):

@@ -333,6 +333,19 @@ Stepping down through a boundary (32 to 31) takes about three periods to act, an
 first moves about 4 degrees the wrong way, most likely through the minimum inverters that
 drive the sign switches; this was seen and not measured further.
 
+The settled deck itself still reached each triple by a jump: from code 1 to 31, 33 to 63 and
+65 to 95, thirty units at once inside one quadrant. With the redrawn interpolator of 327465c
+the whole run of 217ced6 read a model eye width of 0.2381 UI at ss_cold against the 0.25 of
+the specification, of which 5.17 ps was the step from code 95 to 96. Hand decks at ss_cold
+(copies of that run's settled deck with other code sequences) showed the cause: after the
+jump from 65 to 95, code 95 read 25.18, 26.40, 27.02 and 27.37 ps in four windows of 1.25 ns,
+against 27.99 ps when reached one code at a time from 92, where each code settles within
+0.2 ps in 1.25 ns (95 to 96 is then a 1.8 ps step); a lead-in code (65 to 94, then 95) still
+left 95 1.5 ps early. A jump from 127 to 92, which moves three units between the pairs,
+settled within 0.05 ps, so the slow part follows the pairs' current split and not the jump's
+length in codes. The loop moves one code at a time, so each triple now runs as a deck of its
+own from the operating point at its first code.
+
 ## Interpolator mismatch runs that had not warmed up
 
 At the operating point, mismatched pairs split their current unevenly, and self-heating then
@@ -707,6 +720,9 @@ at +10 degrees on code 40 with edge at -10 degrees on code 72 gave 3.47 ps where
 right. The pairing is fixed, and until bench pi prints the curves of its worst mismatch sample
 the edge curve is the data curve with a 20 degree stand-in mismatch shaped to widen the
 difference fully. At tt the term is 7.49 ps and the eye width 0.415 UI (was 0.510).
+With that term the whole run of 217ced6 read 0.2381 UI at ss_cold, below the 0.25 of the
+specification; the larger part of the miss was a misread quadrant step (see the interpolator
+codes read before they settled).
 
 ## Logic bench codes one ck250 cycle late
 
@@ -715,3 +731,13 @@ at the rising edge before, and the model applied them from the next rising edge,
 after the chip. The loop latency stated in doc/logic.md (8 cycles, D = 4 words) carried that
 cycle. The model now takes the codes for the present edge and the next edge in two calls, and
 the chain is 7 cycles (3.5 words).
+
+## Lane transients that ran one block state together
+
+The whole runs of aff2bec and 217ced6 lost the lane bench at ss_hot: "states/ctle_010/state.sp:
+ngspice exited 1". The two lane transients of a bench (and at tt the slip run) build their
+decks in threads of one process, and each asks for the operating points of the same blocks.
+The cache of block states was checked under a lock that was let go before the run, so two
+threads ran the same state deck into one folder at once, and one read a file that the other
+was writing. Each block state now has a lock of its own, the cache is checked again under it,
+and a test asks for one state from four threads and counts one run.
