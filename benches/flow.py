@@ -14,6 +14,9 @@ WORK = ROOT / "build" / "flow" / "rx_logic"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "rx_logic"
 CORES = 4
+# off the critical path of a whole run, as the interpolator benches are, so the lane runs take
+# the cores first
+NICENESS = 10
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
@@ -194,7 +197,7 @@ def run_flow():
 
     # yosys-abc hangs where TERM is unset or dumb and TMPDIR is long
     environment = dict(os.environ, TMPDIR="/tmp")
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
+    command = ["nice", "-n", str(NICENESS), "make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
                f"NUM_CORES={cores}", "finish"]
     start = time.monotonic()
     with open(WORK / "make.log", "w") as log:

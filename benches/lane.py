@@ -440,6 +440,20 @@ def model_figures(measured, model):
         print(f"latency_planned_{name} = 1")
     report("ppm_tracked", figures["ppm_tracked"], 1, 0)
     report("sj_tolerance_uipp", figures["sj_tolerance_uipp"], 1, 3)
+    stretch_scan_ends(figures)
+
+
+def stretch_scan_ends(figures, out=print):
+    """The first value each stretch scan missed, or, where the scan passed to its top, that the
+    figure is a lower bound and not a margin."""
+    for name, missed, digits in (("ppm_tracked", "ppm_first_missed", 0), ("sj_tolerance_uipp", "sj_first_missed_uipp", 3)):
+        if missed in figures:
+            if not figures[missed] > figures[name]:
+                raise RuntimeError(f"the logic bench missed {missed} = {figures[missed]} at or below {name} = {figures[name]}")
+            out(f"{missed} = {figures[missed]:.{digits}f}")
+            out(f"{name}_bound = 0")
+        else:
+            out(f"{name}_bound = 1")
 
 
 def main():

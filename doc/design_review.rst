@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, and the sign switches' vlo R48. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, and the stretch scans' ends R52. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -262,8 +262,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R42
      - The stock flow's detailed routing left 5,206 violations after its first iteration, mostly Metal2 shorts and spacing, although global routing ended with no overflow, and took 52 minutes (68 CPU minutes) on four threads. Global routing gave Metal2 49 % of the demand while every pin already takes a minimum-area Metal2 pad in a band across each row, and pin access on rows of abutting cells took about 4 CPU minutes each of the three times it runs.
      - the flow does not fit a whole run
-     - Layer adjustments of 0.85 on Metal2, 0.5 on Metal3 and 0.15 on Metal4 and Metal5 (``flow/fastroute.tcl``) and one site of padding beside every cell. The whole flow then takes 16.9 minutes on three threads (40 CPU minutes) with 2305, 251, 163 and 0 violations. Same-net notches between a Via2's Metal2 pad and a jog one track away still cost the later iterations. The bench stays out of the configuration until a whole run has room for its CPU minutes.
-     - Bench ``flow`` by hand on 724c91e (``signoff sim``, three threads, 20.5 minutes): 0 violations, +0.578 and +0.042 ns at the slow corner, +2.802 and +0.047 ns at the fast corner, 5 %; ``tests/test_flow.py``; pending ``flow_violations``, ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``, ``hold_slack_fast``, ``flow_derate``.
+     - Layer adjustments of 0.85 on Metal2, 0.5 on Metal3 and 0.15 on Metal4 and Metal5 (``flow/fastroute.tcl``) and one site of padding beside every cell. The whole flow then takes 16.9 minutes on three threads (40 CPU minutes) with 2305, 251, 163 and 0 violations. Same-net notches between a Via2's Metal2 pad and a jog one track away still cost the later iterations. On a machine with 32 MB of L3 cache the flow takes 21.6 CPU minutes (7.7 minutes on four threads), and the bench is in the lane configuration.
+     - Bench ``flow`` in the lane configuration (rows ``flow_violations``, ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``, ``hold_slack_fast``, ``flow_derate``); by hand on 5222f11 (``signoff sim``, four threads, 7.7 minutes): 0 violations, +0.578 and +0.042 ns at the slow corner, +2.802 and +0.047 ns at the fast corner, 5 %; ``tests/test_flow.py``.
    * - R43
      - The slice, decimator and demux decks printed ``soa_warnings`` but no row read it, so an overstressed device in ``c2c_clk``, ``c2c_slice``, ``decim`` or ``dmx12_2ma`` passed, and the sampler's deck probed nothing. The decks also counted in three ways (signed or absolute Vce, with or without Vbe, none with the kit's HBT warnings), and their generated probe blocks (7,700 lines in the slice deck) missed a device added to a cell until they were regenerated.
      - overstress not gated
@@ -294,3 +294,23 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - minor
      - None. A quadrant's first code puts no unit on the pair that changed sign, and the next codes settle before they are read. The off switch's leakage at the raised Vgs was not measured.
      - Bench ``pi`` at every corner on the extracted layout (INL 3.03, 5.11, 6.01 and 3.43 degrees at tt, ss_hot, ss_cold and ff_cold, 0 monotonic violations, hand runs on 327465c).
+   * - R49
+     - The characterisation's settled deck reached each quadrant change by a jump of thirty codes inside one quadrant (1 to 31, 33 to 63, 65 to 95), and the slow settling after such a jump left code 95 2.8 ps early at ss_cold, so the largest step read 5.17 ps and the model's eye width 0.2381 UI against 0.25 in the whole run of 217ced6.
+     - eye width pessimistic, a met row lost
+     - Each quadrant change runs as a deck of its own from the operating point at its first code (``BOUNDARY_TRIPLES``), one code at a time, as the loop moves. Hand decks at ss_cold read code 95 at 27.99 ps one code at a time from 92 and 25.18 to 27.37 ps over 5 ns after the jump.
+     - ``tests/test_characterise.py`` (each boundary deck walks one code at a time across one quadrant change); bench ``model`` at every corner in the whole run of 5222f11 (largest step 1.32 to 2.27 ps, eye width 0.344 to 0.468 UI).
+   * - R50
+     - The two lane transients of a bench (and the slip run at tt) ask for the same block operating points from threads of one process, and the cache was checked under a lock that was let go before the run, so two threads ran one state deck into one folder and the lane at ss_hot failed in the whole runs of aff2bec and 217ced6.
+     - a lane corner lost
+     - One lock a block state, with the cache checked again under it.
+     - ``tests/test_opguess.py`` (four threads asking one state run its deck once, and another state is not held behind it; the unlocked code fails it); the lane bench at every corner in the whole run of 5222f11.
+   * - R51
+     - The lane and model benches shared characterisation runs through a folder keyed by deck text, so one bench's figures came from the other's runs.
+     - benches not independent
+     - The folder is gone: each bench runs every deck it reads in its own folder. The whole run costs about 40 CPU minutes more (the model bench's own characterisation, 9 to 11 CPU minutes a corner).
+     - ``tests/test_spice.py`` (a run writes only its own folder); the whole run of 5222f11 (1809 s, 231 CPU minutes, ``doc/cpu_plan.md``).
+   * - R52
+     - The stretch figures ``ppm_tracked`` (360) and ``sj_tolerance_uipp`` (0.7) read the same at every corner, and the bench printed no sign of whether its scan had missed, so a figure at the top of its scan could pass for a margin.
+     - stretch figures unreadable as margins
+     - The logic bench prints the first value that each scan missed, and the model bench prints it beside the figure, or that the figure is a bound where the scan passed to its top. The scans were already stopping at a miss: 390 ppm (both signs) and 0.8 UIpp at 10 MHz missed at every corner in the whole run of 5222f11.
+     - ``tests/test_lane.py`` (a miss named, a bound named, a miss at or below the passing figure failing); bench ``model`` at every corner.

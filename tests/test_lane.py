@@ -179,3 +179,15 @@ def test_lane_figures_fail_with_either_part(monkeypatch):
     monkeypatch.setattr(lane, "part_patterns", lambda measured: (30, 10, [prbs.prbs7(296)] * 2))
     with pytest.raises(RuntimeError):
         lane.lane_figures(type("Corner", (), {"name": "ss_hot"})(), {}, {}, 35)
+
+
+def test_stretch_scan_ends_name_the_first_miss_or_a_bound():
+    lines = []
+    lane.stretch_scan_ends({"ppm_tracked": 360.0, "ppm_first_missed": 390.0, "sj_tolerance_uipp": 1.0}, lines.append)
+    assert lines == ["ppm_first_missed = 390", "ppm_tracked_bound = 0", "sj_tolerance_uipp_bound = 1"]
+    lines = []
+    lane.stretch_scan_ends({"ppm_tracked": 300.0, "sj_tolerance_uipp": 0.7, "sj_first_missed_uipp": 0.8}, lines.append)
+    assert lines == ["ppm_tracked_bound = 1", "sj_first_missed_uipp = 0.800", "sj_tolerance_uipp_bound = 0"]
+    # a miss at or below the passing figure is a garbled scan
+    with pytest.raises(RuntimeError):
+        lane.stretch_scan_ends({"ppm_tracked": 360.0, "ppm_first_missed": 330.0, "sj_tolerance_uipp": 0.7}, lines.append)

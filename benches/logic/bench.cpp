@@ -645,7 +645,11 @@ int main(int argc, char **argv) {
                     std::fflush(stdout);
                     both = both && outcome.pass;
                 }
-                if (!both) break;
+                if (!both) {
+                    // the first offset missed, so the tracked figure is a margin and not the scan's top
+                    figures.set("ppm_first_missed", fixed(ppm, 0));
+                    break;
+                }
                 tracked = ppm;
             }
             figures.set("ppm_tracked", fixed(tracked, 0));
@@ -656,7 +660,10 @@ int main(int argc, char **argv) {
                 std::printf("measure sj_uipp=%s sj_mhz=10 %s %s\n", fixed(amplitude, 2).c_str(),
                             outcome.pass ? "pass" : "miss", outcome.figures.c_str());
                 std::fflush(stdout);
-                if (!outcome.pass) break;
+                if (!outcome.pass) {
+                    figures.set("sj_first_missed_uipp", fixed(amplitude, 2));
+                    break;
+                }
                 tolerated = amplitude;
             }
             figures.set("sj_tolerance_uipp", fixed(tolerated, 2));

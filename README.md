@@ -42,90 +42,90 @@ The benches simulate the extracted fingers that lie in parallel as one multi-fin
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit ac12d42 unless a row names another run. The transistor lane uses the drawn
+clone of commit 5222f11 (an empty HOME, nothing else on the machine) unless a row names another
+run. That run ended SIGNOFF OPEN for the lane configuration (only rows on the pending list
+failed) and SIGNOFF PASS for the interpolator's, in 1809 s. The transistor lane uses the drawn
 interpolator's extracted netlist, and every other block as a schematic with the kit's devices,
 estimated pad capacitance and estimated wire loads (0.18 fF/um on a stated route length for
 every net between blocks). A figure marked extracted is from the interpolator's extracted
-netlist; the cell benches are schematic. Model figures are from
-the C++ model with this corner's fitted parameters, and a rate from the model is an estimate.
-A transistor run of 512 bits proves no low error rate, and ngspice's devices are silent in a
-transient. `doc/datasheet.md` gives every row of the specification with its limit, its value at
-each corner, its source and its run, and these tables agree with it.
+netlist; the cell benches are schematic. Model figures are from the C++ model with this
+corner's fitted parameters, and a rate from the model is an estimate. A transistor run of 512
+bits proves no low error rate, and ngspice's devices are silent in a transient.
+`doc/datasheet.md` gives every row of the specification with its limit, its value at each
+corner, its source and its run, and these tables agree with it.
 
 ### Model and logic, every corner
 
 | corner | boosts | trained data code | eye height (noiseless) | eye width at 1e-12 | DJ | latency, worst of 10 retrains | latency spread | ppm tracked | SJ tolerated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2, 2 | 35 | 598 mVppd | 0.510 UI | 16.5 ps | 20.64 ns | 0.038 UI | 360 | 0.70 UIpp |
-| ss_hot | 2, 3 | 34 | 606 mVppd | 0.464 UI | 19.4 ps | 20.87 ns | 0.150 UI | 330 | 0.70 UIpp |
-| ss_cold | 1, 4 | 37 | 663 mVppd | 0.508 UI | 16.6 ps | 20.85 ns | 0.066 UI | 360 | 0.70 UIpp |
-| ff_cold | 1, 5 | 40 | 611 mVppd | 0.562 UI | 13.3 ps | 20.48 ns | 0.061 UI | 360 | 0.70 UIpp |
+| tt | 2, 2 | 36 | 593 mVppd | 0.415 UI | 22.5 ps | 20.64 ns | 0.066 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ss_hot | 2, 3 | 34 | 606 mVppd | 0.346 UI | 26.8 ps | 20.86 ns | 0.079 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ss_cold | 1, 4 | 37 | 665 mVppd | 0.344 UI | 26.9 ps | 20.85 ns | 0.067 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ff_cold | 1, 5 | 42 | 603 mVppd | 0.468 UI | 19.2 ps | 20.49 ns | 0.027 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
 
 The limits are at least 0.25 UI of eye width, at most 40 ns of latency repeating within one UI
 over at least ten retrains, and, as stretch rows, 300 ppm and 0.2 UIpp. The eye width is a
 model estimate that assumes 1.0 ps rms of RJ plus the integrated noise at the sampler input
 (from `.noise`, through the slew rate), with residual ISI from peak distortion, the dither that
-the logic bench measures on the model, the largest interpolator step (measured one code at a
-time beside each quadrant change and settled), the data-minus-edge INL and DCD added as DJ. The
-latency takes the measured delays of the sampler, the demux cells, the slices and the clock
-cell. The loop registers the filter's move, so its latency is one word longer than in the runs
-before ac12d42, and the tracked offset at ss_hot fell from 360 to 330 ppm. The scans of both
-stretch rows stop at 360 ppm and 0.7 UIpp, so the other figures are lower bounds.
-`doc/bathtub.png` shows the bathtub at tt and at ss_hot, and `doc/training_tt.png` the
-state and data code of a PRBS7 bring-up at tt on the model (both from an earlier run, before
-the cells were benched).
+the logic bench measures on the model, the largest interpolator step, the data-minus-edge INL
+and DCD added as DJ. The interpolator's steps beside each quadrant change are measured one
+code at a time from an operating point at the first code of each change, and settled. The
+data-minus-edge INL pairs each data code with the edge code 32 above it, and takes the edge
+curve as the data curve plus a 20 degree peak-to-peak stand-in for mismatch, placed to widen
+the difference fully, because bench `pi` does not yet hand its mismatch curves to the budget
+(7.3 to 8.6 ps of DJ). The latency takes the measured delays of the sampler, the demux cells,
+the slices and the clock cell. Both stretch scans run until the loop misses: 390 ppm
+(either sign) and 0.8 UIpp at 10 MHz missed at every corner, so the figures are margins, and the
+model bench prints the first missed value beside each. `doc/bathtub.png` shows the bathtub at
+tt and at ss_hot, and `doc/training_tt.png` the state and data code of a PRBS7 bring-up at tt
+on the model (both from an earlier run, before the cells were benched).
 
 ### Transistor lane
 
 Each lane run sends PRBS7 from the bench transmitter through the channel, runs the transistor
 lane on the data and edge codes that the logic trained on that corner's model, and counts the
-bits at the four 4 Gb/s outputs after the channel's settling as pre-roll. Both interpolators
-are the extracted netlist.
+bits at the four 4 Gb/s outputs after the channel's settling as pre-roll. The counted bits run
+as two transients side by side, each with its own pre-roll. Both interpolators are the
+extracted netlist.
 
 | corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | receiver power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 516 | 699 mVppd | 597 mVppd | 14.6 % | 2.5 ps | 4 (pending) | 286 mW |
-| ss_hot | 0 | 512 | 717 mVppd | 605 mVppd | 15.7 % | 3.0 ps | 4 (pending) | 264 mW |
-| ss_cold | 0 | 512 | 825 mVppd | 663 mVppd | 19.6 % | 1.9 ps | 0 | 253 mW |
-| ff_cold | 0 | 512 | 742 mVppd | 610 mVppd | 17.8 % | 1.1 ps | 4 (pending) | 310 mW |
+| tt | 0 | 520 | 693 mVppd | 593 mVppd | 14.5 % | 4.4 ps | 0 | 287 mW |
+| ss_hot | 0 | 512 | 719 mVppd | 606 mVppd | 15.8 % | 3.0 ps | 0 | 265 mW |
+| ss_cold | 0 | 512 | 828 mVppd | 666 mVppd | 19.6 % | 1.6 ps | 0 | 254 mW |
+| ff_cold | 0 | 512 | 737 mVppd | 603 mVppd | 18.2 % | 2.8 ps | 0 | 311 mW |
 
-The energy at tt is 22.9 pJ/bit. With the schematic interpolator the run of f59bcf5 gave the
-same error counts and 692, 718, 832 and 734 mVppd. The trained data codes are 35, 34, 37 and 40. In the whole run of e2e08e0 the lane's
-operating point failed at tt at data code 39 with every remedy. The bias nets had no initial
-guess, and the first Newton step overflowed the HBT self-heating from there (see the lane
-operating point in `doc/design_failures.md`). The lane deck now guesses them.
+The energy at tt is 22.96 pJ/bit. The limits are 0 errors over at least 500 bits, at least 80
+mVppd of eye, at most 20 % between the model's eye and the transistors', at most 40 pJ/bit at
+tt, and 0 SOA breaches. The SOA count covers ngspice's HBT limits and the bench's own probes of
+|Vgs|, |Vgd|, |Vds| and |Vgb| on every thin-oxide device (476 of them) over the run. The energy
+is the lane's own blocks on vcc and vdd (termination and next-stage loads apart) plus twelve
+`dmx12_2ma`, one `decim`, one `c2c_clk` and eighteen `c2c_slice` from their own benches at tt.
+The model's eye sits below the transistors' at every corner, always on one side, and finding
+that cause is open work. `doc/eye_tt.png` shows the eye at the sampler input of an earlier tt
+run.
 
-The limits are 0 errors over at least 500 bits, at least 80 mVppd of eye, at most 20 % between
-the model's eye and the transistors', at most 40 pJ/bit at tt, and 0 SOA breaches. The SOA
-count covers ngspice's HBT limits and the bench's own probes of |Vgs|, |Vgd|, |Vds| and |Vgb|
-on every thin-oxide device, and every breach is at the interpolator's sign switches (pending).
-The energy is the lane's own blocks on vcc and vdd (termination and next-stage loads apart)
-plus twelve `dmx12_2ma`, one `decim`, one `c2c_clk` and eighteen `c2c_slice` from their own
-benches at tt. `doc/eye_tt.png` shows the eye at the sampler input of an earlier tt run.
+The slip run at tt, made by the lane bench beside its two lane transients on the trained data
+code 36, counted 0 wrong edge bits in 144 with the edge code 16 codes early and then late, and,
+turning both interpolators 64 codes in steps of 4 every 0.5 ns, moved every 4 Gb/s data stream
+by exactly one bit with 0 errors in 296 bits and no missing or extra edge of the 4, 2 and 1 GHz
+clocks. It counted 73 thin-oxide breaches while the codes moved (pending `pi_oxide`).
 
-The slip run at tt, made by the lane bench beside its lane run with the extracted
-interpolator on the trained data code 35, counted 0 wrong edge bits in 144 with the edge code
-16 codes early and then late, and, turning both interpolators 64 codes in steps of 4, moved
-every 4 Gb/s data stream by exactly one bit with 0 errors in 304 bits and no missing or extra
-edge of the 4, 2 and 1 GHz clocks. It counted 89 thin-oxide breaches while the codes moved
-(pending `pi_oxide`; 77 at data code 36 in the run of f5e2602, and 159 with the schematic
-interpolator in the run of f59bcf5).
+### Interpolator, 128 codes, extracted
 
-### Interpolator, 128 codes
-
-| corner | INL, extracted | largest step, extracted | data-minus-edge INL, extracted | INL, schematic (f59bcf5) | largest step, schematic (f59bcf5) |
-|---|---|---|---|---|---|
-| tt | 3.46 deg | 5.27 deg | 2.32 deg | 3.03 deg | 5.40 deg |
-| ss_hot | 5.47 deg | 6.23 deg | 2.58 deg | 5.62 deg | 6.06 deg |
-| ss_cold | 6.53 deg | 7.45 deg | 1.76 deg | 6.26 deg | 7.33 deg |
-| ff_cold | 2.61 deg | 3.79 deg | 1.73 deg | 3.23 deg | 3.86 deg |
+| corner | INL | largest step | data-minus-edge INL, one curve | probes over 1.32 V while the codes step |
+|---|---|---|---|---|
+| tt | 3.03 deg | 5.48 deg | 1.89 deg | 14 |
+| ss_hot | 5.11 deg | 5.99 deg | 2.23 deg | 0 |
+| ss_cold | 6.01 deg | 7.80 deg | 1.69 deg | 0 |
+| ff_cold | 3.43 deg | 3.95 deg | 1.53 deg | 93 |
 
 Every run gave 128 codes a period and no monotonic violation. The limit is 15 degrees of INL,
-met at every corner, extracted and schematic, and `signoff/pi.toml` gave the same extracted
-figures. With mismatch (four samples at tt, extracted) the INL is 26.5, 26.1, 9.5 and 26.7
-degrees (13.2, 23.1, 13.7 and 13.7 on the schematic), so `pi_inl_mismatch` is pending. The drawn
-interpolator is 186.5 by 68.6 um (`doc/pi_layout.png`), DRC clean and matched by LVS, with
-533 fF of extracted wiring; `signoff/pi.toml` ended SIGNOFF PASS.
+met at every corner, and `signoff/pi.toml` gave the same figures. With mismatch (four samples
+at tt) the INL is 13.6, 28.6, 12.6 and 21.4 degrees, so `pi_inl_mismatch` is pending. The
+probe counts come from code lines driven through 1 kohm with 20 ps edges and are pending
+(`pi_oxide`). The drawn interpolator is 199.3 by 68.6 um (`doc/pi_layout.png`), DRC clean and
+matched by LVS; `signoff/pi.toml` ended SIGNOFF PASS.
 
 ### Cells past the first demux stage, every corner
 
@@ -136,10 +136,9 @@ interpolator is 186.5 by 68.6 um (`doc/pi_layout.png`), DRC clean and matched by
 | ss_cold | 0, 72, 34.5 ps, 4.19 mW | 0, 32, 24.8 ps, 6.58 mW | 0, 72, 587 ps, 4.79 ns | 1.45 mW, 0.39 mW |
 | ff_cold | 0, 72, 26.1 ps, 5.46 mW | 0, 32, 18.4 ps, 8.65 mW | 0, 72, 289 ps, 4.15 ns | 2.72 mW, 0.74 mW |
 
-No cell bench counts a thin-oxide or HBT breach. The joint `pairing` run at tt found 0 kept
-edges off their place in 32, and hand runs through `signoff sim` gave the same at ss_hot,
-ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
-(`doc/edge_pairing.md`).
+No cell bench counts a thin-oxide or HBT breach; the closest is the keeper of `c2c_clk`'s
+divide-by-4 at ff_cold, 1.3181 V. The joint `pairing` run at tt found 0 kept edges off their
+place in 32 (`doc/edge_pairing.md`).
 
 ### Other figures
 
@@ -150,20 +149,17 @@ ss_cold and ff_cold, and 14 in 32 with the edges sent one 1 GHz period early
 | logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
 | output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
-| logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.578 and +0.042 ns slow, +2.802 and +0.047 ns fast; 5 % | 0; at least 0 ns; at least 5 % | bench `flow` on 724c91e by hand (`signoff sim`, three threads, 20.5 minutes; pending, not in CI) | routed logic |
+| logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.578 and +0.042 ns slow, +2.802 and +0.047 ns fast; 5 % | 0; at least 0 ns; at least 5 % | bench `flow` by hand on 5222f11 (`signoff sim`, four threads, 7.7 minutes); in the configuration from the next whole run | routed logic |
 | IBIS C_comp, termination, typ (tt) | 197.98 fF, 49.81 ohm | none | `make ibis` on bb00650 (`doc/model.md`) | schematic |
 | sampler offset, 16 mismatch samples at tt | 10.39 mV | at most 10 | `make sampler-seeds` on 5338481 (`doc/long_runs.md`) | schematic |
 
-The rows that are not met stand in `signoff/pending` with their reason, among them the
-interpolator's oxide stress (`soa`), its mismatch INL (three attempts recorded, two that meet
-it by hand not yet adopted), the sampler's offset and the logic's flow. The flow met its six
-rows on the logic of ac12d42 by hand, but its detailed routing alone took 52 minutes on four
-threads, so it is not yet a bench of the configuration and its rows stay pending. The run of
-ac12d42 ended SIGNOFF OPEN for the lane configuration (only pending rows failed) and SIGNOFF
-PASS for the interpolator's, in 3137 s, with that flow run on the same machine for the whole
-run. The run of a96cfdc, alone on the machine, gave the same figures in 3306 s, over the 45
-minutes that a whole run may take, because the lane transients ran about a third slower than
-in earlier runs of the same decks (`doc/cpu_plan.md`).
+The rows that are not met stand in `signoff/pending` with their reason: the interpolator's
+oxide stress while its codes move (`pi_oxide`), its mismatch INL (three attempts recorded, two
+that meet it by hand not yet adopted), the sampler's offset, the second demux rank's clock
+loads, the fourth fault and four crossed-corner runs. The whole run of 5222f11 took 1809 s
+and 231 CPU minutes on a machine with 32 MB of L3 cache; earlier whole runs on a machine with
+8 MB took 2927 to 3306 s, with the lane transients about twice the CPU time
+(`doc/cpu_plan.md`).
 
 ## Use
 
@@ -182,7 +178,7 @@ pending list.
 | `make slip` | runs the slip bench at tt by hand (edge outputs early and late, and the word slip) |
 | `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
-| `make flow` | runs the logic through the OpenROAD flow by hand and prints the figures read from its reports (not yet in the configuration) |
+| `make flow` | runs the logic through the OpenROAD flow by hand and prints the figures read from its reports (bench `flow` runs the same in CI) |
 | `make ibis` | runs the receiver pin's IBIS bench at tt, ss_hot and ff_cold and regenerates `model/vicinal_rx.ibs`, `.ami` and `.cpp` |
 | `make crossed` | runs each block's shortest bench at the six crossed corners and tt (`doc/crossed_corners.md`) |
 | `make sampler-seeds`, `make prbs31-long`, `make ber` | the long sweeps: the sampler's offset over 16 seeds, 512 million PRBS31 bits on the model, and the model's error-rate estimate (`doc/long_runs.md`) |

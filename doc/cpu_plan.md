@@ -11,20 +11,16 @@ simulated bit, so the lane transient is planned by its bit count.
 four processes at a time. Each deck loads its blocks as the lane does, through a cut of
 `rx_lane` that keeps the lane's own wire loads.
 
-In a sign-off run both benches of a corner start together and build the same decks, so each
-characterisation deck and block operating point runs once. `vicinal/spice.py` keeps a shared
-run's files under the hash of its deck text in `spec/.shared_decks` of the run's folder. The
-bench that reaches a deck first runs it while the other waits on the deck's lock, then copies
-its files, or its error if it failed. ngspice runs one thread, so a deck's result does not
-depend on which bench ran it. The two benches together then work through one corner's
-characterisation eight decks at a time, and the model bench runs at normal priority for that
-reason.
+Benches share no runs. The lane and model benches of a corner each run the whole
+characterisation in their own folders, so a whole run simulates each characterisation deck
+twice a corner. The two benches' decks are the same text, so the two figures agree, and the
+model bench's figures are the ones that its rows judge.
 
 | run | what it simulates | seconds at tt |
 |---|---|---|
 | block operating points | each leaf block once for each code it is used with, one after another | 5 |
 | clock, clock1 | data clock path, 16 codes each held 500 ps after 2 ns, 10 ns each | 90 each |
-| clock_boundaries | the same, the 12 codes beside the quadrant changes held 1.25 ns each, 17 ns | 150 |
+| clock_boundary0, 32, 64, 96 | the same, each from the operating point at the first of the three codes about one quadrant change, held 1.25 ns each, 5.75 ns each | about 50 each |
 | step | channel, rx_term, both CTLE stages and four clocked samplers, 4.2 ns | 19 |
 | ctle_ac | the same front end, ac at each of the 8 boost codes | 24 |
 | ctle_dc | the same front end, one dc sweep of 61 points | 5 |
@@ -35,7 +31,7 @@ reason.
 
 The clock and aperture figures were read from one characterisation at tt on a shared machine
 before the cell decks were added; the cell decks' figures are their own benches' run times.
-The settled deck at the quadrant changes is the longest of the parallel decks.
+The boundary decks' seconds are scaled from the one 17 ns deck that they replace, not measured.
 
 ## Lane transient
 
@@ -70,6 +66,38 @@ vdd inverters ring to 1.321 to 1.325 V against the 1.32 V limit. A coarser step 
 a peak and read a breach as met.
 
 ## Measured in CI
+
+The whole run of 5222f11 (a fresh clone, empty HOME, nothing else on the machine) took 1809 s
+(30.2 minutes) and 231 CPU minutes (`times` in `.ci/run`), on a machine whose 8 cores share 32
+MB of L3 cache. A script outside the project read each process's CPU time and working folder
+from /proc every 5 s for the whole run; it misses processes shorter than that, and it counted
+226 CPU minutes:
+
+| benches | CPU minutes |
+|---|---|
+| lane, four corners (characterisation, two lane transients each, the slip run at tt) | 133.5 |
+| model, four corners (its own characterisation with the cell benches, the logic bench) | 42.3 |
+| pi in the lane configuration (four corners, four mismatch samples) | 19.1 |
+| pi in the interpolator's configuration (four corners) | 9.5 |
+| demux, pairing, sampler, slice, decim | 6.3, 4.4, 3.2, 2.3, 2.2 |
+| the rest (the build, the unit tests, rl, logic, reset, the layout checks) | 3.6 |
+
+Each lane transient of 294 bits took 10.1 to 12.5 CPU minutes (2.1 to 2.6 CPU seconds a bit),
+and the 463-bit slip run 12.4. Each corner's characterisation took 7 to 9 CPU minutes in the lane
+bench and 9 to 11 in the model bench, which runs the cell benches at every corner, and the
+four boundary decks took 2.4 to 3.4 of them. The benches
+took these minutes:
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lane (at tt with the slip run beside the lane runs) | 28.4 min | 26.1 min | 27.7 min | 27.1 min |
+| model | 9.5 min | 11.9 min | 11.2 min | 10.1 min |
+
+Every lane corner stands at least 31 minutes inside its bench's 60. The earlier runs below ran
+on a machine with 8 MB of L3 cache, where the same transients cost about 3.8 CPU seconds a bit,
+so a whole run's time depends on the machine as much as on the plan.
+
+### Earlier runs
 
 The whole run of a96cfdc (a fresh clone, empty HOME, nothing else on the machine) took 3306 s
 (55.1 minutes), over the 45 minutes that a whole run may take, with the same figures as the run
@@ -119,6 +147,13 @@ parallel extracted fingers as one multi-finger call each (`vicinal/fingers.py`).
 the lane with the extracted interpolator ran 48 minutes at ff_cold by hand (38 of them
 transient). By hand with the fingers merged it took 28 minutes at ff_cold and 25 at tt
 (with the slip run), on a machine shared with other hand runs.
+
+## Logic flow
+
+Bench `flow` runs the stock OpenROAD flow on four threads at niceness 10, as the interpolator
+benches run, so the lane runs take the cores first. By hand on 5222f11, alone on a machine with
+32 MB of L3 cache, it took 7.7 minutes and 21.6 CPU minutes; on a machine with 8 MB it took 40
+to 46 CPU minutes (doc/logic.md).
 
 ## Operating point
 

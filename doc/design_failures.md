@@ -695,9 +695,11 @@ without an on-grid Via1 against 7 % on the project's tracks. Detailed routing st
 iterations, with the Via2 notches among the markers that the first leaves, and the whole run
 does not reach 12 minutes.
 
-With these settings the flow needs 40 to 46 CPU minutes, and a whole run does not have them
-yet (the CPU plan), so bench `flow` stays out of the configuration and its six rows stay
-pending with the figures of attempt 4.
+With these settings the flow needed 40 to 46 CPU minutes on a machine with 8 MB of L3 cache,
+more than a whole run had room for, so bench `flow` stayed out of the configuration. On a
+machine with 32 MB it took 21.6 CPU minutes and 7.7 minutes on four threads with the figures of
+attempt 4 (by hand on 5222f11), and the whole run of 5222f11 took 30.2 minutes without it, so
+the bench is now in the configuration and its six rows are judged in CI.
 
 
 ## AMI receiver that did not run as shipped

@@ -300,7 +300,7 @@ a copy of the tree, the silence case ends in ALIGN after LOCKED and the bench pr
 ## Flow
 
 `flow/config.mk` takes the RTL through the stock OpenROAD-flow-scripts flow for ihp-sg13g2
-into `build/flow/rx_logic` (bench `flow`, run by hand with `make flow`). The flow
+into `build/flow/rx_logic` (bench `flow` of the lane configuration, or `make flow` by hand). The flow
 repairs at the slow and fast corners together, with a hold margin of 0.05 ns and a setup
 margin of 0.1 ns, because global routing's parasitics take about 0.2 ns more from the
 stepper's paths than placement's estimate. `flow/rx_logic.sdc` declares ck250 (4 ns) and
@@ -346,6 +346,8 @@ iterations. Among the early ones are same-net notches of 0.175 um between a Via2
 (0.21 um wide, above the 0.20 um wire) and a Metal2 jog one track away. The antenna repair
 then adds one diode, and a second routing ends with none. The whole run took 16.9 minutes on
 three threads, and 20.5 minutes on three threads beside other jobs (`signoff sim
-signoff/lane.toml flow --corner tt` with FLOW_CORES=3), 40 and 46 CPU minutes. A whole run
-does not hold that yet (the CPU plan), so the bench is not in the lane configuration
-and the flow rows stay pending.
+signoff/lane.toml flow --corner tt` with FLOW_CORES=3), 40 and 46 CPU minutes, on a machine
+with 8 MB of L3 cache. On a machine with 32 MB the bench took 7.7 minutes on its default four
+threads and 21.6 CPU minutes (`signoff sim signoff/lane.toml flow` on 5222f11, alone on the
+machine), with the same figures, and the whole run of 5222f11 took 30.2 minutes without it, so
+the bench is now in the lane configuration (the CPU plan).
