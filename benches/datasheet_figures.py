@@ -76,6 +76,11 @@ def number(value):
     return f"{value:.4g}"
 
 
+def cell(text):
+    """Text for one table cell: a bar in it (|Vgs|) would split the cell, so it is escaped."""
+    return str(text).replace("|", "\\|")
+
+
 def table(rows, measured, run):
     """The figures table: each row's limit, its value at every corner (or sample) and its source."""
     lines = ["| row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | other runs | source |",
@@ -86,7 +91,7 @@ def table(rows, measured, run):
         others = ", ".join(f"{number(value)} ({where})" for where, (value, _) in found.items() if where not in CORNERS)
         if not found:
             cells[0] = "not measured"
-        lines.append(f"| {spec['name']} | {spec['about']} | {limit(spec)} | {spec.get('unit', '')} | "
+        lines.append(f"| {spec['name']} | {cell(spec['about'])} | {limit(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(cells) + f" | {others} | {source(spec)} |")
     lines.append("")
     lines.append(f"Made by benches/datasheet_figures.py from the values of {run}.")

@@ -82,3 +82,13 @@ def test_every_row_of_the_configurations_has_a_source():
     for name in ("lane", "pi"):
         for row in figures.specs(ROOT / "signoff" / f"{name}.toml"):
             assert figures.source(row)
+
+
+def test_a_bar_in_a_rows_words_stays_inside_its_cell(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(CSV)
+    rows = [dict(ROWS[0], about="thin-oxide |Vgs| and |Vds| over 1.32 V")]
+    line = [line for line in figures.table(rows, figures.values(path), "r").splitlines() if line.startswith(f"| {rows[0]['name']} ")][0]
+    # ten cells between the outer bars, whatever the words hold
+    assert len(line.replace("\\|", "").strip("|").split("|")) == 10
+    assert "\\|Vgs\\|" in line

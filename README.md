@@ -42,9 +42,10 @@ The benches simulate the extracted fingers that lie in parallel as one multi-fin
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit 5222f11 (an empty HOME, nothing else on the machine) unless a row names another
+clone of commit e859cf6 (an empty HOME, nothing else on the machine) unless a row names another
 run. That run ended SIGNOFF OPEN for the lane configuration (only rows on the pending list
-failed) and SIGNOFF PASS for the interpolator's, in 1809 s. The transistor lane uses the drawn
+failed) and SIGNOFF PASS for the interpolator's, in 2167 s. The run of 5222f11, without bench
+`flow`, gave the same value for every other row. The transistor lane uses the drawn
 interpolator's extracted netlist, and every other block as a schematic with the kit's devices,
 estimated pad capacitance and estimated wire loads (0.18 fF/um on a stated route length for
 every net between blocks). A figure marked extracted is from the interpolator's extracted
@@ -149,17 +150,18 @@ place in 32 (`doc/edge_pairing.md`).
 | logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
 | output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
-| logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.578 and +0.042 ns slow, +2.802 and +0.047 ns fast; 5 % | 0; at least 0 ns; at least 5 % | bench `flow` by hand on 5222f11 (`signoff sim`, four threads, 7.7 minutes); in the configuration from the next whole run | routed logic |
+| logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.578 and +0.042 ns slow, +2.802 and +0.047 ns fast; 5 % | 0; at least 0 ns; at least 5 % | bench `flow` (four threads at niceness 10, 17.5 minutes beside the other benches) | routed logic |
 | IBIS C_comp, termination, typ (tt) | 197.98 fF, 49.81 ohm | none | `make ibis` on bb00650 (`doc/model.md`) | schematic |
 | sampler offset, 16 mismatch samples at tt | 10.39 mV | at most 10 | `make sampler-seeds` on 5338481 (`doc/long_runs.md`) | schematic |
 
 The rows that are not met stand in `signoff/pending` with their reason: the interpolator's
 oxide stress while its codes move (`pi_oxide`), its mismatch INL (three attempts recorded, two
 that meet it by hand not yet adopted), the sampler's offset, the second demux rank's clock
-loads, the fourth fault and four crossed-corner runs. The whole run of 5222f11 took 1809 s
-and 231 CPU minutes on a machine with 32 MB of L3 cache; earlier whole runs on a machine with
-8 MB took 2927 to 3306 s, with the lane transients about twice the CPU time
-(`doc/cpu_plan.md`).
+loads, the fourth fault and four crossed-corner runs. The whole run of e859cf6 took 2167 s
+(36.1 minutes) and 249 CPU minutes on a machine with 32 MB of L3 cache, within the 45 minutes
+that a whole run may take and over the 30 it aims at. Earlier whole runs, without bench `flow`,
+took 2927 to 3306 s on a machine with 8 MB, where a lane transient cost about 1.6 times the CPU
+time (`doc/cpu_plan.md`).
 
 ## Use
 

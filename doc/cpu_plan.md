@@ -67,6 +67,15 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
+The whole run of e859cf6, the first with bench `flow` in the lane configuration, took 2167 s
+(36.1 minutes) and 249 CPU minutes on the same machine, alone on it. Every other figure equals
+the run of 5222f11 below. By the same /proc sampling, the flow took 21.8 CPU minutes and 17.5
+minutes of wall time: signoff started it 18.5 minutes into the run, when a place among the
+configuration's 16 freed, and at niceness 10 it ran mostly after the lanes. The lane benches
+took 27.5, 25.6, 27.1 and 26.9 minutes (tt, ss_hot, ss_cold, ff_cold), at least 32 minutes
+inside their 60, and the model benches 9.4 to 11.7. The flow's late start set the end of the
+run, about six minutes after the last lane.
+
 The whole run of 5222f11 (a fresh clone, empty HOME, nothing else on the machine) took 1809 s
 (30.2 minutes) and 231 CPU minutes (`times` in `.ci/run`), on a machine whose 8 cores share 32
 MB of L3 cache. A script outside the project read each process's CPU time and working folder

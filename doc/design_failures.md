@@ -743,3 +743,25 @@ The cache of block states was checked under a lock that was let go before the ru
 threads ran the same state deck into one folder at once, and one read a file that the other
 was writing. Each block state now has a lock of its own, the cache is checked again under it,
 and a test asks for one state from four threads and counts one run.
+
+## Whole runs over 45 minutes
+
+The whole runs of a96cfdc (3306 s), aff2bec (3097 s, its ss_hot lane lost) and 217ced6 (2927 s,
+the same) ran over the 45 minutes a whole run may take, on a machine whose 8 cores share 8 MB of
+L3 cache. The lane transient was the long pole: one run of 550 bits a corner at 3.8 CPU seconds
+a bit, in a bench of 47 to 54 minutes. Three changes:
+
+1. One bench a core instead of sixteen at once: 52.6 minutes against 41.9 in the same
+   conditions, because the interpolator benches held places while the lanes waited. Dropped.
+2. Each lane's 512 counted bits as two transients of 256 side by side, each with its own
+   pre-roll, and the slip run's code steps every 0.5 ns (463 bits): the lane benches took 42 to
+   45 minutes in the run of 217ced6, which was still over, with 370 CPU minutes in all.
+3. The same plan on a machine with 32 MB of L3 cache: the whole run of 5222f11 took 1809 s and
+   231 CPU minutes, with a lane transient at 2.1 to 2.6 CPU seconds a bit, although the model
+   bench now runs its own characterisation (about 40 CPU minutes more). The run of e859cf6,
+   with bench `flow` added at niceness 10, took 2167 s and 249 CPU minutes.
+
+The cause was CPU time, and the transients' CPU time per bit depends on the machine's cache by
+about 1.6 times, so a whole run on a machine like the first would most likely still run over 45 minutes (not
+run there since); the runs of record are those of 5222f11 and e859cf6 (doc/cpu_plan.md).
+
