@@ -16,8 +16,13 @@ xqdn1 mq_p d_n md vss npn13G2 Nx=1
 xqdn2 mq_p d_n md vss npn13G2 Nx=1
 xqdn3 mq_p d_n md vss npn13G2 Nx=1
 xqdn4 mq_p d_n md vss npn13G2 Nx=1
-xqmr1 mq_n mq_p mr vss npn13G2 Nx=1 ; 2.5 mA, peak fT
-xqmr2 mq_p mq_n mr vss npn13G2 Nx=1 ; 2.5 mA, peak fT
+* two single-finger instances a side for the regeneration pair too, because one instance a
+* side gave the largest share of the offset (2.7 mV sigma of 3.9 mV); two average the kit's
+* per-instance area error down by the square root of two at 1.25 mA each
+xqmr1a mq_n mq_p mr vss npn13G2 Nx=1
+xqmr1b mq_n mq_p mr vss npn13G2 Nx=1
+xqmr2a mq_p mq_n mr vss npn13G2 Nx=1
+xqmr2b mq_p mq_n mr vss npn13G2 Nx=1
 xqmc1 md ck_n mt vss npn13G2 Nx=1 ; 2.5 mA, peak fT, light clock load
 xqmc2 mr ck_p mt vss npn13G2 Nx=1 ; 2.5 mA, peak fT, light clock load
 xmmt mt ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=25 ; 2.5 mA tail, saturated above 0.2 V

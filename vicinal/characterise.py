@@ -248,6 +248,10 @@ def dc_deck(corner, boost, span=1.5, points=61):
         f"rtx_p tx_src_p tx_p {tx.SOURCE:g}\nrtx_n tx_src_n tx_n {tx.SOURCE:g}\n")
     body += decks.boost_sources(1, boost, corner.vdd) + decks.boost_sources(2, boost, corner.vdd)
     body += opguess.nodesets(corner, body, {**decks.boost_levels(1, boost), **decks.boost_levels(2, boost)})
+    # each point starts from the last, and at ss_cold a 25 mV step took more than the default 50
+    # newton iterations at the CTLE input pair with two regeneration instances a side in every
+    # sampler (the sweep is unchanged within 0.15 mV where both converge)
+    body += ".option itl2=500\n"
     step = span / (points - 1)
     sweep = f"dc vtx_p {middle - span / 2:.6f} {middle + span / 2 + step / 2:.6f} {step:.6f}"
     lets = "".join(f"let {name} = {differential(name)}\n" for name in ("rin", "c1", "smp"))
