@@ -227,8 +227,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R35
      - The sampler offset row reads 10.24 mV on eight seeds, and eight samples leave sigma uncertain by about 35 %, so the miss could have been the draw.
      - sampler_offset
-     - None yet. Seeds 1 to 16 read 10.39 mV (mean 0.42 mV, sigma 3.32 mV), so the miss stands and sigma must come down; the four attempts stay recorded.
-     - ``make sampler-seeds`` (doc/long_runs.md); pending ``sampler_offset``.
+     - Seeds 1 to 16 read 10.39 mV (mean 0.42 mV, sigma 3.32 mV) with one regeneration instance a side, so the miss stood and sigma had to come down. The regeneration pair now has two single-finger instances a side (the fifth attempt in the design failures): 7.886 mV on the row's eight seeds, and 9.56 mV on seeds 1 to 16 (``make sampler-seeds`` on 2c95a75), 0.44 mV inside the limit.
+     - Row ``sampler_offset`` (bench ``sampler``, eight seeds at tt); ``make sampler-seeds`` (doc/long_runs.md).
    * - R36
      - A short transistor run or a model run with no errors could be read as a measured error rate.
      - misleading figure

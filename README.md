@@ -42,10 +42,12 @@ The benches simulate the extracted fingers that lie in parallel as one multi-fin
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit e859cf6 (an empty HOME, nothing else on the machine) unless a row names another
-run. That run ended SIGNOFF OPEN for the lane configuration (only rows on the pending list
-failed) and SIGNOFF PASS for the interpolator's, in 2167 s. The run of 5222f11, without bench
-`flow`, gave the same value for every other row. The transistor lane uses the drawn
+clone of commit 2c95a75 (an empty HOME, with one hand run of 16 sampler seeds at the lowest
+priority beside it) unless a row names another run. That run ended SIGNOFF OPEN for the lane
+configuration (only rows on the pending list failed) and SIGNOFF PASS for the interpolator's,
+in 2335 s. It is the first whole run with two regeneration instances a side in the sampler;
+the runs of 5222f11 and e859cf6 before it had one, and their figures are in `doc/cpu_plan.md`
+and the design failures where they matter. The transistor lane uses the drawn
 interpolator's extracted netlist, and every other block as a schematic with the kit's devices,
 estimated pad capacitance and estimated wire loads (0.18 fF/um on a stated route length for
 every net between blocks). A figure marked extracted is from the interpolator's extracted
@@ -59,10 +61,10 @@ corner, its source and its run, and these tables agree with it.
 
 | corner | boosts | trained data code | eye height (noiseless) | eye width at 1e-12 | DJ | latency, worst of 10 retrains | latency spread | ppm tracked | SJ tolerated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2, 2 | 36 | 593 mVppd | 0.415 UI | 22.5 ps | 20.64 ns | 0.066 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
-| ss_hot | 2, 3 | 34 | 606 mVppd | 0.346 UI | 26.8 ps | 20.86 ns | 0.079 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
-| ss_cold | 1, 4 | 37 | 665 mVppd | 0.344 UI | 26.9 ps | 20.85 ns | 0.067 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
-| ff_cold | 1, 5 | 42 | 603 mVppd | 0.468 UI | 19.2 ps | 20.49 ns | 0.027 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| tt | 1, 5 | 40 | 620 mVppd | 0.431 UI | 21.5 ps | 20.64 ns | 0.041 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ss_hot | 2, 3 | 36 | 608 mVppd | 0.333 UI | 27.6 ps | 20.87 ns | 0.101 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ss_cold | 1, 4 | 38 | 670 mVppd | 0.363 UI | 25.7 ps | 20.85 ns | 0.085 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ff_cold | 1, 5 | 41 | 610 mVppd | 0.470 UI | 19.0 ps | 20.49 ns | 0.022 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
 
 The limits are at least 0.25 UI of eye width, at most 40 ns of latency repeating within one UI
 over at least ten retrains, and, as stretch rows, 300 ppm and 0.2 UIpp. The eye width is a
@@ -91,12 +93,12 @@ extracted netlist.
 
 | corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | receiver power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 520 | 693 mVppd | 593 mVppd | 14.5 % | 4.4 ps | 0 | 287 mW |
-| ss_hot | 0 | 512 | 719 mVppd | 606 mVppd | 15.8 % | 3.0 ps | 0 | 265 mW |
-| ss_cold | 0 | 512 | 828 mVppd | 666 mVppd | 19.6 % | 1.6 ps | 0 | 254 mW |
-| ff_cold | 0 | 512 | 737 mVppd | 603 mVppd | 18.2 % | 2.8 ps | 0 | 311 mW |
+| tt | 0 | 520 | 747 mVppd | 621 mVppd | 17.0 % | 0.2 ps | 0 | 287 mW |
+| ss_hot | 0 | 512 | 724 mVppd | 609 mVppd | 15.8 % | 1.5 ps | 0 | 265 mW |
+| ss_cold | 0 | 512 | 827 mVppd | 670 mVppd | 19.0 % | 0.1 ps | 0 | 254 mW |
+| ff_cold | 0 | 512 | 739 mVppd | 609 mVppd | 17.5 % | 1.3 ps | 0 | 311 mW |
 
-The energy at tt is 22.96 pJ/bit. The limits are 0 errors over at least 500 bits, at least 80
+The energy at tt is 22.97 pJ/bit. The limits are 0 errors over at least 500 bits, at least 80
 mVppd of eye, at most 20 % between the model's eye and the transistors', at most 40 pJ/bit at
 tt, and 0 SOA breaches. The SOA count covers ngspice's HBT limits and the bench's own probes of
 |Vgs|, |Vgd|, |Vds| and |Vgb| on every thin-oxide device (476 of them) over the run. The energy
@@ -107,10 +109,10 @@ that cause is open work. `doc/eye_tt.png` shows the eye at the sampler input of 
 run.
 
 The slip run at tt, made by the lane bench beside its two lane transients on the trained data
-code 36, counted 0 wrong edge bits in 144 with the edge code 16 codes early and then late, and,
+code 40, counted 0 wrong edge bits in 144 with the edge code 16 codes early and then late, and,
 turning both interpolators 64 codes in steps of 4 every 0.5 ns, moved every 4 Gb/s data stream
 by exactly one bit with 0 errors in 296 bits and no missing or extra edge of the 4, 2 and 1 GHz
-clocks. It counted 73 thin-oxide breaches while the codes moved (pending `pi_oxide`).
+clocks. It counted 71 thin-oxide breaches while the codes moved (pending `pi_oxide`).
 
 ### Interpolator, 128 codes, extracted
 
@@ -146,19 +148,19 @@ place in 32 (`doc/edge_pairing.md`).
 | figure | value | limit | run | source |
 |---|---|---|---|---|
 | differential return loss, 10 MHz to 8 GHz, worst corner | 11.52 dB (ss_hot) | at least 8 | bench `rl` | schematic |
-| sampler offset, 8 mismatch samples at tt, 3 sigma about the mean | 10.24 mV (pending) | at most 10 | bench `sampler` | schematic |
+| sampler offset, 8 mismatch samples at tt, 3 sigma about the mean | 7.89 mV | at most 10 | bench `sampler` | schematic |
 | logic bench cases on the typical corner's model | 12, 0 failed | at least 8, 0 failed | bench `logic` | model and RTL |
 | output bits unknown after reset | 0 | 0 | bench `reset` (Icarus) | RTL |
 | channel loss at 8 GHz | 15.0 dB | 15 +- 0.5 | `tests/test_channel.py` | bench part |
 | logic's flow: router and antenna violations, setup and hold slack at the slow and fast corners, derate | 0; +0.578 and +0.042 ns slow, +2.802 and +0.047 ns fast; 5 % | 0; at least 0 ns; at least 5 % | bench `flow` (four threads at niceness 10, 17.5 minutes beside the other benches) | routed logic |
 | IBIS C_comp, termination, typ (tt) | 197.98 fF, 49.81 ohm | none | `make ibis` on bb00650 (`doc/model.md`) | schematic |
-| sampler offset, 16 mismatch samples at tt | 10.39 mV | at most 10 | `make sampler-seeds` on 5338481 (`doc/long_runs.md`) | schematic |
+| sampler offset, 16 mismatch samples at tt | 9.56 mV (10.39 mV with one regeneration instance a side, on 5338481) | at most 10 | `make sampler-seeds` on 2c95a75 (`doc/long_runs.md`) | schematic |
 
-The rows that are not met stand in `signoff/pending` with their reason: the interpolator's
+The rows not met and the parts not built stand in `signoff/pending` with their reason: the interpolator's
 oxide stress while its codes move (`pi_oxide`), its mismatch INL (three attempts recorded, two
-that meet it by hand not yet adopted), the sampler's offset, the second demux rank's clock
-loads, the fourth fault and four crossed-corner runs. The whole run of e859cf6 took 2167 s
-(36.1 minutes) and 249 CPU minutes on a machine with 32 MB of L3 cache, within the 45 minutes
+that meet it by hand not yet adopted), the second demux rank's clock
+loads, the fourth fault and four crossed-corner runs. The whole run of 2c95a75 took 2335 s
+(38.9 minutes) and 262 CPU minutes on a machine with 32 MB of L3 cache, within the 45 minutes
 that a whole run may take and over the 30 it aims at. Earlier whole runs, without bench `flow`,
 took 2927 to 3306 s on a machine with 8 MB, where a lane transient cost about 1.6 times the CPU
 time (`doc/cpu_plan.md`).

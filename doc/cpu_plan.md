@@ -67,6 +67,12 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
+The whole run of 2c95a75, with two regeneration instances a side in every sampler, took 2335 s
+(38.9 minutes) and 262 CPU minutes, with a hand run of 16 sampler seeds at niceness 19 beside it
+for its first 12 minutes (about 5 CPU minutes). The lane benches took 30.6, 26.7, 26.9 and 29.0
+minutes (tt, ss_hot, ss_cold, ff_cold), at least 29 minutes inside their 60, and the model
+benches 9.9 to 12.1.
+
 The whole run of e859cf6, the first with bench `flow` in the lane configuration, took 2167 s
 (36.1 minutes) and 249 CPU minutes on the same machine, alone on it. Every other figure equals
 the run of 5222f11 below. By the same /proc sampling, the flow took 21.8 CPU minutes and 17.5

@@ -102,14 +102,14 @@ best figure and the attempts made.
 | prbs_tt | PRBS7 at 16 GBd through the channel, errors at the four 4 Gb/s outputs, transistors, typical | at most 0 | errors | 0 |  |  |  |  | schematic, extracted interpolator |
 | prbs | PRBS7 at 16 GBd through the channel with the extracted interpolator, errors at the four 4 Gb/s outputs, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic, extracted interpolator |
 | prbs_bits | bits compared at the four 4 Gb/s outputs in one transistor run (a short run proves no low error rate) | at least 500 | bits | 520 | 512 | 512 | 512 |  | schematic, extracted interpolator |
-| eye_height | inner eye height at the sampler input, PRBS7 through the channel, transistors | at least 80 | mVppd | 693.3 | 719.3 | 828 | 737 |  | schematic, extracted interpolator |
+| eye_height | inner eye height at the sampler input, PRBS7 through the channel, transistors | at least 80 | mVppd | 747.4 | 724 | 827.2 | 739.1 |  | schematic, extracted interpolator |
 | return_loss | differential return loss at the pad, 10 MHz to 8 GHz, untrimmed termination, transistors | at least 8 | dB | 12.12 | 11.52 | 11.66 | 12.63 |  | schematic |
-| energy | analog blocks, clock buffers and dividers on both supplies: the lane run plus the benched cells times their count | at most 40 | pJ/bit | 22.96 |  |  |  |  | schematic, extracted interpolator |
+| energy | analog blocks, clock buffers and dividers on both supplies: the lane run plus the benched cells times their count | at most 40 | pJ/bit | 22.97 |  |  |  |  | schematic, extracted interpolator |
 | pi_steps | interpolator codes per 8 GHz period, extracted | at least 128, at most 128 | codes | 128 | 128 | 128 | 128 |  | extracted |
 | pi_monotonic | interpolator steps that do not advance the phase, wrap included, extracted | at most 0 | steps | 0 | 0 | 0 | 0 |  | extracted |
 | pi_inl | interpolator INL, untrimmed, extracted | at most 15 | deg | 3.029 | 5.112 | 6.014 | 3.429 |  | extracted |
 | pi_inl_mismatch | interpolator INL with device mismatch, untrimmed, every sample | at most 15 | deg |  |  |  |  | 13.63 (tt sample 1), 28.61 (tt sample 2), 12.62 (tt sample 3), 21.4 (tt sample 4) | extracted |
-| sampler_offset | input-referred offset of the CML master-slave sampler, 3 sigma about the mean | at most 10 | mV |  |  |  |  | 10.24 (tt, 3sigma of 8 samples) | schematic |
+| sampler_offset | input-referred offset of the CML master-slave sampler, 3 sigma about the mean | at most 10 | mV |  |  |  |  | 7.886 (tt, 3sigma of 8 samples) | schematic |
 | soa | safe-operating-area breaches over the lane run (HBT Vce, Vbe, Vbc against the kit's limits) | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic, extracted interpolator |
 | demux_cell | the remaining CML 1:2 demux cell at its fastest rate, bits through it compared, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic |
 | decimator | the CML edge decimator, kept edges compared, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic |
@@ -117,11 +117,11 @@ best figure and the attempts made.
 | demux_bits | bits compared through the remaining CML 1:2 demux cell in one run | at least 64 | bits | 72 | 72 | 72 | 72 |  | schematic |
 | decimator_bits | kept edges compared through the CML edge decimator in one run | at least 32 | bits | 32 | 32 | 32 | 32 |  | schematic |
 | cmos_slice_bits | bits compared through the CML-to-CMOS slices in one run | at least 64 | bits | 72 | 72 | 72 | 72 |  | schematic |
-| eye_width | eye width at 1e-12, a model estimate with 1.0 ps rms RJ, parameters from this corner's block runs | at least 0.25 | UI | 0.4146 | 0.346 | 0.3442 | 0.4676 |  | model |
-| latency | pad-to-word latency, transistor delay plus logic cycles, worst of the retrains, model and logic | at most 40 | ns | 20.64 | 20.86 | 20.85 | 20.48 |  | model |
-| latency_repeat | spread of the pad-to-word latency over the retrains from random start phases, model and logic | at most 1 | UI | 0.0657 | 0.0791 | 0.067 | 0.0271 |  | model |
+| eye_width | eye width at 1e-12, a model estimate with 1.0 ps rms RJ, parameters from this corner's block runs | at least 0.25 | UI | 0.431 | 0.3331 | 0.3631 | 0.4695 |  | model |
+| latency | pad-to-word latency, transistor delay plus logic cycles, worst of the retrains, model and logic | at most 40 | ns | 20.64 | 20.87 | 20.85 | 20.48 |  | model |
+| latency_repeat | spread of the pad-to-word latency over the retrains from random start phases, model and logic | at most 1 | UI | 0.041 | 0.1014 | 0.0851 | 0.0218 |  | model |
 | latency_retrains | retrains from random start phases behind the latency rows | at least 10 | retrains | 10 | 10 | 10 | 10 |  | model |
-| eye_agreement | model against transistors on eye height at the sampler input, same corner, same pattern | at most 20 | % | 14.46 | 15.79 | 19.57 | 18.19 |  | schematic, extracted interpolator |
+| eye_agreement | model against transistors on eye height at the sampler input, same corner, same pattern | at most 20 | % | 16.97 | 15.83 | 18.97 | 17.54 |  | schematic, extracted interpolator |
 | logic_bench | failed cases of the self-checking logic bench, loops closed around the model | at most 0 | cases | 0 |  |  |  |  | model and RTL |
 | logic_cases | cases run by the logic bench, a pattern with no transitions and a calibration that cannot succeed among them | at least 8 | cases | 12 |  |  |  |  | model and RTL |
 | logic_reset | output bits unknown after reset, Icarus | at most 0 | bits | 0 |  |  |  |  | RTL |
@@ -146,11 +146,12 @@ best figure and the attempts made.
 | sampler_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in the sampler over its offset ramp, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
 | pi.pi_inl | interpolator INL over its 128 codes, untrimmed, extracted layout | at most 15 | deg | 3.029 | 5.112 | 6.014 | 3.429 |  | extracted |
 
-Made by benches/datasheet_figures.py from the values of the whole run of e859cf6 (.ci/run on a fresh clone, 2026-12-22).
+Made by benches/datasheet_figures.py from the values of the whole run of 2c95a75 (.ci/run on a fresh clone, 2026-12-22).
 <!-- figures: end -->
 
-The whole run of 5222f11, without bench `flow`, gave the same value for every other row. The
-stretch scans run until the loop misses: 390 ppm (either sign) and 0.8 UIpp at 10 MHz missed
+The sampler of that run has two regeneration instances a side; the whole runs of 5222f11 and
+e859cf6, with one, gave 10.24 mV for the sampler's offset and the figures recorded in the
+design failures. The stretch scans run until the loop misses: 390 ppm (either sign) and 0.8 UIpp at 10 MHz missed
 at every corner, so 360 ppm and 0.7 UIpp are margins.
 
 ## Figures outside the sign-off run
@@ -166,7 +167,7 @@ with the commit of each run named. None of them is judged in CI.
 | 4 GHz divider output swing (c4i, c4q) | 559, 576 mVppd | 521, 540 mVppd | 551, 572 mVppd | 562, 566 mVppd | schematic, extracted interpolator | bench `div2` on fd5eee8 |
 | 4 GHz duty, quadrature | 49.85 to 50.16 %, 88.94 deg | 49.87 to 50.17 %, 88.69 deg | 49.87 to 50.16 %, 88.77 deg | 49.99 to 50.00 %, 88.87 deg | schematic, extracted interpolator | bench `div2` on fd5eee8 |
 | 2 GHz clock ck2g swing, 20 to 80 % edges | 592 mVppd, 130 ps | 548 mVppd, 123 ps | 599 mVppd, 140 ps | 597 mVppd, 102 ps | schematic, extracted interpolator | bench `div2` on fd5eee8 |
-| sampler offset, seeds 1 to 16, 3 sigma about the mean | 10.39 mV (limit 10, not met) | | | | schematic | `make sampler-seeds` on 5338481 |
+| sampler offset, seeds 1 to 16, 3 sigma about the mean | 9.56 mV (limit 10) | | | | schematic | `make sampler-seeds` on 2c95a75 |
 | PRBS31 payload on the model, locked, in RUN | 0 errors in 512,000,000 bits | | | | model and RTL | `make prbs31-long` on 5338481 |
 | error ratio at the trained sampling point, estimate | 1e-110.9 | | | | model, assuming 1.0 ps rms RJ, 1.607 mV rms noise and a 10 mV offset | `make ber` on 5338481 |
 

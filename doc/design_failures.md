@@ -48,12 +48,12 @@ The kit's HBT mismatch model draws a 10 % area sigma for each instance whatever 
 it scales each device's emitter resistance (28.5 ohm at Nx=1) with the drawn area, so a 10 %
 area error at 1.25 mA adds about 3.2 mV of Vbe on top of the 2.5 mV thermal-voltage term. The
 design counted only the thermal term. With four data instances a side and a single
-regeneration device a side it gives 10.24 mV at 3 sigma about the mean on the configuration's
+regeneration device a side it gave 10.24 mV at 3 sigma about the mean on the configuration's
 eight seeds, over the 10 mV limit. The single
 regeneration pair is the largest contributor (2.7 mV sigma, found by switching mismatch off
 one device group at a time), then the data pair (2.5 mV) and the master loads (1.2 mV).
 
-Four attempts were made, and the row stays pending with the design above:
+Five attempts were made, and the fifth is the design in use:
 1. Five data and four regeneration instances a side with the 120 ohm loads gave 4.77 mV, but
    the aperture offset grew from -5.5 to -9.3 ps, and it was dropped.
 2. Five data and four regeneration instances a side with 100 ohm master loads of 36 um2 gave
@@ -66,6 +66,15 @@ Four attempts were made, and the row stays pending with the design above:
 3. Five data and two regeneration instances a side were estimated at 7.5 mV from the
    sensitivities and not run through the mismatch samples.
 4. Six data instances a side were dropped because the input capacitance rose by 41 to 49 %.
+5. Four data and two regeneration instances a side, each regeneration instance at 1.25 mA:
+   7.886 mV on the configuration's eight seeds (mean 1.50 mV, sigma 2.13 mV; `signoff sim
+   signoff/lane.toml sampler --corner tt --samples 8` on 2c95a75), hysteresis 3.44 mV without
+   mismatch (was 4.29). The model bench's characterisation read an aperture offset of -6.13 ps
+   at tt and -7.28 ps at ss_cold (was -5.12 and -5.74) and the same sampler delay within
+   0.05 ps. The front end's dc sweep at ss_cold then stopped at its second point with the
+   CTLE input pair's self-heating at NaN; it converged with 500 newton iterations a point
+   (`.option itl2`) and read the same transfer within 0.15 mV as the old sampler's sweep.
+   Adopted.
 
 The averaging holds only for separate instances, because `m=4` copies one drawn value.
 

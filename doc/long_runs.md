@@ -15,6 +15,7 @@ figures. Every result is recorded below, misses included, with the commit that w
 | run | commit | samples or bits | figure | result |
 |---|---|---|---|---|
 | `make sampler-seeds` | 5338481 | 16 samples at tt (seeds 1 to 16) | 10.39 mV, 3 sigma about the mean | miss (over 10 mV), the target exits with an error |
+| `make sampler-seeds` | 2c95a75 (two regeneration instances a side) | 16 samples at tt (seeds 1 to 16) | 9.56 mV, 3 sigma about the mean | within 10 mV, by 0.44 mV |
 | `make prbs31-long` | 5338481 | 512,000,000 payload bits | 0 errors | pass |
 | `make ber` | 5338481 | 1015 sampled bits of PRBS7 waveform | log10 of the estimate -110.9 at the trained point, -116.0 at the centre | estimate |
 
@@ -62,6 +63,33 @@ sigma from the regeneration pair, 2.5 mV from the data pair and 1.2 mV from the 
 add to 3.9 mV in RSS (11.6 mV at 3 sigma), which lies inside that range. The 11.7 mV of true
 3 sigma from sixteen seeds quoted there does not name its seeds and is not reproduced by
 seeds 1 to 16.
+
+### With two regeneration instances a side
+
+The sampler of 2c95a75 gives its regeneration pair two single-finger instances a side (the fifth
+attempt under the sampler's offset in the design failures). `make sampler-seeds` on 2c95a75 read:
+
+| seed | offset (mV) | seed | offset (mV) |
+|---|---|---|---|
+| 1 | -1.188 | 9 | 0.611 |
+| 2 | 2.208 | 10 | 6.230 |
+| 3 | 2.267 | 11 | -5.561 |
+| 4 | 4.187 | 12 | -1.283 |
+| 5 | 2.367 | 13 | 2.572 |
+| 6 | 0.446 | 14 | 1.395 |
+| 7 | 3.446 | 15 | 1.014 |
+| 8 | -1.748 | 16 | 3.002 |
+
+| seeds | mean (mV) | sigma (mV) | 3 sigma (mV) | statistic (mV) | limit (mV) | result |
+|---|---|---|---|---|---|---|
+| 1 to 8 (the row) | 1.498 | 2.129 | 6.388 | 7.886 | 10 | within |
+| 1 to 16 | 1.248 | 2.770 | 8.311 | 9.559 | 10 | within, by 0.44 mV |
+
+Every sample flipped on both ramps, with a hysteresis of 2.62 to 3.93 mV. Sigma fell from 3.32
+to 2.77 mV on the same sixteen seeds. By the same confidence bounds as above (0.77 to 1.44
+times the estimate at 90 %), the true 3 sigma spread lies between 6.4 and 12.0 mV, so sixteen
+seeds show the row met on its own eight seeds and on sixteen, not that it holds at 3 sigma with
+confidence; the margin on sixteen seeds is 0.44 mV.
 
 ## PRBS31 on the model
 
