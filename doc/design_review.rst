@@ -225,7 +225,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - One Executable line, checked against ``model/Makefile``; ``make -C model`` puts the ``.ibs``, the ``.ami`` and the library in one folder; a digest of the bench's inputs is kept in each run and in the ``.ibs``, and the three corner runs must share commit and digest.
      - ``tests/test_ibis.py`` (the shipped file comes from the current bench and cells, names only the built library, loads with pyibis-ami's parser with every named file beside it, and ten truncated or garbled copies fail).
    * - R35
-     - The sampler offset row reads 10.24 mV on eight seeds, and eight samples leave sigma uncertain by about 35 %, so the miss could have been the draw.
+     - The sampler offset row read 10.24 mV on eight seeds, and eight samples leave sigma uncertain by about 35 %, so the miss could have been the draw.
      - sampler_offset
      - Seeds 1 to 16 read 10.39 mV (mean 0.42 mV, sigma 3.32 mV) with one regeneration instance a side, so the miss stood and sigma had to come down. The regeneration pair now has two single-finger instances a side (the fifth attempt in the design failures): 7.886 mV on the row's eight seeds, and 9.56 mV on seeds 1 to 16 (``make sampler-seeds`` on 2c95a75), 0.44 mV inside the limit.
      - Row ``sampler_offset`` (bench ``sampler``, eight seeds at tt); ``make sampler-seeds`` (doc/long_runs.md).
