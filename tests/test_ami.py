@@ -165,10 +165,14 @@ def test_no_delay_reads_no_sample_past_the_history(tmp_path):
                           text=True, timeout=600)
     assert made.returncode == 0, made.stdout
     _, values = built_in_parameters("typ")
-    # boosts 3 and 2 have no delay in either stage at tt, and the .ami's defaults are 4 and 4
-    assert float(values["ctle1_code3"][4]) == 0 and float(values["ctle2_code2"][4]) == 0
+    # the typical corner has boost codes with no delay in either stage (3 and 2 in the runs before
+    # fea2601, 4 and 2 since), and the .ami's defaults are 4 and 4
+    stage1 = [code for code in range(8) if float(values[f"ctle1_code{code}"][4]) == 0]
+    stage2 = [code for code in range(8) if float(values[f"ctle2_code{code}"][4]) == 0]
+    assert stage1 and stage2
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    run = subprocess.run([sys.executable, "-c", DRIVER, str(build / "vicinal_rx_x86_amd64.so"), "3", "2", "4", "4"],
+    run = subprocess.run([sys.executable, "-c", DRIVER, str(build / "vicinal_rx_x86_amd64.so"),
+                          str(stage1[0]), str(stage2[0]), "4", "4"],
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600, env=environment)
     assert run.returncode == 0 and run.stdout.strip().endswith("driven"), run.stdout
 

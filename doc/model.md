@@ -179,9 +179,10 @@ stages and their delays, on the caller's sample interval. `AMI_GetWave` passes t
 through both stages with their limiters and keeps its state from call to call. The two
 therefore differ wherever a stage comes near its limit, and `AMI_GetWave` is the figure of
 record. With PRBS7 of 200 mV straight into the receiver at 16 samples a UI, the peak to peak of
-the `AMI_GetWave` output lies 9 to 18 % below the linear response at boosts 0 and 0, and 59 to
+the `AMI_GetWave` output lies 9 to 17 % below the linear response at boosts 0 and 0, and 59 to
 83 % below at boosts 4 and 4 or 7 and 7, over the three corners
-(`python3 model/vicinal_ami_tests.py --compare`). A statistical simulation from
+(`python3 model/vicinal_ami_tests.py --compare`, on the corners of the model bench runs on
+fea2601). A statistical simulation from
 `AMI_Init` alone is therefore optimistic at the higher boosts. With no stage delay the newest
 sample is passed through alone, so `AMI_GetWave` never reads past its history. It returns in
 `clock_times` each data-clock crossing (rising and falling, from `clock_start`, `clock_rise`,
