@@ -161,7 +161,8 @@ oxide stress while its codes move (`pi_oxide`), its mismatch INL (three attempts
 that meet it by hand not yet adopted), the second demux rank's clock
 loads, the fourth fault and four crossed-corner runs. The whole run of 2c95a75 took 2335 s
 (38.9 minutes) and 262 CPU minutes on a machine with 32 MB of L3 cache, within the 45 minutes
-that a whole run may take and over the 30 it aims at. Earlier whole runs, without bench `flow`,
+that a whole run may take and over the 30 it aims at; the run of b867c6c, alone on the machine,
+gave the same figures in 2069 s and 238 CPU minutes. Earlier whole runs, without bench `flow`,
 took 2927 to 3306 s on a machine with 8 MB, where a lane transient cost about 1.6 times the CPU
 time (`doc/cpu_plan.md`).
 

@@ -67,6 +67,10 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
+The whole run of b867c6c (the AMI receiver's corners regenerated, nothing else on the machine)
+took 2069 s (34.5 minutes) and 238 CPU minutes, with every figure equal to the run of 2c95a75.
+The lane benches took 27.4, 24.3, 24.1 and 25.2 minutes (tt, ss_hot, ss_cold, ff_cold).
+
 The whole run of 2c95a75, with two regeneration instances a side in every sampler, took 2335 s
 (38.9 minutes) and 262 CPU minutes, with a hand run of 16 sampler seeds at niceness 19 beside it
 for its first 12 minutes (about 5 CPU minutes). The lane benches took 30.6, 26.7, 26.9 and 29.0
