@@ -48,7 +48,7 @@ class _Corner:
 def _fake_run(logs):
     calls = []
 
-    def run(text, folder, name, share=False):
+    def run(text, folder, name):
         calls.append(text)
         log = logs[len(calls) - 1]
         Path(folder, f"{name}.log").write_text(log)

@@ -22,7 +22,6 @@ CLOCK_PARTS = 2
 # ss_cold, while one code at a time it settles within 0.2 ps in 1.25 ns; the loop moves one code
 # at a time, so the settled phase is the one the lane samples with
 BOUNDARY_TRIPLES = ((127, 0, 1), (31, 32, 33), (63, 64, 65), (95, 96, 97))
-BOUNDARY_CODES = tuple(code for triple in BOUNDARY_TRIPLES for code in triple)
 BOUNDARY_PERIODS = 10
 ROOT = Path(__file__).resolve().parent.parent
 
