@@ -83,7 +83,8 @@ def lane_deck(corner, sent, boosts, code, schedules=None, name="lane", extra_sav
     if schedules is None:
         body += decks.code_sources("d", code, corner.vdd) + decks.code_sources("e", edge_code, corner.vdd)
     else:
-        body += decks.code_schedule("d", schedules[0], corner.vdd) + decks.code_schedule("e", schedules[1], corner.vdd)
+        body += (decks.code_schedule("d", schedules[0], corner.vdd) + decks.code_schedule("e", schedules[1], corner.vdd)
+                 + decks.code_driver_cell())
         code, edge_code = schedules[0][0][1], schedules[1][0][1]
     body += decks.boost_sources(1, boosts[0], corner.vdd) + decks.boost_sources(2, boosts[1], corner.vdd)
     levels = {**decks.code_levels("d", code), **decks.code_levels("e", edge_code),

@@ -27,7 +27,10 @@ HELD = 2
 SETTLE = {0: 7, 1: 3}
 SETTLE_OTHER = 1
 STEP = "4p"
-CODE_EDGE = 20e-12
+# the stepping run holds each code for STEP_HOLD, long enough for its units and the idle emitters
+# to settle from the move (a step's charge is spent within about 0.3 ns), after STEP_START
+STEP_HOLD = 0.5e-9
+STEP_START = 1.25e-9
 SAVES = ["v(out_p)", "v(out_n)", "v(cki_sp)", "v(cki_sn)"]
 
 
@@ -58,19 +61,24 @@ def schedule(codes, held=HELD, start=START):
     return changes, windows, end
 
 
+def stepping_codes():
+    """The codes of the stepping run: the moves that the logic makes, every quadrant change in both
+    directions among them.
+
+    Four codes at a time once round the circle with the wrap, as the slip turns both
+    interpolators; one code up and one down across each quadrant change, as training moves; and
+    a reset's load of the start code in one update, from 95 to 0, which changes both quadrant
+    bits and 31 units, as many as any jump between two codes.
+    """
+    codes = list(range(0, picode.CODES, 4)) + [0]
+    for boundary in (0, 96, 64, 32):
+        codes += [(boundary + 1) % picode.CODES, boundary, (boundary - 1) % picode.CODES]
+    return codes + [95, 0]
+
+
 def code_sources(codes, changes, vdd):
-    """Code lines from 1 kohm cmos drivers, each change a 20 ps ramp starting at its time."""
-    levels = [list(decks.code_levels("d", code).values()) for code in codes]
-    names = list(decks.code_levels("d", codes[0]))
-    text = ""
-    for column, node in enumerate(names):
-        points = [(0.0, levels[0][column])]
-        for index, change in enumerate(changes, start=1):
-            if levels[index][column] != levels[index - 1][column]:
-                points += [(change, levels[index - 1][column]), (change + CODE_EDGE, levels[index][column])]
-        pwl = " ".join(f"{time:.5e} {vdd if level else 0}" for time, level in points)
-        text += f"vl_{node} {node}_src 0 pwl({pwl})\nrl_{node} {node}_src {node} 1k\n"
-    return text
+    """Code lines from the logic's output buffers, each change's flop edge ending at its time."""
+    return decks.code_schedule("d", [(0.0, codes[0])] + list(zip(changes, codes[1:])), vdd) + decks.code_driver_cell()
 
 
 def circuit(corner, codes, changes):
@@ -134,6 +142,27 @@ class Part:
         return phases, probes.breaches(log, spice.measures(log), self.devices)
 
 
+class Stepping:
+    """One ngspice run that moves the codes as the logic does, with every oxide probe."""
+
+    def __init__(self, corner, codes=None):
+        self.corner = corner
+        self.codes = codes or stepping_codes()
+        self.folder = corner.folder / "stepping"
+        changes = [STEP_START + index * STEP_HOLD for index in range(len(self.codes) - 1)]
+        stop = changes[-1] + STEP_HOLD
+        body = circuit(corner, self.codes, changes)
+        self.devices = probes.thin_oxide_devices(corner.netlist, netlist.top_level(body))
+        if not self.devices:
+            raise ValueError("no thin-oxide device found under the interpolator")
+        self.body = body + control(self.devices, stop)
+
+    def __call__(self):
+        log = opguess.simulate(self.corner, "interpolator oxide while its codes move", self.body, self.folder, "pi")
+        measured = spice.measures(log)
+        return probes.breaches(log, measured, self.devices), probes.worst_oxide(measured, self.devices)
+
+
 def main():
     argparse.ArgumentParser(description="interpolator phase, INL and steps over all 128 codes").parse_args()
     corner = decks.Corner.from_signoff()
@@ -144,14 +173,17 @@ def main():
     if "pi" not in netlist.subcircuits(corner.netlist):
         raise KeyError("the netlist holds no pi")
 
+    stepping = None
     if os.environ.get("SIGNOFF_SEED"):
         parts = [Part(corner, 0, part_codes(0, 1), MISMATCH_START)]
     else:
         parts = [Part(corner, index, part_codes(index)) for index in range(PARTS)]
-    # one part at a time, so a whole run's lane runs keep their cores
-    results = spice.run_all(parts, workers=1)
+        stepping = Stepping(corner)
+    # the sweep's parts one at a time beside the stepping run, so a whole run's lane runs keep
+    # their cores
+    sweep = spice.run_all([lambda: spice.run_all(parts, workers=1)] + ([stepping] if stepping else []), workers=2)
     codes, phases, breaches = [], [], set()
-    for part, (found, over) in zip(parts, results):
+    for part, (found, over) in zip(parts, sweep[0]):
         codes += part.codes
         phases += found
         breaches |= over
@@ -164,6 +196,15 @@ def main():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"extracted_fingers_merged = {corner.merged_fingers}")
     print(f"thin_oxide_devices_probed = {len(parts[0].devices)}")
+    if stepping:
+        over, worst = sweep[1]
+        for name, kind in sorted(over):
+            print(f"stepping breach {name} {kind}")
+        print(f"step_codes = {len(stepping.codes)}")
+        print(f"step_worst at {worst[1]} {worst[2]}")
+        print(f"step_worst_v = {worst[0]:.4f}")
+        print(f"step_soa_warnings = {len(over)}")
+        breaches |= over
     print(f"soa_warnings = {len(breaches)}")
     return 0
 

@@ -76,9 +76,47 @@ def test_boost_levels_are_binary_and_bounded():
 def test_code_sequences_step_at_each_dwell():
     text = decks.code_sequences("d", [0, 32], 1e-9, 0.5e-9, 1.2)
     lines = {line.split()[0]: line for line in text.splitlines()}
-    # code 32 moves the quadrant, so at least one of its lines steps at 1.5 ns
-    assert any("1.5000e-09" in line for name, line in lines.items() if name.startswith("vl_dquad"))
-    assert "rl_dw0" in lines
+    # code 32 moves the quadrant, so at least one of its lines has its flop edge end at 1.5 ns
+    assert any("1.500000e-09" in line for name, line in lines.items() if name.startswith("vl_dquad"))
+    assert all(f"vl_dw{unit}" in lines for unit in range(32))
+
+
+def test_a_moving_code_line_runs_through_the_logic_buffer_and_its_route():
+    text = decks.driven_line("dw3", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 1.2)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["vl_dw3"] == ("vl_dw3 dw3_src 0 pwl(0.000000e+00 0 9.500000e-10 0 1.000000e-09 1.2 "
+                               "2.950000e-09 1.2 3.000000e-09 0)")
+    assert lines["xdrv_dw3"] == "xdrv_dw3 dw3_drv dw3_src vdd 0 sg13g2_buf_2"
+    # 200 um of Metal3: about 103 ohm and 36 fF
+    assert lines["rw_dw3"].split()[1:4] == ["dw3_drv", "dw3", "103"]
+    assert lines["cw_dw3"].split()[1:4] == ["dw3", "0", "36f"]
+    assert "rl_dw3" not in lines
+
+
+def test_a_held_code_line_is_the_driver_at_rest():
+    assert decks.driven_line("dw3", [(0.0, 1), (1e-9, 1)], 1.2) == decks.logic_level("dw3", 1, 1.2)
+    assert "vdd" in decks.driven_line("dw3", [(0.0, 1)], 1.2) and "0 0" in decks.driven_line("dw3", [(0.0, 0)], 1.2)
+
+
+def test_the_code_driver_is_the_kit_cell(tmp_path):
+    folder = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_stdcell.spice").write_text(
+        ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+        ".subckt sg13g2_buf_2 X A VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos w=0.64u l=0.13u\n.ends\n")
+    cell = decks.kit_cell("sg13g2_buf_2", tmp_path)
+    assert cell.startswith(".subckt sg13g2_buf_2 X A") and cell.rstrip().endswith(".ends")
+    assert "sg13g2_inv_1" not in cell
+    with pytest.raises(KeyError):
+        decks.kit_cell("sg13g2_buf_16", tmp_path)
+    with pytest.raises(OSError):
+        decks.kit_cell("sg13g2_buf_2", tmp_path / "nokit")
+
+
+def test_the_code_driver_needs_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError):
+        decks.code_driver_cell()
 
 
 def test_corner_from_signoff_needs_its_environment(monkeypatch):

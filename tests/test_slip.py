@@ -232,15 +232,18 @@ def sources(text):
 def test_code_schedule_switches_every_unit_of_a_step_at_once():
     text = decks.code_schedule("d", [(0.0, 43), (1e-9, 47), (2e-9, 60), (3e-9, 64)], 1.2)
     lines = sources(text)
-    assert set(lines) == set(decks.code_levels("d", 43))
-    assert all(f"rl_{node} {node}_src {node} 1k" in text for node in lines)
+    assert set(lines) | {"dquad0"} == set(decks.code_levels("d", 43))
+    # a line that moves runs through the logic's buffer; dquad0 stays high, its buffer at rest
+    moving = [node for node, line in lines.items() if line.startswith("pwl")]
+    assert len(moving) >= 10
+    assert all(f"xdrv_{node} {node}_drv {node}_src vdd 0 sg13g2_buf_2" in text for node in moving)
+    assert "vl_dquad0 dquad0_src vdd 0\nrl_dquad0 dquad0_src dquad0 1k" in text
     # 43 to 47 in quadrant 1 turns weights 21 down to 17: units 17 to 20 fall together
     for unit in range(17, 21):
-        assert lines[f"dw{unit}"].startswith("pwl(0.000000e+00 1.2 9.800000e-10 1.2 1.000000e-09 0")
-    assert lines["dw16"] == "pwl(0.000000e+00 1.2 1.980000e-09 1.2 2.000000e-09 0)"
-    assert lines["dw3"] == "pwl(0.000000e+00 1.2 2.980000e-09 1.2 3.000000e-09 0)"
-    assert lines["dquad0"] == "1.2"
-    assert lines["dquad1"] == "pwl(0.000000e+00 0 2.980000e-09 0 3.000000e-09 1.2)"
+        assert lines[f"dw{unit}"].startswith("pwl(0.000000e+00 1.2 9.500000e-10 1.2 1.000000e-09 0")
+    assert lines["dw16"] == "pwl(0.000000e+00 1.2 1.950000e-09 1.2 2.000000e-09 0)"
+    assert lines["dw3"] == "pwl(0.000000e+00 1.2 2.950000e-09 1.2 3.000000e-09 0)"
+    assert lines["dquad1"] == "pwl(0.000000e+00 0 2.950000e-09 0 3.000000e-09 1.2)"
 
 
 def test_code_schedule_holds_levels_between_steps():
@@ -254,7 +257,7 @@ def test_code_schedule_holds_levels_between_steps():
 
 def test_code_schedule_refuses_steps_closer_than_an_edge():
     with pytest.raises(ValueError):
-        decks.code_schedule("d", [(0.0, 43), (1e-9, 47), (1.01e-9, 51)], 1.2)
+        decks.code_schedule("d", [(0.0, 43), (1e-9, 47), (1.04e-9, 51)], 1.2)
     with pytest.raises(ValueError):
         decks.code_schedule("d", [], 1.2)
     with pytest.raises(ValueError):

@@ -123,8 +123,8 @@ def clock_crossings(time_axis, clock, codes, start, dwell, reference=CLOCK_START
         delays = []
         for index, code in enumerate(codes):
             begin = start + (index + 1) * dwell - 2 * CLOCK_PERIOD
-            # the code lines start to move 20 ps ahead of each step
-            settled = crossings[(crossings > begin) & (crossings < start + (index + 1) * dwell - 20e-12)]
+            # the flops' edges start FLOP_EDGE ahead of each step
+            settled = crossings[(crossings > begin) & (crossings < start + (index + 1) * dwell - decks.FLOP_EDGE)]
             if not 1 <= len(settled) <= 3:
                 raise RuntimeError(f"code {code}: {len(settled)} data clock {name} crossings in the measuring window")
             delays.append(float(np.angle(np.mean(np.exp(2j * np.pi * (settled - reference) / CLOCK_PERIOD)))
@@ -288,7 +288,7 @@ def clock_deck(corner, codes, name="clock", periods=4):
     body += "vsmp_p smp_sp vcc -0.1\nvsmp_n smp_sn vcc -0.2\nrsmp_p smp_sp smp_p 50\nrsmp_n smp_sn smp_n 50\n"
     start = SETTLE
     stop = start + len(codes) * dwell
-    body += decks.code_sequences("d", codes, start, dwell, corner.vdd)
+    body += decks.code_sequences("d", codes, start, dwell, corner.vdd) + decks.code_driver_cell()
     body += opguess.nodesets(corner, body, decks.code_levels("d", codes[0]))
     body += decks.control(f"tran 1p {stop:.4e} 0 1p", ["v(xlane.ckd_p)", "v(xlane.ckd_n)"], "clock.raw")
 

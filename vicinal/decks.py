@@ -95,9 +95,57 @@ def transmitter(corner, sent, delay=TX_START):
 
 
 def logic_level(node, value, vdd):
-    # code bits come from cmos logic, modelled as a 1 kohm driver from vdd or vss
+    # a code bit that the logic holds: its driver at rest is about 1 kohm to vdd or vss
     supply = "vdd" if value else "0"
     return f"vl_{node} {node}_src {supply} 0\nrl_{node} {node}_src {node} 1k\n"
+
+
+# a code line that moves comes from the logic's output buffer, the kit's sg13g2_buf_2, whose
+# input is the flop's own edge, along a Metal3 route of ROUTE_UM from the logic
+CODE_DRIVER = "sg13g2_buf_2"
+FLOP_EDGE = 50e-12
+ROUTE_UM = 200
+# 0.18 fF/um as the lane top's routes; 0.103 ohm/sq at the 0.2 um minimum width of the kit's
+# technology LEF
+ROUTE_F_PER_UM = 0.18e-15
+ROUTE_OHM_PER_UM = 0.103 / 0.2
+
+
+def kit_cell(name, pdk_root=None):
+    """The transistor subcircuit of one of the kit's standard cells, from the kit's own netlist."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    text = path.read_text()
+    match = re.search(rf"^\.subckt {re.escape(name)}\s.*?^\.ends\b[^\n]*$", text, re.M | re.S | re.I)
+    if not match:
+        raise KeyError(f"the kit's standard-cell netlist has no {name}")
+    return match.group(0) + "\n"
+
+
+def code_driver_cell():
+    return kit_cell(CODE_DRIVER)
+
+
+def driven_line(node, points, vdd):
+    """One code line. points is [(time, level), ...] with the level as 0 or 1; the flop's edge
+    ends at each time. A line that never changes is the driver at rest; one that changes runs
+    through the logic's output buffer and its route."""
+    levels = [level for _, level in points]
+    if len(set(levels)) == 1:
+        return logic_level(node, levels[0], vdd)
+    pwl = [(0.0, levels[0])]
+    for (_, before), (time, level) in zip(points, points[1:]):
+        if level != before:
+            pwl += [(time - FLOP_EDGE, before), (time, level)]
+    text = " ".join(f"{time:.6e} {vdd if level else 0}" for time, level in pwl)
+    resistance = ROUTE_UM * ROUTE_OHM_PER_UM
+    capacitance = ROUTE_UM * ROUTE_F_PER_UM
+    return (f"vl_{node} {node}_src 0 pwl({text})\n"
+            f"xdrv_{node} {node}_drv {node}_src vdd 0 {CODE_DRIVER}\n"
+            f"rw_{node} {node}_drv {node} {resistance:.0f}  $ route, {ROUTE_UM} um\n"
+            f"cw_{node} {node} 0 {capacitance * 1e15:.0f}f  $ route, {ROUTE_UM} um\n")
 
 
 def code_levels(prefix, code):
@@ -181,20 +229,9 @@ def held_clock(name, middle=CLOCK_MIDDLE):
 
 
 def code_sequences(prefix, codes, start, dwell, vdd):
-    """PWL logic levels that step an interpolator through codes, one every dwell seconds after start."""
-    edge = 20e-12
-    levels = [list(code_levels(prefix, code).values()) for code in codes]
-    names = list(code_levels(prefix, codes[0]))
-    text = ""
-    for column, node in enumerate(names):
-        points = [(0.0, levels[0][column])]
-        for step in range(1, len(codes)):
-            if levels[step][column] != levels[step - 1][column]:
-                points.append((start + step * dwell - edge, levels[step - 1][column]))
-                points.append((start + step * dwell, levels[step][column]))
-        pwl = " ".join(f"{time:.4e} {vdd if level else 0}" for time, level in points)
-        text += f"vl_{node} {node}_src 0 pwl({pwl})\nrl_{node} {node}_src {node} 1k\n"
-    return text
+    """Code lines that step an interpolator through codes, one every dwell seconds after start."""
+    return code_schedule(prefix, [(0.0, codes[0])] + [(start + step * dwell, code)
+                                                      for step, code in enumerate(codes) if step], vdd)
 
 
 def control(analyses, saves, path, extra=""):
@@ -244,11 +281,11 @@ def call(name, cell, ports, rename=None):
     return f"{name} " + " ".join(rename.get(port, port) for port in ports) + f" {cell}\n"
 
 
-def code_schedule(prefix, steps, vdd, edge=20e-12):
-    """PWL logic levels that hold each code of steps [(time, code), ...] from its time on.
+def code_schedule(prefix, steps, vdd, edge=FLOP_EDGE):
+    """Code lines that hold each code of steps [(time, code), ...] from its time on.
 
-    Every line that changes at a step ramps over edge seconds, ending at the step's time, so
-    the units of one step switch together as the logic drives them. The first code holds from 0.
+    Every line that changes at a step has its flop's edge end at the step's time, so the units
+    of one step switch together as the logic drives them. The first code holds from 0.
     """
     steps = [(float(time), code) for time, code in steps]
     if not steps:
@@ -259,17 +296,5 @@ def code_schedule(prefix, steps, vdd, edge=20e-12):
     if len(steps) > 1 and times[1] < edge:
         raise ValueError("the first change must leave room for its edge")
     levels = [code_levels(prefix, code) for _, code in steps]
-    text = ""
-    for node in levels[0]:
-        points = [(0.0, levels[0][node])]
-        for index in range(1, len(steps)):
-            if levels[index][node] != levels[index - 1][node]:
-                points.append((times[index] - edge, levels[index - 1][node]))
-                points.append((times[index], levels[index][node]))
-        if len(points) == 1:
-            text += f"vl_{node} {node}_src 0 {vdd if points[0][1] else 0}\n"
-        else:
-            pwl = " ".join(f"{time:.6e} {vdd if level else 0}" for time, level in points)
-            text += f"vl_{node} {node}_src 0 pwl({pwl})\n"
-        text += f"rl_{node} {node}_src {node} 1k\n"
-    return text
+    return "".join(driven_line(node, [(time, level[node]) for time, level in zip(times, levels)], vdd)
+                   for node in levels[0])
