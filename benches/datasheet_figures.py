@@ -14,6 +14,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SOURCES = {
     "lane": "schematic, extracted interpolator",
     "pi": "extracted",
+    "pi_op": "extracted",
     "rl": "schematic",
     "sampler": "schematic",
     "demux": "schematic",

@@ -37,7 +37,10 @@ SLIP_CORNERS = ("tt",)
 
 # slip run, in bits unless named otherwise
 EDGE_STRETCH = 84
-GUARD = 12
+# the edge code jumps 32 codes across a quadrant at each stretch, and its lines now arrive
+# through the logic's buffers about 70 ps after the flops' edges, so a 12-bit guard left the
+# first word of the late stretch unsettled at tt
+GUARD = 16
 EDGE_EARLY = 16
 EDGE_LATE = 48
 ROTATION = 64

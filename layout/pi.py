@@ -125,22 +125,27 @@ place(pcell("ptap1", w=f"{ROW_W}u", l="1u"), 0, 17.2)
 rect("nwell", -0.24, 2.9, ROW_W + 0.24, 6.14)
 
 
-def inverter(x0):
-    mos("nmos", 0.5, 0.13, 1, x0 + 1.6, 1.8)
-    mos("pmos", 1, 0.13, 1, x0 + 1.6, 3.3)
-    rect("m1", x0 + 2.18, 0.9, x0 + 2.34, 1.8)
-    rect("m1", x0 + 2.18, 4.3, x0 + 2.34, 5.0)
-    rect("m1", x0 + 1.67, 2.3, x0 + 1.83, 3.3)
-    rect("m1", x0 + 1.67, 2.65, x0 + 2.75, 2.95)
-    rect("poly", x0 + 1.94, 2.3, x0 + 2.07, 3.3)
-    rect("poly", x0 + 0.855, 2.65, x0 + 2.07, 2.95)
+def inverter(x0, ng):
+    """0.5 um nmos and 1 um pmos fingers, sources out to the taps, drains joined between them"""
+    mos("nmos", 0.5 * ng, 0.13, ng, x0 + 1.6, 1.8)
+    strips, gates, _ = mos("pmos", 1.0 * ng, 0.13, ng, x0 + 1.6, 3.3)
+    for k, sx in enumerate(strips):
+        if k % 2 == 0:
+            rect("m1", sx, 0.9, sx + 0.16, 1.8)
+            rect("m1", sx, 4.3, sx + 0.16, 5.0)
+        else:
+            rect("m1", sx, 2.3, sx + 0.16, 3.3)
+    for xg in gates:
+        rect("poly", xg, 2.3, xg + 0.13, 3.3)
+    rect("m1", strips[1], 2.65, max(strips[-2] + 0.16, x0 + 2.75), 2.95)
+    rect("poly", x0 + 0.855, 2.65, gates[-1] + 0.13, 2.95)
     poly_contact(x0 + 1.005, 2.8, 0.3, 0.42)
     via(x0 + 1.005, 2.8, "m1", "m2")
     via(x0 + 2.605, 2.8, "m1", "m2")
 
 
 def unit(x0, k):
-    inverter(x0)
+    inverter(x0, 2)
     vline("m2", x0 + 1.005, -0.5, 7.05, 0.2)
     vline("m2", x0 + 2.605, 2.8, 7.05, 0.2)
     label("m2", f"w{k}", x0 + 1.005, -0.3)
@@ -173,7 +178,7 @@ def source_gate_top(x0, y_top):
 
 
 def quad_inverter(x0, name):
-    inverter(x0)
+    inverter(x0, 4)
     vline("m2", x0 + 1.005, -0.5, Y_IN[name], 0.2)
     vline("m2", x0 + 2.605, 2.8, Y_IN[name + "_x"], 0.2)
     via(x0 + 1.005, Y_IN[name], "m2", "m3")
@@ -336,14 +341,14 @@ rect("tm1", X_VLO - 0.82, Y_DIV + 1.5 - 0.82, X_VLO + 0.82, 43.0)
 
 # switch gate hold caps over the unit row
 for k, net in enumerate(("quad0_b", "quad0_n", "quad1_b", "quad1_n")):
-    x = 124.0 + 12.0 * k
-    cap(10, x, 4.0)
-    via(x + 0.5, 3.7, "m4", "m5")
-    vline("m4", x + 0.5, Y_VSS0, 3.7, 0.3)
+    x = 122.0 + 16.0 * k
+    cap(14, x, 2.0)
+    via(x + 0.5, 1.7, "m4", "m5")
+    vline("m4", x + 0.5, Y_VSS0, 1.7, 0.3)
     via(x + 0.5, Y_VSS0, "m3", "m4")
     xt = x + 8.0
     via(xt, Y_QUAD[net], "m3", "tm1")
-    rect("tm1", xt - 0.82, 12.0, xt + 0.82, Y_QUAD[net] + 0.82)
+    rect("tm1", xt - 0.82, 14.0, xt + 0.82, Y_QUAD[net] + 0.82)
 
 # hbt row
 kit = pya.Layout()

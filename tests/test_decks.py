@@ -91,6 +91,7 @@ def test_a_moving_code_line_runs_through_the_logic_buffer_and_its_route():
     assert lines["rw_dw3"].split()[1:4] == ["dw3_drv", "dw3", "103"]
     assert lines["cw_dw3"].split()[1:4] == ["dw3", "0", "36f"]
     assert "rl_dw3" not in lines
+    assert lines[".nodeset"] == ".nodeset v(dw3_src)=0 v(dw3_drv)=0 v(dw3)=0"
 
 
 def test_a_held_code_line_is_the_driver_at_rest():

@@ -142,7 +142,11 @@ def driven_line(node, points, vdd):
     text = " ".join(f"{time:.6e} {vdd if level else 0}" for time, level in pwl)
     resistance = ROUTE_UM * ROUTE_OHM_PER_UM
     capacitance = ROUTE_UM * ROUTE_F_PER_UM
-    return (f"vl_{node} {node}_src 0 pwl({text})\n"
+    start = vdd if levels[0] else 0
+    # without a guess on the buffer's nodes the interpolator's operating point at ss_hot met a
+    # singular matrix
+    return (f".nodeset v({node}_src)={start} v({node}_drv)={start} v({node})={start}\n"
+            f"vl_{node} {node}_src 0 pwl({text})\n"
             f"xdrv_{node} {node}_drv {node}_src vdd 0 {CODE_DRIVER}\n"
             f"rw_{node} {node}_drv {node} {resistance:.0f}  $ route, {ROUTE_UM} um\n"
             f"cw_{node} {node} 0 {capacitance * 1e15:.0f}f  $ route, {ROUTE_UM} um\n")

@@ -513,7 +513,30 @@ breaches against 4 with the codes held, all in the interpolators. The sign switc
 overshoot their rails by 0.13 to 0.15 V (|Vds| of 1.32 to 1.35 V), and the unit switches that
 they drive reach 1.33 V of |Vgb|. The minimum inverters were sized for a static code, while
 the logic steps the codes once a word cycle. A run with 60 ps code edges, to tell edge rate
-from the circuit, found no operating point.
+from the circuit, found no operating point. After the sign switches moved to vlo, the slip run
+still counted 71 to 73 breaches and bench `pi` 14 and 93 at tt and ff_cold, all at the unit
+inverters.
+
+The benches drove the codes from ideal sources with 20 ps edges through 1 kohm, which is
+faster than the logic can drive them. Every code line that moves now comes from the kit's
+sg13g2_buf_2, whose input is a flop's 50 ps edge, along 200 um of Metal3 (103 ohm, 36 fF). A
+line that holds its level stays a 1 kohm driver at rest. Four steps followed, at ff_cold with
+bench `pi`, whose new stepping run moves the codes in steps of 4 round the circle, in steps of 1
+across each quadrant change and by a reset's jump from 95 to 0.
+
+1. The drivers alone, on the extracted cell of 327465c: the code sweep counted 0 breaches
+   against 93, worst 1.306 V. The sweep never crosses a quadrant, and the stepping run counted
+   10: the minimum select inverters (xm5 to xm8) rode 0.09 V over vdd (quad0_x at 1.349 V) and
+   0.07 V under vss, the on switch gates reached 1.328 V of |Vgb|, and the unit inverters 1.305
+   to 1.308 V of |Vds|.
+2. Select inverters four times and unit inverters twice the minimum, schematic: 1 breach, the
+   on gate quad1_b at 1.325 V of |Vgb| and the unit inverters at 1.293 to 1.299 V. An on gate is
+   lifted through the 40 um switch's channel capacitance when the units leave its common node.
+3. Step 2 with the switch drivers' PMOS doubled to 12 um: 3 breaches, worst 1.334 V, so a
+   stronger pull-up is not the cure.
+4. Step 2 with 300 fF hold capacitors instead of 150 fF: 0 breaches, worst 1.305 V on the
+   schematic. This is the cell in use. Redrawn and extracted, the stepping run and the sweep
+   count 0 at ff_cold (worst 1.297 V) and bench `pi_op` 0 (worst 1.294 V).
 
 ## Shared decks that were not shared
 
