@@ -16,7 +16,9 @@ from vicinal.decks import CLOCK_PERIOD
 spice.NICENESS = 10
 
 PARTS = 4
-START = 1.25e-9
+# the coupling capacitors at the core bases take up the charge of the clocks' start over about
+# 0.2 ns, and at ss_hot a part's first code still read 3 degrees late at 1.25 ns
+START = 2.5e-9
 # with the kit's mismatch models each pair splits its current unevenly at the operating point,
 # where the clocks sit at their middle level, and the HBTs' self-heating then drifts the phase by
 # up to 10 degrees over a 5 ns time constant, so a sample runs as one part after a long start

@@ -4,8 +4,8 @@
 
 * bias mirror
 xm0 ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=2    $ 100 uA reference at 12.5 uA/um, the density of every tail below
-xmti tail_i ib vss vss sg13_lv_nmos w=120u l=0.5u ng=24    $ 1.5 mA i buffer tail, vds_sat near 0.1 V for the 0.3 V left at ss_cold
-xmtq tail_q ib vss vss sg13_lv_nmos w=120u l=0.5u ng=24    $ 1.5 mA q buffer tail
+xmti tail_i ib vss vss sg13_lv_nmos w=150u l=0.5u ng=30    $ 1.9 mA i buffer tail, vds_sat near 0.1 V for the 0.3 V left at ss_cold
+xmtq tail_q ib vss vss sg13_lv_nmos w=150u l=0.5u ng=30    $ 1.9 mA q buffer tail
 
 * cascode base, vcc - 0.35 V
 xrc1 vcc vcas vss rhigh w=1u l=6.4u    $ 8.7 kohm over 40 uA
@@ -13,34 +13,51 @@ xrc2 vcas vss vss rhigh w=1u l=39.5u    $ 54 kohm, same material so the ratio ho
 xcc vcas vcc cap_cmim w=10u l=10u    $ 150 fF holds the cascode bases against the pairs' base current
 
 * i input buffer
-xq1 ci_n i_p tail_i vss npn13G2 Nx=1    $ 1.5 mA, l2 base
+xq1 ci_n i_p tail_i vss npn13G2 Nx=1    $ 1.9 mA, l2 base
 xq2 ci_p i_n tail_i vss npn13G2 Nx=1
 xq3 bi_n vcas ci_n vss npn13G2 Nx=1    $ cascode keeps the l2 pair's vce near 0.7 V
 xq4 bi_p vcas ci_p vss npn13G2 Nx=1
-xr0 vcc top_i vss rppd w=4u l=1.5u    $ 0.15 V shared drop lowers the core emitters, so the sign switches keep vds under 1.32 V at ff_cold
-xr1 top_i bi_p vss rppd w=2u l=2u    $ 0.4 V at 1.5 mA
-xr2 top_i bi_n vss rppd w=2u l=2u
-xc1 bi_p bi_n cap_cmim w=11.5u l=11.5u    $ 200 fF across the load makes a near-triangle of about 0.15 Vpp a side at 8 GHz
+xr0 vcc top_i vss rppd w=4u l=1.2u    $ 0.18 V shared drop lowers the core emitters, so the sign switches keep vds under 1.32 V at ff_cold
+xr1 top_i bi_p vss rppd w=2u l=1.6u    $ 240 ohm, a steeper core input from the 1.9 mA tail at the same common mode
+xr2 top_i bi_n vss rppd w=2u l=1.6u
+xc1 bi_p bi_n cap_cmim w=11.5u l=11.5u    $ 200 fF across the load makes a near-triangle of about 0.12 Vpp a side at 8 GHz
+xr11 bi_p mi vss rppd w=1u l=3.85u    $ 1.1 kohm each, the midpoint is the buffer's common mode
+xr12 bi_n mi vss rppd w=1u l=3.85u
 
 * q input buffer
 xq5 cq_n q_p tail_q vss npn13G2 Nx=1    $ as the i buffer
 xq6 cq_p q_n tail_q vss npn13G2 Nx=1
 xq7 bq_n vcas cq_n vss npn13G2 Nx=1
 xq8 bq_p vcas cq_p vss npn13G2 Nx=1
-xr00 vcc top_q vss rppd w=4u l=1.5u
-xr3 top_q bq_p vss rppd w=2u l=2u
-xr4 top_q bq_n vss rppd w=2u l=2u
+xr00 vcc top_q vss rppd w=4u l=1.2u
+xr3 top_q bq_p vss rppd w=2u l=1.6u
+xr4 top_q bq_n vss rppd w=2u l=1.6u
 xc2 bq_p bq_n cap_cmim w=11.5u l=11.5u
+xr13 bq_p mq vss rppd w=1u l=3.85u
+xr14 bq_n mq vss rppd w=1u l=3.85u
+
+* core base coupling
+* the buffers' offsets, load mismatch and the dc part of the clock's duty error stop at the
+* series caps. the bias rc is kept near 0.2 ns because a clock that starts after the operating
+* point leaves a few mV on the caps, and only this rc removes it before the first code is read
+xc3 bi_p gi_p cap_cmim w=13u l=13u    $ 250 fF, about 5x the core input, so the base keeps 85 % of the swing
+xc4 bi_n gi_n cap_cmim w=13u l=13u
+xc5 bq_p gq_p cap_cmim w=13u l=13u
+xc6 bq_n gq_n cap_cmim w=13u l=13u
+xr15 mi gi_p vss rppd w=2u l=2.3u    $ 330 ohm, 0.2 ns with the cap and the buffer load, and under 3 % loss at 8 GHz
+xr16 mi gi_n vss rppd w=2u l=2.3u
+xr17 mq gq_p vss rppd w=2u l=2.3u
+xr18 mq gq_n vss rppd w=2u l=2.3u
 
 * core pairs, the minus pairs with crossed collectors
-xq9 out_n bi_p ei_plus vss npn13G2 Nx=2    $ up to 4 mA, 2 mA a finger
-xq10 out_p bi_n ei_plus vss npn13G2 Nx=2
-xq11 out_p bi_p ei_minus vss npn13G2 Nx=2
-xq12 out_n bi_n ei_minus vss npn13G2 Nx=2
-xq13 out_n bq_p eq_plus vss npn13G2 Nx=2
-xq14 out_p bq_n eq_plus vss npn13G2 Nx=2
-xq15 out_p bq_p eq_minus vss npn13G2 Nx=2
-xq16 out_n bq_n eq_minus vss npn13G2 Nx=2
+xq9 out_n gi_p ei_plus vss npn13G2 Nx=2    $ up to 4 mA, 2 mA a finger
+xq10 out_p gi_n ei_plus vss npn13G2 Nx=2
+xq11 out_p gi_p ei_minus vss npn13G2 Nx=2
+xq12 out_n gi_n ei_minus vss npn13G2 Nx=2
+xq13 out_n gq_p eq_plus vss npn13G2 Nx=2
+xq14 out_p gq_n eq_plus vss npn13G2 Nx=2
+xq15 out_p gq_p eq_minus vss npn13G2 Nx=2
+xq16 out_n gq_n eq_minus vss npn13G2 Nx=2
 xr5 vcc out_p vss rppd w=4u l=1.1u    $ 85 ohm with contacts, 0.35 Vpp on an axis and 0.25 Vpp between
 xr6 vcc out_n vss rppd w=4u l=1.1u
 
@@ -74,12 +91,12 @@ xm13 quad1_n quad1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6
 xm14 quad1_n quad1 vlo vss sg13_lv_nmos w=8u l=0.13u ng=8
 xm15 quad1_b quad1_x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6
 xm16 quad1_b quad1_x vlo vss sg13_lv_nmos w=8u l=0.13u ng=8
-* each switch gate is held to vss by several times its channel capacitance, so neither the
-* emitters' 8 GHz ripple nor a common node that moves with the units lifts an on gate over the oxide limit
-xcs1 quad0_n vss cap_cmim w=14u l=14u    $ 300 fF, 150 fF let an on gate reach 1.33 V when every unit left its pair
-xcs2 quad0_b vss cap_cmim w=14u l=14u
-xcs3 quad1_n vss cap_cmim w=14u l=14u
-xcs4 quad1_b vss cap_cmim w=14u l=14u
+* each switch gate is held to vss about twice its channel capacitance, so the emitters' 8 GHz
+* ripple through the switch's overlap capacitance does not lift an on gate over the oxide limit
+xcs1 quad0_n vss cap_cmim w=10u l=10u    $ 150 fF, 300 fF slowed each quadrant change through the charge it put into vlo
+xcs2 quad0_b vss cap_cmim w=10u l=10u
+xcs3 quad1_n vss cap_cmim w=10u l=10u
+xcs4 quad1_b vss cap_cmim w=10u l=10u
 
 * weight units, w high steers the unit to q
 xmu0 s0 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2    $ 125 uA unit, 32 make 4 mA

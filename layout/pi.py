@@ -251,8 +251,8 @@ def centre(k):
     return CELL * (k + 0.5)
 
 
-tail_i = fingers("nmos", 120, 0.5, 24, 2.0, Y_S)
-tail_q = fingers("nmos", 120, 0.5, 24, WIDTH_H - 2.0 - 21.42, Y_S)
+tail_i = fingers("nmos", 150, 0.5, 30, 2.0, Y_S)
+tail_q = fingers("nmos", 150, 0.5, 30, WIDTH_H - tail_i["right"], Y_S)
 for tail in (tail_i, tail_q):
     rect("m1", tail["left"] + 0.07, 17.5, tail["right"] - 0.07, Y_S - 0.92)
     drop(tail["gate"][0], tail["gate"][1], Y_IB)
@@ -341,14 +341,14 @@ rect("tm1", X_VLO - 0.82, Y_DIV + 1.5 - 0.82, X_VLO + 0.82, 43.0)
 
 # switch gate hold caps over the unit row
 for k, net in enumerate(("quad0_b", "quad0_n", "quad1_b", "quad1_n")):
-    x = 122.0 + 16.0 * k
-    cap(14, x, 2.0)
-    via(x + 0.5, 1.7, "m4", "m5")
-    vline("m4", x + 0.5, Y_VSS0, 1.7, 0.3)
+    x = 124.0 + 12.0 * k
+    cap(10, x, 4.0)
+    via(x + 0.5, 3.7, "m4", "m5")
+    vline("m4", x + 0.5, Y_VSS0, 3.7, 0.3)
     via(x + 0.5, Y_VSS0, "m3", "m4")
     xt = x + 8.0
     via(xt, Y_QUAD[net], "m3", "tm1")
-    rect("tm1", xt - 0.82, 14.0, xt + 0.82, Y_QUAD[net] + 0.82)
+    rect("tm1", xt - 0.82, 12.0, xt + 0.82, Y_QUAD[net] + 0.82)
 
 # hbt row
 kit = pya.Layout()
@@ -396,10 +396,10 @@ hline("m3", core_l, core_r, Y_C1, 0.3)
 hline("m3", core_l, core_r, Y_C2, 0.3)
 label("m3", "out_n", CELL * 12, Y_C1)
 label("m3", "out_p", CELL * 12, Y_C2)
-hline("m3", 26.0, centre(11) + 0.2, Y_B1, 0.3)
-hline("m3", 27.2, centre(11) + 0.2, Y_B2, 0.3)
-hline("m3", centre(12) - 0.2, WIDTH_H - 26.0, Y_B1, 0.3)
-hline("m3", centre(12) - 0.2, WIDTH_H - 27.2, Y_B2, 0.3)
+hline("m3", centre(4) - 0.2, centre(11) + 0.2, Y_B1, 0.3)
+hline("m3", centre(4) - 0.2, centre(11) + 0.2, Y_B2, 0.3)
+hline("m3", centre(12) - 0.2, centre(19) + 0.2, Y_B1, 0.3)
+hline("m3", centre(12) - 0.2, centre(19) + 0.2, Y_B2, 0.3)
 hline("m3", centre(0) - 0.2, centre(3) + 0.2, Y_B1, 0.3)
 hline("m3", centre(20) - 0.2, centre(23) + 0.2, Y_B1, 0.3)
 hline("m3", -1.0, centre(1) + 0.2, Y_B2, 0.3)
@@ -411,16 +411,54 @@ label("m3", "i_n", -0.5, Y_B3)
 label("m3", "q_n", WIDTH_H + 0.5, Y_B2)
 label("m3", "q_p", WIDTH_H + 0.5, Y_B3)
 
-# buffer outputs: bi_n and bq_n on the first collector line, bi_p and bq_p on the second
+# buffer outputs: bi_n and bq_n on the first collector line, bi_p and bq_p on the second,
+# each down on m4 to its feed line under the coupling caps
+Y_FEED = dict(p=24.5, n=23.5)
+X_FEED = dict(p=26.2, n=27.4)
 hline("m3", centre(0) - 0.2, 27.6, Y_C1, 0.3)
 hline("m3", 20.3, 26.4, Y_C2, 0.3)
 hline("m3", WIDTH_H - 27.6, centre(23) + 0.2, Y_C1, 0.3)
 hline("m3", WIDTH_H - 26.4, WIDTH_H - 20.3, Y_C2, 0.3)
-for x, y_top, y_bottom in ((26.2, Y_C2, Y_B1), (27.4, Y_C1, Y_B2)):
-    for xm in (x, WIDTH_H - x):
+for polarity, y_top in (("p", Y_C2), ("n", Y_C1)):
+    for xm in (X_FEED[polarity], WIDTH_H - X_FEED[polarity]):
         via(xm, y_top, "m3", "m4")
-        vline("m4", xm, y_bottom, y_top, 0.3)
-        via(xm, y_bottom, "m3", "m4")
+        vline("m4", xm, Y_FEED[polarity], y_top, 0.3)
+        via(xm, Y_FEED[polarity], "m3", "m4")
+
+# core base coupling over the switch row
+# the schematic puts each coupling cap's top plate on the buffer side, so every core base
+# carries a bottom plate and its substrate capacitance
+Y_MIM = 20.4
+for side in (0, 1):
+    def sx(x):
+        return WIDTH_H - x if side else x
+
+    for polarity, x_cap, x_res, y_base in (("p", 34.0, 31.1, Y_B1), ("n", 51.0, 35.4, Y_B2)):
+        cap(13, min(sx(x_cap), sx(x_cap + 13.0)), Y_MIM)
+
+        # bottom plate straight up to the core base line, the same tab for all four
+        xt = sx(x_cap + 6.5)
+        rect("m5", xt - 1.0, Y_MIM + 12.0, xt + 1.0, Y_B1 + 0.4)
+        via(xt, y_base, "m3", "m5")
+
+        # top plate from the buffer feed line
+        xb = sx(x_cap - 1.5)
+        via(xb, Y_FEED[polarity], "m3", "tm1")
+        rect("tm1", sx(x_cap - 2.32), Y_FEED[polarity] - 0.82, sx(x_cap + 2.0), Y_FEED[polarity] + 0.82)
+        hline("m3", sx(X_FEED[polarity]), xb, Y_FEED[polarity], 0.3)
+
+        # common-mode divider below, base bias above, the midpoint joined on m2
+        xr = sx(x_res)
+        feed, middle = resistor("rppd", 1, 3.85, xr - 0.5, 24.8)
+        vline("m1", xr, Y_FEED[polarity] - 0.15, feed[1], 0.3)
+        via(xr, Y_FEED[polarity], "m1", "m3")
+        low, high = resistor("rppd", 2, 2.3, xr - 1.0, 31.7)
+        vline("m1", xr, high[1], y_base + 0.15, 0.3)
+        via(xr, y_base, "m1", "m3")
+        via(xr, middle[1], "m1", "m2")
+        via(xr, low[1], "m1", "m2")
+        vline("m2", xr, middle[1], low[1], 0.3)
+    hline("m2", sx(31.1), sx(35.4), 30.2, 0.3)
 
 # loads, caps and cascode bias
 Y_TOP, Y_VCAS, Y_VCC = Y_H + 10.2, Y_H + 12.0, Y_H + 14.2
@@ -433,7 +471,7 @@ for side in (0, 1):
     # buffer loads above the cascodes
     for k in (0, 3):
         xc = sx(centre(k))
-        low, high = resistor("rppd", 2, 2, xc - 1.0, Y_R)
+        low, high = resistor("rppd", 2, 1.6, xc - 1.0, Y_R)
         vline("m1", xc, Y_H + 1.1, low[1] + 0.1, 0.4)
         vline("m1", xc, high[1] - 0.1, Y_TOP + 0.15, 0.4)
         via(xc, Y_TOP, "m1", "m3")
@@ -442,7 +480,7 @@ for side in (0, 1):
     hline("m3", min(sx(centre(0)), sx(centre(3))) - 0.15, max(sx(centre(0)), sx(centre(3))) + 0.15, Y_TOP, 0.3)
 
     # shared drop
-    low, high = resistor("rppd", 4, 1.5, sx(15.0) if side else 11.0, Y_H + 11.5)
+    low, high = resistor("rppd", 4, 1.2, sx(15.0) if side else 11.0, Y_H + 11.5)
     xr = sx(13.0)
     via(xr, low[1], "m1", "m3")
     vline("m3", xr, Y_TOP, low[1], 0.3)

@@ -418,6 +418,23 @@ allowed for wherever codes are read soon after the operating point, and the inte
 be redrawn, extracted and pass LVS again. None of that is done, and no lane ran with either
 coupled version.
 
+Hand decks at tt (copies of the bench's parts with the codes held, 15 ns) found the cause of the
+settling. The operating point and the running state both leave no differential at the core
+bases, but the bench clocks start from their middle level on a rising edge, and that first half
+period puts about 15 mV ns of differential onto the coupling capacitors. Only the bias network
+takes it off. With 1 pF and 2.3 kohm (about 2.5 ns with the buffer load) both core bases
+jumped to -4.4 mV and still read -1.1 mV after 5 ns, and code 0 read 1.4 degrees off its 3 ns
+phase at 1.25 ns. The charge scales as one over the network's time constant and decays over
+it, so the adopted design makes it short: 250 fF and 330 ohm (about 0.2 ns), with the buffer
+tails at 1.9 mA and their loads at 240 ohm to recover the swing that the smaller capacitor
+divides away (0.207 Vpp at the core base, 5.9 mV/ps against 4.6). On the schematic, the first
+code of each part then reads within 0.4 degree of its phase 3 ns later at tt, ss_cold and
+ff_cold and within 0.8 degree at ss_hot, the steps at the parts' joins are 3.0 to 4.0 degrees at
+tt (5.1 to 6.1 in the design before) and 1.8 to 2.1 at ff_cold, and the four mismatch samples at
+tt give 8.83, 8.36, 5.80 and 10.58 degrees. At ss_cold and ss_hot the step from code 31 stays
+the largest (6.5 and 6.0 degrees, against 9.0 and 8.0 before), which the hand decks put on the
+quadrant change itself and not on the settling.
+
 ## Decimator hold time
 
 With no input delay, the lane leaves the 1 GHz clock only 3 ps (ss_hot) to 25 ps (ff_cold)
@@ -537,6 +554,13 @@ across each quadrant change and by a reset's jump from 95 to 0.
 4. Step 2 with 300 fF hold capacitors instead of 150 fF: 0 breaches, worst 1.305 V on the
    schematic. This is the cell in use. Redrawn and extracted, the stepping run and the sweep
    count 0 at ff_cold (worst 1.297 V) and bench `pi_op` 0 (worst 1.294 V).
+
+The buffers on the code lines cost two bench repairs. Bench `pi`'s first part at ss_hot found
+no operating point with any remedy (a singular matrix at top_i), and converged once the
+buffers' nodes had a guess at their first level. The slip run at tt (on the cell of 327465c)
+counted 2 wrong edge bits, both in the first word of the late stretch 130 ps after its 12-bit
+guard, because the edge code's jump of 32 codes across a quadrant now reaches the cell about
+70 ps after the flops' edges. The guard is 16 bits, and the same record then reads 0 errors.
 
 ## Shared decks that were not shared
 
