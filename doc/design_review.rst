@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, and the stretch scans' ends R52. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, and the codes that move R53. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -111,8 +111,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R12
      - The interpolator's sign switches were thin oxide with the gate at 0 V when off while the idle pair's emitter sat near 1.6 V, so \|Vgd\| reached 1.58 V at tt and 1.64 V at ff_cold. The lane's probes read only \|Vgs\| and \|Vds\|, so soa_warnings read 0.
      - overstress hidden
-     - The lane's probes read \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| of every thin-oxide MOS. The switch gates now swing between vdd and vlo, about 0.35 vdd from an rhigh divider held by 1 pF, with a full-swing copy of each select bit and a driver for every gate, so an off gate sits about 1.2 V below the idle emitter (design failures, fourth attempt). The unit inverters still overshoot while the codes move (R21).
-     - Bench ``pi_op`` at every corner on the extracted layout (0 probes over 1.32 V, worst 1.294 V, hand runs on 327465c), the lane's ``soa`` row at every corner (0 at tt and ff_cold by hand, and in the whole run), and ``tests/test_probes.py`` (a device whose Vgd alone, then Vgb alone, breaks the limit). Pending ``pi_oxide`` for the moving codes.
+     - The lane's probes read \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| of every thin-oxide MOS. The switch gates now swing between vdd and vlo, about 0.35 vdd from an rhigh divider held by 1 pF, with a full-swing copy of each select bit and a driver for every gate, so an off gate sits about 1.2 V below the idle emitter (design failures, fourth attempt). The stress while the codes move is R53.
+     - Row ``pi_op_soa`` (bench ``pi_op`` at every corner on the extracted layout, 0 probes over 1.32 V), the lane's ``soa`` row at every corner, and ``tests/test_probes.py`` (a device whose Vgd alone, then Vgb alone, breaks the limit).
    * - R13
      - Five vdd inverters (CTLE boost drivers and the interpolator's sign-switch drivers) rang to 1.321 to 1.325 V at ff_cold.
      - overstress
@@ -206,8 +206,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R31
      - With the kit's mismatch, one of four samples at tt gave 23.1 degrees of interpolator INL against 15. The buffer loads' resistor spread, the buffer pair's offset and the clock buffer's duty error reach the core bases through the 200 fF filter at full gain, while the clock itself is shrunk to a near-triangle.
      - phase error
-     - None adopted. Of three attempts, the two that AC-couple the core bases through 1 pF met the row by hand on the schematic (10.9 and 10.2 degrees worst), but they settle for nanoseconds after the operating point, which the benches and the lane read soon after, and they are not drawn.
-     - Bench ``pi`` with four mismatch samples at tt on the extracted interpolator (26.5, 26.1, 9.5 and 26.7 degrees in the whole run of f5e2602); pending ``pi_inl_mismatch`` (design failures, interpolator mismatch attempts).
+     - The core bases are AC-coupled through 250 fF and biased at each buffer's common mode through 330 ohm, a 0.2 ns network that has taken up the clocks' start before the first code is read (1 pF and 2.3 kohm still held 1.1 mV after 5 ns). The buffer tails run 1.9 mA into 240 ohm to keep the swing at the core base. Bench ``pi`` reads its first code 2.5 ns after the operating point.
+     - Row ``pi_inl_mismatch`` (bench ``pi``, four mismatch samples at tt, extracted) in the whole run of 6211a1f; hand runs on that tree gave 9.11, 12.26, 5.98 and 7.85 degrees (26.5, 26.1, 9.5 and 26.7 in the whole run of f5e2602). Design failures, interpolator mismatch attempts.
    * - R32
      - The lane with the extracted interpolator ran its transient for 38 minutes at ff_cold against 31 with the schematic, because the extracted netlist writes each finger of a multi-finger MOS as a device of its own (280 thin-oxide devices in each interpolator against 173). With the characterisation, a whole run would pass 45 minutes.
      - run time
@@ -314,3 +314,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - stretch figures unreadable as margins
      - The logic bench prints the first value that each scan missed, and the model bench prints it beside the figure, or that the figure is a bound where the scan passed to its top. The scans were already stopping at a miss: 390 ppm (both signs) and 0.8 UIpp at 10 MHz missed at every corner in the whole run of 5222f11.
      - ``tests/test_lane.py`` (a miss named, a bound named, a miss at or below the passing figure failing); bench ``model`` at every corner.
+   * - R53
+     - The benches moved the interpolators' codes from ideal sources with 20 ps edges through 1 kohm, bench ``pi``'s sweep never crossed a quadrant, and no bench moved the codes as the logic does. The slip run at tt counted 71 thin-oxide breaches at the unit inverters, and a stepping run at ff_cold found the minimum select inverters 0.09 V over vdd and the on switch gates at 1.328 V of \|Vgb\|.
+     - overstress while the codes move
+     - Every code line that moves comes from the kit's sg13g2_buf_2 along 200 um of Metal3. The select inverters are four times and the unit inverters twice the minimum. Bench ``pi`` adds a stepping run (steps of 4 round the circle, steps of 1 across each quadrant change, a reset's jump from 95 to 0) with every oxide probe. A 300 fF hold capacitor on the switch gates was tried and withdrawn, because its charge into vlo slowed each quadrant change (design failures, oxide stress while the codes move).
+     - Rows ``pi_step_soa`` (every corner, extracted, worst 1.319 V at ff_cold by hand), ``pi_op_soa`` and ``slip_soa`` in the whole run of 6211a1f; ``tests/test_decks.py`` (a moving line runs through the buffer and its route, a held line is the driver at rest, the buffer is read from the kit).

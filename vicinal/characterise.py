@@ -281,7 +281,12 @@ def noise_deck(corner, boost):
     return Deck(corner, "noise", "integrated noise at the sampler input", body, read)
 
 
-def clock_deck(corner, codes, name="clock", periods=4):
+# a code acts about two periods after its step, through the logic's buffer and the unit
+# switches, so a grid code is held six periods and read over its last two
+GRID_PERIODS = 6
+
+
+def clock_deck(corner, codes, name="clock", periods=GRID_PERIODS):
     dwell = periods * CLOCK_PERIOD
     body, _ = lane_part(corner, CLOCK_PATH, ["smp_p", "smp_n"])
     body += decks.bench_clocks()

@@ -435,6 +435,14 @@ tt give 8.83, 8.36, 5.80 and 10.58 degrees. At ss_cold and ss_hot the step from 
 the largest (6.5 and 6.0 degrees, against 9.0 and 8.0 before), which the hand decks put on the
 quadrant change itself and not on the settling.
 
+The coupled core is drawn with its four capacitors over the switch row (LVS matched, 233
+devices). Extracted, and with the hold capacitors of 300 fF then in use, bench `pi` at ss_hot
+read the first code of every part about 3 degrees late at 1.25 ns (a monotonic violation from
+code 0), so its parts now read their first code 2.5 ns after the operating point. With the hold
+capacitors back at 150 fF the four mismatch samples at tt give 9.11, 12.26, 5.98 and 7.85
+degrees, and the nominal INL is 3.93, 4.99, 6.01 and 4.42 degrees at tt, ss_hot, ss_cold and
+ff_cold with no monotonic violation (hand runs on the tree of 6211a1f).
+
 ## Decimator hold time
 
 With no input delay, the lane leaves the 1 GHz clock only 3 ps (ss_hot) to 25 ps (ff_cold)
@@ -552,8 +560,18 @@ across each quadrant change and by a reset's jump from 95 to 0.
 3. Step 2 with the switch drivers' PMOS doubled to 12 um: 3 breaches, worst 1.334 V, so a
    stronger pull-up is not the cure.
 4. Step 2 with 300 fF hold capacitors instead of 150 fF: 0 breaches, worst 1.305 V on the
-   schematic. This is the cell in use. Redrawn and extracted, the stepping run and the sweep
-   count 0 at ff_cold (worst 1.297 V) and bench `pi_op` 0 (worst 1.294 V).
+   schematic, and redrawn and extracted 0 at ff_cold (worst 1.297 V). The whole run of 8cfecdc
+   then lost two met rows: the model's eye width at ss_cold fell from 0.363 to 0.188 UI (0.333
+   to 0.253 at ss_hot), and the slip run at tt read 2 wrong edge bits at the start of the late
+   stretch. The larger hold capacitor puts twice the charge into vlo at each quadrant change
+   (about 0.28 V on its 1 pF), and the off switches leak while vlo returns over about 14 ns, so
+   the phase after a quadrant change settled late: the characterisation read code 33 later
+   than code 36 at ss_hot. The hold capacitors are back at 150 fF.
+5. Step 2 with the core bases AC-coupled (see the interpolator's mismatch attempts), extracted:
+   bench `pi` counts 0 breaches at every corner in the stepping run and the sweep, worst 1.319 V
+   at ff_cold (the on gate quad1_b's |Vgb|, under 1 mV inside the limit), and `pi_op` 0 at every
+   corner (worst 1.26 V). This is the cell in use. A larger hold capacitor needs a stiffer vlo
+   first, which was not tried.
 
 The buffers on the code lines cost two bench repairs. Bench `pi`'s first part at ss_hot found
 no operating point with any remedy (a singular matrix at top_i), and converged once the
