@@ -207,7 +207,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - With the kit's mismatch, one of four samples at tt gave 23.1 degrees of interpolator INL against 15. The buffer loads' resistor spread, the buffer pair's offset and the clock buffer's duty error reach the core bases through the 200 fF filter at full gain, while the clock itself is shrunk to a near-triangle.
      - phase error
      - The core bases are AC-coupled through 250 fF and biased at each buffer's common mode through 330 ohm, a 0.2 ns network that has taken up the clocks' start before the first code is read (1 pF and 2.3 kohm still held 1.1 mV after 5 ns). The buffer tails run 1.9 mA into 240 ohm to keep the swing at the core base. Bench ``pi`` reads its first code 2.5 ns after the operating point.
-     - Row ``pi_inl_mismatch`` (bench ``pi``, four mismatch samples at tt, extracted) in the whole run of 6211a1f; hand runs on that tree gave 9.11, 12.26, 5.98 and 7.85 degrees (26.5, 26.1, 9.5 and 26.7 in the whole run of f5e2602). Design failures, interpolator mismatch attempts.
+     - Row ``pi_inl_mismatch`` (bench ``pi``, four mismatch samples at tt, extracted) in the whole run of 884715e (9.11, 12.26, 5.98 and 7.85 degrees) (26.5, 26.1, 9.5 and 26.7 in the whole run of f5e2602). Design failures, interpolator mismatch attempts.
    * - R32
      - The lane with the extracted interpolator ran its transient for 38 minutes at ff_cold against 31 with the schematic, because the extracted netlist writes each finger of a multi-finger MOS as a device of its own (280 thin-oxide devices in each interpolator against 173). With the characterisation, a whole run would pass 45 minutes.
      - run time
@@ -318,4 +318,4 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The benches moved the interpolators' codes from ideal sources with 20 ps edges through 1 kohm, bench ``pi``'s sweep never crossed a quadrant, and no bench moved the codes as the logic does. The slip run at tt counted 71 thin-oxide breaches at the unit inverters, and a stepping run at ff_cold found the minimum select inverters 0.09 V over vdd and the on switch gates at 1.328 V of \|Vgb\|.
      - overstress while the codes move
      - Every code line that moves comes from the kit's sg13g2_buf_2 along 200 um of Metal3. The select inverters are four times and the unit inverters twice the minimum. Bench ``pi`` adds a stepping run (steps of 4 round the circle, steps of 1 across each quadrant change, a reset's jump from 95 to 0) with every oxide probe. A 300 fF hold capacitor on the switch gates was tried and withdrawn, because its charge into vlo slowed each quadrant change (design failures, oxide stress while the codes move).
-     - Rows ``pi_step_soa`` (every corner, extracted, worst 1.319 V at ff_cold by hand), ``pi_op_soa`` and ``slip_soa`` in the whole run of 6211a1f; ``tests/test_decks.py`` (a moving line runs through the buffer and its route, a held line is the driver at rest, the buffer is read from the kit).
+     - Rows ``pi_step_soa`` (every corner, extracted), ``pi_op_soa`` and ``slip_soa`` in the whole run of 884715e (0 at every corner, worst 1.319 V at ff_cold); ``tests/test_decks.py`` (a moving line runs through the buffer and its route, a held line is the driver at rest, the buffer is read from the kit).

@@ -42,12 +42,11 @@ The benches simulate the extracted fingers that lie in parallel as one multi-fin
 ## Results
 
 Every figure below comes from the `signoff run` of both configurations in `.ci/run` on a fresh
-clone of commit 2c95a75 (an empty HOME, with one hand run of 16 sampler seeds at the lowest
-priority beside it) unless a row names another run. That run ended SIGNOFF OPEN for the lane
-configuration (only rows on the pending list failed) and SIGNOFF PASS for the interpolator's,
-in 2335 s. It is the first whole run with two regeneration instances a side in the sampler;
-the runs of 5222f11 and e859cf6 before it had one, and their figures are in `doc/cpu_plan.md`
-and the design failures where they matter. The transistor lane uses the drawn
+clone of commit 884715e (an empty HOME, nothing else on the machine) unless a row names another
+run. Both configurations ended SIGNOFF PASS, in 2527 s. It is the first whole run with the
+interpolator's AC-coupled core bases and with every moving code line driven by the kit's
+sg13g2_buf_2; the runs before it are in `doc/cpu_plan.md` and the design failures where they
+matter. The transistor lane uses the drawn
 interpolator's extracted netlist, and every other block as a schematic with the kit's devices,
 estimated pad capacitance and estimated wire loads (0.18 fF/um on a stated route length for
 every net between blocks). A figure marked extracted is from the interpolator's extracted
@@ -61,10 +60,10 @@ corner, its source and its run, and these tables agree with it.
 
 | corner | boosts | trained data code | eye height (noiseless) | eye width at 1e-12 | DJ | latency, worst of 10 retrains | latency spread | ppm tracked | SJ tolerated |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 5 | 40 | 620 mVppd | 0.431 UI | 21.5 ps | 20.64 ns | 0.041 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
-| ss_hot | 2, 3 | 36 | 608 mVppd | 0.333 UI | 27.6 ps | 20.87 ns | 0.101 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
-| ss_cold | 1, 4 | 38 | 670 mVppd | 0.363 UI | 25.7 ps | 20.85 ns | 0.085 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
-| ff_cold | 1, 5 | 41 | 610 mVppd | 0.470 UI | 19.0 ps | 20.49 ns | 0.022 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| tt | 1, 5 | 46 | 625 mVppd | 0.409 UI | 22.9 ps | 20.64 ns | 0.087 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ss_hot | 2, 3 | 41 | 610 mVppd | 0.353 UI | 26.3 ps | 20.86 ns | 0.381 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ss_cold | 1, 4 | 44 | 669 mVppd | 0.416 UI | 22.4 ps | 20.85 ns | 0.044 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
+| ff_cold | 1, 5 | 49 | 603 mVppd | 0.474 UI | 18.8 ps | 20.49 ns | 0.102 UI | 360 (390 missed) | 0.70 UIpp (0.80 missed) |
 
 The limits are at least 0.25 UI of eye width, at most 40 ns of latency repeating within one UI
 over at least ten retrains, and, as stretch rows, 300 ppm and 0.2 UIpp. The eye width is a
@@ -93,12 +92,12 @@ extracted netlist.
 
 | corner | bit errors | bits | eye height at the sampler input | model eye, same instants | difference | sampling instant from the eye centre | SOA breaches | receiver power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 520 | 747 mVppd | 621 mVppd | 17.0 % | 0.2 ps | 0 | 287 mW |
-| ss_hot | 0 | 512 | 724 mVppd | 609 mVppd | 15.8 % | 1.5 ps | 0 | 265 mW |
-| ss_cold | 0 | 512 | 827 mVppd | 670 mVppd | 19.0 % | 0.1 ps | 0 | 254 mW |
-| ff_cold | 0 | 512 | 739 mVppd | 609 mVppd | 17.5 % | 1.3 ps | 0 | 311 mW |
+| tt | 0 | 520 | 747 mVppd | 625 mVppd | 16.4 % | 0.6 ps | 0 | 291 mW |
+| ss_hot | 0 | 512 | 724 mVppd | 610 mVppd | 15.8 % | 1.6 ps | 0 | 269 mW |
+| ss_cold | 0 | 512 | 827 mVppd | 669 mVppd | 19.0 % | 0.2 ps | 0 | 257 mW |
+| ff_cold | 0 | 520 | 735 mVppd | 603 mVppd | 18.0 % | 2.8 ps | 0 | 316 mW |
 
-The energy at tt is 22.97 pJ/bit. The limits are 0 errors over at least 500 bits, at least 80
+The energy at tt is 23.23 pJ/bit. The limits are 0 errors over at least 500 bits, at least 80
 mVppd of eye, at most 20 % between the model's eye and the transistors', at most 40 pJ/bit at
 tt, and 0 SOA breaches. The SOA count covers ngspice's HBT limits and the bench's own probes of
 |Vgs|, |Vgd|, |Vds| and |Vgb| on every thin-oxide device (476 of them) over the run. The energy
@@ -109,26 +108,30 @@ that cause is open work. `doc/eye_tt.png` shows the eye at the sampler input of 
 run.
 
 The slip run at tt, made by the lane bench beside its two lane transients on the trained data
-code 40, counted 0 wrong edge bits in 144 with the edge code 16 codes early and then late, and,
+code 46, counted 0 wrong edge bits in 136 with the edge code 16 codes early and then late, and,
 turning both interpolators 64 codes in steps of 4 every 0.5 ns, moved every 4 Gb/s data stream
-by exactly one bit with 0 errors in 296 bits and no missing or extra edge of the 4, 2 and 1 GHz
-clocks. It counted 71 thin-oxide breaches while the codes moved (pending `pi_oxide`).
+by exactly one bit with 0 errors and no missing or extra edge of the 4, 2 and 1 GHz clocks. Its
+code lines come from the kit's sg13g2_buf_2 along 200 um of Metal3, as from the logic, and it
+counted 0 thin-oxide breaches while the codes moved (`slip_soa`).
 
 ### Interpolator, 128 codes, extracted
 
-| corner | INL | largest step | data-minus-edge INL, one curve | probes over 1.32 V while the codes step |
-|---|---|---|---|---|
-| tt | 3.03 deg | 5.48 deg | 1.89 deg | 14 |
-| ss_hot | 5.11 deg | 5.99 deg | 2.23 deg | 0 |
-| ss_cold | 6.01 deg | 7.80 deg | 1.69 deg | 0 |
-| ff_cold | 3.43 deg | 3.95 deg | 1.53 deg | 93 |
+| corner | INL | largest step | data-minus-edge INL, one curve | oxide breaches while the codes move (worst probe) | pi_op breaches (worst probe) |
+|---|---|---|---|---|---|
+| tt | 3.93 deg | 4.91 deg | 3.06 deg | 0 (1.254 V) | 0 (1.200 V) |
+| ss_hot | 4.99 deg | 6.21 deg | 3.04 deg | 0 (1.189 V) | 0 (1.140 V) |
+| ss_cold | 6.01 deg | 6.76 deg | 3.42 deg | 0 (1.208 V) | 0 (1.140 V) |
+| ff_cold | 4.42 deg | 3.89 deg | 1.53 deg | 0 (1.319 V) | 0 (1.260 V) |
 
 Every run gave 128 codes a period and no monotonic violation. The limit is 15 degrees of INL,
-met at every corner, and `signoff/pi.toml` gave the same figures. With mismatch (four samples
-at tt) the INL is 13.6, 28.6, 12.6 and 21.4 degrees, so `pi_inl_mismatch` is pending. The
-probe counts come from code lines driven through 1 kohm with 20 ps edges and are pending
-(`pi_oxide`). The drawn interpolator is 199.3 by 68.6 um (`doc/pi_layout.png`), DRC clean and
-matched by LVS; `signoff/pi.toml` ended SIGNOFF PASS.
+met at every corner. With mismatch (four samples at tt) the INL is 9.11, 12.26, 5.98 and 7.85
+degrees, which meets `pi_inl_mismatch`: the core bases are AC-coupled, so the input buffers'
+offsets and the clock's duty error no longer reach them. The breaches while the codes move come
+from bench `pi`'s stepping run (steps of 4 round the circle, steps of 1 across each quadrant
+change and a reset's jump from 95 to 0) with the codes driven by the kit's sg13g2_buf_2; its worst
+probe at ff_cold, an on switch gate's |Vgb|, is under 1 mV inside the 1.32 V limit. The drawn
+interpolator is 199.3 by 68.6 um (`doc/pi_layout.png`), DRC clean and matched by LVS; `signoff/pi.toml`
+ended SIGNOFF PASS.
 
 ### Cells past the first demux stage, every corner
 
@@ -156,15 +159,11 @@ place in 32 (`doc/edge_pairing.md`).
 | IBIS C_comp, termination, typ (tt) | 197.98 fF, 49.81 ohm | none | `make ibis` on bb00650 (`doc/model.md`) | schematic |
 | sampler offset, 16 mismatch samples at tt | 9.56 mV (10.39 mV with one regeneration instance a side, on 5338481) | at most 10 | `make sampler-seeds` on 2c95a75 (`doc/long_runs.md`) | schematic |
 
-The rows not met and the parts not built stand in `signoff/pending` with their reason: the interpolator's
-oxide stress while its codes move (`pi_oxide`), its mismatch INL (three attempts recorded, two
-that meet it by hand not yet adopted), the second demux rank's clock
-loads, the fourth fault and four crossed-corner runs. The whole run of 2c95a75 took 2335 s
-(38.9 minutes) and 262 CPU minutes on a machine with 32 MB of L3 cache, within the 45 minutes
-that a whole run may take and over the 30 it aims at; the run of b867c6c, alone on the machine,
-gave the same figures in 2069 s and 238 CPU minutes. Earlier whole runs, without bench `flow`,
-took 2927 to 3306 s on a machine with 8 MB, where a lane transient cost about 1.6 times the CPU
-time (`doc/cpu_plan.md`).
+The rows not met and the parts not built stand in `signoff/pending` with their reason: the
+second demux rank's clock loads, the fourth fault and four crossed-corner runs. The whole run of 884715e took 2527 s
+(42.1 minutes) and 308 CPU minutes on a machine with 32 MB of L3 cache, within the 45 minutes
+that a whole run may take and over the 30 it aims at; the lane benches took 29.4 to 34.2 minutes
+of their 60 (`doc/cpu_plan.md`).
 
 ## Use
 

@@ -67,6 +67,21 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
+The whole run of 884715e (the interpolator's AC-coupled core bases, the code lines driven by the
+kit's sg13g2_buf_2, bench `pi`'s stepping run, grid codes held six periods; a fresh clone, empty
+HOME, nothing else on the machine) took 2527 s (42.1 minutes) and 308 CPU minutes, and both
+configurations ended SIGNOFF PASS. The lane benches took 34.2, 29.7, 29.4 and 30.8 minutes (tt,
+ss_hot, ss_cold, ff_cold), at least 25 minutes inside their 60, and the model benches 11.2 to
+13.5. The run is about 70 CPU minutes dearer than that of b867c6c: the lane transients with the
+code buffers and the larger cell, the longer grid decks of each characterisation, and the
+stepping run of bench `pi` in both configurations.
+
+Two whole runs before it failed and are not figures of the design in use. The run of 8cfecdc
+(300 fF switch-gate hold capacitors, with hand runs and two helpers' runs beside it) took 3105 s
+and 318 CPU minutes and missed `eye_width` at ss_cold and `edge_outputs` at tt. The run of
+6211a1f missed `eye_width` at ss_hot and was stopped once its lane benches had ended (design
+failures, the interpolator's oxide stress while its codes move).
+
 The whole run of b867c6c (the AMI receiver's corners regenerated, nothing else on the machine)
 took 2069 s (34.5 minutes) and 238 CPU minutes, with every figure equal to the run of 2c95a75.
 The lane benches took 27.4, 24.3, 24.1 and 25.2 minutes (tt, ss_hot, ss_cold, ff_cold).

@@ -355,6 +355,16 @@ settled within 0.05 ps, so the slow part follows the pairs' current split and no
 length in codes. The loop moves one code at a time, so each triple now runs as a deck of its
 own from the operating point at its first code.
 
+With the logic's buffers on the code lines, a code acts about two periods after its step (the
+flop's edge, the buffer, the route and the unit switches), and the grid decks held each code
+four periods and read it over the last two, so they read the first two periods after it acted.
+In the whole run of 6211a1f the model's eye width at ss_hot fell to 0.2425 UI against 0.25:
+the data-minus-edge term with its 20 degree stand-in grew from 7.92 to 11.21 ps, because the
+grid read codes 4, 36, 68 and 100 from -1.80 to +0.90 ps about their common INL, while bench `pi`,
+which settles each code at least a period after it acts, put them within 0.6 ps of one another.
+A grid deck's record showed code 32 still moving 1 ps over the periods after it acted. Grid
+codes are now held six periods.
+
 ## Interpolator mismatch runs that had not warmed up
 
 At the operating point, mismatched pairs split their current unevenly, and self-heating then
