@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 TOOLS := verilator:verilator iverilog:iverilog g++:g++
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: setup build test pytest signoff lane slip flow ibis crossed plots sampler-seeds prbs31-long ber clean
+.PHONY: setup build test pytest signoff lane slip flow ibis crossed plots sampler-seeds pi-seeds prbs31-long ber clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -89,12 +89,16 @@ plots: build
 # long sweeps, run by hand and recorded in doc/long_runs.md (no CI target calls them)
 LONG_RUNS := build/long_runs
 SAMPLER_SEEDS := 16
+PI_SEEDS := 16
 
 # signoff sim's own verdict on the row is not the target's: the summary reads every sample, and
 # fails on a missing one as well as on the limit
 sampler-seeds: setup
 	signoff sim signoff/lane.toml sampler --corner tt --samples $(SAMPLER_SEEDS) -j 2 --out $(LONG_RUNS)/sampler_seeds; \
 	$(PYTHON) benches/sampler_seeds.py $(LONG_RUNS)/sampler_seeds $(SAMPLER_SEEDS)
+
+pi-seeds: setup
+	signoff sim signoff/lane.toml pi --corner tt --samples $(PI_SEEDS) -j 8 --out $(LONG_RUNS)/pi_seeds
 
 prbs31-long: setup
 	$(MAKE) -C benches/logic build

@@ -185,7 +185,7 @@ pending list.
 | `make flow` | runs the logic through the OpenROAD flow by hand and prints the figures read from its reports (bench `flow` runs the same in CI) |
 | `make ibis` | runs the receiver pin's IBIS bench at tt, ss_hot and ff_cold and regenerates `model/vicinal_rx.ibs`, `.ami` and `.cpp` |
 | `make crossed` | runs each block's shortest bench at the six crossed corners and tt (`doc/crossed_corners.md`) |
-| `make sampler-seeds`, `make prbs31-long`, `make ber` | the long sweeps: the sampler's offset over 16 seeds, 512 million PRBS31 bits on the model, and the model's error-rate estimate (`doc/long_runs.md`) |
+| `make sampler-seeds`, `make pi-seeds`, `make prbs31-long`, `make ber` | the long sweeps: the sampler's offset and the interpolator's INL over 16 mismatch seeds, 512 million PRBS31 bits on the model, and the model's error-rate estimate (`doc/long_runs.md`) |
 
 Any bench runs by hand with `signoff sim signoff/lane.toml BENCH --corner C`, so hand runs and
 CI share one corner header. `.ci/run` runs `make test` (which sets up what it uses) and prints

@@ -91,6 +91,25 @@ times the estimate at 90 %), the true 3 sigma spread lies between 6.4 and 12.0 m
 seeds show the row met on its own eight seeds and on sixteen, not that it holds at 3 sigma with
 confidence; the margin on sixteen seeds is 0.44 mV.
 
+## Interpolator INL over 16 seeds
+
+`make pi-seeds` runs bench `pi` at tt with the kit's mismatch on seeds 1 to 16 (the extracted
+interpolator, each sample one part from 15 ns after the operating point, eight at a time). On
+the tree of c102e17 it took 10.5 minutes and 59 CPU minutes, and missed `pi_inl_mismatch` on one
+seed of 16.
+
+| seeds | INL, degrees |
+|---|---|
+| 1 to 4 | 9.11, 12.26, 5.98, 7.85 |
+| 5 to 8 | 9.77, 9.45, 8.59, 7.85 |
+| 9 to 12 | 11.66, 7.58, 7.59, 19.66 |
+| 13 to 16 | 6.52, 13.19, 7.30, 8.79 |
+
+Every seed gave 128 codes a period and no monotonic violation, with the largest step between
+4.4 and 4.9 degrees. Seed 12 reads 19.66 degrees against the limit of 15, so the row's four
+seeds do not bound the spread: the limit is met on 15 seeds of 16, and the cause of seed 12 was
+not traced.
+
 ## PRBS31 on the model
 
 Case `prbs31_long` brings the logic up from reset with model seed 31, which draws the divider
