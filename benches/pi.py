@@ -120,6 +120,15 @@ def control(devices, stop):
             + f"write pi.raw {' '.join(SAVES)}\n.endc\n")
 
 
+def probed_deck(corner, codes, changes, stop):
+    """The deck body of one run and the thin-oxide devices that its probes read."""
+    body = circuit(corner, codes, changes)
+    devices = probes.thin_oxide_devices(corner.netlist, netlist.top_level(body))
+    if not devices:
+        raise ValueError("no thin-oxide device found under the interpolator")
+    return body + control(devices, stop), devices
+
+
 class Part:
     """One ngspice run that steps the interpolator through some of the codes."""
 
@@ -127,11 +136,7 @@ class Part:
         self.corner, self.codes = corner, codes
         self.folder = corner.folder / f"part{index}"
         changes, self.windows, stop = schedule(codes, HELD, start)
-        body = circuit(corner, codes, changes)
-        self.devices = probes.thin_oxide_devices(corner.netlist, netlist.top_level(body))
-        if not self.devices:
-            raise ValueError("no thin-oxide device found under the interpolator")
-        self.body = body + control(self.devices, stop)
+        self.body, self.devices = probed_deck(corner, codes, changes, stop)
 
     def __call__(self):
         log = opguess.simulate(self.corner, "interpolator phase over its codes", self.body, self.folder, "pi")
@@ -152,12 +157,7 @@ class Stepping:
         self.codes = codes or stepping_codes()
         self.folder = corner.folder / "stepping"
         changes = [STEP_START + index * STEP_HOLD for index in range(len(self.codes) - 1)]
-        stop = changes[-1] + STEP_HOLD
-        body = circuit(corner, self.codes, changes)
-        self.devices = probes.thin_oxide_devices(corner.netlist, netlist.top_level(body))
-        if not self.devices:
-            raise ValueError("no thin-oxide device found under the interpolator")
-        self.body = body + control(self.devices, stop)
+        self.body, self.devices = probed_deck(corner, self.codes, changes, changes[-1] + STEP_HOLD)
 
     def __call__(self):
         log = opguess.simulate(self.corner, "interpolator oxide while its codes move", self.body, self.folder, "pi")
