@@ -47,3 +47,5 @@ set_output_delay -clock clk125 -reference_pin $word_clock_pin -min 0.0 $code_out
 
 # rst_n is asynchronous, and its release is synchronised to ck250 by two registers
 set_false_path -from [get_ports rst_n]
+# por_n also holds those registers, so the code flops leave its reset while clk125 is stopped
+set_false_path -from [get_ports por_n]

@@ -181,8 +181,8 @@ void Lane::restart(uint64_t seed) {
     double sj_phase = random.uniform() * 2 * M_PI;
     transmitter_.restart(schedule_, phase, sj_phase);
     waveform_.restart();
-    data_decoder_.restart();
-    edge_decoder_.restart();
+    // the logic's codes run on through a restart of the link, so the decoders keep judging
+    // each update against the one before it
     cycle_ = 0;
     time_ = std::numeric_limits<double>::quiet_NaN();
     placed_ = false;

@@ -18,7 +18,6 @@ struct CodeInput {
 // decodes the quadrant and thermometer, and judges each update against the last one
 class CodeDecoder {
   public:
-    void restart() { has_last_ = false; }
     int decode(const CodeInput &input, bool &fault);
 
   private:

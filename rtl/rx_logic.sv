@@ -2,6 +2,7 @@ module rx_logic #(
   parameter int WORD_LATENCY = 2
 ) (
   input  logic         ck250,
+  input  logic         por_n,
   input  logic         rst_n,
   input  logic [63:0]  d250,
   input  logic [7:0]   e250,
@@ -31,6 +32,7 @@ module rx_logic #(
     $error("rx_logic: WORD_LATENCY must be 2 for this demux");
   end
 
+  logic               reset_in_n;
   logic [1:0]         reset_sync;
   logic               reset_n;
   logic [127:0]       pair_data;
@@ -55,14 +57,18 @@ module rx_logic #(
   logic               group_counted, counted;
   logic [6:0]         rotation;
   logic [6:0]         data_code;
+  logic               code_at_start;
   logic signed [19:0] integral;
   logic               payload_seen;
   logic [31:0]        error_count, word_count;
 
-  // reset release on ck250
-  always_ff @(posedge ck250 or negedge rst_n) begin
-    if (!rst_n) reset_sync <= '0;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+  // Reset release on ck250. The power-on reset holds the rest of the logic too, so clk125 is
+  // stopped whenever the code flops leave their reset.
+  assign reset_in_n = rst_n & por_n;
+
+  always_ff @(posedge ck250 or negedge reset_in_n) begin
+    if (!reset_in_n) reset_sync <= '0;
+    else             reset_sync <= {reset_sync[0], 1'b1};
   end
   assign reset_n = reset_sync[1];
 
@@ -124,15 +130,15 @@ module rx_logic #(
   );
 
   rx_pi_codes codes (
-    .clk(clk125), .reset_n, .load(load_code), .start_code, .delta, .data_code, .lag,
-    .quad_d, .w_d, .quad_e, .w_e
+    .clk(clk125), .por_n, .reset_n, .load(load_code), .start_code, .delta, .data_code,
+    .at_start(code_at_start), .lag, .quad_d, .w_d, .quad_e, .w_e
   );
 
   rx_sequencer sequencer (
     .clk(clk125), .reset_n, .restart, .acquire_words, .lock_timeout, .align_timeout,
     .lock_window, .min_transitions, .word, .prbs7_error, .transitions(word_transitions),
-    .integral, .lag, .state, .status, .load_code, .acquire_gains, .hold_integral, .slip_valid,
-    .slip_codes, .rotation
+    .integral, .lag, .code_at_start, .state, .status, .load_code, .acquire_gains, .hold_integral,
+    .slip_valid, .slip_codes, .rotation
   );
 
   // the payload check is armed by the first word in RUN that is no longer the alignment word

@@ -1,10 +1,12 @@
 module rx_pi_codes (
   input  logic               clk,
+  input  logic               por_n,
   input  logic               reset_n,
   input  logic               load,
   input  logic [6:0]         start_code,
   input  logic signed [27:0] delta,
   output logic [6:0]         data_code,
+  output logic               at_start,
   output logic signed [15:0] lag,
   output logic [1:0]         quad_d,
   output logic [31:0]        w_d,
@@ -19,16 +21,10 @@ module rx_pi_codes (
   logic signed [17:0] whole;
   logic [1:0]         quadrant, quadrant_next;
   logic [5:0]         position, position_next;
+  logic signed [6:0]  to_start;
 
   function automatic logic [1:0] gray(input logic [1:0] index);
     return {index[1], index[1] ^ index[0]};
-  endfunction
-
-  // odd quadrants count their weight down from 32
-  function automatic logic [31:0] thermometer(input logic odd, input logic [5:0] at);
-    logic [5:0] weight;
-    weight = odd ? 6'd32 - at : at;
-    return ~(32'hffff_ffff << weight);
   endfunction
 
   // a step shifts a thermometer weight by up to 4 units, ones entering at bit 0 as it grows,
@@ -51,6 +47,10 @@ module rx_pi_codes (
   assign whole     = 18'(sum >>> 10);
   assign lag       = 16'(remainder >>> 10);
   assign data_code = {quadrant, 5'd0} + 7'(position);
+  assign at_start  = (data_code == start_code);
+
+  // shortest way round to the start code, at most 64 codes
+  assign to_start  = signed'(start_code - data_code);
 
   // position 0 to 32 within the quadrant, where 32 is the phase shared with the next one;
   // a quadrant turns alone, with the weight resting on that phase, so the quadrant bits
@@ -80,34 +80,35 @@ module rx_pi_codes (
     end
   end
 
+  // A load sets the accumulator to the start code, and the stepper walks there. The step
+  // taken on the load's own edge is kept in step_last, so that the next sum is start - code.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       remainder <= '0;
       step_last <= '0;
-      quadrant  <= 2'd0;
-      position  <= 6'd0;
-      quad_d    <= gray(2'd0);
-      w_d       <= '0;
-      quad_e    <= gray(2'd1);
-      w_e       <= '1;
-    end else if (load) begin
-      remainder <= '0;
-      step_last <= '0;
-      quadrant  <= start_code[6:5];
-      position  <= {1'b0, start_code[4:0]};
-      quad_d    <= gray(start_code[6:5]);
-      w_d       <= thermometer(start_code[5], {1'b0, start_code[4:0]});
-      quad_e    <= gray(start_code[6:5] + 2'd1);
-      w_e       <= thermometer(~start_code[5], {1'b0, start_code[4:0]});
     end else begin
-      remainder <= sum;
+      remainder <= load ? 28'(signed'({to_start, 10'd0})) : sum;
       step_last <= step;
-      quadrant  <= quadrant_next;
-      position  <= position_next;
-      quad_d    <= gray(quadrant_next);
-      w_d       <= moved(w_d, quadrant[0] ? -step : step);
-      quad_e    <= gray(quadrant_next + 2'd1);
-      w_e       <= moved(w_e, quadrant[0] ? step : -step);
+    end
+  end
+
+  // The code flops reset only at power-on. A later reset stops clk125 and leaves the codes
+  // where they are, because a jump of the data code can glitch the dividers that make clk125.
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      quadrant <= 2'd0;
+      position <= 6'd0;
+      quad_d   <= gray(2'd0);
+      w_d      <= '0;
+      quad_e   <= gray(2'd1);
+      w_e      <= '1;
+    end else begin
+      quadrant <= quadrant_next;
+      position <= position_next;
+      quad_d   <= gray(quadrant_next);
+      w_d      <= moved(w_d, quadrant[0] ? -step : step);
+      quad_e   <= gray(quadrant_next + 2'd1);
+      w_e      <= moved(w_e, quadrant[0] ? step : -step);
     end
   end
 

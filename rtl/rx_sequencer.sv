@@ -12,6 +12,7 @@ module rx_sequencer (
   input  logic [7:0]         transitions,
   input  logic signed [19:0] integral,
   input  logic signed [15:0] lag,
+  input  logic               code_at_start,
   output logic [2:0]         state,
   output logic [3:0]         status,
   output logic               load_code,
@@ -109,8 +110,9 @@ module rx_sequencer (
         timer  <= '0;
       end else begin
         case (state)
+          // the codes walk to the start code, so ACQUIRE and its timers start once they are there
           STATE_RESET: begin
-            if (timer >= RESET_WORDS) begin
+            if (timer >= RESET_WORDS && code_at_start) begin
               state <= STATE_ACQUIRE;
               timer <= '0;
             end

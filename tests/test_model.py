@@ -573,6 +573,46 @@ def test_broken_thermometer_is_a_fault(lib):
     assert lib.model_code_faults() == 2
 
 
+
+def code_tuple(code):
+    quadrant, step = divmod(code % 128, 32)
+    return quadrant, step if quadrant % 2 == 0 else 32 - step
+
+
+def faults_across_restart(lib, before, after):
+    """Data codes before and after a restart of the link in one open model, the edge code held.
+
+    A code is (quadrant, weight), or (quad, bits) as raw inputs when it is a list."""
+    assert lib.model_open(str(PARAMS).encode()) == 0
+    lib.model_configure(1, 0.0, 0.0, 0.0, 4, 3)
+    data = (ctypes.c_uint32 * 2)()
+    edges = (ctypes.c_uint32 * 1)()
+    for seed, path in ((3, before), (4, after)):
+        lib.model_restart(seed)
+        for code in path:
+            quad, weight = (code[0], WORDS(code[1])) if isinstance(code, list) else word(*code)
+            lib.model_cycle(quad, weight, *word(1, 32), data, edges)
+    return lib.model_code_faults()
+
+
+@pytest.mark.parametrize("start, target", [(0, 92), (92, 0), (10, 74), (74, 10)])
+def test_a_load_across_a_restart_is_judged(lib, start, target):
+    held = [code_tuple(start)] * 6
+    move = (target - start + 64) % 128 - 64
+    walk = legal_path(start, move, 24)
+    assert path_code(*walk[-1]) == target
+    assert faults_across_restart(lib, held, walk) == 0
+    assert faults_across_restart(lib, held, [code_tuple(target)] * 6) == 1
+    assert faults_across_restart(lib, held, held[:2] + [code_tuple(target)] * 4) == 1
+
+
+def test_a_garbled_code_after_a_restart_is_a_fault(lib):
+    held = [code_tuple(3)] * 4
+    assert faults_across_restart(lib, held, [[0, 0b0111]]) == 0
+    assert faults_across_restart(lib, held, [[0, 0b1011]]) == 1
+    assert faults_across_restart(lib, held, [[5, 0b0111]]) == 1
+
+
 # IBIS-AMI
 
 def ami_init(root, params_file, sample_interval, impulse, boosts=(5, 5), code=40):

@@ -123,6 +123,8 @@ struct BringUp {
     int slip_codes = 0;
     double integral = 0;
     long code_faults = 0;
+    long reset_words = 0;
+    int acquire_code = -1;
 };
 
 struct Payload {
@@ -142,13 +144,22 @@ class Bench {
     Bench(VerilatedContext *context, int boost1, int boost2)
         : top_(new Vtb_logic{context}), boost1_(boost1), boost2_(boost2) {
         top_->ck250 = 0;
+        top_->por_n = 1;
         top_->rst_n = 1;
         top_->reg_we = 0;
         top_->reg_addr = kStatus;
         top_->reg_wdata = 0;
         top_->eval();
-        // two-state simulation starts with the internal reset low, so it is released first
-        // and the first reset() makes the falling edge that the asynchronous resets need
+
+        // power-on: both resets fall together, which the asynchronous resets need in
+        // two-state simulation, and rise together
+        top_->por_n = 0;
+        top_->rst_n = 0;
+        top_->eval();
+        cycle();
+        cycle();
+        top_->por_n = 1;
+        top_->rst_n = 1;
         for (int k = 0; k < 4; ++k) cycle();
     }
     ~Bench() { top_->final(); }
@@ -162,6 +173,7 @@ class Bench {
         top_->ck250 = 1;
         top_->eval();
         bool rose = !before && top_->clk125;
+        if (rose && top_->state == kReset) ++reset_words_;
         if (rose && watch_) watch_();
         return rose;
     }
@@ -194,8 +206,11 @@ class Bench {
         return !error;
     }
 
-    // the receiver's reset restarts the link partner's schedule
+    // the receiver's reset restarts the link partner's schedule; code faults and words in
+    // RESET are counted from before it
     void reset(int seed, uint32_t control) {
+        mark();
+        start_code_ = 0;
         top_->rst_n = 0;
         cycle();
         cycle();
@@ -210,6 +225,8 @@ class Bench {
 
     // a retrain from the control register, with the interpolators starting at start_code
     void retrain(int seed, int start_code) {
+        mark();
+        start_code_ = start_code;
         write(kStartCode, static_cast<uint32_t>(start_code));
         write(kControl, control_ | kRestart);
         words(3);
@@ -228,10 +245,10 @@ class Bench {
 
     BringUp bring_up(long limit) {
         BringUp result;
-        long faults_before = model_code_faults();
         bool was_valid = top_->word_valid;
         watch_ = [&]() {
             result.visited |= 1u << top_->state;
+            if (top_->state == kAcquire && result.acquire_code < 0) result.acquire_code = data_code();
             if (top_->word_valid && !was_valid && std::isnan(result.latency)) {
                 result.latency = model_time() - model_pad_time(kWordLatency, 0);
                 result.first_aligned = current_word() == align_word();
@@ -248,7 +265,8 @@ class Bench {
         result.run = top_->state == kRun;
         result.state = top_->state;
         result.status = top_->status;
-        result.code_faults = model_code_faults() - faults_before;
+        result.code_faults = model_code_faults() - faults_mark_;
+        result.reset_words = reset_words_;
         if (result.run) {
             result.slip_codes = static_cast<int32_t>(read(kSlip));
             result.integral = static_cast<int32_t>(read(kIntegral)) / 65536.0;
@@ -303,11 +321,21 @@ class Bench {
         return result;
     }
 
+    int start_code() const { return start_code_; }
+
   private:
+    void mark() {
+        faults_mark_ = model_code_faults();
+        reset_words_ = 0;
+    }
+
     std::unique_ptr<Vtb_logic> top_;
     std::function<void()> watch_;
     int boost1_, boost2_;
     uint32_t control_ = 0;
+    long faults_mark_ = 0;
+    long reset_words_ = 0;
+    int start_code_ = 0;
 };
 
 struct Outcome {
@@ -327,6 +355,8 @@ struct Figures {
 std::string describe(const BringUp &bring) {
     std::string text = "state=" + std::to_string(bring.state) + " status=" + std::to_string(bring.status) +
                        " words=" + std::to_string(bring.words) +
+                       " reset_words=" + std::to_string(bring.reset_words) +
+                       " acquire_code=" + std::to_string(bring.acquire_code) +
                        " code_faults=" + std::to_string(bring.code_faults);
     if (bring.run)
         text += " slip_codes=" + std::to_string(bring.slip_codes) + " integral=" + fixed(bring.integral, 3);
@@ -349,6 +379,9 @@ bool clean(const Payload &payload, long count) {
            payload.transitions >= payload.words * 127 / 4;
 }
 
+// ACQUIRE starts with the codes at the start code, after their walk
+bool walked(const Bench &bench, const BringUp &bring) { return bring.acquire_code == bench.start_code(); }
+
 // bring-up from reset and a payload check
 Outcome link_case(Bench &bench, int pattern, double ppm, double sj_uipp, double sj_hz, int seed,
                   BringUp *out_bring_up = nullptr, Payload *out_payload = nullptr,
@@ -363,7 +396,7 @@ Outcome link_case(Bench &bench, int pattern, double ppm, double sj_uipp, double 
         payload = bench.payload(payload_words, pattern == 31 ? 31 : 7);
         outcome.figures += describe(payload);
     }
-    outcome.pass = bring.run && bring.code_faults == 0 && clean(payload, payload_words);
+    outcome.pass = bring.run && bring.code_faults == 0 && walked(bench, bring) && clean(payload, payload_words);
     if (out_bring_up) *out_bring_up = bring;
     if (out_payload) *out_payload = payload;
     return outcome;
@@ -377,9 +410,9 @@ int main(int argc, char **argv) {
         return 2;
     }
     const char *params = argv[1];
-    std::vector<std::string> all = {"registers", "prbs7",    "prbs31",    "silence",  "no_align",
-                                    "ppm_plus",  "ppm_minus", "sj",        "reset_run", "quadrant",
-                                    "retrains",  "ppm_sweep", "sj_sweep", "train"};
+    std::vector<std::string> all = {"registers", "prbs7",     "prbs31",      "silence",   "no_align",
+                                    "ppm_plus",  "ppm_minus", "sj",          "reset_run", "quadrant",
+                                    "retrains",  "retrain_far", "ppm_sweep", "sj_sweep",  "train"};
     const std::vector<std::string> long_runs = {"prbs31_long"};
     std::vector<std::string> chosen;
     for (int i = 2; i < argc; ++i) {
@@ -424,15 +457,21 @@ int main(int argc, char **argv) {
     Bench bench(context.get(), boost1, boost2);
     Figures figures;
     int failures = 0, cases = 0;
+    long case_mark = 0;
 
+    // every code update of a case is judged, restarts and walks included
     auto report = [&](const std::string &name, const Outcome &outcome) {
+        long faults = model_code_faults() - case_mark;
+        bool pass = outcome.pass && faults == 0;
         ++cases;
-        if (!outcome.pass) ++failures;
-        std::printf("case %-10s %s %s\n", name.c_str(), outcome.pass ? "pass" : "FAIL", outcome.figures.c_str());
+        if (!pass) ++failures;
+        std::printf("case %-10s %s %s case_code_faults=%ld\n", name.c_str(), pass ? "pass" : "FAIL",
+                    outcome.figures.c_str(), faults);
         std::fflush(stdout);
     };
 
     for (const std::string &name : chosen) {
+        case_mark = model_code_faults();
         if (name == "registers") {
             Outcome outcome;
             model_configure(7, 0, 0, 0, kTrainWords, kAlignWords);
@@ -553,7 +592,8 @@ int main(int argc, char **argv) {
             bench.reset(13, 0);
             BringUp bring = bench.bring_up(kBringUpWords);
             bool never_locked = (bring.visited & ((1u << kLocked) | (1u << kAlign) | (1u << kRun))) == 0;
-            outcome.pass = bring.state == kFail && bring.status == kNoLock && never_locked;
+            outcome.pass = bring.state == kFail && bring.status == kNoLock && never_locked && walked(bench, bring) &&
+                           bring.code_faults == 0;
             outcome.figures = describe(bring) + " never_locked=" + std::to_string(never_locked);
             report(name, outcome);
         } else if (name == "no_align") {
@@ -562,7 +602,8 @@ int main(int argc, char **argv) {
             bench.reset(14, 0);
             BringUp bring = bench.bring_up(kBringUpWords + 9000);
             bool through_align = (bring.visited & (1u << kAlign)) != 0;
-            outcome.pass = bring.state == kFail && bring.status == kNoAlign && through_align;
+            outcome.pass = bring.state == kFail && bring.status == kNoAlign && through_align && walked(bench, bring) &&
+                           bring.code_faults == 0;
             outcome.figures = describe(bring) + " through_align=" + std::to_string(through_align);
             report(name, outcome);
         } else if (name == "ppm_plus" || name == "ppm_minus") {
@@ -589,7 +630,7 @@ int main(int argc, char **argv) {
                 bench.reset(19, 0);
                 again = bench.bring_up(kBringUpWords);
                 if (again.run) payload = bench.payload(kPayloadWords, 7);
-                ok = again.run && again.code_faults == 0 && clean(payload, kPayloadWords);
+                ok = again.run && again.code_faults == 0 && walked(bench, again) && clean(payload, kPayloadWords);
             }
             outcome.pass = before.pass && ok;
             outcome.figures = "before: " + describe(first) + " after: " + describe(again) + describe(payload);
@@ -613,7 +654,7 @@ int main(int argc, char **argv) {
                 int start = static_cast<int>((random >> 16) % 128);
                 bench.retrain(200 + k, start);
                 BringUp bring = bench.bring_up(kBringUpWords);
-                bool ok = bring.run && bring.first_aligned && bring.code_faults == 0 &&
+                bool ok = bring.run && bring.first_aligned && bring.code_faults == 0 && walked(bench, bring) &&
                           std::isfinite(bring.latency);
                 if (ok) {
                     ++good;
@@ -631,6 +672,27 @@ int main(int argc, char **argv) {
             }
             outcome.pass = good == 10;
             outcome.figures = "retrains=" + std::to_string(good);
+            report(name, outcome);
+        } else if (name == "retrain_far") {
+            // a retrain to the code 64 away from the locked one, the longest walk
+            Outcome outcome;
+            BringUp first;
+            Outcome before = link_case(bench, 7, 0, 0, 0, 21, &first);
+            BringUp again;
+            Payload payload;
+            int locked = bench.data_code();
+            int start = (locked + 64) % 128;
+            bool ok = false;
+            if (before.pass) {
+                bench.retrain(22, start);
+                again = bench.bring_up(kBringUpWords);
+                if (again.run) payload = bench.payload(kPayloadWords, 7);
+                ok = again.run && again.first_aligned && again.code_faults == 0 && walked(bench, again) &&
+                     clean(payload, kPayloadWords);
+            }
+            outcome.pass = before.pass && ok;
+            outcome.figures = "locked_code=" + std::to_string(locked) + " start_code=" + std::to_string(start) +
+                              " before: " + describe(first) + " after: " + describe(again) + describe(payload);
             report(name, outcome);
         } else if (name == "ppm_sweep") {
             // a measurement, not a case: the largest offset of the sweep that reaches RUN error-free

@@ -1,5 +1,6 @@
 module tb_logic (
   input  logic         ck250,
+  input  logic         por_n,
   input  logic         rst_n,
   input  logic [7:0]   reg_addr,
   input  logic [31:0]  reg_wdata,

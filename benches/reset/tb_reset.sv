@@ -3,6 +3,7 @@
 module tb_reset;
 
   logic         ck250 = 1'b0;
+  logic         por_n = 1'b1;
   logic         rst_n = 1'b1;
   logic [63:0]  d250 = '0;
   logic [7:0]   e250 = '0;
@@ -43,21 +44,36 @@ module tb_reset;
     end
   end
 
-  initial begin
-    int count;
-    unknown = '0;
-
-    // reset asserted, held, then released between clock edges
-    #1 rst_n = 1'b0;
-    repeat (20) @(posedge ck250);
-    #1 rst_n = 1'b1;
-
-    // an output counts once if it is unknown at any edge after the release
+  // an output counts once if it is unknown at any edge after a release
+  task automatic watch();
     repeat (64) begin
       @(negedge ck250);
       for (int i = 0; i < WIDTH; i++)
         if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
     end
+  endtask
+
+  initial begin
+    int count;
+    unknown = '0;
+
+    // power-on: both resets asserted, held, then released between clock edges
+    #1 begin
+      por_n = 1'b0;
+      rst_n = 1'b0;
+    end
+    repeat (20) @(posedge ck250);
+    #1 begin
+      por_n = 1'b1;
+      rst_n = 1'b1;
+    end
+    watch();
+
+    // a later reset alone, which leaves the code flops to run on
+    #1 rst_n = 1'b0;
+    repeat (20) @(posedge ck250);
+    #1 rst_n = 1'b1;
+    watch();
 
     count = 0;
     for (int i = 0; i < WIDTH; i++) count += unknown[i];
