@@ -69,8 +69,9 @@ def stepping_codes():
 
     Four codes at a time once round the circle with the wrap, as the slip turns both
     interpolators; one code up and one down across each quadrant change, as training moves; and
-    a reset's load of the start code in one update, from 95 to 0, which changes both quadrant
-    bits and 31 units, as many as any jump between two codes.
+    a jump in one update from 95 to 0, as the power-on reset makes from any state the code flops
+    powered up in, which changes both quadrant bits and 31 units, as many as any jump between
+    two codes.
     """
     codes = list(range(0, picode.CODES, 4)) + [0]
     for boundary in (0, 96, 64, 32):

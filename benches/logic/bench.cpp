@@ -223,7 +223,7 @@ class Bench {
         model_boost(top_->b1, top_->b2);
     }
 
-    // a retrain from the control register, with the interpolators starting at start_code
+    // a retrain from the control register, the interpolators walking to start_code
     void retrain(int seed, int start_code) {
         mark();
         start_code_ = start_code;

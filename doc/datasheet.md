@@ -48,7 +48,8 @@ The logic (`rtl/rx_logic.sv`, described in `doc/logic.md`):
 | port | direction | clock | meaning |
 |---|---|---|---|
 | ck250 | in | | 250 MHz from c2c_clk |
-| rst_n | in | async | reset, released on ck250 through two flip-flops |
+| por_n | in | async | power-on reset, the only reset of the interpolator codes |
+| rst_n | in | async | reset, released on ck250 through two flip-flops, leaving the interpolator codes to walk |
 | d250[63:0], e250[7:0] | in | ck250 | data bits and kept edges from the slices |
 | clk125 | out | | the word clock, ck250 / 2 |
 | word[127:0], word_valid | out | clk125 | the word, word[0] first in time, valid in RUN |
@@ -69,7 +70,7 @@ write to it or to a read-only register is ignored with reg_error asserted.
 | 0x00 | ID | r | 0x56450001 | identification |
 | 0x01 | CONTROL | rw | 0x0 | bit 0 restart, bit 1 clear errors (both write 1), bit 2 pattern (0 PRBS7, 1 PRBS31), bit 3 generator on |
 | 0x02 | BOOST | rw | 0x44 | bits 2:0 b1, bits 6:4 b2 |
-| 0x03 | START_CODE | rw | 0x0 | bits 6:0, data code loaded in RESET |
+| 0x03 | START_CODE | rw | 0x0 | bits 6:0, data code that RESET walks to |
 | 0x04 | GAIN_ACQUIRE | rw | 0x02000060 | bits 7:0 Kp in 1/64 code, bits 27:16 Ki in 2^-16 code a word |
 | 0x05 | GAIN_TRACK | rw | 0x00400010 | as GAIN_ACQUIRE |
 | 0x06 | ACQUIRE_WORDS | rw | 1024 | words with the acquisition gains |
@@ -79,7 +80,7 @@ write to it or to a read-only register is ignored with reg_error asserted.
 | 0x10 | STATUS | r | 0x0 | bits 2:0 state, bits 7:4 status, bit 8 word_valid, bit 9 payload counting, bits 22:16 rotation |
 | 0x11 | ERRORS | r | 0x0 | payload bit errors |
 | 0x12 | WORDS | r | 0x0 | payload words checked |
-| 0x13 | CODES | r | 0x00042000 | bits 6:0 data code, bits 14:8 edge code, bits 17:16 quad_d, bits 19:18 quad_e |
+| 0x13 | CODES | r | 0x00042000 after por_n | bits 6:0 data code, bits 14:8 edge code, bits 17:16 quad_d, bits 19:18 quad_e |
 | 0x14 | INTEGRAL | r | 0x0 | integral term, signed, 2^-16 code a word |
 | 0x15 | SLIP | r | 0x0 | last slip requested, signed codes |
 

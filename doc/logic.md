@@ -23,11 +23,12 @@ SystemVerilog with asynchronous resets.
 
 ## Ports
 
-The ports are the lane's control and data signals, with one addition (`pattern`).
+The ports are the lane's control and data signals, with two additions (`por_n` and `pattern`).
 
 | port | direction | clock | meaning |
 |---|---|---|---|
 | ck250 | in | | the 250 MHz clock from c2c_clk |
+| por_n | in | async | power-on reset, the only reset of the interpolator codes, and like rst_n a reset of everything else |
 | rst_n | in | async | reset, asserted asynchronously and released on ck250 through two flip-flops |
 | d250[63:0], e250[7:0] | in | ck250 | data bits (d250[0] first in time) and kept edges |
 | clk125 | out | | ck250 / 2, the output of a flip-flop on ck250 |
@@ -45,6 +46,22 @@ The interpolator codes come straight from flip-flops on clk125, so they change o
 with all units of a step switching together. The parameter `WORD_LATENCY` is 2: a word is
 presented on the clk125 edge two ck250 cycles after its earlier group arrives. Elaboration
 stops with an error for any other value.
+
+## Resets
+
+The data interpolator clocks the dividers that make ck250 and clk125, so its code must never
+jump, on a reset least of all. The code flops (quadrant, position, quad_d, w_d, quad_e, w_e)
+are therefore reset by por_n alone, to data code 0 and edge code 32. rst_n, a restart from
+CONTROL and every other reset leave the codes where they are, and the sequencer's RESET walks
+them to START_CODE (see Loop filter and codes).
+
+Both inputs are asserted asynchronously and released on ck250 through the same two
+flip-flops, so either one stops clk125. The code flops therefore leave their reset while
+clk125 is held, and their release needs no synchroniser. por_n must be asserted once at
+power-on, with or without rst_n, because the code flops are unknown until then. A separate
+input was chosen because no flip-flop of the logic can tell power-on from a later rst_n
+without a reset of its own. The lane's signal list gives the logic no power-on reset, so
+por_n is an addition, and it is meant to come from the chip's power-on reset cell.
 
 ## Word clock and 1:2
 
@@ -112,6 +129,14 @@ interpolator uses quadrant q + 1 and the same s, which is the data code + 32.
 The weight registers take a step by shifting their own contents by up to 4 units, with ones
 entering at bit 0 as the weight grows, so no decoder of the position lies behind the step.
 
+On every word of RESET the accumulator is set to START_CODE, the shorter way round the 128
+codes, by loading the remainder with the signed distance from the present code (at most
+64 codes). The step taken on the same edge is kept as the last step, so the next word's sum is
+exactly the distance still to go. The stepper then walks the codes there at its usual rate and
+under its quadrant rule, and the code flops themselves have no load. The longest walk, 64
+codes, takes 19 updates (16 steps and 3 quadrant turns), or 20 when the first edge of RESET
+still takes a step of the loop.
+
 | gain | acquisition | tracking |
 |---|---|---|
 | Kp | 1.5 codes (96) | 0.25 code (16) |
@@ -151,7 +176,7 @@ after the first possible one (1024 + 64 + 5 x 256 = 2368).
 
 | state | code | what happens | leaves |
 |---|---|---|---|
-| RESET | 0 | codes and accumulator held at START_CODE, integral cleared, 16 words | to ACQUIRE |
+| RESET | 0 | accumulator set to START_CODE and the codes walk there, integral cleared, at least 16 words | data code at START_CODE: ACQUIRE |
 | ACQUIRE | 1 | acquisition gains for ACQUIRE_WORDS, then tracking gains, 64 words of settling, then lock windows | a passing window: LOCKED; LOCK_TIMEOUT: FAIL 1 |
 | LOCKED | 2 | one more lock window | passing: ALIGN; failing: FAIL 2 |
 | ALIGN | 3 | search, slip, verify (below), loop closed with tracking gains | four aligned words: RUN; ALIGN_TIMEOUT: FAIL 3 or 4 |
@@ -171,6 +196,11 @@ unlocked loop slipping half a UI every 13 words looks much like a locked one in 
 | 2 | the LOCKED window failed |
 | 3 | no rotation of the alignment word was found before ALIGN_TIMEOUT |
 | 4 | the alignment word was found, but the word was not aligned before ALIGN_TIMEOUT |
+
+RESET ends only when the data code has reached START_CODE, so the acquisition gains, the lock
+windows and LOCK_TIMEOUT all start with the code in place and keep their sizing. After a
+restart RESET lasts 17 words without a walk and at most 22 words with the longest one (21
+words measured for 64 codes in case retrain_far). After rst_n it lasts one word less.
 
 A write of 1 to CONTROL bit 0 restarts the sequencer from RESET without changing the
 registers.
@@ -215,7 +245,7 @@ and a write to it or to a read-only register is ignored with reg_error asserted.
 | 0x00 | ID | r | 0x56450001 | identification |
 | 0x01 | CONTROL | rw | 0x0 | bit 0 restart and bit 1 clear errors (both write 1, read 0), bit 2 pattern (0 PRBS7, 1 PRBS31), bit 3 generator on |
 | 0x02 | BOOST | rw | 0x44 | bits 2:0 b1, bits 6:4 b2 |
-| 0x03 | START_CODE | rw | 0x0 | bits 6:0, data code loaded in RESET |
+| 0x03 | START_CODE | rw | 0x0 | bits 6:0, data code that RESET walks to |
 | 0x04 | GAIN_ACQUIRE | rw | 0x02000060 | bits 7:0 Kp in 1/64 code, bits 27:16 Ki in 2^-16 code a word |
 | 0x05 | GAIN_TRACK | rw | 0x00400010 | as GAIN_ACQUIRE |
 | 0x06 | ACQUIRE_WORDS | rw | 1024 | bits 15:0, words with the acquisition gains |
@@ -225,19 +255,20 @@ and a write to it or to a read-only register is ignored with reg_error asserted.
 | 0x10 | STATUS | r | 0x0 | bits 2:0 state, bits 7:4 status, bit 8 word_valid, bit 9 payload counting, bits 22:16 rotation |
 | 0x11 | ERRORS | r | 0x0 | payload bit errors as flagged by the checker |
 | 0x12 | WORDS | r | 0x0 | payload words checked |
-| 0x13 | CODES | r | 0x00042000 | bits 6:0 data code, bits 14:8 edge code, bits 17:16 quad_d, bits 19:18 quad_e |
+| 0x13 | CODES | r | 0x00042000 after por_n | bits 6:0 data code, bits 14:8 edge code, bits 17:16 quad_d, bits 19:18 quad_e |
 | 0x14 | INTEGRAL | r | 0x0 | integral term, signed, 2^-16 code a word |
 | 0x15 | SLIP | r | 0x0 | last slip requested, signed codes |
 
 ## Verification
 
 `make -C rtl` runs `verilator --lint-only -Wall` (clean) and a generic Yosys synthesis through
-read_slang with `check -assert` (8348 generic cells). The logic is timed in the kit's cells by
+read_slang with `check -assert` (8243 generic cells). The logic is timed in the kit's cells by
 the flow (see Flow).
 
-The reset test (`make -C benches/reset`, Icarus) asserts rst_n, holds it for 20 ck250 cycles,
-releases it between edges, and counts every output bit that is X or Z on any of the next 64
-ck250 falling edges. It prints `unknown_outputs`. Of 372 output bits none was unknown. With
+The reset test (`make -C benches/reset`, Icarus) asserts por_n and rst_n together, holds them
+for 20 ck250 cycles, releases them between edges, and counts every output bit that is X or Z on
+any of the next 64 ck250 falling edges. It then does the same with rst_n alone, which leaves the
+code flops running. It prints `unknown_outputs`. Of 372 output bits none was unknown. With
 reg_rdata moved by hand into a register without reset, on a copy of the tree, it printed
 `unknown_outputs = 32`.
 
@@ -251,10 +282,17 @@ word in RUN. It takes the parameter file and a case list (`PARAMS=... CASES="ret
 ppm_sweep"`; by default `benches/logic/params_tt.txt`, the typical corner's parameters as the
 model bench wrote them), writes the file's boost1 and boost2 into BOOST and hands the register outputs to
 `model_boost`. The link partner trains for 2900 words and sends the alignment word for 3200.
-Every case that reaches RUN checks 1500 payload words with the bench's own checker and the
-logic's counter, requires no error, a toggling pattern and no code fault counted by the model
-(a non-thermometer weight, a quadrant turn off the shared phase or a move over 4 codes), and
-fails on a bring-up longer than 9000 words.
+The bench starts with a power-on (por_n and rst_n together). Every case that reaches RUN
+checks 1500 payload words with the bench's own checker and the logic's counter, requires no
+error and a toggling pattern, and fails on a bring-up longer than 9000 words. Every case that
+enters ACQUIRE requires the data code to equal START_CODE on its first word there.
+
+Every case fails on a code fault counted by the model (a non-thermometer weight, a quadrant
+turn off the shared phase or a move over 4 codes). The faults are counted over the whole case,
+from before its first reset or restart, so the walk in RESET and the update across each restart
+are judged too. The model keeps judging its codes across a restart of the link, because the
+logic's codes run on through it. The case lines print `code_faults` from before each reset or
+restart and `case_code_faults` over the case, and `reset_words`, the words spent in RESET.
 
 | case | requirement | result with `benches/logic/params_tt.txt` |
 |---|---|---|
@@ -263,11 +301,12 @@ fails on a bring-up longer than 9000 words.
 | prbs31 | RUN with the PRBS31 check, payload clean | pass |
 | silence | no transitions: FAIL 1, never LOCKED, ALIGN or RUN | pass, FAIL 1 at word 2573 |
 | no_align | PRBS7 throughout: through ALIGN to FAIL 3 | pass |
-| ppm_plus, ppm_minus | +300 and -300 ppm from reset, empty integral, through ALIGN to RUN | pass, integral 2.450 and -2.456 codes a word, slips -5504 and +2624 codes |
+| ppm_plus, ppm_minus | +300 and -300 ppm from reset, empty integral, through ALIGN to RUN | pass, integral 2.458 and -2.454 codes a word, slips -5632 and +2496 codes |
 | sj | 0.2 UIpp at 10 MHz, above the loop bandwidth | pass |
-| reset_run | reset in RUN, then RUN again | pass |
+| reset_run | rst_n in RUN, the codes walking from the locked code to START_CODE 0, then RUN again | pass |
 | quadrant | +100 ppm, quadrant turns while tracking | pass, 91 turns in 1500 words |
-| retrains | ten restarts from random start codes and model seeds | pass, 10 of 10 |
+| retrains | ten restarts from random start codes and model seeds | pass, 10 of 10, RESET 17 to 19 words |
+| retrain_far | after RUN, a restart to the code 64 away from the locked one (the longest walk), then RUN again | pass, from 98 to 34, RESET 21 words |
 | train | PRBS7 with the bench's own transmitter timing, for the transistor lane's codes | pass, data code 39 |
 
 Case `prbs31_long` is left out of the default list. It checks 4,000,000 PRBS31 payload words from
@@ -287,11 +326,19 @@ also prints measurements that gate no case:
 | sj_tolerance_uipp (10 MHz, from 0.2 UIpp in steps of 0.1 up to the first miss) | 0.70 |
 
 These come from the typical corner's parameters, run by hand with the logic bench alone (the
-model bench prints its own at each corner). The whole bench took 26 s on one core. Before the
+model bench prints its own at each corner). The whole bench took 28 s on one core. Before the
 move register was added, on the hand-made test parameters, with `cml_latency` raised by hand to
 9.5, 13.5 and 17.5 ns in copies of the test parameters (then D = 4, 4.5 and 5 words, now 4.5,
 5 and 5.5), prbs7, ppm_plus and ppm_minus passed, and the sweep tracked 330, 330 and 300 ppm.
 These runs have not been repeated with the move register.
+
+With the code register of 6819d98 put back on a copy of the tree (the start code loaded in one
+update, and the codes reset by rst_n), case reset_run counted 2 code faults at rst_n, 9 of the
+10 retrains counted 2 each (the other restarted within 4 codes of its code), and retrain_far
+failed on 2 at the rst_n that begins it, before its restart. The bench printed
+`failures = 3` for those three cases.
+`tests/test_model.py` holds the model's side: a load of 36 or 64 codes in one update across a
+restart counts one fault, and the walk between the same codes none.
 
 `tests/faults/lock_silence.patch` makes a window without transitions pass as lock. Applied to
 a copy of the tree, the silence case ends in ALIGN after LOCKED and the bench prints
@@ -332,22 +379,23 @@ these pads and short connections and take long vertical runs to Metal4. The padd
 rows of abutting cells out of pin access, which otherwise took minutes in global routing, in
 detailed routing and again in the routing after the antenna repair.
 
-After global routing, with both corners in one session, the worst setup slack is -0.234 ns
-(w_d[12]) after repair. The routed logic of 724c91e, timed one corner to a session, has no
+After global routing, with both corners in one session, the worst setup slack is +0.038 ns
+(w_e[22]) after repair. The routed logic of 0d5123a, timed one corner to a session, has no
 router or antenna violation and these slacks:
 
 | corner | setup | hold |
 |---|---|---|
-| slow (1.08 V, 125 C) | +0.578 ns (clk125) | +0.042 ns (clk125) |
-| fast (1.32 V, -40 C) | +2.802 ns (ck250) | +0.047 ns (clk125) |
+| slow (1.08 V, 125 C) | +0.657 ns (clk125) | +0.054 ns (clk125) |
+| fast (1.32 V, -40 C) | +2.811 ns (ck250) | +0.065 ns (clk125) |
 
-Detailed routing of the 11,400 nets leaves 2305, 251, 163 and 0 violations in its four
+Detailed routing of the 10,969 nets leaves 1925, 174, 108 and 0 violations in its four
 iterations. Among the early ones are same-net notches of 0.175 um between a Via2's Metal2 pad
 (0.21 um wide, above the 0.20 um wire) and a Metal2 jog one track away. The antenna repair
-then adds one diode, and a second routing ends with none. The whole run took 16.9 minutes on
-three threads, and 20.5 minutes on three threads beside other jobs (`signoff sim
-signoff/lane.toml flow --corner tt` with FLOW_CORES=3), 40 and 46 CPU minutes, on a machine
-with 8 MB of L3 cache. On a machine with 32 MB the bench took 7.7 minutes on its default four
-threads and 21.6 CPU minutes (`signoff sim signoff/lane.toml flow` on 5222f11, alone on the
-machine), with the same figures, and the whole run of 5222f11 took 30.2 minutes without it, so
-the bench is now in the lane configuration (the CPU plan).
+then adds one diode, and a second routing ends with none. The run of 0d5123a took 7.1 minutes
+on four threads beside other jobs (`signoff sim signoff/lane.toml flow`). The earlier logic's
+flow took 16.9 minutes on three threads, and 20.5 minutes on three threads beside other jobs
+(`signoff sim signoff/lane.toml flow --corner tt` with FLOW_CORES=3), 40 and 46 CPU minutes, on
+a machine with 8 MB of L3 cache. On a machine with 32 MB the bench took 7.7 minutes on its
+default four threads and 21.6 CPU minutes (`signoff sim signoff/lane.toml flow` on 5222f11,
+alone on the machine), and the whole run of 5222f11 took 30.2 minutes without it, so the bench
+is now in the lane configuration (the CPU plan).

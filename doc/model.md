@@ -118,14 +118,16 @@ lane, so one simulation process runs one lane.
 | `void model_cycle(int quad_d, const uint32_t *w_d, int quad_e, const uint32_t *w_e, uint32_t *data, uint32_t *edges)` | `model_edge` and then `model_codes`: one ck250 edge with the codes that the logic drives from it |
 | `double model_time(void)` | time of the present ck250 edge at the logic, in seconds, NaN before the first cycle |
 | `double model_pad_time(int cycles_ago, int bit)` | pad time of d250[bit] of the group returned cycles_ago calls ago (0 is the present one), NaN for a group not yet delivered or older than 250 cycles |
-| `int model_code_faults(void)` | code inputs since `model_open` that were no thermometer, changed the quadrant while the weight was off the shared phase, or moved more than 4 codes. Each of the two codes counts at most once a cycle |
+| `int model_code_faults(void)` | code inputs since `model_open`, restarts included, that were no thermometer, changed the quadrant while the weight was off the shared phase, or moved more than 4 codes. Each of the two codes counts at most once a cycle |
 | `int model_waveform(const char *params_path, int boost1, int boost2, const int *bits, int count, double dt, double *out, int out_count)` | sampler-input waveform on t = k dt for bits sent from `tx_start` with no phase offset or jitter (the last bit is held), returns 0 on success |
 | `void model_close(void)` | releases the lane |
 
 A testbench calls `model_codes` after the rising edge with the codes that the logic has just
 driven, and then `model_edge` for the group that the logic takes at the next rising edge. The
 group at an edge was sampled at least one cycle before it, so it never depends on the codes
-given at that edge. The first codes after a restart set both interpolators without a move check. The quadrant may
+given at that edge. The first codes after a restart set both interpolators, and they are still
+judged against the last codes before it, because the logic's codes run on through a restart of
+the link. Only the first codes after `model_open` have nothing to be judged against. The quadrant may
 change only in an update whose old and new weights both sit on the shared phase, which is
 weight 32 at the boundary after quadrants 0 and 2 and weight 0 at the boundary after quadrants 1
 and 3. Crossing a boundary therefore takes an update that reaches the boundary in the old
