@@ -447,6 +447,19 @@ def model_figures(measured, model):
     stretch_scan_ends(figures)
 
 
+def untrained_width(measured):
+    """The eye width's upper bound where the data clock does not turn once over the codes: the
+    clock's own steps, INL and duty error with the equalised pulse, and no dither or noise."""
+    fits, boost1, boost2 = choose_boost(measured)
+    values = params.parameters(measured, boost1, boost2, sampler_offset=SAMPLER_OFFSET)
+    pulse = pda.sampler_pulse(measured["channel"], fits[1][boost1], fits[2][boost2])
+    result = budget.jitter_budget(modelbench.untrained_terms(values, pulse))
+    for term in result.terms:
+        report(f"jitter_{term.name}_ps", term.ps)
+    report("eye_width_ui", result.eye_width_ui, 1, 4)
+    print("eye_width_upper_bound = 1")
+
+
 def stretch_scan_ends(figures, out=print):
     """The first value each stretch scan missed, or, where the scan passed to its top, that the
     figure is a lower bound and not a margin."""
@@ -479,6 +492,15 @@ def main():
     report("placement_error_ps", placement_error, 1e12)
     characterisation_figures(measured)
     report("characterisation_minutes", (time.time() - started) / 60)
+
+    turns = params.clock_turns(measured["clock"]["codes"], measured["clock"]["rise"])[1]
+    print(f"data_clock_turns = {turns}")
+    if turns != 1:
+        if args.bench != "model":
+            raise RuntimeError(f"the data clock turns {turns} times over the codes, so no loop can be trained on it")
+        untrained_width(measured)
+        report("run_minutes", (time.time() - started) / 60)
+        return 0
 
     model = model_step(corner, measured, MODEL_CASES if args.bench == "model" else ["train"])
     if args.bench == "model":

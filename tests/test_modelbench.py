@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vicinal import modelbench
+from vicinal import budget, modelbench
 
 PERIOD = 125e-12
 
@@ -67,6 +67,39 @@ def test_jitter_terms_dcd_and_dither():
     assert abs(terms["pi_step"] - 125 / 128) < 1e-6
 
 
+def test_pi_step_takes_a_step_back():
+    params = linear_params()
+    params["noise_rms"] = 1e-3
+    rise = np.asarray(params["clock_rise"])
+    rise[40] -= 3e-12
+    params["clock_rise"] = list(rise)
+    time_axis = np.arange(0, 200e-12, 0.1e-12)
+    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    back = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
+    # 39 to 40 steps back by 3 - 125/128 ps, 40 to 41 forward by 3 + 125/128 ps
+    assert back["pi_step"] == pytest.approx(3 + 125 / 128, rel=1e-6)
+    rise[40] += 6e-12
+    params["clock_rise"] = list(rise)
+    forward = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
+    assert forward["pi_step"] == pytest.approx(3 + 125 / 128, rel=1e-6)
+
+
+def test_folded_clock_widens_the_budget():
+    params = linear_params()
+    params["noise_rms"] = 1e-3
+    rise = np.asarray(params["clock_rise"])
+    codes = np.arange(128)
+    odd = (codes // 32) % 2 == 1
+    rise[odd] = ((codes[odd] + 64) % 128) * PERIOD / 128
+    params["clock_rise"] = list(rise)
+    time_axis = np.arange(0, 200e-12, 0.1e-12)
+    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, np.zeros(128))
+    # half a period back at each quadrant change
+    assert terms["pi_step"] == pytest.approx(125 * (0.5 - 1 / 128), rel=1e-6)
+    assert terms["pi_inl_difference"] > 62.5
+
+
 def test_jitter_terms_take_the_edge_curve_32_codes_above():
     params = linear_params()
     params["noise_rms"] = 1e-3
@@ -123,3 +156,17 @@ def test_eye_height_at_bit_centres_of_a_clean_nrz_wave():
     values = levels[np.minimum((time_axis / ui).astype(int), len(bits) - 1)]
     instants = (np.arange(len(bits) - 1) + 0.5) * ui
     assert abs(modelbench.eye_height_at(time_axis, values, instants, bits[:127]) - 0.5) < 1e-9
+
+
+def test_untrained_terms_leave_out_dither_and_noise():
+    params = linear_params(fall_shift=2e-12)
+    params["noise_rms"] = 5e-3
+    time_axis = np.arange(0, 200e-12, 0.1e-12)
+    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    trained = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, np.zeros(128))
+    untrained = modelbench.untrained_terms(params, (time_axis, pulse), np.zeros(128))
+    assert untrained["cdr_dither"] == 0 and untrained["noise"] == 0
+    assert trained["noise"] > 0 and trained["cdr_dither"] > 0
+    for name in ("pi_step", "dcd", "residual_isi", "random"):
+        assert untrained[name] == pytest.approx(trained[name])
+    assert budget.jitter_budget(untrained).eye_width_ui > budget.jitter_budget(trained).eye_width_ui

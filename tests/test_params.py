@@ -137,9 +137,34 @@ def test_clock_phase_keeps_a_small_step_back():
     assert full[CODES[5]] == pytest.approx(times[5]) and full[CODES[6]] == pytest.approx(times[6])
 
 
+def folded_times(codes, start):
+    """Quadrants 1 and 3 exchanged, as with the quadrant-select lines crossed."""
+    return np.asarray([clock_times([(code + 64) % 128 if (code // 32) % 2 else code], start)[0] for code in codes])
+
+
+@pytest.mark.parametrize("times, turns", [
+    (clock_times(CODES, 10e-12), 1),
+    (clock_times(CODES, 10e-12)[::-1], -1),
+    ((10e-12 + np.asarray(CODES) * 2 * PERIOD / 128) % PERIOD, 2),
+    (folded_times(CODES, 10e-12), -1),
+])
+def test_clock_turns_counted(times, turns):
+    assert params.clock_turns(CODES, times)[1] == turns
+
+
+def test_folded_clock_kept_as_measured():
+    codes = sorted(set(CODES) | {31, 32, 33, 63, 64, 65, 95, 96, 97, 127})
+    times = folded_times(codes, 10e-12)
+    full = params.clock_phases(codes, times)
+    assert np.allclose(full[codes], times, atol=1e-18)
+    # the code after 31 sits in the far quadrant, half a period round
+    assert (full[32] - full[31]) % PERIOD == pytest.approx(PERIOD / 2 + PERIOD / 128)
+    # a reversed clock keeps its codes too
+    backwards = clock_times(CODES, 10e-12)[::-1]
+    assert np.allclose(params.clock_phases(CODES, backwards)[CODES], backwards, atol=1e-18)
+
+
 @pytest.mark.parametrize("codes, times", [
-    (CODES, clock_times(CODES, 0.0)[::-1]),
-    (CODES, (np.asarray(CODES) * 2 * PERIOD / 128) % PERIOD),
     (CODES[::-1], clock_times(CODES, 0.0)),
     (CODES, clock_times(CODES, 0.0)[:-1]),
     (CODES, np.full(len(CODES), np.nan)),

@@ -109,12 +109,20 @@ def jitter_terms(params, boost_pulse, dither_codes, slew, edge_inl_deg=None):
     return {
         "residual_isi": pda.residual_isi(*boost_pulse) * 1e12,
         "cdr_dither": float(dither_codes) * code_ps,
-        "pi_step": float(np.max(steps)) * 1e12,
+        "pi_step": float(np.max(np.abs(steps))) * 1e12,
         "pi_inl_difference": budget.inl_difference_ps(inl, edge, period * 1e12),
         "dcd": float(np.max(np.abs(dcd))) * 1e12,
         "random": RANDOM_JITTER_PS,
         "noise": budget.noise_timing(float(params["noise_rms"]), slew) * 1e12,
     }
+
+
+def untrained_terms(params, boost_pulse, edge_inl_deg=None):
+    """The jitter budget's terms for a data clock that no loop can be trained on, with the CDR
+    dither and the noise at zero, so the eye width that they give is an upper bound."""
+    terms = jitter_terms(params, boost_pulse, 0, 1.0, edge_inl_deg)
+    terms["noise"] = 0.0
+    return terms
 
 
 LOGIC_BENCH = ROOT / "build" / "logic" / "bench" / "logic_bench"

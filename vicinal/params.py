@@ -79,12 +79,12 @@ def ctle_limits(measured):
     return {stage: fit.limit_fit(*_field(measured, "ctle_dc", stage)) for stage in STAGES}
 
 
-def clock_phases(codes, times, period=CLOCK_PERIOD):
-    """Crossing time for every code, interpolated from the measured codes.
+def clock_turns(codes, times, period=CLOCK_PERIOD):
+    """The measured times unwrapped along the codes, and the whole turns of the clock over them.
 
-    The times are unwrapped along the codes, and the last measured code is repeated one turn
-    earlier and the first one turn later (128 codes, one period), so the codes beyond either
-    end interpolate across the wrap.
+    Each step between measured codes, the one across the wrap too, takes the nearer branch. A
+    working interpolator turns once; a table that folds or runs backwards turns -1 or 0 times,
+    and is kept as measured, because its steps and INL are what the eye width must take.
     """
     codes = list(codes)
     if len(codes) < 2 or any(isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < CODES
@@ -98,14 +98,22 @@ def clock_phases(codes, times, period=CLOCK_PERIOD):
     if times.min() < 0 or times.max() > period:
         raise ValueError("crossing times must lie within one clock period")
 
-    # a step back between measured codes is the interpolator's own and is kept, but steps back
-    # that add up to an eighth of a period mean the clock does not go round once over the codes
     turned = np.unwrap(times, period=period)
-    steps = np.append(np.diff(turned), turned[0] + period - turned[-1])
-    if -steps[steps < 0].sum() > period / 8:
-        raise ValueError("the clock does not advance by one period over the codes")
+    wrap = (turned[0] - turned[-1] + period / 2) % period - period / 2
+    return turned, int(round((turned[-1] - turned[0] + wrap) / period))
+
+
+def clock_phases(codes, times, period=CLOCK_PERIOD):
+    """Crossing time for every code, interpolated from the measured codes.
+
+    The times are unwrapped along the codes, and the last measured code is repeated one turn
+    of the table earlier and the first one turn later, so the codes beyond either end
+    interpolate across the wrap.
+    """
+    turned, turns = clock_turns(codes, times, period)
+    codes = list(codes)
     grid = np.concatenate([[codes[-1] - CODES], codes, [codes[0] + CODES]])
-    values = np.concatenate([[turned[-1] - period], turned, [turned[0] + period]])
+    values = np.concatenate([[turned[-1] - turns * period], turned, [turned[0] + turns * period]])
     return np.interp(np.arange(CODES), grid, values) % period
 
 

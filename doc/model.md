@@ -74,6 +74,14 @@ above the data code. A code from the logic takes effect at the ck250 edge at whi
 drives it, which is the time that `model_time` returns. An edge keeps the old code if its time
 with the old code comes first.
 
+Bench `model` counts the turns of the measured data clock before it writes the parameter file.
+A table that turns other than once over the codes (a folded table turns -1 times, as when the
+data interpolator's quadrant-select lines are crossed) cannot be written for the model, and no
+loop can be trained on it. The bench then prints `data_clock_turns`, the jitter terms that the
+clock's own steps, INL and duty error give with the equalised pulse, and the eye width from them
+with no CDR dither and no noise, marked `eye_width_upper_bound = 1`, and no loop figures. The
+largest step of the budget counts a step back as well as a step forward.
+
 The divider chain (three div2 on the data clock and the divide-by-4 to ck250) starts in one of
 32 states drawn from the restart seed. State s starts ck250 cycle n at data-clock rising edge
 m = 32 n + s, so cycle n holds half-period edges h = 64 n + 2 s to 64 n + 2 s + 63. The
