@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, and the codes that move R53. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, the codes that move R53, the codes on a restart R54 and the fourth fault R55. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -167,7 +167,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - With binary boost capacitors a fault on a smaller one is re-equalised by another code.
      - fault not caught
      - The planted fault is to take the largest capacitor, which the chosen codes use.
-     - Not built: the chosen boosts (2, 2) at tt and (2, 3) at ss_hot leave the largest capacitor unused, so the fault as planned cannot fail ``eye_width`` at every corner (pending ``fault_ctle_cap``).
+     - Superseded by R55: the chosen boosts leave the largest capacitor unused at some corners, so no capacitor fault can fail ``eye_width`` at every corner, and the fourth fault crosses the data interpolator's quadrant-select lines instead.
    * - R24
      - A latency summed from fixed delays and word counts spreads by 0 or a whole word, so the repeat row could not fail.
      - row cannot fail
@@ -319,3 +319,13 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - overstress while the codes move
      - Every code line that moves comes from the kit's sg13g2_buf_2 along 200 um of Metal3. The select inverters are four times and the unit inverters twice the minimum. Bench ``pi`` adds a stepping run (steps of 4 round the circle, steps of 1 across each quadrant change, a reset's jump from 95 to 0) with every oxide probe. A 300 fF hold capacitor on the switch gates was tried and withdrawn, because its charge into vlo slowed each quadrant change (design failures, oxide stress while the codes move).
      - Rows ``pi_step_soa`` (every corner, extracted), ``pi_op_soa`` and ``slip_soa`` in the whole run of 884715e (0 at every corner, worst 1.319 V at ff_cold); ``tests/test_decks.py`` (a moving line runs through the buffer and its route, a held line is the driver at rest, the buffer is read from the kit).
+   * - R54
+     - In RESET and at rst_n the code register loaded the start code in one update, so from code 0 to 92 both quadrant bits changed and 28 units switched at once, on the clock that the data interpolator's own dividers make. The logic bench counted code faults only after each restart, and the model stopped judging the codes across one, so the jump was never counted.
+     - a runt ck250 or clk125 edge in silicon
+     - RESET sets the phase accumulator to the start code the shorter way round, and the stepper walks there at its usual rate and quadrant rule (at most 64 codes, 19 updates). ACQUIRE starts once the data code is there (RESET lasts 17 to 22 words). A power-on input ``por_n`` alone resets the code flops, so a later rst_n or restart leaves them where they are. The model judges the codes across a restart.
+     - Logic bench cases ``reset_run``, ``retrains`` and the new ``retrain_far`` (64 codes from the locked code), with code faults counted over each whole case: 13 cases, 0 failures, 0 code faults (the register of 6819d98 fails all three); ``tests/test_model.py`` (a one-update load across a restart counts in both directions, the walk between the same codes does not); the reset bench with a later rst_n alone (0 unknown outputs); bench ``flow`` by hand on 0d5123a (0 violations, +0.657 ns setup at the slow corner).
+   * - R55
+     - The fourth fault, a CTLE capacitor left off its switch, could not move a row of the model, because the boost choice re-equalised with the smaller capacitors. Its replacement, the data interpolator's quadrant-select lines crossed in the lane top, folds the phase table, and bench ``model`` then stopped with an error (a crash is no catch) because the table did not turn once over the codes. The budget's largest step also took only forward steps, so a step back was not counted.
+     - a circuit slip that the model's rows would not show
+     - ``tests/faults/pi_quadrant_crossed.patch``. Bench ``model`` counts the data clock's turns, and where the table does not turn once it prints the eye width from the clock's own steps, INL and duty error with no dither or noise, an upper bound, and no loop figures. The largest step takes the magnitude of every step. The fault runs only with ``--release``, because its four model runs would take a whole run past 45 minutes.
+     - ``fault_pi_quadrant_crossed``: a hand run of ``signoff run --only faults`` on a copy of the configuration without the release line caught it by ``eye_width`` at every corner (-4.54 to -4.46 UI); ``tests/test_params.py`` (turns of a working, reversed, doubled and folded table; a folded table kept as measured) and ``tests/test_modelbench.py`` (a step back counted, a folded clock's budget); pending ``fault_pi_quadrant_crossed`` for its place in CI.
