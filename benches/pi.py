@@ -37,8 +37,11 @@ SAVES = ["v(out_p)", "v(out_n)", "v(cki_sp)", "v(cki_sn)"]
 
 
 def part_codes(part, parts=PARTS):
+    """The codes of one sweep part: a quadrant, and, when there are other parts, the code below it
+    first, so the quadrant change is stepped inside the run and that code is read in two runs."""
     size = picode.CODES // parts
-    return list(range(part * size, (part + 1) * size))
+    codes = list(range(part * size, (part + 1) * size))
+    return codes if parts == 1 else [(part * size - 1) % picode.CODES] + codes
 
 
 def settle_periods(code):
@@ -184,11 +187,16 @@ def main():
     # the sweep's parts one at a time beside the stepping run, so a whole run's lane runs keep
     # their cores
     sweep = spice.run_all([lambda: spice.run_all(parts, workers=1)] + ([stepping] if stepping else []), workers=2)
-    codes, phases, breaches = [], [], set()
+    runs, breaches = [], set()
     for part, (found, over) in zip(parts, sweep[0]):
-        codes += part.codes
-        phases += found
+        runs.append((part.codes, found))
         breaches |= over
+
+    # every figure takes a code's reading from the run in which it is not the first code
+    if len(runs) == 1:
+        (codes, phases), joins = runs[0], {}
+    else:
+        codes, phases, joins = phase.joined(runs)
 
     errors = picode.inl_errors(codes, phases)
     steps = picode.phase_steps(codes, phases)
@@ -196,6 +204,14 @@ def main():
         print(f"code {code:3d} phase {value:8.3f} inl {error:7.3f} step {step:7.3f}")
     for name, value in phase.figures(codes, phases).items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    for code, difference in joins.items():
+        print(f"join code {code:3d} first reading minus inside reading {difference:7.3f}")
+    if joins:
+        largest, code = phase.largest_join(joins)
+        print(f"join_difference_deg = {largest:.3f}")
+        print(f"join_difference_code = {code}")
+    for code, step in phase.quadrant_steps(runs).items():
+        print(f"quadrant_step_from_{(code - 1) % picode.CODES}_deg = {step:.3f}")
     print(f"extracted_fingers_merged = {corner.merged_fingers}")
     print(f"thin_oxide_devices_probed = {len(parts[0].devices)}")
     if stepping:

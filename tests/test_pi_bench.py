@@ -139,12 +139,93 @@ def test_code_phases_refuses_a_lost_or_extra_edge():
         phase.code_phases(crossings(30.0, 4), [], [5], windows, PERIOD, 4)
 
 
-def test_parts_cover_every_code_once():
+def test_parts_start_one_code_below_each_quadrant():
     module = bench()
     parts = [module.part_codes(index) for index in range(module.PARTS)]
-    assert sorted(code for codes in parts for code in codes) == CODES
-    # each part starts at a quadrant boundary, whose code settles from the operating point
-    assert all(codes[0] % 32 == 0 for codes in parts)
+    assert [codes[0] for codes in parts] == [127, 31, 63, 95]
+    assert parts[0][:3] == [127, 0, 1]
+    assert parts[3][-1] == 127
+    # past its first code, every part reads its own quadrant, so each code is read once there
+    assert sorted(code for codes in parts for code in codes[1:]) == CODES
+    assert all(codes[1:] == list(range(32 * index, 32 * index + 32)) for index, codes in enumerate(parts))
+
+
+def runs_of(phases, parts=4, first_error=None):
+    """The bench's part runs read from one phase curve, each first code off by its error."""
+    module = bench()
+    runs = []
+    for index in range(parts):
+        codes = module.part_codes(index, parts)
+        found = [phases[code] for code in codes]
+        if first_error and parts > 1:
+            found[0] += first_error.get(codes[0], 0.0)
+        runs.append((codes, found))
+    return runs
+
+
+def test_joined_takes_the_inside_reading_and_reports_each_join():
+    phases = linear()
+    runs = runs_of(phases, first_error={31: 2.0, 63: -3.5, 95: 0.5, 127: 1.0})
+    codes, found, joins = phase.joined(runs)
+    assert codes == CODES
+    assert found == [pytest.approx(value) for value in phases]
+    assert joins == {31: pytest.approx(2.0), 63: pytest.approx(-3.5), 95: pytest.approx(0.5), 127: pytest.approx(1.0)}
+    assert phase.largest_join(joins) == (pytest.approx(3.5), 63)
+    assert phase.figures(codes, found)["inl_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({31: 4.0, 95: -3.0}, (4.0, 31)),
+    ({31: -3.0, 95: 4.0}, (4.0, 95)),
+])
+def test_largest_join_is_picked_by_size_in_either_order(errors, expected):
+    _, _, joins = phase.joined(runs_of(linear(), first_error=errors))
+    assert phase.largest_join(joins) == (pytest.approx(expected[0]), expected[1])
+    _, _, joins = phase.joined(list(reversed(runs_of(linear(), first_error=errors))))
+    assert phase.largest_join(joins) == (pytest.approx(expected[0]), expected[1])
+
+
+def test_a_join_across_the_wrap_is_small():
+    # code 127 reads 358.2 degrees inside part 3 and 1.2 degrees as part 0's first code
+    runs = [(codes, [value % 360.0 for value in found])
+            for codes, found in runs_of(linear(1.0), first_error={127: 3.0})]
+    assert runs[0][1][0] == pytest.approx(1.19, abs=0.01)
+    _, _, joins = phase.joined(runs)
+    assert joins[127] == pytest.approx(3.0)
+
+
+def test_joined_refuses_a_missing_or_doubled_code():
+    runs = runs_of(linear())
+    codes, found = runs[1]
+    # the last code of a part is the next part's first, so without it code 63 is read only there
+    with pytest.raises(ValueError, match="63"):
+        phase.joined(runs[:1] + [(codes[:-1], found[:-1])] + runs[2:])
+    with pytest.raises(ValueError):
+        phase.joined(runs[:3])
+    with pytest.raises(ValueError):
+        phase.joined(runs + [runs[1]])
+    with pytest.raises(ValueError):
+        phase.joined(runs[:1] + [(codes, found[:5] + [float("nan")] + found[6:])] + runs[2:])
+    # a code lost inside a part leaves the figures short of a code
+    joined_codes, joined_phases, _ = phase.joined(runs[:1] + [(codes[:5] + codes[6:], found[:5] + found[6:])] + runs[2:])
+    with pytest.raises(ValueError):
+        phase.figures(joined_codes, joined_phases)
+    with pytest.raises(ValueError):
+        phase.largest_join({})
+
+
+def test_quadrant_steps_are_read_inside_one_run():
+    phases = linear()
+    for code in range(32, 64):
+        phases[code] += 4.0
+    steps = phase.quadrant_steps(runs_of(phases, first_error={31: 1.5}))
+    assert list(steps) == [0, 32, 64, 96]
+    # the step onto 32 is taken from the first reading of 31 in the same run
+    assert steps[32] == pytest.approx(SLOPE + 4.0 - 1.5)
+    assert steps[64] == pytest.approx(SLOPE - 4.0)
+    assert steps[0] == pytest.approx(SLOPE)
+    # one run of every code from 0 steps across three quadrant changes and not the wrap
+    assert list(phase.quadrant_steps(runs_of(phases, parts=1))) == [32, 64, 96]
 
 
 def test_schedule_settles_each_code_before_its_held_periods():

@@ -38,6 +38,62 @@ def code_phases(outputs, references, codes, windows, period, periods):
     return phases
 
 
+def _wrap(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def joined(runs):
+    """One phase for each code from runs that overlap by one code, and the difference at each join.
+
+    Each run is a (codes, phases) pair whose first code was held from the operating point. A code
+    is taken from the one run in which it is not the first, and each run's first code must be
+    read so in another run. The joins map each first code to its first reading minus the other,
+    wrapped to within 180 degrees.
+    """
+    live, first = {}, {}
+    for codes, phases in runs:
+        codes, phases = list(codes), [float(value) for value in phases]
+        if len(codes) < 2 or len(codes) != len(phases):
+            raise ValueError("each run needs at least two codes and one phase for each")
+        if not all(np.isfinite(phases)):
+            raise ValueError("phases must be finite")
+        if codes[0] in first:
+            raise ValueError(f"code {codes[0]} starts two runs")
+        first[codes[0]] = phases[0]
+        for code, value in zip(codes[1:], phases[1:]):
+            if code in live:
+                raise ValueError(f"code {code} is read inside two runs")
+            live[code] = value
+    alone = sorted(set(first) - set(live))
+    if alone:
+        raise ValueError(f"codes {alone} are read only as a run's first code")
+    codes = sorted(live)
+    joins = {code: _wrap(value - live[code]) for code, value in sorted(first.items())}
+    return codes, [live[code] for code in codes], joins
+
+
+def largest_join(joins):
+    """The join difference of largest size, unsigned, and its code."""
+    if not joins:
+        raise ValueError("no join to compare")
+    code = max(sorted(joins), key=lambda key: abs(joins[key]))
+    return abs(joins[code]), code
+
+
+def quadrant_steps(runs):
+    """The step onto each quadrant's first code from the code below it, read inside one run."""
+    steps = {}
+    for codes, phases in runs:
+        codes = list(codes)
+        for index in range(1, len(codes)):
+            code = codes[index]
+            if code % QUADRANT == 0 and codes[index - 1] == (code - 1) % picode.CODES:
+                if code in steps:
+                    raise ValueError(f"the quadrant change to code {code} is read in two runs")
+                steps[code] = _wrap(float(phases[index]) - float(phases[index - 1]))
+    return dict(sorted(steps.items()))
+
+
 def _full(codes, phases):
     codes, phases = picode._checked(codes, phases)
     if codes != list(range(picode.CODES)):
