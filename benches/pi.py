@@ -24,7 +24,10 @@ START = 2.5e-9
 # up to 10 degrees over a 5 ns time constant, so a sample runs as one part after a long start
 MISMATCH_START = 15e-9
 HELD = 2
-# periods each code settles after its change: a quadrant's first code waits for the idle side's
+# a code acts 140 to 270 ps after its step, through the logic's buffer, its route and the unit
+# switches, so each code's settling counts from two periods after its step
+ACTS = 2
+# periods each code settles once it acts: a quadrant's first code waits for the idle side's
 # emitters, which only the 12 uA keeper moves, and the next code for the unit that returns to them
 SETTLE = {0: 7, 1: 3}
 SETTLE_OTHER = 1
@@ -45,7 +48,7 @@ def part_codes(part, parts=PARTS):
 
 
 def settle_periods(code):
-    return SETTLE.get(code % picode.UNITS, SETTLE_OTHER)
+    return ACTS + SETTLE.get(code % picode.UNITS, SETTLE_OTHER)
 
 
 def schedule(codes, held=HELD, start=START):

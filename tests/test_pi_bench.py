@@ -235,14 +235,16 @@ def test_schedule_settles_each_code_before_its_held_periods():
     assert len(changes) == 2
     assert windows[0] == (pytest.approx(module.START - 2 * period), pytest.approx(module.START))
     assert changes[0] == pytest.approx(module.START)
-    assert windows[1][0] == pytest.approx(changes[0] + module.SETTLE[1] * period)
-    assert windows[2][0] == pytest.approx(changes[1] + module.SETTLE_OTHER * period)
+    assert windows[1][0] == pytest.approx(changes[0] + (module.ACTS + module.SETTLE[1]) * period)
+    assert windows[2][0] == pytest.approx(changes[1] + (module.ACTS + module.SETTLE_OTHER) * period)
+    # a code acts up to 270 ps after its step, so no code is read before three periods
+    assert windows[2][0] - changes[1] == pytest.approx(3 * period)
     for begin, end in windows:
         assert end - begin == pytest.approx(2 * period)
     assert stop == pytest.approx(windows[-1][1])
     # a quadrant boundary met inside a run waits longest
     _, windows, _ = module.schedule([31, 32], held=2)
-    assert windows[1][0] - windows[0][1] == pytest.approx(module.SETTLE[0] * period)
+    assert windows[1][0] - windows[0][1] == pytest.approx(9 * period)
 
 
 def test_a_mismatch_sample_runs_every_code_in_one_part_after_its_long_start():
