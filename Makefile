@@ -90,6 +90,7 @@ plots: build
 LONG_RUNS := build/long_runs
 SAMPLER_SEEDS := 16
 PI_SEEDS := 16
+PI_SEEDS_JOBS ?= 8
 
 # signoff sim's own verdict on the row is not the target's: the summary reads every sample, and
 # fails on a missing one as well as on the limit
@@ -97,8 +98,10 @@ sampler-seeds: setup
 	signoff sim signoff/lane.toml sampler --corner tt --samples $(SAMPLER_SEEDS) -j 2 --out $(LONG_RUNS)/sampler_seeds; \
 	$(PYTHON) benches/sampler_seeds.py $(LONG_RUNS)/sampler_seeds $(SAMPLER_SEEDS)
 
+# the samples' curves give the model's jitter budget its mismatch pair, in a committed file
 pi-seeds: setup
-	signoff sim signoff/lane.toml pi --corner tt --samples $(PI_SEEDS) -j 8 --out $(LONG_RUNS)/pi_seeds
+	signoff sim signoff/lane.toml pi --corner tt --samples $(PI_SEEDS) -j $(PI_SEEDS_JOBS) --out $(LONG_RUNS)/pi_seeds; \
+	$(PYTHON) benches/pi_mismatch.py $(LONG_RUNS)/pi_seeds $(PI_SEEDS) model/pi_mismatch_tt.csv
 
 prbs31-long: setup
 	$(MAKE) -C benches/logic build

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from vicinal import budget, eye, modelbench, params, pda, prbs, sweeps, wave
+from vicinal import budget, eye, modelbench, params, pda, pimismatch, prbs, sweeps, wave
 from vicinal.characterise import settling_time
 from vicinal.fit import StageFit
 
@@ -53,6 +53,7 @@ def main():
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = params.read(args.params)
+    mismatch = pimismatch.load()
     ui = values["ui"]
     ui_ps = ui * 1e12
 
@@ -75,13 +76,15 @@ def main():
     pulse = pda.sampler_pulse(channel, stage(values, 1, values["boost1"]), stage(values, 2, values["boost2"]))
     inside = (time_axis > start) & (time_axis < stop)
     slew = modelbench.crossing_slew(time_axis[inside], signal[inside])
-    terms = modelbench.jitter_terms(values, pulse, dither, slew)
+    terms = modelbench.jitter_terms(values, pulse, dither, slew, mismatch)
     result = budget.jitter_budget(terms)
     for term in result.terms:
         report(f"jitter_{term.name}_ps", term.ps)
     report("jitter_dj_ps", result.dj_ps)
     report("jitter_rj_ps", result.rj_ps)
     report("eye_width_ui", result.eye_width_ui, 4)
+    print(f"pi_inl_mismatch_data_seed = {mismatch.data_seed}")
+    print(f"pi_inl_mismatch_edge_seed = {mismatch.edge_seed}")
     report("assumed_random_jitter_ps", modelbench.RANDOM_JITTER_PS)
     report("assumed_noise_rms_mv", values["noise_rms"] * 1e3)
     report("slew_v_per_ns", slew * 1e-9)

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from vicinal import (bits, budget, decks, energy, eye, modelbench, netlist, opguess, params, pda, placement, prbs,
-                     probes, raw, slip, spice, wave)
+from vicinal import (bits, budget, decks, energy, eye, modelbench, netlist, opguess, params, pda, pimismatch,
+                     placement, prbs, probes, raw, slip, spice, wave)
 from vicinal.characterise import characterise, settling_time
 from vicinal.decks import CLOCK_PERIOD, CLOCK_START, TX_START, UI
 
@@ -410,7 +410,7 @@ def model_step(corner, measured, cases):
             "code": code, "figures": figures, "outcomes": outcomes}
 
 
-def model_figures(measured, model):
+def model_figures(measured, model, mismatch):
     """Eye, jitter budget, latency and tracking from the model and the logic."""
     values, figures = model["values"], model["figures"]
     _, _, sent = pattern(measured)
@@ -421,10 +421,9 @@ def model_figures(measured, model):
 
     pulse = pda.sampler_pulse(measured["channel"], model["fits"][1][model["boost1"]], model["fits"][2][model["boost2"]])
     slew = modelbench.crossing_slew(time_axis[time_axis > start], values_wave[time_axis > start])
-    terms = modelbench.jitter_terms(values, pulse, figures["train_dither_codes"], slew)
-    # bench pi prints no edge curve of a mismatch sample yet, so the budget takes the stand-in
-    print("pi_inl_edge_stand_in = 1")
-    report("pi_inl_stand_in_mismatch_deg", budget.STAND_IN_MISMATCH_DEG, 1, 1)
+    terms = modelbench.jitter_terms(values, pulse, figures["train_dither_codes"], slew, mismatch)
+    print(f"pi_inl_mismatch_data_seed = {mismatch.data_seed}")
+    print(f"pi_inl_mismatch_edge_seed = {mismatch.edge_seed}")
     result = budget.jitter_budget(terms)
     for term in result.terms:
         report(f"jitter_{term.name}_ps", term.ps)
@@ -467,6 +466,8 @@ def main():
     args = parser.parse_args()
     started = time.time()
     corner = decks.Corner.from_signoff()
+    # the budget's mismatch pair is read before the characterisation, so a stale file fails at once
+    mismatch = pimismatch.load() if args.bench == "model" else None
     if args.bench == "slip" and corner.name != "tt":
         raise RuntimeError(f"the slip bench runs at tt only, not at {corner.name}")
 
@@ -482,7 +483,7 @@ def main():
 
     model = model_step(corner, measured, MODEL_CASES if args.bench == "model" else ["train"])
     if args.bench == "model":
-        model_figures(measured, model)
+        model_figures(measured, model, mismatch)
     elif args.bench == "slip":
         slip_figures(corner, measured, model, model["code"])
     elif corner.name in SLIP_CORNERS:

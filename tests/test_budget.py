@@ -159,45 +159,38 @@ def test_inl_difference_garbage_raises():
         budget.inl_difference_ps(np.zeros(129), np.zeros(129))
 
 
-@pytest.mark.parametrize("data", [
-    np.zeros(128),
-    inl_curves(10.0, 0.0, 40, 0)[0],
-    inl_curves(-6.0, 0.0, 90, 0)[0],
-    3.0 * np.sin(2 * np.pi * np.arange(128) / 128),
+def test_mismatch_pair_adds_each_deviation_to_the_corner_curve():
+    # +10 degrees on data code 40 and -10 on edge code 72 over a flat corner curve give 6.94 ps
+    data, edge = inl_curves(10.0, -10.0, 40, 72)
+    flat = np.zeros(128)
+    assert budget.mismatch_inl_difference_ps(flat, data, edge) == pytest.approx(6.944, abs=1e-3)
+    # the corner's own curve enters both sides: a bump of 4 at code 40 makes data code 40 read
+    # 14 - (-10) and data code 8 read 0 - 4
+    corner = np.zeros(128)
+    corner[40] = 4.0
+    assert budget.mismatch_inl_difference_ps(corner, data, edge) == pytest.approx(28 / 360 * 125)
+    # and at code 72 it lifts the edge's -10 to -6 and data code 72 to 4 - 0
+    corner = np.zeros(128)
+    corner[72] = 4.0
+    assert budget.mismatch_inl_difference_ps(corner, data, edge) == pytest.approx(16 / 360 * 125)
+
+
+def test_mismatch_pair_in_both_orders():
+    data, edge = inl_curves(10.0, -4.0, 40, 72)
+    flat = np.zeros(128)
+    assert budget.mismatch_inl_difference_ps(flat, data, edge) == pytest.approx(14 / 360 * 125)
+    assert budget.mismatch_inl_difference_ps(flat, edge, data) == pytest.approx(10 / 360 * 125)
+
+
+@pytest.mark.parametrize("corner, data, edge", [
+    (np.zeros(127), np.zeros(128), np.zeros(128)),
+    (np.zeros(128), np.full(128, np.nan), np.zeros(128)),
+    (np.zeros(128), np.zeros(128), ["x"] * 128),
+    (np.zeros(128), np.zeros(128), None),
 ])
-def test_stand_in_widens_the_difference_by_its_peak_to_peak(data):
-    own = budget.inl_difference_ps(data, data)
-    edge = budget.stand_in_edge_inl(data)
-    assert budget.inl_difference_ps(data, edge) == pytest.approx(own + 20 / 360 * 125)
-    mismatch = edge - data
-    assert np.ptp(mismatch) == pytest.approx(20.0)
-    assert np.mean(mismatch) == pytest.approx(0.0, abs=1e-12)
-    assert set(np.round(mismatch, 9)) == {-10.0, 10.0}
-
-
-def test_stand_in_is_no_smaller_than_other_mismatch_of_its_size():
-    rng = np.random.default_rng(5)
-    data = rng.normal(0, 2, 128)
-    worst = budget.inl_difference_ps(data, budget.stand_in_edge_inl(data))
-    for _ in range(50):
-        mismatch = rng.normal(0, 1, 128)
-        mismatch *= 20 / np.ptp(mismatch)
-        assert budget.inl_difference_ps(data, data + mismatch) <= worst + 1e-9
-
-
-def test_stand_in_size_sets_the_figure():
-    data = np.zeros(128)
-    assert budget.inl_difference_ps(data, budget.stand_in_edge_inl(data, 40.0)) == pytest.approx(40 / 360 * 125)
-    assert budget.inl_difference_ps(data, budget.stand_in_edge_inl(data, 0.0)) == 0.0
-
-
-@pytest.mark.parametrize("data, size", [
-    (np.zeros(127), 20.0), (np.full(128, np.nan), 20.0), (np.zeros(128), -1.0), (np.zeros(128), "20"),
-    (np.zeros(128), float("inf")),
-])
-def test_stand_in_garbage_raises(data, size):
+def test_mismatch_pair_garbage_raises(corner, data, edge):
     with pytest.raises(ValueError):
-        budget.stand_in_edge_inl(data, size)
+        budget.mismatch_inl_difference_ps(corner, data, edge)
 
 
 def test_bathtub_opening_at_1e_12_is_the_budget_eye_width():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vicinal import modelbench
+from vicinal import modelbench, pimismatch
 
 PERIOD = 125e-12
 
@@ -55,39 +55,40 @@ def test_crossing_slew_of_a_sine():
     assert abs(modelbench.crossing_slew(time_axis, values) / (2 * np.pi * frequency * amplitude) - 1) < 1e-3
 
 
+def flat_pair(data_code=None, data_value=0.0, edge_code=None, edge_value=0.0):
+    data, edge = np.zeros(128), np.zeros(128)
+    if data_code is not None:
+        data[data_code] = data_value
+    if edge_code is not None:
+        edge[edge_code] = edge_value
+    return pimismatch.Mismatch(3, 7, data, edge)
+
+
 def test_jitter_terms_dcd_and_dither():
     params = linear_params(fall_shift=2e-12)
     params["noise_rms"] = 1e-3
     time_axis = np.arange(0, 200e-12, 0.1e-12)
     pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
-    terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
+    terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     assert abs(terms["dcd"] - 2.0) < 1e-6
     assert abs(terms["cdr_dither"] - 3 * 125 / 128) < 1e-9
     assert abs(terms["noise"] - 0.1) < 1e-9
     assert abs(terms["pi_step"] - 125 / 128) < 1e-6
+    assert terms["pi_inl_difference"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_jitter_terms_take_the_edge_curve_32_codes_above():
+def test_jitter_terms_take_the_edge_deviation_32_codes_above():
     params = linear_params()
     params["noise_rms"] = 1e-3
     time_axis = np.arange(0, 200e-12, 0.1e-12)
     pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
-    edge = np.zeros(128)
-    edge[72] = -10.0
-    edge -= edge.mean()
-    measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, edge)
+    pair = flat_pair(40, 10.0, 72, -10.0)
+    measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, pair)
+    assert measured["pi_inl_difference"] == pytest.approx(20 / 360 * 125, rel=1e-6)
+    # swapped, the two deviations sit 64 codes apart
+    swapped = pimismatch.Mismatch(7, 3, pair.edge_deviation_deg, pair.data_deviation_deg)
+    measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, swapped)
     assert measured["pi_inl_difference"] == pytest.approx(10 / 360 * 125, rel=1e-6)
-    # a linear data curve with the stand-in mismatch gives the stand-in alone
-    stand_in = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
-    assert stand_in["pi_inl_difference"] == pytest.approx(20 / 360 * 125, rel=1e-6)
-
-
-def test_edge_curve_says_which_was_taken():
-    data = np.zeros(128)
-    curve, stand_in = modelbench.edge_inl(data)
-    assert stand_in and np.ptp(curve) == pytest.approx(20.0)
-    curve, stand_in = modelbench.edge_inl(data, np.ones(128))
-    assert not stand_in and np.all(curve == 1.0)
 
 
 def test_parse_logic_reads_figures_and_cases():

@@ -9,8 +9,6 @@ CLOCK_PERIOD_PS = 125.0
 CODES = 128
 EDGE_OFFSET = 32
 BER = 1e-12
-# until bench pi prints the curves of its worst mismatch sample
-STAND_IN_MISMATCH_DEG = 20.0
 
 DJ_TERMS = ("residual_isi", "cdr_dither", "pi_step", "pi_inl_difference", "dcd")
 RJ_TERMS = ("random", "noise")
@@ -116,24 +114,19 @@ def inl_difference_ps(inl_data_deg, inl_edge_deg, period_ps=CLOCK_PERIOD_PS, off
     return float(np.ptp(difference)) / 360.0 * _positive(period_ps, "period_ps")
 
 
-def stand_in_edge_inl(inl_data_deg, mismatch_pp_deg=STAND_IN_MISMATCH_DEG, offset=EDGE_OFFSET):
-    """Edge interpolator curve for the budget while no mismatch sample's own curve is measured.
+def mismatch_inl_difference_ps(inl_deg, data_deviation_deg, edge_deviation_deg, period_ps=CLOCK_PERIOD_PS,
+                               offset=EDGE_OFFSET):
+    """The data-minus-edge INL term of two interpolators that mismatch draws apart, in ps.
 
-    It is the data curve plus a square wave of half the peak to peak either way. The wave is
-    negative at the edge codes paired with the upper half (by rank) of the difference that equal
-    curves give, and positive at the others, so the difference widens by the whole peak to peak.
-    No mismatch curve of that peak to peak can widen it more, because the peak to peak of a sum
-    is at most the sum of the peaks to peak.
+    Both start from the corner's own curve, which carries the nominal INL, and each adds the
+    deviation of one mismatch sample from the mean curve of the samples at tt. The two
+    deviations come from two different samples, because the lane's interpolators are
+    independent draws.
     """
-    data = _curve(inl_data_deg, "inl_data_deg")
-    mismatch_pp_deg = _number(mismatch_pp_deg, "mismatch_pp_deg")
-    if not (math.isfinite(mismatch_pp_deg) and mismatch_pp_deg >= 0):
-        raise ValueError(f"mismatch_pp_deg must be finite and not negative, not {mismatch_pp_deg}")
-    own = data - np.roll(data, -offset)
-    wave = np.full(CODES, mismatch_pp_deg / 2)
-    wave[np.argsort(own, kind="stable")[CODES // 2:]] = -mismatch_pp_deg / 2
-    # the wave is indexed by data code and lands on the edge code 32 above it
-    return data + np.roll(wave, offset)
+    base = _curve(inl_deg, "inl_deg")
+    data = base + _curve(data_deviation_deg, "data_deviation_deg")
+    edge = base + _curve(edge_deviation_deg, "edge_deviation_deg")
+    return inl_difference_ps(data, edge, period_ps, offset)
 
 
 def rj_multiplier(ber=BER):

@@ -85,32 +85,22 @@ def inl_deg(table, period):
     return error - np.mean(error)
 
 
-def edge_inl(data_inl, measured_edge_inl=None):
-    """The edge interpolator's INL for the budget, and whether it is the stand-in."""
-    if measured_edge_inl is None:
-        return budget.stand_in_edge_inl(data_inl), True
-    return np.asarray(measured_edge_inl, dtype=float), False
-
-
-def jitter_terms(params, boost_pulse, dither_codes, slew, edge_inl_deg=None):
-    """The jitter budget's terms in ps, each from this corner's runs and the logic bench.
-
-    edge_inl_deg is the edge interpolator's own INL; without it the budget takes the data
-    curve with the stand-in mismatch.
-    """
+def jitter_terms(params, boost_pulse, dither_codes, slew, mismatch):
+    """The jitter budget's terms in ps, each from this corner's runs and the logic bench, and
+    the data-minus-edge INL with the deviations of the mismatch pair (pimismatch.load)."""
     period = float(params["clock_period"])
     code_ps = period / 128 * 1e12
     rise = np.asarray(params["clock_rise"], dtype=float)
     steps = np.diff(np.unwrap(np.append(rise, rise[0] + period) / period * 2 * np.pi)) / (2 * np.pi) * period
     inl = inl_deg(rise, period)
-    edge, _ = edge_inl(inl, edge_inl_deg)
     dcd = np.asarray(params["clock_fall"], dtype=float) - rise
     dcd = (dcd % period) - period / 2
     return {
         "residual_isi": pda.residual_isi(*boost_pulse) * 1e12,
         "cdr_dither": float(dither_codes) * code_ps,
         "pi_step": float(np.max(steps)) * 1e12,
-        "pi_inl_difference": budget.inl_difference_ps(inl, edge, period * 1e12),
+        "pi_inl_difference": budget.mismatch_inl_difference_ps(inl, mismatch.data_deviation_deg,
+                                                               mismatch.edge_deviation_deg, period * 1e12),
         "dcd": float(np.max(np.abs(dcd))) * 1e12,
         "random": RANDOM_JITTER_PS,
         "noise": budget.noise_timing(float(params["noise_rms"]), slew) * 1e12,
