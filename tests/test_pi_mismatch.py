@@ -173,3 +173,9 @@ def test_a_garbled_file_fails_the_load(tmp_path, change):
 def test_a_missing_file_fails_the_load(tmp_path):
     with pytest.raises(FileNotFoundError, match="make pi-seeds"):
         pimismatch.load(tmp_path / "none.csv")
+
+
+def test_the_committed_file_matches_the_interpolator():
+    mismatch = pimismatch.load()
+    assert mismatch.data_seed != mismatch.edge_seed
+    assert mismatch.data_deviation_deg.shape == (128,) and mismatch.edge_deviation_deg.shape == (128,)

@@ -365,6 +365,16 @@ which settles each code at least a period after it acts, put them within 0.6 ps 
 A grid deck's record showed code 32 still moving 1 ps over the periods after it acted. Grid
 codes are now held six periods.
 
+Bench `pi` itself kept its settling of one period after each ordinary code's step, so it did
+not settle each code a period after it acted, as the paragraph above assumed. A code acts 140
+to 270 ps after its step, and where the output crosses early in the period the first of the two
+crossings read was still the code before. At tt (extracted, tree of 3e2e931) codes 2 to 31 read
+0.5 to 1.7 degrees low against the crossing one period later, and code 1 of mismatch seed 1
+read 122.08 degrees where it settled near 125.3. The bench now counts each code's settling from
+two periods after its step. On the tree of 05cb288 bench `pi` at tt reads an INL of 3.39
+degrees (3.97 before) and `inl_difference_deg` of 0.51 degrees (2.95 before), and every code's
+two crossings agree within 0.1 degree.
+
 ## Interpolator mismatch runs that had not warmed up
 
 At the operating point, mismatched pairs split their current unevenly, and self-heating then

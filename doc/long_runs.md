@@ -1,9 +1,9 @@
 # Long runs
 
-Three measurements are taken further than a sign-off run can afford: the sampler's mismatch
-offset over more seeds, a long PRBS31 payload on the model through the logic, and a bit error
-ratio estimate from the model at the trained sampling point. Each is a make target that is run
-by hand. None of them is part of CI or of the sign-off run, and no limit is judged on their
+Four measurements are taken further than a sign-off run can afford: the sampler's mismatch
+offset and the interpolator's INL over more seeds, a long PRBS31 payload on the model through
+the logic, and a bit error ratio estimate from the model at the trained sampling point. Each is
+a make target that is run by hand. None of them is part of CI or of the sign-off run, and no limit is judged on their
 figures. Every result is recorded below, misses included, with the commit that was run.
 
 | target | what it runs | run folder | simulated |
@@ -11,6 +11,7 @@ figures. Every result is recorded below, misses included, with the commit that w
 | `make sampler-seeds` | bench `sampler` at tt through `signoff sim` with 16 mismatch samples, then `benches/sampler_seeds.py` | `build/long_runs/sampler_seeds` | schematic |
 | `make prbs31-long` | case `prbs31_long` of the logic bench on `benches/logic/params_tt.txt`, through `benches/prbs31_long.py` | `build/long_runs/prbs31_long` | model and RTL |
 | `make ber` | `benches/ber.py` on `benches/logic/params_tt.txt` | `build/long_runs/ber` | model |
+| `make pi-seeds` | bench `pi` at tt through `signoff sim` with 16 mismatch samples, then `benches/pi_mismatch.py`, which writes `model/pi_mismatch_tt.csv` | `build/long_runs/pi_seeds` | extracted interpolator |
 
 | run | commit | samples or bits | figure | result |
 |---|---|---|---|---|
@@ -18,6 +19,7 @@ figures. Every result is recorded below, misses included, with the commit that w
 | `make sampler-seeds` | 2c95a75 (two regeneration instances a side) | 16 samples at tt (seeds 1 to 16) | 9.56 mV, 3 sigma about the mean | within 10 mV, by 0.44 mV |
 | `make prbs31-long` | 5338481 | 512,000,000 payload bits | 0 errors | pass |
 | `make ber` | 5338481 | 1015 sampled bits of PRBS7 waveform | log10 of the estimate -110.9 at the trained point, -116.0 at the centre | estimate |
+| `make pi-seeds PI_SEEDS_JOBS=4` | 5f494cd | 16 samples at tt (seeds 1 to 16) | 5.61 to 19.70 degrees of INL, pair of seeds 2 and 1 at 38.20 degrees | seed 12 over 15 degrees, the target exits with an error |
 
 The model runs at the typical corner only. The parameter files of the other corners are
 written by the model bench's characterisation during a sign-off run and are not kept in the
@@ -93,22 +95,57 @@ confidence; the margin on sixteen seeds is 0.44 mV.
 
 ## Interpolator INL over 16 seeds
 
-`make pi-seeds` runs bench `pi` at tt with the kit's mismatch on seeds 1 to 16 (the extracted
-interpolator, each sample one part from 15 ns after the operating point, eight at a time). On
-the tree of c102e17 it took 10.5 minutes and 59 CPU minutes, and missed `pi_inl_mismatch` on one
-seed of 16.
+`make pi-seeds` runs bench `pi` at tt with the kit's mismatch on seeds 1 to 16 and the nominal
+tt run beside them, all on the extracted interpolator. Each sample is one part of all 128 codes
+from 15 ns after the operating point. `benches/pi_mismatch.py` then reads every sample's code
+lines and writes `model/pi_mismatch_tt.csv`, the jitter budget's mismatch pair (see the receiver
+model's section on interpolator mismatch in the jitter budget). It fails without writing the
+file when a sample is missing or unreadable, and exits with an error after writing it when a
+seed misses the 15 degrees of row `pi_inl_mismatch`.
 
-| seeds | INL, degrees |
-|---|---|
-| 1 to 4 | 9.11, 12.26, 5.98, 7.85 |
-| 5 to 8 | 9.77, 9.45, 8.59, 7.85 |
-| 9 to 12 | 11.66, 7.58, 7.59, 19.66 |
-| 13 to 16 | 6.52, 13.19, 7.30, 8.79 |
+| run | commit | bench `pi`'s settling | jobs, time | result |
+|---|---|---|---|---|
+| `signoff sim` by hand | c102e17 | one period after an ordinary code's step | 8, 10.5 min, 59 CPU min | seed 12 over the limit |
+| `signoff sim` by hand | 3e2e931 | one period after an ordinary code's step | 4, 16.8 min, 58 CPU min | seed 12 over the limit |
+| `make pi-seeds PI_SEEDS_JOBS=4` | 5f494cd | from two periods after each step | 4, 33.2 min, 92 CPU min | seed 12 over the limit, file written |
 
-Every seed gave 128 codes a period and no monotonic violation, with the largest step between
-4.4 and 4.9 degrees. Seed 12 reads 19.66 degrees against the limit of 15, so the row's four
-seeds do not bound the spread: the limit is met on 15 seeds of 16, and the cause of seed 12 was
-not traced.
+INL in degrees on each seed:
+
+| seeds | c102e17 | 3e2e931 | 5f494cd |
+|---|---|---|---|
+| 1 to 4 | 9.11, 12.26, 5.98, 7.85 | 9.11, 12.26, 5.98, 7.85 | 9.94, 12.07, 5.61, 7.56 |
+| 5 to 8 | 9.77, 9.45, 8.59, 7.85 | 9.77, 9.45, 8.59, 7.85 | 9.73, 8.78, 8.51, 6.34 |
+| 9 to 12 | 11.66, 7.58, 7.59, 19.66 | 11.66, 7.58, 7.59, 19.66 | 10.97, 7.52, 7.59, 19.70 |
+| 13 to 16 | 6.52, 13.19, 7.30, 8.79 | 6.52, 13.19, 7.30, 8.79 | 6.47, 11.19, 7.28, 8.57 |
+
+The two runs with the old settling read a code over one crossing of the code before wherever
+the output crosses early in the period (see the interpolator codes read before they settled, in
+the design failures), and each seed's curve moved by 1.6 to 3.1 degrees at some code when the
+settling was corrected. On 5f494cd every seed gave 128 codes a period and no monotonic
+violation, the largest step was 3.83 to 4.83 degrees, and the steps from codes 31, 63 and 95
+were 2.87 to 4.16, 2.57 to 4.55 and 2.84 to 4.20 degrees. The nominal tt run of the same target
+read an INL of 3.39 degrees, a largest step of 4.12 degrees from code 32 and a join difference
+of 0.32 degree. Seed 12 misses the limit on both settlings, so the row's four seeds do not bound
+the spread, and the limit is met on 15 seeds of 16.
+
+Seed 12's error is a smooth dip over codes 45 to 82, deepest at code 64 (-19.70 degrees on 5f494cd),
+with steps of 1.6 to 2.6 degrees from code 43 to 64 and 3.0 to 4.1 degrees from code 64 to 83.
+It is not a misread: it is the same on both settlings, code 0 after the long start reads
++4.8 degrees, and no step goes backwards. The raw output of the 3e2e931 run shows a DC offset at the interpolator's output that
+follows the current on the minus-I pair: the mean of out_p - out_n over a code's held periods is
+68 mV at code 64, 34 mV at code 48 and 26 mV at code 80, against -12.5 mV at code 0 and under
+6 mV at codes 32 and 96, on a swing of about 400 mVpp. The output's high time is 62 % of the
+period at code 64. An offset of 68 mV on a 200 mV amplitude moves the rising crossing, which the
+bench reads, by asin(0.34), about 20 degrees. A buffer offset is stopped by the coupling
+capacitors and would act on plus-I and minus-I alike, so the draw points to the minus-I core
+pair (xq11 and xq12, whose emitter only the minus-I current passes). The devices were not
+traced further.
+
+The pair written is data seed 2 and edge seed 1, whose own curves give 38.20 degrees peak to
+peak of INL_d(c) - INL_e(c + 32) (18.29 degrees at data code 65, -19.91 at data code 97). The
+next pairs give 37.80 (12 and 6) and 37.00 degrees (14 and 12). Over a flat corner curve the
+pair's deviations from the seeds' mean give 12.36 ps. The pair of the 3e2e931 run would have
+been data seed 14 and edge seed 12 at 39.68 degrees.
 
 ## PRBS31 on the model
 
