@@ -375,6 +375,15 @@ two periods after its step. On the tree of 05cb288 bench `pi` at tt reads an INL
 degrees (3.97 before) and `inl_difference_deg` of 0.51 degrees (2.95 before), and every code's
 two crossings agree within 0.1 degree.
 
+Each of the bench's four parts now starts one code below its quadrant, so every quadrant change
+is stepped inside a run and the code below it is read twice, once as a part's first code from
+the operating point and once inside the part before. The figures take the reading inside, and
+`join_difference_deg` is the largest difference of the two. On 5f494cd (extracted) the joins
+differ by at most 0.32 degree at tt and 0.31 degree at ss_cold, well within a code. At ss_cold
+the steps across the quadrant changes are 4.71, 4.67, 4.68 and 4.72 degrees (from codes 127,
+31, 63 and 95), the INL is 5.43 degrees, and the largest step, 6.22 to 6.33 degrees, is from
+each quadrant's first code to its second, whose two crossings agree within 0.1 degree.
+
 ## Interpolator mismatch runs that had not warmed up
 
 At the operating point, mismatched pairs split their current unevenly, and self-heating then
@@ -816,6 +825,11 @@ at +10 degrees on code 40 with edge at -10 degrees on code 72 gave 3.47 ps where
 right. The pairing is fixed, and until bench pi prints the curves of its worst mismatch sample
 the edge curve is the data curve with a 20 degree stand-in mismatch shaped to widen the
 difference fully. At tt the term is 7.49 ps and the eye width 0.415 UI (was 0.510).
+The stand-in is gone. The budget now adds the deviations of two mismatch samples of bench `pi`
+(make pi-seeds on 5f494cd, extracted, data seed 2 and edge seed 1) to the corner's own curve,
+and bench `model` at tt on af43a1f read 12.39 ps for the term, 27.97 ps of DJ and an eye width
+of 0.3267 UI (0.409 UI with the stand-in). The pair's own curves differ by 38.20 degrees peak to
+peak, nearly twice the stand-in's 20 degrees. The other corners were not run with the pair.
 With that term the whole run of 217ced6 read 0.2381 UI at ss_cold, below the 0.25 of the
 specification; the larger part of the miss was a misread quadrant step (see the interpolator
 codes read before they settled).
