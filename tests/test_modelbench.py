@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vicinal import budget, modelbench
+from vicinal import budget, modelbench, pimismatch
 
 PERIOD = 125e-12
 
@@ -55,16 +55,26 @@ def test_crossing_slew_of_a_sine():
     assert abs(modelbench.crossing_slew(time_axis, values) / (2 * np.pi * frequency * amplitude) - 1) < 1e-3
 
 
+def flat_pair(data_code=None, data_value=0.0, edge_code=None, edge_value=0.0):
+    data, edge = np.zeros(128), np.zeros(128)
+    if data_code is not None:
+        data[data_code] = data_value
+    if edge_code is not None:
+        edge[edge_code] = edge_value
+    return pimismatch.Mismatch(3, 7, data, edge)
+
+
 def test_jitter_terms_dcd_and_dither():
     params = linear_params(fall_shift=2e-12)
     params["noise_rms"] = 1e-3
     time_axis = np.arange(0, 200e-12, 0.1e-12)
     pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
-    terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
+    terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     assert abs(terms["dcd"] - 2.0) < 1e-6
     assert abs(terms["cdr_dither"] - 3 * 125 / 128) < 1e-9
     assert abs(terms["noise"] - 0.1) < 1e-9
     assert abs(terms["pi_step"] - 125 / 128) < 1e-6
+    assert terms["pi_inl_difference"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_pi_step_takes_a_step_back():
@@ -75,12 +85,12 @@ def test_pi_step_takes_a_step_back():
     params["clock_rise"] = list(rise)
     time_axis = np.arange(0, 200e-12, 0.1e-12)
     pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
-    back = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
+    back = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     # 39 to 40 steps back by 3 - 125/128 ps, 40 to 41 forward by 3 + 125/128 ps
     assert back["pi_step"] == pytest.approx(3 + 125 / 128, rel=1e-6)
     rise[40] += 6e-12
     params["clock_rise"] = list(rise)
-    forward = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
+    forward = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     assert forward["pi_step"] == pytest.approx(3 + 125 / 128, rel=1e-6)
 
 
@@ -94,33 +104,24 @@ def test_folded_clock_widens_the_budget():
     params["clock_rise"] = list(rise)
     time_axis = np.arange(0, 200e-12, 0.1e-12)
     pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
-    terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, np.zeros(128))
+    terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     # half a period back at each quadrant change
     assert terms["pi_step"] == pytest.approx(125 * (0.5 - 1 / 128), rel=1e-6)
     assert terms["pi_inl_difference"] > 62.5
 
 
-def test_jitter_terms_take_the_edge_curve_32_codes_above():
+def test_jitter_terms_take_the_edge_deviation_32_codes_above():
     params = linear_params()
     params["noise_rms"] = 1e-3
     time_axis = np.arange(0, 200e-12, 0.1e-12)
     pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
-    edge = np.zeros(128)
-    edge[72] = -10.0
-    edge -= edge.mean()
-    measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, edge)
+    pair = flat_pair(40, 10.0, 72, -10.0)
+    measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, pair)
+    assert measured["pi_inl_difference"] == pytest.approx(20 / 360 * 125, rel=1e-6)
+    # swapped, the two deviations sit 64 codes apart
+    swapped = pimismatch.Mismatch(7, 3, pair.edge_deviation_deg, pair.data_deviation_deg)
+    measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, swapped)
     assert measured["pi_inl_difference"] == pytest.approx(10 / 360 * 125, rel=1e-6)
-    # a linear data curve with the stand-in mismatch gives the stand-in alone
-    stand_in = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10)
-    assert stand_in["pi_inl_difference"] == pytest.approx(20 / 360 * 125, rel=1e-6)
-
-
-def test_edge_curve_says_which_was_taken():
-    data = np.zeros(128)
-    curve, stand_in = modelbench.edge_inl(data)
-    assert stand_in and np.ptp(curve) == pytest.approx(20.0)
-    curve, stand_in = modelbench.edge_inl(data, np.ones(128))
-    assert not stand_in and np.all(curve == 1.0)
 
 
 def test_parse_logic_reads_figures_and_cases():
@@ -163,8 +164,8 @@ def test_untrained_terms_leave_out_dither_and_noise():
     params["noise_rms"] = 5e-3
     time_axis = np.arange(0, 200e-12, 0.1e-12)
     pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
-    trained = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, np.zeros(128))
-    untrained = modelbench.untrained_terms(params, (time_axis, pulse), np.zeros(128))
+    trained = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
+    untrained = modelbench.untrained_terms(params, (time_axis, pulse), flat_pair())
     assert untrained["cdr_dither"] == 0 and untrained["noise"] == 0
     assert trained["noise"] > 0 and trained["cdr_dither"] > 0
     for name in ("pi_step", "dcd", "residual_isi", "random"):
