@@ -208,30 +208,38 @@ void OnePole::run(const double *__restrict x, double *__restrict y, long count) 
     y_ = last;
 }
 
-void CtleStage::set(const CtleCode &code, double limit, double dt) {
-    lowpass1_.set(code.pole1_hz, dt);
-    lowpass2_.set(code.pole2_hz, dt);
-    gain_ = code.gain;
-    lead_ = code.pole1_hz / code.zero_hz;
+void Limiter::set(const std::vector<double> &pairs, double limit) {
+    inputs_.clear();
+    outputs_.clear();
+    for (size_t i = 0; i + 1 < pairs.size(); i += 2) {
+        inputs_.push_back(pairs[i]);
+        outputs_.push_back(pairs[i + 1]);
+    }
     limit_ = limit;
-    delay_ = code.delay;
 }
 
-double CtleStage::reset(double input) {
-    lowpass1_.reset(input);
-    lowpass2_.reset(gain_ * input);
-    return limit_ * fast_tanh(gain_ * input / limit_);
+// the search starts from the last pair used, because the waveform moves little from one grid
+// point to the next
+double Limiter::table(double y, size_t &lower) const {
+    if (y <= inputs_.front()) return outputs_.front();
+    if (y >= inputs_.back()) return outputs_.back();
+    while (y >= inputs_[lower + 1]) ++lower;
+    while (y < inputs_[lower]) --lower;
+    double fraction = (y - inputs_[lower]) / (inputs_[lower + 1] - inputs_[lower]);
+    return outputs_[lower] + fraction * (outputs_[lower + 1] - outputs_[lower]);
 }
 
-void Ctle::set(const Parameters &p, int boost1, int boost2, double dt) {
-    first_.set(p.ctle1[boost1], p.ctle1_limit, dt);
-    second_.set(p.ctle2[boost2], p.ctle2_limit, dt);
+double Limiter::table(double y) const {
+    size_t lower = inputs_.size() / 2;
+    return table(y, lower);
 }
 
-void Ctle::reset(double input) { second_.reset(first_.reset(input)); }
-
-void CtleStage::run(double *signal, long count) {
-    run_linear(signal, count);
+void Limiter::run(double *signal, long count) const {
+    if (!inputs_.empty()) {
+        size_t lower = inputs_.size() / 2;
+        for (long j = 0; j < count; ++j) signal[j] = table(signal[j], lower);
+        return;
+    }
     double limit = limit_, inverse = 1 / limit_;
     const Floats low = {-9.0f, -9.0f, -9.0f, -9.0f}, high = {9.0f, 9.0f, 9.0f, 9.0f};
     long j = 0;
@@ -243,6 +251,36 @@ void CtleStage::run(double *signal, long count) {
         std::memcpy(signal + j, &x, sizeof x);
     }
     for (; j < count; ++j) signal[j] = limit * fast_tanh(signal[j] * inverse);
+}
+
+void CtleStage::set(const CtleCode &code, const Limiter &limiter, double dt) {
+    lowpass1_.set(code.pole1_hz, dt);
+    lowpass2_.set(code.pole2_hz, dt);
+    gain_ = code.gain;
+    lead_ = code.pole1_hz / code.zero_hz;
+    limiter_ = limiter;
+    delay_ = code.delay;
+}
+
+double CtleStage::reset(double input) {
+    lowpass1_.reset(input);
+    lowpass2_.reset(gain_ * input);
+    return limiter_(gain_ * input);
+}
+
+void Ctle::set(const Parameters &p, int boost1, int boost2, double dt) {
+    Limiter first, second;
+    first.set(p.ctle1_transfer, p.ctle1_limit);
+    second.set(p.ctle2_transfer, p.ctle2_limit);
+    first_.set(p.ctle1[boost1], first, dt);
+    second_.set(p.ctle2[boost2], second, dt);
+}
+
+void Ctle::reset(double input) { second_.reset(first_.reset(input)); }
+
+void CtleStage::run(double *signal, long count) {
+    run_linear(signal, count);
+    limiter_.run(signal, count);
 }
 
 void CtleStage::run_linear(double *signal, long count) {

@@ -117,14 +117,27 @@ class OnePole {
     double x_ = 0, y_ = 0;
 };
 
+// a stage's output against its linear output: its transfer table, linear between the pairs and
+// held at the end values beyond them, or without a table limit tanh(y / limit)
+class Limiter {
+  public:
+    void set(const std::vector<double> &pairs, double limit);
+    double operator()(double y) const { return inputs_.empty() ? limit_ * fast_tanh(y / limit_) : table(y); }
+    void run(double *signal, long count) const;
+
+  private:
+    double table(double y) const;
+    double table(double y, size_t &lower) const;
+    std::vector<double> inputs_;
+    std::vector<double> outputs_;
+    double limit_ = 1;
+};
+
 class CtleStage {
   public:
-    void set(const CtleCode &code, double limit, double dt);
+    void set(const CtleCode &code, const Limiter &limiter, double dt);
     double reset(double input);
-    double step(double x) {
-        double y = lowpass2_.step(gain_ * (lead_ * x + (1 - lead_) * lowpass1_.step(x)));
-        return limit_ * fast_tanh(y / limit_);
-    }
+    double step(double x) { return limiter_(lowpass2_.step(gain_ * (lead_ * x + (1 - lead_) * lowpass1_.step(x)))); }
     void run(double *signal, long count);
     void run_linear(double *signal, long count);
     double delay() const { return delay_; }
@@ -134,7 +147,7 @@ class CtleStage {
     OnePole lowpass2_;
     double gain_ = 1;
     double lead_ = 1;
-    double limit_ = 1;
+    Limiter limiter_;
     double delay_ = 0;
     std::vector<double> scratch_;
 };

@@ -17,10 +17,10 @@ std::map<std::string, int> expected_counts() {
     std::map<std::string, int> counts = {
         {"corner", 1},       {"ui", 1},           {"clock_period", 1},  {"tx_start", 1},
         {"clock_start", 1},  {"channel_dt", 1},   {"channel_v0", 1},    {"channel_step", -1},
-        {"pad_delay", 1},    {"ctle1_limit", 1},  {"ctle2_limit", 1},   {"clock_rise", kCodes},
+        {"pad_delay", 1},    {"ctle1_transfer", -1}, {"ctle2_transfer", -1}, {"clock_rise", kCodes},
         {"clock_fall", kCodes}, {"aperture", 1},  {"sampler_offset", 1}, {"noise_rms", 1},
         {"cml_latency", 1},  {"cmos_latency", 1}, {"clock_path", 1},    {"planned", -1},
-        {"boost1", 1},       {"boost2", 1},
+        {"boost1", 1},       {"boost2", 1},       {"ctle1_limit", 1},   {"ctle2_limit", 1},
     };
     for (int code = 0; code < kBoosts; ++code) {
         counts["ctle1_code" + std::to_string(code)] = 5;
@@ -46,6 +46,20 @@ int boost_code(double value, const std::string &where) {
 
 void require(bool condition, const std::string &message) {
     if (!condition) throw ParameterError(message);
+}
+
+// each stage gives its transfer table, or in an older file its tanh limit
+const std::map<std::string, std::string> kLimits = {{"ctle1_limit", "ctle1_transfer"}, {"ctle2_limit", "ctle2_transfer"}};
+constexpr size_t kMinimumPairs = 5;
+
+void check_transfer(const std::vector<double> &pairs, const std::string &where) {
+    require(pairs.size() % 2 == 0 && pairs.size() >= 2 * kMinimumPairs,
+            where + ": needs at least 5 pairs of linear output and output");
+    for (size_t i = 2; i < pairs.size(); i += 2) {
+        require(pairs[i] > pairs[i - 2], where + ": the linear outputs must rise");
+        require(pairs[i + 1] >= pairs[i - 1], where + ": the outputs must not fall");
+    }
+    require(pairs.front() < 0 && pairs[pairs.size() - 2] > 0, where + ": the linear outputs must span zero");
 }
 
 // crossing tables may be written modulo the period, so each step is taken as the shortest one
@@ -85,11 +99,17 @@ Parameters Parameters::parse(std::istream &file, const std::string &path) {
                                  std::to_string(expected->second));
         words[key] = values;
     }
+    for (const auto &entry : kLimits) {
+        if (words.count(entry.first) && words.count(entry.second))
+            throw ParameterError(path + ": both " + entry.first + " and " + entry.second + " are given");
+        if (words.count(entry.first)) counts.erase(entry.second);
+    }
     for (const auto &entry : counts)
-        if (!words.count(entry.first)) throw ParameterError(path + ": key " + entry.first + " is missing");
+        if (!kLimits.count(entry.first) && !words.count(entry.first))
+            throw ParameterError(path + ": key " + entry.first + " is missing");
 
     auto scalar = [&](const std::string &key) { return number(words[key][0], path + ": " + key); };
-    auto table = [&](const std::string &key) {
+    auto table_values = [&](const std::string &key) {
         std::vector<double> values;
         for (const auto &word : words[key]) values.push_back(number(word, path + ": " + key));
         return values;
@@ -103,12 +123,12 @@ Parameters Parameters::parse(std::istream &file, const std::string &path) {
     p.clock_start = scalar("clock_start");
     p.channel_dt = scalar("channel_dt");
     p.channel_v0 = scalar("channel_v0");
-    p.channel_step = table("channel_step");
+    p.channel_step = table_values("channel_step");
     p.pad_delay = scalar("pad_delay");
     for (int code = 0; code < kBoosts; ++code) {
         for (int stage = 1; stage <= 2; ++stage) {
             std::string key = "ctle" + std::to_string(stage) + "_code" + std::to_string(code);
-            auto v = table(key);
+            auto v = table_values(key);
             CtleCode c{v[0], v[1], v[2], v[3], v[4]};
             require(c.zero_hz > 0 && c.pole1_hz > 0 && c.pole2_hz > 0,
                     path + ": " + key + ": zero and poles must be positive");
@@ -116,10 +136,21 @@ Parameters Parameters::parse(std::istream &file, const std::string &path) {
             (stage == 1 ? p.ctle1 : p.ctle2)[code] = c;
         }
     }
-    p.ctle1_limit = scalar("ctle1_limit");
-    p.ctle2_limit = scalar("ctle2_limit");
-    p.clock_rise = table("clock_rise");
-    p.clock_fall = table("clock_fall");
+    for (int stage = 1; stage <= 2; ++stage) {
+        std::string table = "ctle" + std::to_string(stage) + "_transfer";
+        std::string limit = "ctle" + std::to_string(stage) + "_limit";
+        auto &transfer = stage == 1 ? p.ctle1_transfer : p.ctle2_transfer;
+        if (words.count(table)) {
+            transfer = table_values(table);
+            check_transfer(transfer, path + ": " + table);
+        } else {
+            double &value = stage == 1 ? p.ctle1_limit : p.ctle2_limit;
+            value = scalar(limit);
+            require(value > 0, path + ": " + limit + " must be positive");
+        }
+    }
+    p.clock_rise = table_values("clock_rise");
+    p.clock_fall = table_values("clock_fall");
     p.aperture = scalar("aperture");
     p.sampler_offset = scalar("sampler_offset");
     p.noise_rms = scalar("noise_rms");
@@ -138,7 +169,6 @@ Parameters Parameters::parse(std::istream &file, const std::string &path) {
             path + ": clock_period must be two UI (half-rate clocking)");
     require(p.channel_dt > 0, path + ": channel_dt must be positive");
     require(p.channel_step.size() >= 2, path + ": channel_step needs at least two values");
-    require(p.ctle1_limit > 0 && p.ctle2_limit > 0, path + ": CTLE limits must be positive");
     require(p.cml_latency >= 0 && p.cmos_latency >= 0, path + ": latencies must not be negative");
     require(p.clock_path >= 0, path + ": clock_path must not be negative");
     require(p.noise_rms >= 0 && p.sampler_offset >= 0, path + ": noise and offset must not be negative");

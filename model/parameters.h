@@ -32,6 +32,10 @@ struct Parameters {
     double pad_delay = 0;
     std::array<CtleCode, kBoosts> ctle1{};
     std::array<CtleCode, kBoosts> ctle2{};
+    // a stage's transfer as (linear output, output) pairs, or, in a file written before the
+    // tables, its tanh limit with the transfer left empty
+    std::vector<double> ctle1_transfer;
+    std::vector<double> ctle2_transfer;
     double ctle1_limit = 0;
     double ctle2_limit = 0;
     std::vector<double> clock_rise;

@@ -75,28 +75,37 @@ def test_stage_fit_garbage_raises(frequency, h):
         fit.stage_fit(frequency, h)
 
 
-def test_limit_known_answer():
+def test_transfer_of_an_inverting_stage_that_clips():
     vin = np.linspace(-0.8, 0.8, 81)
-    got = fit.limit_fit(vin, 0.46 * np.tanh(2.5 * vin / 0.46))
-    assert got.limit == pytest.approx(0.46, rel=1e-4)
-    assert got.gain == pytest.approx(2.5, rel=1e-4)
+    got = fit.transfer(vin, np.clip(-1.2 * vin, -0.42, 0.42))
+    assert got.gain == pytest.approx(-1.2, rel=1e-9)
+    assert np.all(np.diff(got.inputs) > 0)
+    assert got.inputs == pytest.approx(np.sort(-1.2 * vin), rel=1e-9)
+    assert got.outputs == pytest.approx(np.clip(got.inputs, -0.42, 0.42), abs=1e-12)
+    assert np.interp(0.3, got.inputs, got.outputs) == pytest.approx(0.3, rel=1e-9)
 
 
-def test_limit_of_an_inverting_stage():
+def test_transfer_keeps_an_unequal_knee_on_each_side():
     vin = np.linspace(-0.5, 0.5, 41)
-    got = fit.limit_fit(vin, -0.3 * np.tanh(4.0 * vin / 0.3))
-    assert got.limit == pytest.approx(0.3, rel=1e-4)
-    assert got.gain == pytest.approx(-4.0, rel=1e-4)
+    got = fit.transfer(vin, np.where(vin < 0, 0.3 * np.tanh(2 * vin / 0.3), 0.4 * np.tanh(2 * vin / 0.4)))
+    assert got.gain == pytest.approx(2.0, rel=2e-3)
+    assert got.outputs[0] == pytest.approx(0.3 * np.tanh(-1 / 0.3)) and got.outputs[-1] == pytest.approx(0.4 * np.tanh(1 / 0.4))
 
 
 @pytest.mark.parametrize("vin, vout", [
     (np.linspace(-1, 1, 21), np.full(21, np.nan)),
     ([], []),
     (np.linspace(-1, 1, 21), np.zeros(20)),
+    (np.linspace(-1, 1, 21), np.zeros(21)),
     (np.linspace(0.1, 1, 21), np.tanh(np.linspace(0.1, 1, 21))),
+    (np.concatenate([[-0.5, -0.5], np.linspace(-0.4, 0.5, 19)]), np.tanh(np.concatenate([[-0.5, -0.5], np.linspace(-0.4, 0.5, 19)]))),
     # a sweep that never reaches the knee
     (np.linspace(-0.01, 0.01, 21), 0.4 * np.tanh(2 * np.linspace(-0.01, 0.01, 21) / 0.4)),
+    # a knee on one side only
+    (np.linspace(-1, 1, 21), np.minimum(np.linspace(-1, 1, 21), 0.4)),
+    # an output that folds back beyond the knee
+    (np.linspace(-1, 1, 21), np.clip(np.linspace(-1, 1, 21), -0.4, 0.4) - 0.2 * np.clip(np.linspace(-1, 1, 21) - 0.6, 0, None)),
 ])
-def test_limit_garbage_raises(vin, vout):
+def test_transfer_garbage_raises(vin, vout):
     with pytest.raises(ValueError):
-        fit.limit_fit(vin, vout)
+        fit.transfer(vin, vout)

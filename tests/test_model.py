@@ -62,6 +62,17 @@ def variant(tmp_path, name="variant.txt", **changes):
     return write_params(tmp_path / name, params)
 
 
+# linear output and output pairs, unequal on the two sides so that a swapped sign shows
+TRANSFER = ["-1", "-0.3", "-0.2", "-0.2", "0", "0", "0.2", "0.2", "0.5", "0.26", "1", "0.3"]
+
+
+def with_transfer(params, stage, pairs):
+    params = dict(params)
+    del params[f"ctle{stage}_limit"]
+    params[f"ctle{stage}_transfer"] = list(pairs)
+    return params
+
+
 def word(quadrant, weight):
     quad0, quad1 = QUADRANT_GRAY[quadrant]
     return quad0 | quad1 << 1, WORDS((1 << weight) - 1)
@@ -165,6 +176,8 @@ def test_open_reads_the_test_parameters(lib):
 @pytest.mark.parametrize("change", [
     "missing_file", "unknown_key", "missing_key", "non_number", "short_table", "long_table", "repeated_key",
     "boost_out_of_range", "period_not_two_ui", "empty_file", "clock_without_a_turn", "fall_on_rise",
+    "no_limit_or_transfer", "limit_and_transfer", "odd_transfer", "short_transfer", "falling_transfer_inputs",
+    "falling_transfer_outputs", "transfer_beside_zero", "transfer_not_a_number", "negative_limit",
 ])
 def test_open_fails_on_a_bad_file(lib, tmp_path, change, capfd):
     params = read_params()
@@ -192,6 +205,24 @@ def test_open_fails_on_a_bad_file(lib, tmp_path, change, capfd):
             params["clock_rise"] = ["5e-11"] * 128
         elif change == "fall_on_rise":
             params["clock_fall"] = params["clock_rise"]
+        elif change == "no_limit_or_transfer":
+            del params["ctle2_limit"]
+        elif change == "limit_and_transfer":
+            params["ctle2_transfer"] = TRANSFER
+        elif change == "odd_transfer":
+            params = with_transfer(params, 2, TRANSFER[:-1])
+        elif change == "short_transfer":
+            params = with_transfer(params, 2, TRANSFER[:8])
+        elif change == "falling_transfer_inputs":
+            params = with_transfer(params, 2, TRANSFER[2:4] + TRANSFER[:2] + TRANSFER[4:])
+        elif change == "falling_transfer_outputs":
+            params = with_transfer(params, 2, TRANSFER[:-1] + ["0.1"])
+        elif change == "transfer_beside_zero":
+            params = with_transfer(params, 2, [str(float(word) + 2 * (index % 2 == 0)) for index, word in enumerate(TRANSFER)])
+        elif change == "transfer_not_a_number":
+            params = with_transfer(params, 2, TRANSFER[:-1] + ["nan"])
+        elif change == "negative_limit":
+            params["ctle1_limit"] = ["-0.5"]
         write_params(path, params)
         if change == "repeated_key":
             path.write_text(path.read_text() + "ui 6.25e-11\n")
@@ -256,6 +287,24 @@ def test_limiter_clips_at_the_limit(lib, tmp_path, stage):
                      [0] * 4 + [1] * 8, 1e-12, 1000)
     assert abs(small[-1] - 0.25 * math.tanh(0.01 / 0.25)) < 1e-7
     assert abs(small[-1] - 0.01) < 2e-5
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_transfer_table_shapes_the_stage(lib, tmp_path, stage):
+    params = read_params()
+    params.update(channel_step=["0", "1"], ctle1_code0=identity(), ctle2_code0=identity(), ctle1_limit=["1e3"],
+                  ctle2_limit=["1e3"])
+    params = with_transfer(params, stage, TRANSFER)
+
+    def run(name, swing):
+        changed = dict(params, channel_v0=[str(-swing)], channel_step=["0", str(2 * swing)])
+        out = waveform(lib, write_params(tmp_path / name, changed), [0] * 4 + [1] * 8, 1e-12, 1000)
+        return out[100], out[-1]
+
+    # beyond the table, between its pairs on each side, and on its linear middle
+    assert run("large.txt", 2.0) == pytest.approx((-0.3, 0.3), abs=1e-6)
+    assert run("middle.txt", 0.35) == pytest.approx((-0.21875, 0.23), abs=1e-6)
+    assert run("small.txt", 0.01) == pytest.approx((-0.01, 0.01), abs=1e-6)
 
 
 @pytest.mark.parametrize("tx_start", [2e-10, 2.0003e-10, 2.0011e-10])

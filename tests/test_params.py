@@ -61,15 +61,31 @@ def test_file_begins_with_a_generated_comment(written):
     assert first.startswith("#") and "generated" in first and "params" in first
 
 
-def test_ctle_fits_and_limits_reach_the_file(written):
+def test_ctle_fits_and_transfers_reach_the_file(written):
     _, values = written
     for stage in (1, 2):
         for code in range(8):
             truth = stage_truth(stage, code)
             assert values[f"ctle{stage}_code{code}"] == pytest.approx(
                 (truth.gain, truth.zero_hz, truth.pole1_hz, truth.pole2_hz, truth.delay_s), rel=0.01)
-    assert values["ctle1_limit"] == pytest.approx(0.46, rel=1e-3)
-    assert values["ctle2_limit"] == pytest.approx(0.40, rel=1e-3)
+    vin = np.linspace(-0.8, 0.8, 41)
+    for stage, limit, gain in ((1, 0.46, 2.5), (2, 0.40, 1.8)):
+        table = values[f"ctle{stage}_transfer"]
+        assert table.shape == (41, 2)
+        assert table[:, 0] == pytest.approx(gain * vin, rel=2e-3)
+        assert table[:, 1] == pytest.approx(limit * np.tanh(gain * vin / limit), abs=1e-12)
+
+
+def test_older_file_with_a_tanh_limit_reads(written, tmp_path):
+    path, _ = written
+    text = path.read_text()
+    for stage in (1, 2):
+        text = edited(text, f"ctle{stage}_transfer", f"ctle{stage}_limit 0.4{stage}")
+    older = tmp_path / "older.params"
+    older.write_text(text)
+    values = params.read(older)
+    assert values["ctle1_limit"] == 0.41 and values["ctle2_limit"] == 0.42
+    assert "ctle1_transfer" not in values
 
 
 def test_fixed_and_copied_values(written):
@@ -220,6 +236,15 @@ def edited(text, key, replacement):
     ("planned", "planned cml_latency cml_latency"),
     ("corner", "corner tt ss"),
     ("channel_step", "channel_step 0.1 0.2 0.3"),
+    ("ctle1_transfer", None),
+    ("ctle1_transfer", "ctle1_transfer -0.5 -0.4 -0.2 -0.2 0 0 0.2 0.2 0.5"),
+    ("ctle1_transfer", "ctle1_transfer -0.5 -0.4 -0.2 -0.2 0 0 0.2 0.2"),
+    ("ctle1_transfer", "ctle1_transfer 0.1 0.1 0.2 0.2 0.3 0.3 0.4 0.35 0.5 0.4"),
+    ("ctle1_transfer", "ctle1_transfer -0.5 -0.4 0 0 -0.2 -0.2 0.2 0.2 0.5 0.4"),
+    ("ctle1_transfer", "ctle1_transfer -0.5 -0.4 -0.2 -0.2 0 0 0.2 0.2 0.5 0.1"),
+    ("ctle1_transfer", "ctle1_transfer -0.5 -0.4 -0.2 -0.2 0 0 0.2 0.2 0.5 nan"),
+    ("ctle2_transfer", "ctle2_transfer -0.5 -0.4 -0.2 -0.2 0 0 0.2 0.2 0.5 0.4\nctle2_limit 0.4"),
+    ("ctle2_transfer", "ctle2_limit -0.4"),
 ])
 def test_garbled_file_raises(written, tmp_path, key, replacement):
     path, _ = written

@@ -23,8 +23,9 @@ class StageFit(NamedTuple):
     error_deg: float
 
 
-class LimitFit(NamedTuple):
-    limit: float
+class Transfer(NamedTuple):
+    inputs: np.ndarray
+    outputs: np.ndarray
     gain: float
 
 
@@ -152,31 +153,34 @@ def fit_error(stage, frequency, h, stop=NYQUIST):
             float(np.max(np.abs(np.degrees(np.angle(ratio))))))
 
 
-def limit_fit(vin, vout):
-    """Fit vout = L tanh(G vin / L) to a stage's differential DC transfer."""
-    vin, vout = _real_pair(vin, vout, "vin and vout")
-    if vin.size < 5 or vin.min() >= 0 or vin.max() <= 0:
-        raise ValueError("the transfer needs at least five points on both sides of zero")
-    if np.any(np.diff(vin) == 0):
-        raise ValueError("vin repeats a value")
+def small_signal_gain(vin, vout):
+    """Slope of a DC transfer at zero, from a cubic through the five points nearest zero."""
+    near = np.argsort(np.abs(vin))[:5]
+    return float(np.polyfit(vin[near], vout[near], 3)[2])
 
-    # small-signal slope from the points nearest zero
-    near = np.argsort(np.abs(vin))[:max(3, vin.size // 10)]
-    slope = np.polyfit(vin[near], vout[near], 1)[0]
-    if slope == 0:
+
+def transfer(vin, vout):
+    """A stage's DC transfer against its linear output (small-signal gain times vin), in rising order.
+
+    The table is the stage's own sweep and no fitted shape, so the model's limiter has the
+    stage's knee. The sweep must reach the knee on both sides, where the incremental gain has
+    fallen below half the small-signal gain, and must not fold back.
+    """
+    vin, vout = _real_pair(vin, vout, "vin and vout")
+    if vin.size < 5 or np.sum(vin < 0) < 2 or np.sum(vin > 0) < 2:
+        raise ValueError("the transfer needs at least two points on each side of zero and five in all")
+    if np.unique(vin).size != vin.size:
+        raise ValueError("vin repeats a value")
+    gain = small_signal_gain(vin, vout)
+    if gain == 0:
         raise ValueError("the transfer has no slope at zero")
 
-    def residual(x):
-        limit, gain = np.exp(x[0]), x[1]
-        return limit * np.tanh(gain * vin / limit) - vout
-
-    start = [np.log(np.max(np.abs(vout))), slope]
-    result = least_squares(residual, start, x_scale="jac", ftol=1e-14, xtol=1e-14, gtol=1e-14,
-                           max_nfev=2000)
-    limit, gain = float(np.exp(result.x[0])), float(result.x[1])
-
-    # the second stage's sweep only reaches the first stage's limit, so a knee reached to about
-    # 8 % of compression is accepted, and only a sweep that stays nearly linear is refused
-    if np.max(np.abs(gain * vin / limit)) < 0.5:
-        raise ValueError("the sweep does not reach the stage's limit")
-    return LimitFit(limit, gain)
+    inputs = gain * vin
+    order = np.argsort(inputs)
+    inputs, outputs = inputs[order], vout[order]
+    if np.any(np.diff(outputs) < 0):
+        raise ValueError("the transfer folds back")
+    ends = np.diff(outputs[[0, 1, -2, -1]])[[0, 2]] / np.diff(inputs[[0, 1, -2, -1]])[[0, 2]]
+    if np.any(ends > 0.5):
+        raise ValueError("the sweep does not reach the stage's limit on both sides")
+    return Transfer(inputs, outputs, gain)

@@ -24,14 +24,18 @@ LAYOUT = (
     [("corner", "name"), ("ui", 1), ("clock_period", 1), ("tx_start", 1), ("clock_start", 1),
      ("channel_dt", 1), ("channel_v0", 1), ("channel_step", "record"), ("pad_delay", 1)]
     + [(f"ctle{stage}_code{code}", 5) for stage in STAGES for code in BOOST_CODES]
-    + [(f"ctle{stage}_limit", 1) for stage in STAGES]
+    + [(f"ctle{stage}_transfer", "pairs") for stage in STAGES]
     + [("clock_rise", CODES), ("clock_fall", CODES), ("aperture", 1), ("sampler_offset", 1),
        ("noise_rms", 1), ("cml_latency", 1), ("cmos_latency", 1), ("clock_path", 1),
        ("planned", "names"), ("boost1", "code"), ("boost2", "code")]
 )
 COUNTS = dict(LAYOUT)
+# files written before the transfer tables give each stage a tanh limit in place of its table
+LIMITS = {f"ctle{stage}_limit": f"ctle{stage}_transfer" for stage in STAGES}
+READABLE = {**COUNTS, **dict.fromkeys(LIMITS, 1)}
 POSITIVE = {"ui", "clock_period", "channel_dt", "pad_delay", "ctle1_limit", "ctle2_limit",
             "cml_latency", "cmos_latency", "clock_path"}
+MINIMUM_PAIRS = 5
 NOT_NEGATIVE = {"tx_start", "clock_start", "sampler_offset", "noise_rms"}
 
 
@@ -57,6 +61,26 @@ def _array(values, name):
     return array
 
 
+def _pairs(values, name):
+    """A transfer table as rows of (linear output, output): rising inputs that span zero and
+    outputs that never fall."""
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be numeric") from error
+    if table.ndim == 1 and table.size % 2 == 0:
+        table = table.reshape(-1, 2)
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < MINIMUM_PAIRS:
+        raise ValueError(f"{name} must hold at least {MINIMUM_PAIRS} pairs of input and output")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    if np.any(np.diff(table[:, 0]) <= 0) or not table[0, 0] < 0 < table[-1, 0]:
+        raise ValueError(f"{name} inputs must rise and span zero")
+    if np.any(np.diff(table[:, 1]) < 0):
+        raise ValueError(f"{name} outputs must not fall")
+    return table
+
+
 def _field(mapping, *path):
     value = mapping
     for key in path:
@@ -75,8 +99,8 @@ def ctle_fits(measured):
     return fits
 
 
-def ctle_limits(measured):
-    return {stage: fit.limit_fit(*_field(measured, "ctle_dc", stage)) for stage in STAGES}
+def ctle_transfers(measured):
+    return {stage: fit.transfer(*_field(measured, "ctle_dc", stage)) for stage in STAGES}
 
 
 def clock_phases(codes, times, period=CLOCK_PERIOD):
@@ -164,18 +188,18 @@ def _assemble(measured, boost1, boost2, sampler_offset, planned, tx_start, clock
 
     # the fits take most of the time, so everything else is checked before them
     check(parameters, partial=True)
-    limits = ctle_limits(measured)
+    transfers = ctle_transfers(measured)
     fits = ctle_fits(measured)
     for stage in STAGES:
         for code in BOOST_CODES:
             stage_fit = fits[stage][code]
             parameters[f"ctle{stage}_code{code}"] = (stage_fit.gain, stage_fit.zero_hz, stage_fit.pole1_hz,
                                                      stage_fit.pole2_hz, stage_fit.delay_s)
-        parameters[f"ctle{stage}_limit"] = limits[stage].limit
+        parameters[f"ctle{stage}_transfer"] = np.column_stack([transfers[stage].inputs, transfers[stage].outputs])
 
     notes = [f"ctle{stage} code {code} fit error to 8 GHz: {fits[stage][code].error_db:.3f} dB, "
              f"{fits[stage][code].error_deg:.2f} deg" for stage in STAGES for code in BOOST_CODES]
-    notes += [f"ctle{stage} small-signal gain of the limit fit: {limits[stage].gain:.4g}" for stage in STAGES]
+    notes += [f"ctle{stage} small-signal gain of the dc sweep: {transfers[stage].gain:.4g}" for stage in STAGES]
     return check(parameters), notes
 
 
@@ -205,7 +229,7 @@ def write(measured, boost1, boost2, path, *, sampler_offset, planned=PLANNED, tx
         elif count == 1:
             text = _format(value)
         else:
-            text = " ".join(_format(item) for item in np.atleast_1d(value))
+            text = " ".join(_format(item) for item in np.ravel(value))
         lines.append(f"{key} {text}".rstrip())
     Path(path).write_text("\n".join(lines) + "\n")
     return values
@@ -219,15 +243,19 @@ def check(values, partial=False):
     if not isinstance(values, dict):
         raise ValueError("the parameters must be a dict")
     expected = [key for key in COUNTS if not (partial and key.startswith("ctle"))]
+    for limit, table in LIMITS.items():
+        if limit in values and table in values:
+            raise ValueError(f"parameters give both {limit} and {table}")
+        if limit in values and table in expected:
+            expected[expected.index(table)] = limit
     missing = [key for key in expected if key not in values]
     unknown = sorted(set(values) - set(expected))
     if missing or unknown:
         raise ValueError(f"parameters missing {missing}, unknown {unknown}")
 
     checked = {}
-    for key, count in LAYOUT:
-        if key not in expected:
-            continue
+    for key in expected:
+        count = READABLE[key]
         value = values[key]
         if count == "name":
             if not isinstance(value, str) or not re.fullmatch(r"[a-z0-9_]+", value):
@@ -244,6 +272,8 @@ def check(values, partial=False):
             value = int(value)
         elif count == 1:
             value = _number(value, key)
+        elif count == "pairs":
+            value = _pairs(value, key)
         else:
             if np.ndim(value) != 1 or (count != "record" and np.size(value) != count):
                 raise ValueError(f"{key} must hold {count} values")
@@ -258,7 +288,7 @@ def check(values, partial=False):
         if checked[key] < 0:
             raise ValueError(f"{key} must not be negative")
     for key in expected:
-        if COUNTS[key] == 5 and (min(checked[key][1:4]) <= 0 or checked[key][4] < 0):
+        if READABLE[key] == 5 and (min(checked[key][1:4]) <= 0 or checked[key][4] < 0):
             raise ValueError(f"{key} has a frequency that is not positive or a negative delay")
     if checked["channel_step"].size * checked["channel_dt"] < MINIMUM_RECORD * (1 - 1e-9):
         raise ValueError(f"channel_step must span at least {MINIMUM_RECORD:.3g} s")
@@ -275,11 +305,11 @@ def read(path):
         if not line.strip() or line.startswith("#"):
             continue
         key, *tokens = line.split()
-        if key not in COUNTS:
+        if key not in READABLE:
             raise ValueError(f"line {number}: unknown key {key}")
         if key in values:
             raise ValueError(f"line {number}: {key} given twice")
-        count = COUNTS[key]
+        count = READABLE[key]
         if count == "name":
             if len(tokens) != 1:
                 raise ValueError(f"line {number}: {key} takes one word")
@@ -291,7 +321,7 @@ def read(path):
                 raise ValueError(f"line {number}: {key} takes one integer")
             values[key] = int(tokens[0])
         else:
-            expected = len(tokens) if count == "record" else count
+            expected = len(tokens) if count in ("record", "pairs") else count
             if len(tokens) != expected or not tokens:
                 raise ValueError(f"line {number}: {key} takes {count} values, not {len(tokens)}")
             try:
