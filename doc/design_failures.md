@@ -849,3 +849,39 @@ The cause was CPU time, and the transients' CPU time per bit depends on the mach
 about 1.6 times, so a whole run on a machine like the first would most likely still run over 45 minutes (not
 run there since); the runs of record are those of 5222f11 and e859cf6 (doc/cpu_plan.md).
 
+
+## Model eye below the lane's at every corner
+
+In the whole run of 884715e the model's inner eye at the sampler input read 16.4, 15.8, 19.0
+and 18.0 % below the transistor lane's (tt, ss_hot, ss_cold, ff_cold), and it had been below it
+in every earlier run. Each CTLE stage of the model ended in L tanh(y / L), with L from a fit of
+L tanh(G vin / L) to the stage's DC sweep in which G was free. At tt that fit gave the first
+stage G = 1.318 and L = 0.465 V, while the sweep's slope at zero is 1.142 and the AC fit's gain
+is 1.11. The model paired that L with the AC gain, so at 0.26 V and 0.39 V of input its first
+stage gave 0.256 V and 0.340 V where the sweep gives 0.290 V and 0.398 V. The degenerated pair
+stays near linear up to a sharp knee at 0.422 V, which no tanh follows, so the tanh squeezed
+the levels of the inner eye that the stages pass nearly unchanged.
+
+The candidates were separated on the saved waveforms and characterisation of 884715e at tt
+(model against schematic) and with two step decks of the front end at the lane's boosts:
+
+| check | result |
+|---|---|
+| model against the lane's sampler input, same bits | best lag 0.0 ps, a sent 1 sampled at 312 to 439 mV against 370 to 435 mV |
+| both eyes against the sampling instant, -12 to +12 ps | model 13 to 20 % below from -3 to +12 ps, its largest eye (655 mV) 12 % below the lane's (747 mV) |
+| eye measurement | one function, the same 512 instants and the same bit labels for both |
+| model without limiters | 832 mV, 11 % above |
+| 0.2 V step at the transmitter through both stages | settled levels within 0.5 mV, midpoint crossing 1.2 ps apart |
+| 2 V step (the bench transmitter's swing) | first stage settles at 412 mV, model 363 mV with the tanh |
+| tanh with its gain held at the sweep's slope (all corners) | 12 to 15 % below |
+
+The gap was neither in the instant, the linear response nor the measurement, but in the
+limiter's shape. Each stage is now limited by its own DC sweep, taken as a table of output
+against linear output (Receiver model, Signal path). On the saved characterisation and
+transistor waveforms of 884715e the model's eye then reads 2.1, 4.2, 3.2 and 1.8 % below the
+lane's at tt, ss_hot, ss_cold and ff_cold, and at 2 V the model's first stage settles at 410 mV.
+What is left is mostly timing. The model's largest eye (752 mV at tt) comes 3 ps before the
+lane's instant, because a static limiter does not carry the extra delay of a stage driven into
+its knee (5.3 ps at the sampler input for the 2 V step). The second channel of the same loss,
+which read 15.9 % at tt, was not run again. The AMI receiver's built-in corners still carry the
+tanh limits of the model bench runs of fea2601 until they are generated from new runs.

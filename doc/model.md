@@ -34,9 +34,11 @@ Against pulses summed directly from the table the waveform agrees to within 3 uV
 Each CTLE stage is
 
     H(s) = gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) exp(-s delay)
-    out  = limit tanh(y / limit)
+    out  = T(y)
 
-where y is the linear output. The rational part is a lead-lag section
+where y is the linear output and T the stage's transfer table (`ctle1_transfer`,
+`ctle2_transfer`), a list of pairs of linear output and output. T is linear between its pairs
+and held at its end values beyond them. The rational part is a lead-lag section
 (wp1/wz) + (1 - wp1/wz) wp1/(s + wp1) followed by the pole wp2, and each one-pole section is
 discretised exactly for an input that is linear between grid points:
 
@@ -49,8 +51,33 @@ stays close to the 1 ps step table. Against the same model on a grid of UI/64, a
 and more than UI/4 from a crossing, the waveform differs by at most 1.1 mV (0.12 % of the swing)
 for the one-pole test channel driven through a 20 ps ramp, and by 3.2 mV for the abrupt
 one-pole step of the hand-made test file.
-The tanh is a rational function of x^2, held at |x| = 9 and evaluated in single precision, within
-5e-7 of the function.
+
+The table is the stage's own differential DC sweep from the characterisation (the first stage
+from the CTLE input to its output, the second from there to the sampler input), with each input
+multiplied by the stage's small-signal gain at zero. That gain is the slope of a cubic through
+the five points of the sweep nearest zero, so T has unit slope at zero and the small-signal gain
+of the stage stays that of H(s). Both stages are a degenerated pair whose tail current sets the
+output swing, so the transfer stays close to linear up to a sharp knee, which a tanh does not
+follow. The second stage's sweep is driven through the first and ends before that stage is
+fully limited (at 0.48 V of linear output at tt, where its incremental gain is 0.27 of the
+small-signal one). Holding the end value or continuing at the end slope beyond it gives the
+same model eye height within 0.01 mV at all four corners, on the saved characterisation of the
+whole run of 884715e.
+
+A file written before the tables gives `ctle1_limit` and `ctle2_limit` instead, and the stage
+then takes
+
+    out  = limit tanh(y / limit)
+
+The AMI receiver's built-in corners are such files. The tanh is a rational function of x^2,
+held at |x| = 9 and evaluated in single precision, within 5e-7 of the function.
+
+The limiter is static, so the model does not carry the extra delay of a stage driven into its
+knee. Against the schematic front end at tt (boosts 1 and 5, the characterisation's step deck
+with samplers in place), the model's midpoint crossing at the sampler input comes 1.2 ps before
+the transistors' for a 0.2 V step at the transmitter and 5.3 ps before for the full 2 V step.
+The settled levels agree within 2 mV at both stage outputs for either step.
+
 A pure delay commutes with the filters and the limiter, so the delays of both stages are
 applied as one shift of the sampled time. Boost codes select a row `ctle1_codeN` and
 `ctle2_codeN` and take effect at the next 500 ps block of the grid, with the filter state kept.
@@ -270,7 +297,7 @@ fail.
 | file | contents |
 |---|---|
 | `model/parameters.cpp` | the parameter file reader and its checks |
-| `model/analog.cpp` | PRBS, transmitter, channel superposition, CTLE stages and limiter |
+| `model/analog.cpp` | PRBS, transmitter, channel superposition, CTLE stages and limiters |
 | `model/lane.cpp` | code decoding, interpolators, dividers, samplers and delivery to the logic |
 | `model/dpi.cpp`, `model/vicinal_model.h` | the DPI face |
 | `model/ami.cpp`, `model/vicinal_rx.cpp` | the IBIS-AMI receiver (the second generated) |
@@ -293,14 +320,17 @@ average near 5.5).
 | 3.5 ns (the same channel, longer table) | none | 0.81 to 1.10 us |
 
 With the 1.5 ns table about 35 % of the time is the channel sum, 30 % the CTLE filters and 23 %
-the limiters. The channel sum grows with the length of `channel_step`.
+the limiters (tanh limits). The channel sum grows with the length of `channel_step`. The
+transfer tables of 61 pairs each made `model_waveform` over 400 000 PRBS7 bits at tt take
+0.27 to 0.28 s against 0.23 s with the tanh limits of the same file.
 
 ## Tests
 
 `tests/test_model.py` builds the library and checks it against known answers:
 
 - a CTLE stage with one pole against 1 - exp(-t/tau), the stage delay, and the limiter's clip
-  level in either stage
+  level in either stage, with a tanh limit and with a transfer table (beyond its ends, between
+  pairs on either side, and on its linear middle)
 - the channel superposition of a PRBS against directly summed pulses, on and off the grid
 - the pad time of every delivered bit against the bit that it holds, the demux latency, and
   the pad times under a frequency offset and sinusoidal jitter
