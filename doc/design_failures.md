@@ -880,6 +880,9 @@ limiter's shape. Each stage is now limited by its own DC sweep, taken as a table
 against linear output (Receiver model, Signal path). On the saved characterisation and
 transistor waveforms of 884715e the model's eye then reads 2.1, 4.2, 3.2 and 1.8 % below the
 lane's at tt, ss_hot, ss_cold and ff_cold, and at 2 V the model's first stage settles at 410 mV.
+A fresh lane bench at tt on 2871ea9 (`signoff sim signoff/lane.toml lane --corner tt`) read the
+lane's eye at 746.51 mV and the model's at 738.52 mV, 1.07 %, with every other row of the bench
+met. There the logic, trained on the new model, chose data code 45 in place of 46.
 What is left is mostly timing. The model's largest eye (752 mV at tt) comes 3 ps before the
 lane's instant, because a static limiter does not carry the extra delay of a stage driven into
 its knee (5.3 ps at the sampler input for the 2 V step). The second channel of the same loss,
