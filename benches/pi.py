@@ -23,7 +23,9 @@ START = 2.5e-9
 # where the clocks sit at their middle level, and the HBTs' self-heating then drifts the phase by
 # up to 10 degrees over a 5 ns time constant, so a sample runs as one part after a long start
 MISMATCH_START = 15e-9
-HELD = 2
+# one period read a code: two periods agreed within 0.08 degrees at every code, and at tt one
+# period moved the INL by 0.04 and the largest step by 0.05 degrees
+HELD = 1
 # a code acts 140 to 270 ps after its step, through the logic's buffer, its route and the unit
 # switches, so each code's settling counts from two periods after its step
 ACTS = 2

@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, the codes that move R53, the codes on a restart R54 and the fourth fault R55. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, the codes that move R53, the codes on a restart R54, the fourth fault R55, bench pi's settling, joins and mismatch pair R56 to R59, and the CTLE's limiting in the model R60. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -282,7 +282,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R46
      - The budget's data-minus-edge INL paired the edge interpolator 32 codes below the data interpolator where the logic drives it 32 above, and the model bench passed one curve twice, so neither the edge interpolator nor mismatch entered the budget (0.54 ps at tt).
      - eye width optimistic
-     - INL_d(c) - INL_e(c + 32); until bench pi prints its worst mismatch sample's curves, the edge curve is the data curve plus a 20 degree peak-to-peak square wave placed to widen the difference fully, and the bench prints that the stand-in was used.
+     - INL_d(c) - INL_e(c + 32). The 20 degree stand-in that first took the place of the edge curve was replaced by the measured mismatch pair (R58).
      - ``tests/test_budget.py`` (6.94 ps for +10 at data code 40 and -10 at edge code 72, both signs, both orders of unequal curves, the stand-in's bound); bench ``model`` at tt (7.49 ps, 0.415 UI) and ff_cold (7.38 ps, 0.466 UI).
    * - R47
      - The logic bench applied the codes one ck250 cycle after the edge where the logic drives them, and the logic description's loop latency (8 cycles) carried that cycle.
@@ -329,3 +329,28 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - a circuit slip that the model's rows would not show
      - ``tests/faults/pi_quadrant_crossed.patch``. Bench ``model`` counts the data clock's turns, and where the table does not turn once it prints the eye width from the clock's own steps, INL and duty error with no dither or noise, an upper bound, and no loop figures. The largest step takes the magnitude of every step. The fault runs only with ``--release``, because its four model runs would take a whole run past 45 minutes.
      - ``fault_pi_quadrant_crossed``: a hand run of ``signoff run --only faults`` on a copy of the configuration without the release line caught it by ``eye_width`` at every corner (-4.54 to -4.46 UI); ``tests/test_params.py`` (turns of a working, reversed, doubled and folded table; a folded table kept as measured) and ``tests/test_modelbench.py`` (a step back counted, a folded clock's budget); pending ``fault_pi_quadrant_crossed`` for its place in CI.
+   * - R56
+     - Bench ``pi`` read each code one period after its step, while a code acts 140 to 270 ps after it through the logic's buffer, its route and the unit switches, so the first crossing read was often the code before. At tt codes 2 to 31 read 0.5 to 1.7 degrees low, and ``inl_difference_deg`` read 2.95 degrees against 0.51 once settled.
+     - INL and step figures partly wrong
+     - Each code's settling counts from two periods after its step, and each code is then read over one period (both crossings of a code had agreed within 0.08 degrees).
+     - ``tests/test_pi_bench.py`` (no code is read before three periods after its step); ``make pi-seeds`` on 5f494cd; bench ``pi`` at every corner in the whole run.
+   * - R57
+     - Each quadrant change fell on the join of two of bench ``pi``'s runs, where a part's first code is held from the operating point, so the largest step (6.8 and 6.2 degrees from code 31 at ss_cold and ss_hot) could have been a settling error.
+     - step figure unproven
+     - Each part starts one code below its quadrant, so every quadrant change is stepped inside one run and the code below it is read in two runs; the bench prints ``join_difference_deg`` and the step across each quadrant change.
+     - ``tests/test_pi_bench.py`` (the parts' codes, the join figure with a known answer in both orders, missing and doubled codes failing); bench ``pi`` on 5f494cd at tt and ss_cold (joins 0.32 and 0.31 degrees, quadrant steps 4.67 to 4.72 degrees at ss_cold, both inside one run).
+   * - R58
+     - The budget's edge curve was the data curve plus a 20 degree stand-in, while the widest pair of measured mismatch samples differs by 38.20 degrees peak to peak.
+     - eye width optimistic by about 0.08 UI at tt
+     - ``make pi-seeds`` writes ``model/pi_mismatch_tt.csv`` (generated, with the hash of ``ip/pi.sp`` and ``layout/pi.py``): each interpolator's curve is the corner's own data-clock INL plus one sample's deviation from the mean of 16 samples at tt, data and edge from two different seeds chosen for the widest difference (seeds 2 and 1). Bench ``model`` fails on a missing, garbled or stale file.
+     - ``tests/test_pi_mismatch.py`` (the pair choice in both orders, never a seed with itself, a changed source failing, garbled and missing files), ``tests/test_budget.py``; bench ``model`` at tt on af43a1f (12.39 ps, 0.3267 UI) and at every corner in the whole run.
+   * - R59
+     - Seed 12 of ``make pi-seeds`` reads 19.70 degrees of INL against 15, a smooth dip over codes 45 to 82, deepest at code 64, with a 68 mV mean offset of the output there against under 6 mV at codes 32 and 96. It points to the mismatch draw of the -I core pair, which was not traced to devices.
+     - phase error in about one lane of sixteen
+     - None yet.
+     - ``make pi-seeds`` on 5f494cd (``doc/long_runs.md``); pending ``pi_inl_mismatch_16_seeds``.
+   * - R60
+     - The model's eye sat 14 to 20 % below the transistor lane's at every corner, always low. Each CTLE stage was limited by a tanh fitted to its DC sweep with a gain of its own (1.318 at tt against the ac fit's 1.11), and the degenerated pair stays nearly linear up to a sharp knee that no tanh follows, so the model's stages settled about 12 % low at full swing. Step decks at 0.2 V agreed within 0.5 mV and 1.2 ps, so the linear response, the sampling instant and the eye measurement were not the cause.
+     - model pessimistic, 0.4 % inside the 20 % row at ss_cold
+     - Each stage is limited by its own DC sweep, stored as a table of output against linear output with the small-signal gain at zero taken from the sweep, so no shape is fitted.
+     - ``tests/test_fit.py``, ``tests/test_params.py`` and ``tests/test_model.py`` (the table's ends, its middle, unequal knees, garbled tables); on the saved waveforms of the whole run of 884715e 2.1, 4.2, 3.2 and 1.8 % (offline); bench ``lane`` at tt on 2871ea9 (1.07 %); row ``eye_agreement`` at every corner in the whole run.
