@@ -277,7 +277,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R45
      - The IBIS-AMI receiver did not run as shipped: with the ``.ami``'s defaults AMI_Init returned 0 because the parameter file it names was not shipped, and AMI_GetWave read one sample past its history when neither CTLE stage had a delay (boosts 3 and 2 at tt, and 4 and 4).
      - the IBIS-AMI view does not load as shipped
-     - The library carries the typ, min and max parameters of the model bench runs at tt, ss_hot and ff_cold (generated, naming each run), selected by the ``.ami``'s ``corner``; the newest sample is passed alone when the delay leaves no fraction; five ``[AMI Test Configuration]`` blocks with generated golden files. Init stays linear and GetWave limited, GetWave being the figure of record (9 to 83 % below the linear peak to peak at 200 mV, doc/model.md).
+     - The library carries the typ, min and max parameters of the model bench runs at tt, ss_hot and ff_cold (generated, naming each run), selected by the ``.ami``'s ``corner``; the newest sample is passed alone when the delay leaves no fraction; five ``[AMI Test Configuration]`` blocks with generated golden files. Init stays linear and GetWave limited, GetWave being the figure of record (2 to 88 % below the linear peak to peak at 200 mV, model description, IBIS-AMI receiver).
      - ``tests/test_ami.py`` (the ``.ami``'s defaults alone, each corner against its run, a ``-D_GLIBCXX_ASSERTIONS`` build at boosts 3, 2 and 4, 4, check-ami passing all five configurations, and a changed, short or missing golden file or an ``.ibs`` without configurations failing); ``tests/test_ibis.py``.
    * - R46
      - The budget's data-minus-edge INL paired the edge interpolator 32 codes below the data interpolator where the logic drives it 32 above, and the model bench passed one curve twice, so neither the edge interpolator nor mismatch entered the budget (0.54 ps at tt).

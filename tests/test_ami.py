@@ -117,7 +117,7 @@ def test_each_built_in_corner_is_its_own_run(built, column):
 
 def test_built_in_corners_differ():
     texts = [built_in_parameters(column)[1] for column in CORNERS]
-    assert texts[0]["ctle1_limit"] != texts[1]["ctle1_limit"] != texts[2]["ctle1_limit"]
+    assert texts[0]["ctle1_transfer"] != texts[1]["ctle1_transfer"] != texts[2]["ctle1_transfer"]
     assert texts[0]["clock_rise"] != texts[2]["clock_rise"]
 
 
@@ -271,9 +271,13 @@ def test_getwave_is_the_limited_path_and_init_the_linear_one(built):
     _, values = built_in_parameters("typ")
     settled = swing * float(values["ctle1_code4"][0]) * float(values["ctle2_code4"][0])
     assert linear[-1] == pytest.approx(settled, rel=1e-3)
-    limit1, limit2 = float(values["ctle1_limit"][0]), float(values["ctle2_limit"][0])
     gain1, gain2 = float(values["ctle1_code4"][0]), float(values["ctle2_code4"][0])
-    expected = limit2 * math.tanh(gain2 * limit1 * math.tanh(gain1 * swing / limit1) / limit2)
+
+    def transfer(stage, linear_output):
+        pairs = np.array(values[f"ctle{stage}_transfer"], dtype=float).reshape(-1, 2)
+        return float(np.interp(linear_output, pairs[:, 0], pairs[:, 1]))
+
+    expected = transfer(2, gain2 * transfer(1, gain1 * swing))
     assert limited[-1] == pytest.approx(expected, rel=1e-4)
     assert abs(limited[-1]) < abs(linear[-1])
 
@@ -343,7 +347,7 @@ def test_limited_path_falls_below_the_linear_one_only_at_a_large_swing(built):
     assert abs(vicinal_ami_tests.limited_below_linear(library, "typ", (4, 4), swing=1e-4)) < 0.005
     large = vicinal_ami_tests.limited_below_linear(library, "typ", (4, 4))
     small = vicinal_ami_tests.limited_below_linear(library, "typ", (0, 0))
-    assert 0.5 < large < 0.9 and 0.05 < small < 0.25
+    assert 0.5 < large < 0.95 and 0.01 < small < 0.1
 
 
 def test_comparison_refuses_an_unknown_corner(built):

@@ -910,5 +910,5 @@ met. There the logic, trained on the new model, chose data code 45 in place of 4
 What is left is mostly timing. The model's largest eye (752 mV at tt) comes 3 ps before the
 lane's instant, because a static limiter does not carry the extra delay of a stage driven into
 its knee (5.3 ps at the sampler input for the 2 V step). The second channel of the same loss,
-which read 15.9 % at tt, was not run again. The AMI receiver's built-in corners still carry the
-tanh limits of the model bench runs of fea2601 until they are generated from new runs.
+which read 15.9 % at tt, was not run again. The AMI receiver's built-in corners were generated
+again from model bench runs on 56a46de at tt, ss_hot and ff_cold, so they carry the tables too.

@@ -69,7 +69,7 @@ then takes
 
     out  = limit tanh(y / limit)
 
-The AMI receiver's built-in corners are such files. The tanh is a rational function of x^2,
+The tanh is a rational function of x^2,
 held at |x| = 9 and evaluated in single precision, within 5e-7 of the function.
 
 The limiter is static, so the model does not carry the extra delay of a stage driven into its
@@ -216,10 +216,10 @@ stages and their delays, on the caller's sample interval. `AMI_GetWave` passes t
 through both stages with their limiters and keeps its state from call to call. The two
 therefore differ wherever a stage comes near its limit, and `AMI_GetWave` is the figure of
 record. With PRBS7 of 200 mV straight into the receiver at 16 samples a UI, the peak to peak of
-the `AMI_GetWave` output lies 9 to 17 % below the linear response at boosts 0 and 0, and 59 to
-83 % below at boosts 4 and 4 or 7 and 7, over the three corners
+the `AMI_GetWave` output lies 2 to 5 % below the linear response at boosts 0 and 0, and 71 to
+88 % below at boosts 4 and 4 or 7 and 7, over the three corners
 (`python3 model/vicinal_ami_tests.py --compare`, on the corners of the model bench runs on
-fea2601). A statistical simulation from
+56a46de, whose stages are limited by their transfer tables). A statistical simulation from
 `AMI_Init` alone is therefore optimistic at the higher boosts. With no stage delay the newest
 sample is passed through alone, so `AMI_GetWave` never reads past its history. It returns in
 `clock_times` each data-clock crossing (rising and falling, from `clock_start`, `clock_rise`,
