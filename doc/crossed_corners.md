@@ -58,7 +58,8 @@ the `sampler_*` decks) are longer than these and were not run.
 
 The results below are from `make crossed` at commit 67dc70e, whose design files are those of
 4946984, except the `pi_op` rows, which are from `python3 benches/crossed_corners.py --bench pi_op
--j 1` on the interpolator of 327465c, whose sign switches rest at vlo (12.4 CPU minutes). The 49 runs took 19.9 CPU minutes, and the target exits with an error because runs
+-j 3` on bbef5de (the interpolator with AC-coupled core bases and its codes' larger inverters,
+5.6 CPU minutes). The 49 runs took 19.9 CPU minutes, and the target exits with an error because runs
 failed. A first sweep at 44ac0ca gave the same table. Vce figures
 are the largest of the bench. For `ctle_op` the oxide figure is the boost switch's largest
 transient Vgs, and the tail figure is the smaller Vds less Vdsat of the two tails. A dmx12
@@ -73,13 +74,13 @@ output under 0.25 V of swing is called balanced.
 | rx_term, ctle | rl | schematic | ff_wcs | 11.58 dB | pass |
 | rx_term, ctle | rl | schematic | sf | 12.12 dB | pass |
 | rx_term, ctle | rl | schematic | fs | 12.11 dB | pass |
-| clkbuf, pi | pi_op | pi extracted | tt | oxide 1.215 V, 0 breaches, Vce 1.232 V | pass |
+| clkbuf, pi | pi_op | pi extracted | tt | oxide 1.200 V, 0 breaches, Vce 1.232 V | pass |
 | clkbuf, pi | pi_op | pi extracted | ss_cold_hv | oxide 1.260 V, 0 breaches, Vce 1.327 V | pass |
-| clkbuf, pi | pi_op | pi extracted | ff_hot_lv | oxide 1.334 V, 1584 breaches, Vce 1.125 V | fail |
-| clkbuf, pi | pi_op | pi extracted | ss_bcs | oxide 1.349 V, 1584 breaches, Vce 1.190 V | fail |
+| clkbuf, pi | pi_op | pi extracted | ff_hot_lv | oxide 1.140 V, 0 breaches, Vce 1.125 V | pass |
+| clkbuf, pi | pi_op | pi extracted | ss_bcs | oxide 1.200 V, 0 breaches, Vce 1.190 V | pass |
 | clkbuf, pi | pi_op | pi extracted | ff_wcs | oxide 1.200 V, 0 breaches, Vce 1.276 V | pass |
-| clkbuf, pi | pi_op | pi extracted | sf | oxide 1.230 V, 0 breaches, Vce 1.231 V | pass |
-| clkbuf, pi | pi_op | pi extracted | fs | oxide 1.201 V, 0 breaches, Vce 1.233 V | pass |
+| clkbuf, pi | pi_op | pi extracted | sf | oxide 1.200 V, 0 breaches, Vce 1.231 V | pass |
+| clkbuf, pi | pi_op | pi extracted | fs | oxide 1.200 V, 0 breaches, Vce 1.233 V | pass |
 | sampler | sampler | schematic | tt | offset 0.41 mV, hysteresis 4.29 mV | pass |
 | sampler | sampler | schematic | ss_cold_hv | offset 0.58 mV, hysteresis 3.78 mV | pass |
 | sampler | sampler | schematic | ff_hot_lv | offset 0.40 mV, hysteresis 5.14 mV | pass |
@@ -116,8 +117,8 @@ output under 0.25 V of swing is called balanced.
 | dmx12 | dmx12_op | schematic | sf | Vce 1.176 V, least tail 0.643 V, outputs latched | pass |
 | dmx12 | dmx12_op | schematic | fs | Vce 1.176 V, least tail 0.641 V, outputs partly balanced | pass |
 
-Of the 49 runs, 45 met their limits. `pi_op` fails at ff_hot_lv and ss_bcs, and `clkbuf_tran`
-and `dmx12_op` find no operating point at ss_bcs. Before the sign switches rested at vlo, every
+Of the 49 runs, 47 met their limits. `clkbuf_tran` and `dmx12_op` find no operating point at
+ss_bcs. Before the sign switches rested at vlo, every
 run of `pi_op` failed (216 breaches at each corner from the sign switches). Every limit that the other runs reached was met,
 with the most margin lost at ss_cold_hv, where the ctle boost switch reaches 1.282 V in
 transient and the largest HBT Vce in `pi_op` is 1.327 V. The sampler now converges at every
@@ -128,7 +129,6 @@ change, and the lane was not run at any crossed corner.
 
 | bench | corners | cause |
 |---|---|---|
-| pi_op | ff_hot_lv, ss_bcs | the idle side's unit switches, whose drain n_i or n_q rises above 1.32 V with the rhigh resistors at their bcs corner |
 | clkbuf_tran | ss_bcs | the operating point of clock buffers loaded by samplers with the clock at its crossing, lost with the bcs HBT card or with four samplers at ss MOS |
 | dmx12_op | ss_bcs, clock low | the first Newton pass of the clock-low operating point with the bcs HBT card, since `.option noopiter` or the typical card cures it |
 
@@ -137,7 +137,12 @@ In the sweep of 67dc70e the four sign switches of the extracted interpolator rea
 because an off switch had its gate at 0 V while its source or drain sat on an emitter of the
 idle core pair near 1.6 V. Their off gates now rest at vlo, and they pass at every corner.
 
-At ff_hot_lv and ss_bcs, 1632 more breaches come from the idle side at weights 0 and 32. When
+The interpolator of 327465c also failed `pi_op` at ff_hot_lv and ss_bcs, as follows. In the
+sweep of bbef5de, with the core bases AC-coupled and biased from the buffers' common mode, no
+probe at any crossed corner is over 1.32 V, and the largest is a CMOS rail (1.26 V at
+ss_cold_hv). The level of the idle common node in that sweep was not read.
+
+At ff_hot_lv and ss_bcs, 1632 more breaches came from the idle side at weights 0 and 32. When
 every unit is steered to one side, the other common node (n_i or n_q) carries only its 12 uA
 keeper, which flows from the core emitters through the two 50 kohm rhigh resistors. The node
 therefore sits about 0.28 V below the emitters at the bcs resistor corner, against 0.39 V at tt

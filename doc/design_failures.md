@@ -657,6 +657,11 @@ below 1.32 V at the bcs corner (for example a keeper current or resistor sized f
 105 C), which must be weighed against the keeper attempts already recorded under the
 interpolator's sign switches (50 uA keepers stalled the lane's operating point).
 
+The interpolator with AC-coupled core bases (6211a1f and later) passes: `pi_op` at all seven
+corners of the sweep on bbef5de (`python3 benches/crossed_corners.py --bench pi_op -j 3`) counts
+0 probes over 1.32 V, the largest 1.26 V at ss_cold_hv, a CMOS rail. The idle node's level in
+that sweep was not read, so which change of the cell moved it is not shown.
+
 ## Clock buffer deck without an operating point at ss_bcs
 
 `clkbuf_tran` (schematic) finds no operating point at ss_bcs: gmin stepping, source stepping and
