@@ -320,6 +320,8 @@ corner's curve equals the seeds' mean. The file's comment lines name the generat
 its commit, and a SHA-256 over `ip/pi.sp` and `layout/pi.py`. The model bench and `make ber`
 read the file before anything else and fail if it is missing, garbled or made from other
 interpolator sources, and the remedy is to rerun `make pi-seeds` and commit the new file.
+The file in use was made while bench `pi` read each code over two periods. It now reads one,
+which moved the nominal INL at tt by 0.04 degrees, and the file was not made again for it.
 
 | column | contents |
 |---|---|
