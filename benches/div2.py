@@ -15,7 +15,6 @@ from vicinal.decks import CLOCK_PERIOD, CLOCK_START, UI
 KEEP = ["xcbdi", "xcbdq", "xcbei", "xcbeq", "xpid", "xcbd", "xsd0", "xsd1", "xse0", "xse1",
         "xdiv1", "xdiv2", "xdiv3", "xxd0", "xxd1", "xxe0", "xxe1"]
 DATA_CODE = 0
-NEXT_STAGES = 8
 # as in the lane bench, ff_cold goes from a failed plain newton straight to source stepping
 SOURCE_STEPPING = ("ff_cold",)
 STOP = 8e-9
@@ -30,7 +29,7 @@ CLOCKS = {
 # devices judged apart: the dividers, the blocks that they clock, and the whole deck
 GROUPS = {
     "div2": ("xlane.xdiv",),
-    "loads": ("xlane.xdiv", "xlane.xx", "xnext"),
+    "loads": ("xlane.xdiv", "xlane.xx", "xr"),
     "all": ("",),
 }
 NETS = {"ckd": "xlane.ckd", "c4i": "xlane.c4i", "c4q": "xlane.c4q", "ck2g": "ck2g", "c2q": "xlane.c2q",
@@ -40,7 +39,7 @@ NETS = {"ckd": "xlane.ckd", "c4i": "xlane.c4i", "c4q": "xlane.c4q", "ck2g": "ck2
 def deck(corner):
     """The lane's clock path and dividers with their own loads, and the lane's next stages on ck2g."""
     text, ports = decks.excerpt(corner, KEEP, ["smp_p", "smp_n", "cke_p", "cke_n"], name="div2_part")
-    body = text + decks.supplies(corner, list(ports) + ["vnext"])
+    body = text + decks.supplies(corner, list(ports) + ["vnext", "vnextd"])
     body += ".option warn=1 maxwarns=20\n"
     if corner.name in SOURCE_STEPPING:
         body += ".option gminsteps=0\n"
@@ -56,12 +55,8 @@ def deck(corner):
         body += f"vsmp_{side} smp_s{side} vcc {tx.pwl(tx.corners(pattern, -0.05, -0.35, CLOCK_START))}\n"
         body += f"rsmp_{side} smp_s{side} smp_{side} 50\n"
 
-    # next-stage demux cells on every 4 Gb/s output, clocked by ck2g as in the lane
-    outputs = [f"d4g{index}" for index in range(4)] + [f"e4g{index}" for index in range(4)]
-    body += decks.bias([f"ibn{index}" for index in range(NEXT_STAGES)], supply="vnext")
-    for index, output in enumerate(outputs):
-        body += (f"xnext{index} {output}_p {output}_n ck2g_p ck2g_n n{index}a_p n{index}a_n "
-                 f"n{index}b_p n{index}b_n ibn{index} vnext 0 dmx12\n")
+    # the second demux rank, the decimator and c2c_clk on the outputs and clocks, as in silicon
+    body += decks.second_rank()
     body += opguess.nodesets(corner, body, decks.code_levels("d", DATA_CODE), bias=corner.name not in SOURCE_STEPPING)
 
     top = netlist.top_level(body)

@@ -11,7 +11,7 @@ TX_START = 200e-12
 CLOCK_START = 100e-12
 SETTLE = 2e-9
 CLOCK_MIDDLE = -1.05
-SUPPLIES = ("vcc", "vdd", "vss", "vtt", "vnext")
+SUPPLIES = ("vcc", "vdd", "vss", "vtt", "vnext", "vnextd")
 
 
 class Corner:
@@ -82,12 +82,77 @@ def supplies(corner, ports=()):
         text += f"vvtt vtt 0 {corner.vcc}\n"
     if "vnext" in ports:
         text += f"vvnext vnext 0 {corner.vcc}\n"
+    if "vnextd" in ports:
+        text += f"vvnextd vnextd 0 {corner.vdd}\n"
     return text
 
 
 def bias(names, supply="vcc"):
     # bench reference currents into each block's ib pin
     return "".join(f"iref_{name} {supply} {name} 100u\n" for name in names)
+
+
+# second demux rank and the 1 GHz cells behind the lane's outputs, as placed in silicon
+SECOND_RANK = tuple(f"xr2_{index}" for index in range(4))
+THIRD_RANK = tuple(f"xr3_{index}{half}" for index in range(4) for half in range(2))
+CK2G_CELLS = ("xdiv3",) + SECOND_RANK
+CK1G_CELLS = THIRD_RANK + ("xrdecim", "xrclk")
+CK2G_TRUNK_UM = 150
+CK1G_TRUNK_UM = 300
+SLICE_INPUT = 4e-15
+SLICE_CLOCK_GATE = 3e-15
+LOGIC_CLOCK_ROOT = 5e-15
+SLICES = 18
+
+
+def second_rank(prefix="r"):
+    """The cells that the 4 Gb/s outputs, ck2g and ck1g drive in silicon, on supplies of their own.
+
+    The second rank takes d4g0..3 on the inverted 2 GHz clock, the third rank each second-rank
+    output on ck1g, the decimator e4g0..3 on ck1g, and c2c_clk ck1g. The third rank's and the
+    decimator's outputs carry the slices' inputs, and c2c_clk's outputs the slices' clock gates,
+    as capacitors. c2c_clk is held in reset, so its counter rests in a decided state.
+    """
+    lines = ["* second rank on the inverted 2 GHz clock"]
+    names = []
+    for index in range(4):
+        names.append(f"ib{prefix}2_{index}")
+        lines.append(f"x{prefix}2_{index} d4g{index}_p d4g{index}_n ck2g_n ck2g_p {prefix}2{index}q0_p {prefix}2{index}q0_n "
+                     f"{prefix}2{index}q1_p {prefix}2{index}q1_n ib{prefix}2_{index} vnext 0 dmx12_2ma")
+    lines.append("* third rank on the 1 GHz clock")
+    for index in range(4):
+        for half in range(2):
+            source = f"{prefix}2{index}q{half}"
+            output = f"{prefix}3{index}{half}"
+            names.append(f"ib{prefix}3_{index}{half}")
+            lines.append(f"x{prefix}3_{index}{half} {source}_p {source}_n ck1g_p ck1g_n {output}q0_p {output}q0_n "
+                         f"{output}q1_p {output}q1_n ib{prefix}3_{index}{half} vnext 0 dmx12_2ma")
+    names.append(f"ib{prefix}decim")
+    lines.append(f"x{prefix}decim e4g0_p e4g0_n e4g1_p e4g1_n e4g2_p e4g2_n e4g3_p e4g3_n ck1g_p ck1g_n "
+                 f"{prefix}k0_p {prefix}k0_n {prefix}k1_p {prefix}k1_n ib{prefix}decim vnext 0 decim")
+    lines.append(f"vl_{prefix}rst {prefix}rst_src 0 0")
+    lines.append(f"rl_{prefix}rst {prefix}rst_src {prefix}rst_n 1k")
+    lines.append(f"x{prefix}clk ck1g_p ck1g_n {prefix}rst_n {prefix}ck1g {prefix}ck250 vnext vnextd 0 c2c_clk")
+
+    lines.append("* routes between the cells, 100 um each")
+    routed = [f"{prefix}2{index}q{half}" for index in range(4) for half in range(2)]
+    routed += [f"{prefix}3{index}{half}q{q}" for index in range(4) for half in range(2) for q in range(2)]
+    routed += [f"{prefix}k0", f"{prefix}k1"]
+    for net in routed:
+        for side in "pn":
+            lines.append(f"cw_{net}_{side} {net}_{side} 0 {100 * ROUTE_F_PER_UM * 1e15:.4g}f")
+    lines.append("* clock trunks along the second rank and along the third rank, decimator and c2c_clk")
+    for net, length in (("ck2g", CK2G_TRUNK_UM), ("ck1g", CK1G_TRUNK_UM)):
+        for side in "pn":
+            lines.append(f"cw_{prefix}{net}_{side} {net}_{side} 0 {length * ROUTE_F_PER_UM * 1e15:.4g}f")
+
+    lines.append("* slice inputs, one follower base each, and the slices' clock gates")
+    for net in routed[8:]:
+        for side in "pn":
+            lines.append(f"cs_{net}_{side} {net}_{side} 0 {SLICE_INPUT * 1e15:.4g}f")
+    lines.append(f"cg_{prefix}ck1g {prefix}ck1g 0 {SLICES * SLICE_CLOCK_GATE * 1e15:.4g}f")
+    lines.append(f"cg_{prefix}ck250 {prefix}ck250 0 {(SLICES * SLICE_CLOCK_GATE + LOGIC_CLOCK_ROOT) * 1e15:.4g}f")
+    return "\n".join(lines) + "\n" + bias(names, supply="vnext")
 
 
 def transmitter(corner, sent, delay=TX_START):

@@ -14,12 +14,14 @@ REMEDIES = ["", ".option gminsteps=0\n", ".option gmin=1e-9\n", ".control\noptra
 
 # input pins of each leaf block and the level each one is held at for the block's own
 # operating point; other pins are outputs, supplies or the bias input
-DATA_PINS = {"pad_p": 0.1, "pad_n": -0.1, "in_p": 0.05, "in_n": -0.05, "d_p": 0.05, "d_n": -0.05}
+DATA_PINS = {"pad_p": 0.1, "pad_n": -0.1, "in_p": 0.05, "in_n": -0.05, "d_p": 0.05, "d_n": -0.05,
+             **{f"e{index}_{side}": level for index in range(4) for side, level in (("p", 0.05), ("n", -0.05))}}
 CLOCK_PINS = {"ck_p": 0.15, "ck_n": -0.15, "i_p": 0.15, "i_n": -0.15, "q_p": 0.15, "q_n": -0.15}
-CLOCKED = {"pi", "sampler", "div2", "dmx12"}
-CODE_PIN = re.compile(r"^(b[0-2]|quad[01]|w[0-9]+)$")
+CLOCKED = {"pi", "sampler", "div2", "dmx12", "dmx12_2ma", "decim", "c2c_clk"}
+# c2c_clk's reset is held like a code line, low unless the deck's levels say otherwise
+CODE_PIN = re.compile(r"^(b[0-2]|quad[01]|w[0-9]+|rst_n)$")
 SUPPLY_PINS = {"vcc", "vdd", "vss", "vtt", "ib"}
-SUPPLY_NETS = ("0", "vcc", "vdd", "vtt", "vnext")
+SUPPLY_NETS = ("0", "vcc", "vdd", "vtt", "vnext", "vnextd")
 
 _lock = threading.Lock()
 # one lock a block state, so two lane transients of one bench never run the same state deck
