@@ -19,14 +19,14 @@ FIRST_LOAD = 8e-9
 EDGE_SHIFT = 0
 
 # times after each 4 GHz i rising crossing (at k x 250 ps) at which the streams behind the 4 GHz q
-# clock and behind the inverted i clock change, and the 2 and 1 GHz clocks cross, as the first
-# dmx12 and the divider chain give them at each corner, read from the deck benches/parts/pairing_timing.sp
-# run by hand at that corner; they must be read again when div2 or dmx12 changes
+# clock and behind the inverted i clock change, as the first dmx12 and the first divider give
+# them at each corner, read from the deck benches/parts/pairing_timing.sp run by hand at that
+# corner; they must be read again when div2 or dmx12 changes
 PHASES = {
-    "tt": (76.6e-12, 137.4e-12, 26.9e-12, 62.1e-12),
-    "ss_hot": (78.9e-12, 139.5e-12, 32.9e-12, 75.6e-12),
-    "ss_cold": (77.8e-12, 138.4e-12, 30.1e-12, 69.6e-12),
-    "ff_cold": (74.4e-12, 135.6e-12, 21.7e-12, 49.8e-12),
+    "tt": (76.6e-12, 137.4e-12),
+    "ss_hot": (78.9e-12, 139.5e-12),
+    "ss_cold": (77.8e-12, 138.4e-12),
+    "ff_cold": (74.4e-12, 135.6e-12),
 }
 BEHIND_Q = ("d4g0", "d4g1", "e4g0", "e4g1")
 
@@ -56,9 +56,7 @@ def source_lines(name, values, first):
 
 
 def deck(header, cells, sequence, phases):
-    change_q, change_i, ck2g, ck1g = phases
-    ck2g_rise = ck2g + 500e-12
-    ck1g_rise = ck1g + 1000e-12
+    change_q, change_i = phases
     lines = ["edge pairing through the demux tree", f".include {header}", f".include {cells}", ""]
     lines += [
         "* supplies and references ramp up from zero, because the operating point of so many",
@@ -66,25 +64,38 @@ def deck(header, cells, sequence, phases):
         "vcc vcc 0 pwl(0 0 1n {vcc})",
         "vdd vdd 0 pwl(0 0 1n {vdd})",
         *[f"iref{k} vcc ib{k} pwl(0 0 1n 100u)" for k in range(9)],
+        "* the dividers' references start at 1 mA for 2 ns, because 100 uA alone takes about 15 ns to",
+        "* charge the gates of their thick-oxide tails and followers",
+        *[f"iref{k} vcc ib{k} pwl(0 0 0.5n 1m 2.6n 1m 2.8n 100u)" for k in (9, 10)],
+        *[f"iref{k} vcc ib{k} pwl(0 0 1n 100u)" for k in range(11, 15)],
         "",
         "* clock level one vbe under the cml levels, as behind a divider's followers",
         "vl1 l1 0 pwl(0 0 1n {vcc-0.15})",
         "xqf vcc l1 ckcm 0 npn13G2 Nx=2",
         "rcm ckcm 0 330",
         "",
-        "* 2 and 1 GHz clocks, 0.6 Vppd, 40 and 60 ps edges (20 to 80 %), 50 ohm a side",
-        f"vc2p c2p_src ckcm pulse(-0.15 0.15 {(ck2g_rise - 35e-12) * 1e12:.1f}p 70p 70p 180p 500p)",
-        f"vc2n ckcm c2n_src pulse(-0.15 0.15 {(ck2g_rise - 35e-12) * 1e12:.1f}p 70p 70p 180p 500p)",
-        "rc2p c2p_src ck2g_p 50",
-        "rc2n c2n_src ck2g_n 50",
-        "cwc2p ck2g_p 0 18f ; route, 100 um",
-        "cwc2n ck2g_n 0 18f ; route, 100 um",
-        f"vc1p c1p_src ckcm pulse(-0.15 0.15 {(ck1g_rise - 50e-12) * 1e12:.1f}p 100p 100p 400p 1000p)",
-        f"vc1n ckcm c1n_src pulse(-0.15 0.15 {(ck1g_rise - 50e-12) * 1e12:.1f}p 100p 100p 400p 1000p)",
-        "rc1p c1p_src ck1g_p 50",
-        "rc1n c1n_src ck1g_n 50",
-        "cwc1p ck1g_p 0 18f ; route, 100 um",
-        "cwc1n ck1g_n 0 18f ; route, 100 um",
+        "* 4 GHz i clock as the first divider gives it, one vbe under vcc, 0.6 Vppd, 60 ps edges",
+        "* (20 to 80 %), 50 ohm a side, rising through zero at k x 250 ps",
+        "xqf4 vcc vcc c4cm 0 npn13G2 Nx=2",
+        "rc4cm c4cm 0 330",
+        "vc4p c4p_src c4cm pulse(-0.15 0.15 200p 100p 100p 25p 250p)",
+        "vc4n c4cm c4n_src pulse(-0.15 0.15 200p 100p 100p 25p 250p)",
+        "rc4p c4p_src c4i_p 50",
+        "rc4n c4n_src c4i_n 50",
+        "cwc4p c4i_p 0 36f ; route, 200 um",
+        "cwc4n c4i_n 0 36f ; route, 200 um",
+        "",
+        "* the second and third dividers make ck2g and ck1g, loaded as in silicon",
+        "xdiv2 c4i_p c4i_n ck2g_p ck2g_n c2q_p c2q_n ib9 vcc 0 div2",
+        "xdiv3 ck2g_p ck2g_n ck1g_p ck1g_n c1q_p c1q_n ib10 vcc 0 div2",
+        "cwc2p ck2g_p 0 18f ; route out of the lane, 100 um",
+        "cwc2n ck2g_n 0 18f ; route out of the lane, 100 um",
+        "cwt2p ck2g_p 0 27f ; trunk along the second rank, 150 um",
+        "cwt2n ck2g_n 0 27f ; trunk along the second rank, 150 um",
+        "cwc1p ck1g_p 0 18f ; route out of the lane, 100 um",
+        "cwc1n ck1g_n 0 18f ; route out of the lane, 100 um",
+        "cwt1p ck1g_p 0 54f ; trunk along the third rank, decimator and c2c_clk, 300 um",
+        "cwt1n ck1g_n 0 54f ; trunk along the third rank, decimator and c2c_clk, 300 um",
         "",
         "* 4 Gb/s streams from one PRBS7 sequence, vcc to vcc - 0.3 V behind 300 ohm, 18 ps edges",
     ]
@@ -106,23 +117,25 @@ def deck(header, cells, sequence, phases):
         "xy2 x2q0_p x2q0_n ck1g_p ck1g_n y2q0_p y2q0_n y2q1_p y2q1_n ib5 vcc 0 dmx12_2ma",
         "xy1 x1q0_p x1q0_n ck1g_p ck1g_n y1q0_p y1q0_n y1q1_p y1q1_n ib6 vcc 0 dmx12_2ma",
         "xy3 x3q0_p x3q0_n ck1g_p ck1g_n y3q0_p y3q0_n y3q1_p y3q1_n ib7 vcc 0 dmx12_2ma",
+        "* and on each second-rank q1, whose outputs feed slices left out",
+        "xz0 x0q1_p x0q1_n ck1g_p ck1g_n z0q0_p z0q0_n z0q1_p z0q1_n ib11 vcc 0 dmx12_2ma",
+        "xz2 x2q1_p x2q1_n ck1g_p ck1g_n z2q0_p z2q0_n z2q1_p z2q1_n ib12 vcc 0 dmx12_2ma",
+        "xz1 x1q1_p x1q1_n ck1g_p ck1g_n z1q0_p z1q0_n z1q1_p z1q1_n ib13 vcc 0 dmx12_2ma",
+        "xz3 x3q1_p x3q1_n ck1g_p ck1g_n z3q0_p z3q0_n z3q1_p z3q1_n ib14 vcc 0 dmx12_2ma",
         "",
         "xdecim e4g0_p e4g0_n e4g1_p e4g1_n e4g2_p e4g2_n e4g3_p e4g3_n ck1g_p ck1g_n "
         "k0_p k0_n k1_p k1_n ib8 vcc 0 decim",
         "",
         "* routes between the cells, 100 um each",
     ]
-    routed = [f"x{k}q{q}" for k in (0, 1, 2, 3) for q in (0, 1)] + [f"y{k}q{q}" for k in (0, 1, 2, 3) for q in (0, 1)] + ["k0", "k1"]
+    routed = [f"{rank}{k}q{q}" for rank in "xyz" for k in (0, 1, 2, 3) for q in (0, 1)] + ["k0", "k1"]
     for net in routed:
         lines += [f"cw{net}p {net}_p 0 18f", f"cw{net}n {net}_n 0 18f"]
     lines += [
         "",
-        "* outputs whose next stage is left out: an estimated 15 fF for a dmx12_2ma input (two pair",
-        "* bases and its own route) and 4 fF for a slice input (one follower base)",
+        "* outputs whose slice is left out: an estimated 4 fF for a slice input (one follower base)",
     ]
-    for k in (0, 1, 2, 3):
-        lines += [f"cl{k}p x{k}q1_p 0 15f", f"cl{k}n x{k}q1_n 0 15f"]
-    for net in ("y0q1", "y2q1", "y1q0", "y3q0"):
+    for net in ["y0q1", "y2q1", "y1q0", "y3q0"] + [f"z{k}q{q}" for k in (0, 1, 2, 3) for q in (0, 1)]:
         lines += [f"cl{net}p {net}_p 0 4f", f"cl{net}n {net}_n 0 4f"]
     lines += [
         "",

@@ -141,3 +141,76 @@ def test_corner_from_signoff_merges_extracted_fingers(monkeypatch, tmp_path):
     assert corner.merged_fingers == 1
     assert "X1 " not in corner.netlist
     assert "ng=2" in corner.netlist
+
+
+def second_rank_calls():
+    leaves = {}
+    for name in ("dmx12_2ma", "decim", "c2c_clk", "div2"):
+        leaves.update(netlist.subcircuits((decks.ROOT / "ip" / f"{name}.sp").read_text()))
+    lane = netlist.subcircuits((decks.ROOT / "ip" / "rx_lane.sp").read_text())["rx_lane"]
+    lines = netlist.top_level(decks.second_rank()) + [line for line in lane["lines"] if line.lower().startswith("x")]
+    found = netlist.instances(lines, leaves)
+    return {name: dict(zip(leaves[cell]["ports"], nets)) | {"cell": cell} for name, cell, nets in found if cell in leaves}
+
+
+def clock_loads(calls, net):
+    """Cells whose clock input takes net, with the pin it enters."""
+    return sorted((name, pin) for name, pins in calls.items() for pin in ("ck_p", "ck_n") if pins.get(pin) == net)
+
+
+def test_ck2g_drives_div3_and_the_second_rank_once_each():
+    calls = second_rank_calls()
+    on_p = clock_loads(calls, "ck2g_p")
+    assert [name for name, _ in on_p] == sorted(("xdiv3",) + decks.SECOND_RANK)
+    # the second rank takes the inverted clock, the divider the true one
+    assert all(pin == ("ck_p" if name == "xdiv3" else "ck_n") for name, pin in on_p)
+    assert [name for name, _ in clock_loads(calls, "ck2g_n")] == [name for name, _ in on_p]
+    assert all(calls[name]["cell"] == "dmx12_2ma" for name in decks.SECOND_RANK)
+
+
+def test_ck1g_drives_the_third_rank_the_decimator_and_c2c_clk_once_each():
+    calls = second_rank_calls()
+    on_p = clock_loads(calls, "ck1g_p")
+    assert [name for name, _ in on_p] == sorted(decks.CK1G_CELLS)
+    assert all(pin == "ck_p" for _, pin in on_p)
+    assert [name for name, _ in clock_loads(calls, "ck1g_n")] == [name for name, _ in on_p]
+    cells = sorted(calls[name]["cell"] for name in decks.CK1G_CELLS)
+    assert cells == ["c2c_clk", "decim"] + ["dmx12_2ma"] * 8
+
+
+def test_the_second_rank_takes_every_output_and_feeds_the_third():
+    calls = second_rank_calls()
+    data = sorted(calls[name]["d_p"] for name in decks.SECOND_RANK)
+    assert data == [f"d4g{index}_p" for index in range(4)]
+    decimated = [calls["xrdecim"][f"e{index}_p"] for index in range(4)]
+    assert decimated == [f"e4g{index}_p" for index in range(4)]
+    fed = sorted(calls[name]["d_p"] for name in decks.THIRD_RANK)
+    made = sorted(calls[name][f"q{half}_p"] for name in decks.SECOND_RANK for half in range(2))
+    assert fed == made
+
+
+def test_the_second_rank_is_biased_supplied_and_held_in_reset():
+    text = decks.second_rank()
+    calls = second_rank_calls()
+    for name in decks.SECOND_RANK + decks.THIRD_RANK + ("xrdecim",):
+        assert calls[name]["vcc"] == "vnext"
+        assert f"iref_{calls[name]['ib']} vnext {calls[name]['ib']} 100u" in text
+    assert (calls["xrclk"]["vcc"], calls["xrclk"]["vdd"]) == ("vnext", "vnextd")
+    assert "vl_rrst rrst_src 0 0\n" in text
+    assert "vvnextd vnextd 0 1.2" in decks.supplies(decks.Corner("tt", 2.5, 1.2, "", "", "."), ["vnextd"])
+
+
+def test_every_net_between_the_cells_carries_its_route():
+    lines = netlist.top_level(decks.second_rank())
+    loads = {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower().startswith("c"):
+            loads[words[1]] = loads.get(words[1], 0.0) + float(words[3].rstrip("f")) * 1e-15
+    calls = second_rank_calls()
+    between = {net for name in decks.SECOND_RANK + decks.THIRD_RANK + ("xrdecim",)
+               for pin, net in calls[name].items() if pin.startswith(("q0", "q1", "o0", "o1"))}
+    assert len(between) == 2 * (8 + 16 + 2)
+    assert all(loads.get(net, 0) >= 100 * decks.ROUTE_F_PER_UM for net in between)
+    assert loads["ck2g_p"] == loads["ck2g_n"] == pytest.approx(decks.CK2G_TRUNK_UM * 0.18e-15)
+    assert loads["ck1g_p"] == loads["ck1g_n"] == pytest.approx(decks.CK1G_TRUNK_UM * 0.18e-15)

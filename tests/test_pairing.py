@@ -1,6 +1,9 @@
+import importlib.util
+
 import pytest
 
-from vicinal import pairing, prbs
+from vicinal import netlist, pairing, prbs
+from vicinal.spice import ROOT
 
 SEQUENCE = prbs.prbs7(127)
 
@@ -112,3 +115,31 @@ def test_pairing_errors_refuse_bad_input():
         pairing.pairing_errors({(0, 8): 1}, SEQUENCE, 0)
     with pytest.raises(ValueError):
         pairing.pairing_errors({(0, 1): 3}, SEQUENCE, 0)
+
+
+def pairing_deck_calls():
+    spec = importlib.util.spec_from_file_location("pairing_bench", ROOT / "benches" / "pairing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    leaves = {}
+    for name in ("div2", "dmx12_2ma", "decim", "c2c_clk"):
+        leaves.update(netlist.subcircuits((ROOT / "ip" / f"{name}.sp").read_text()))
+    text = module.deck("header.spice", "cells.spice", SEQUENCE, module.PHASES["tt"])
+    found = netlist.instances(netlist.top_level(text), leaves)
+    return text, {name: (cell, dict(zip(leaves[cell]["ports"], nets))) for name, cell, nets in found if cell in leaves}
+
+
+def test_pairing_clocks_come_from_the_dividers_with_every_load():
+    text, calls = pairing_deck_calls()
+    assert calls["xdiv2"][1]["qi_p"] == "ck2g_p" and calls["xdiv3"][1]["qi_p"] == "ck1g_p"
+    assert calls["xdiv3"][1]["ck_p"] == "ck2g_p"
+
+    def clocked_by(net):
+        return sorted(cell for name, (cell, pins) in calls.items() if net in (pins.get("ck_p"), pins.get("ck_n")))
+    assert clocked_by("ck2g_p") == ["div2"] + ["dmx12_2ma"] * 4
+    assert clocked_by("ck1g_p") == ["c2c_clk", "decim"] + ["dmx12_2ma"] * 8
+    # no source drives a clock net of the demux tree
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "vi":
+            assert not {"ck2g_p", "ck2g_n", "ck1g_p", "ck1g_n"} & set(words[1:3])

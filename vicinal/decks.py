@@ -134,17 +134,17 @@ def second_rank(prefix="r"):
     lines.append(f"rl_{prefix}rst {prefix}rst_src {prefix}rst_n 1k")
     lines.append(f"x{prefix}clk ck1g_p ck1g_n {prefix}rst_n {prefix}ck1g {prefix}ck250 vnext vnextd 0 c2c_clk")
 
-    lines.append("* routes between the cells, 100 um each")
+    lines.append("* routes between the cells")
     routed = [f"{prefix}2{index}q{half}" for index in range(4) for half in range(2)]
     routed += [f"{prefix}3{index}{half}q{q}" for index in range(4) for half in range(2) for q in range(2)]
     routed += [f"{prefix}k0", f"{prefix}k1"]
     for net in routed:
         for side in "pn":
-            lines.append(f"cw_{net}_{side} {net}_{side} 0 {100 * ROUTE_F_PER_UM * 1e15:.4g}f")
+            lines.append(f"cw_{net}_{side} {net}_{side} 0 {100 * ROUTE_F_PER_UM * 1e15:.4g}f $ wire, 100 um")
     lines.append("* clock trunks along the second rank and along the third rank, decimator and c2c_clk")
     for net, length in (("ck2g", CK2G_TRUNK_UM), ("ck1g", CK1G_TRUNK_UM)):
         for side in "pn":
-            lines.append(f"cw_{prefix}{net}_{side} {net}_{side} 0 {length * ROUTE_F_PER_UM * 1e15:.4g}f")
+            lines.append(f"cw_{prefix}{net}_{side} {net}_{side} 0 {length * ROUTE_F_PER_UM * 1e15:.4g}f $ wire, {length} um")
 
     lines.append("* slice inputs, one follower base each, and the slices' clock gates")
     for net in routed[8:]:

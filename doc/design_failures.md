@@ -849,3 +849,63 @@ The cause was CPU time, and the transients' CPU time per bit depends on the mach
 about 1.6 times, so a whole run on a machine like the first would most likely still run over 45 minutes (not
 run there since); the runs of record are those of 5222f11 and e859cf6 (doc/cpu_plan.md).
 
+## Second demux rank's clocks without their loads
+
+The lane top loads ck2g and ck1g with 100 um of route each, and the lane and div2 benches hung
+eight dmx12 on ck2g, one on each 4 Gb/s output, and nothing on ck1g. In silicon ck2g drives
+div3 and the four dmx12_2ma of the second rank, and ck1g the eight dmx12_2ma of the third
+rank, the decimator and c2c_clk (Edge pairing, section "Demux tree to d250"), all from one
+0.6 mA div2 follower. The demux and pairing benches drove both clocks from pulses with 30 to
+60 ps edges.
+
+The lane and div2 benches now hang those cells behind the lane's outputs, biased on a supply
+of their own (`decks.second_rank`): the second rank on d4g0..3 and the inverted ck2g, the
+third rank on the second rank's outputs and ck1g, the decimator on e4g0..3 and ck1g, and
+c2c_clk on ck1g, held in reset so that its counter rests in a decided state. The clock trunks
+carry 150 um (ck2g) and 300 um (ck1g) of Metal3 estimate and every net between the cells
+100 um. The slices are not simulated, and their inputs (4 fF) and clock gates (3 fF each, 18
+slices) are capacitors. The lane top itself still ends at the first rank.
+
+Bench div2 with these loads (`signoff sim signoff/lane.toml div2`, one corner at a time,
+schematic with the extracted interpolator, on 6a1c9ad):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| c4i rise and fall, ps | 74.5, 74.5 | 50.1, 47.9 | 75.8, 75.5 | 51.3, 50.8 |
+| c4q rise and fall, ps | 49.7, 51.8 | 45.1, 47.2 | 49.8, 75.9 | 48.5, 48.8 |
+| c4i and c4q duty, % | 50.17, 49.84 | 50.16, 49.85 | 50.17, 49.85 | 50.00, 50.00 |
+| ck2g swing, mVppd | 615.1 | 608.2 | 631.1 | 598.0 |
+| ck2g rise and fall, ps | 95.4, 95.1 | 96.5, 96.0 | 99.8, 99.7 | 87.4, 87.4 |
+| ck2g duty, % | 50.00 | 50.00 | 49.99 | 50.00 |
+| ck1g swing, mVppd | 612.6 | 629.5 | 640.9 | 578.9 |
+| ck1g rise and fall, ps | 126.6, 126.7 | 140.5, 140.6 | 150.0, 149.9 | 102.0, 101.9 |
+| ck1g duty, % | 49.97 | 49.97 | 49.97 | 49.98 |
+| soa_warnings | 0 | 0 | 0 | 0 |
+
+Edges are 20 to 80 % of the differential clock. ck1g's 150 ps at ss_cold is slower than the
+140 ps with which the demux cell had been shown to work, so the demux deck was run by hand
+at ss_cold and ss_hot with its 2 GHz clock as 250 ps ramps (150 ps from 20 to 80 %, 0.4 Vppd,
+the same crossings): 0 errors in 72 bits at both, 41.5 and 44.4 ps of delay, 0 warnings. The
+decimator and slice decks, run by hand at ss_cold with their 1 GHz clocks slowed in the same
+way, gave 0 errors in 32 and 72 bits and 0 warnings. The decimator deck's own delay measure
+read 9999 with the slowed clock, while its saved outputs change 26.4 to 26.9 ps after the
+rising clock crossing, against 24.3 to 24.8 ps with the standard clock. div2 is unchanged. The
+thinnest oxide margin in bench div2 is c2c_clk's reset device xmrnn at ff_cold, 1.3007 V of
+|Vds| with the reset held.
+
+The lane bench at ss_hot on 6a1c9ad (`signoff sim signoff/lane.toml lane --corner ss_hot`,
+16.4 minutes) gave 0 errors in 512 bits, 724.2 mVppd of eye height (as before), 15.81 % of
+eye height error and 0 warnings, and its saved clocks read ck2g 96.4 and 95.2 ps and ck1g
+140.1 and 140.9 ps (rise and fall), as bench div2 gives them at ss_hot. The characterisation's
+delay deck still loads ck2g with one dmx12 and has no ck1g.
+
+The pairing bench now takes ck2g and ck1g from the second and third div2, driven by a 4 GHz
+clock source at a divider output's level, with all twelve dmx12_2ma, the decimator and c2c_clk
+on them. Its first run found ck250 loading once after 8 ns, because 100 uA into a div2 bias pin
+takes about 15 ns to charge the gates of its thick-oxide tails and followers from zero, so the
+dividers did not toggle. The dividers' references now start at 1 mA until 2.6 ns, and from 4 ns
+on their bias pins drift by under 2 mV a nanosecond, with ck2g at 665 to 720 mVppd (a 9 ns
+excerpt of the deck by hand at tt). At tt the run found every data bit at one alignment and 0
+kept edges off their place in 32 (`signoff sim signoff/lane.toml pairing --corner tt`,
+schematic, 5.4 minutes). In that excerpt ck1g crosses 86 ps after the 4 GHz i clock, 9 ps after
+e4g0 and e4g1 change, where the pulses had it 15 ps ahead of them.

@@ -96,13 +96,17 @@ errors).
 
 ## Verification
 
-The bench `pairing` (benches/pairing.py, bookkeeping in vicinal/pairing.py) runs the cells that
-carry frame bits 0, 1, 10 and 11 and both kept edges: four second-rank and four third-rank
-dmx12_2ma, the decimator, c2c_clk and six slices. The other outputs carry estimated loads. The
-eight 4 Gb/s streams come from one PRBS7 sequence by the first table, with the edge sample on a
-transition taking the earlier and the later bit in turn, and the 2 and 1 GHz clocks cross at
-the times of the corner in the table above. The supplies ramp up from zero, because the
-operating point of so many bistable stages does not converge. The bench finds the one
+The bench `pairing` (benches/pairing.py, bookkeeping in vicinal/pairing.py) runs the whole
+demux tree behind the first rank: the four second-rank and eight third-rank dmx12_2ma, the
+decimator, c2c_clk, and the six slices that carry frame bits 0, 1, 10 and 11 and both kept
+edges. The other third-rank outputs carry a slice's input as a capacitor. The 2 and 1 GHz
+clocks come from the second and third div2, driven by a 4 GHz i clock at a divider output's
+level and edges, so ck2g and ck1g carry every cell they drive in silicon and the clock trunks'
+route estimates. The eight 4 Gb/s streams come from one PRBS7 sequence by the first table, with
+the edge sample on a transition taking the earlier and the later bit in turn, and change at the
+times of the corner in the table above. The supplies ramp up from zero, because the operating
+point of so many bistable stages does not converge, and the dividers' references start at 1 mA
+for about 2 ns, so their thick-oxide mirrors reach their level before the first counted group. The bench finds the one
 alignment of the sequence that fits every data bit at the slice outputs and counts the kept
 edges that differ from the edge sent at d250[P[j]] of that alignment.
 
@@ -114,11 +118,18 @@ edges that differ from the edge sent at d250[P[j]] of that alignment.
 
 | run | pairing_errors | edges_checked |
 |---|---|---|
-| tt | 0 | 32 |
-| ss_hot | 0 | 32 |
-| ss_cold | 0 | 32 |
-| ff_cold | 0 | 32 |
+| tt, clocks from the dividers | 0 | 32 |
+| tt, clock pulses of 40 and 60 ps edges | 0 | 32 |
+| ss_hot, clock pulses of 40 and 60 ps edges | 0 | 32 |
+| ss_cold, clock pulses of 40 and 60 ps edges | 0 | 32 |
+| ff_cold, clock pulses of 40 and 60 ps edges | 0 | 32 |
 | tt, copy of the bench with the edge streams sent one 1 GHz period early | 14 | 32 |
+
+With the dividers and their loads, a 9 ns excerpt of the tt deck (by hand, schematic) crosses
+ck2g 35.8 ps and ck1g 86 ps after the 4 GHz i clock, against 27 and 62 ps in the table above,
+so ck1g now crosses 9 ps after e4g0 and e4g1 change instead of 15 ps ahead of them. The
+decimator bench kept its bits with the change up to 38 ps ahead of the clock at tt. The other
+corners were not run with the dividers.
 
 The data bits of the other twelve frame positions follow the same tables through cells that this
 bench leaves out.
