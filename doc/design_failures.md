@@ -905,8 +905,8 @@ on them. Its first run found ck250 loading once after 8 ns, because 100 uA into 
 takes about 15 ns to charge the gates of its thick-oxide tails and followers from zero, so the
 dividers did not toggle. The dividers' references now start at 1 mA until 2.6 ns, and from 4 ns
 on their bias pins drift by under 2 mV a nanosecond, with ck2g at 665 to 720 mVppd (a 9 ns
-excerpt of the deck by hand at tt). At tt, ss_hot and ss_cold the run on e102bff found every
-data bit at one alignment and 0 kept edges off their place in 32 (`signoff sim
-signoff/lane.toml pairing`, one corner at a time, schematic, 5.4 to 6.9 minutes). ff_cold was
-not run with the dividers. In the tt excerpt ck1g crosses 86 ps after the 4 GHz i clock, 9 ps
-after e4g0 and e4g1 change, where the pulses had it 15 ps ahead of them.
+excerpt of the deck by hand at tt). At tt, ss_hot, ss_cold and ff_cold the run on e102bff found
+every data bit at one alignment and 0 kept edges off their place in 32 (`signoff sim
+signoff/lane.toml pairing`, one corner at a time, schematic, 5.4 to 7.9 minutes). In the tt
+excerpt ck1g crosses 86 ps after the 4 GHz i clock, 9 ps after e4g0 and e4g1 change, where the
+pulses had it 15 ps ahead of them.
