@@ -93,7 +93,8 @@ def lane_deck(corner, sent, boosts, code, schedules=None, name="lane", extra_sav
     levels = {**decks.code_levels("d", code), **decks.code_levels("e", edge_code),
               **decks.boost_levels(1, boosts[0]), **decks.boost_levels(2, boosts[1])}
 
-    # next-stage demux cells as the real load of every 4 Gb/s output, on a supply of their own
+    # next-stage demux cells as the load of every 4 Gb/s output, on a supply of their own; the
+    # silicon second rank (decks.second_rank) costs each transient more than a whole run has room for
     outputs = [f"d4g{index}" for index in range(4)] + [f"e4g{index}" for index in range(4)]
     body += decks.bias([f"ibn{index}" for index in range(NEXT_STAGES)], supply="vnext")
     for index, output in enumerate(outputs):

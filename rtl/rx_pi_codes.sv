@@ -49,8 +49,9 @@ module rx_pi_codes (
   assign data_code = {quadrant, 5'd0} + 7'(position);
   assign at_start  = (data_code == start_code);
 
-  // shortest way round to the start code, at most 64 codes
-  assign to_start  = signed'(start_code - data_code);
+  // shortest way round to the start code from the code after this edge's step, at most 64
+  // codes; taken from the present code instead, a walk of exactly 64 turned back and forth
+  assign to_start  = signed'(start_code - data_code - 7'(step));
 
   // position 0 to 32 within the quadrant, where 32 is the phase shared with the next one;
   // a quadrant turns alone, with the weight resting on that phase, so the quadrant bits
@@ -80,15 +81,14 @@ module rx_pi_codes (
     end
   end
 
-  // A load sets the accumulator to the start code, and the stepper walks there. The step
-  // taken on the load's own edge is kept in step_last, so that the next sum is start - code.
+  // a load sets the accumulator to the start code, and the stepper walks there
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       remainder <= '0;
       step_last <= '0;
     end else begin
       remainder <= load ? 28'(signed'({to_start, 10'd0})) : sum;
-      step_last <= step;
+      step_last <= load ? '0 : step;
     end
   end
 
