@@ -250,10 +250,10 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The block deck guesses its seven bias pins at their mirrors' level, and bench ``div2`` takes the lane deck's own guesses. The other div2 block decks (``div2_chain``, ``div2_range``, ``div2_start``) still start their bias pins at 0 V and were not run at ss_hot.
      - ``benches/blocks/div2_tran.sp`` at ss_hot (550 mVppd, 50.0 % duty, 87.9 degrees) and tt (unchanged); bench ``div2`` at every corner.
    * - R40
-     - The lane top loads ck1g with 18 fF of route only, while in silicon it drives four dmx12_2ma, the decimator and c2c_clk, and the demux and pairing benches drive ck2g and ck1g from pulses with 30 to 60 ps edges. With the silicon loads a hand run at ss_cold gave ck1g 92 ps edges against 39 ps in the lane.
+     - The lane top loads ck1g with 100 um of route only, and the lane and div2 benches hung eight dmx12 on ck2g and nothing on ck1g, while in silicon one 0.6 mA div2 follower drives ck2g into div3 and four dmx12_2ma, and ck1g into eight dmx12_2ma, the decimator and c2c_clk. The demux and pairing benches drove both clocks from pulses with 30 to 60 ps edges. With the silicon loads ck1g has 102 to 150 ps edges (ff_cold to ss_cold), and at tt crosses 86 ps after the 4 GHz i clock, 9 ps after e4g0 and e4g1 change, where the pulses gave 62 ps.
      - the second demux rank is timed on clocks faster than it gets
-     - None yet: the lane top must load each clock net with the cells it drives, and the pairing run take its clocks from the divider chain.
-     - A hand run of bench ``div2``'s deck with the silicon second rank at ss_cold; pending ``second_rank_clock_loads``.
+     - The div2 bench hangs the silicon cells behind the lane (``decks.second_rank``: the second rank on the inverted ck2g, and on ck1g the third rank, the decimator and c2c_clk held in reset, with 150 and 300 um clock trunks), and the pairing bench takes ck2g and ck1g from the second and third div2 with all twelve dmx12_2ma, the decimator and c2c_clk on them. div2 is unchanged, because the demux, decimator and slice decks took 150 ps clock edges at ss_cold (the demux deck also at ss_hot) with 0 errors. The lane bench keeps its eight dmx12 on ck2g, because the silicon second rank in each lane transient costs more CPU than a whole run has room for; a lane bench with it ran by hand at ss_hot.
+     - Bench ``div2`` at every corner on 6a1c9ad; bench ``pairing`` on the dividers at tt, ss_hot, ss_cold and ff_cold (0 of 32 each, e102bff) and at tt in the whole run; the lane bench with the silicon loads at ss_hot by hand (0 errors in 512, 724.2 mVppd, 0 breaches); ``tests/test_decks.py`` and ``tests/test_pairing.py`` (each ck2g and ck1g load present once, the pairing clocks from the dividers); pending ``second_rank_clock_loads``.
    * - R41
      - The loop filter's move, the code stepper (step, position adder, 32 - s for odd quadrants) and the thermometer decoder ran in one clk125 cycle and missed the kit's slow corner by 0.77 ns after routing.
      - setup_slack_slow
@@ -322,8 +322,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R54
      - In RESET and at rst_n the code register loaded the start code in one update, so from code 0 to 92 both quadrant bits changed and 28 units switched at once, on the clock that the data interpolator's own dividers make. The logic bench counted code faults only after each restart, and the model stopped judging the codes across one, so the jump was never counted.
      - a runt ck250 or clk125 edge in silicon
-     - RESET sets the phase accumulator to the start code the shorter way round, and the stepper walks there at its usual rate and quadrant rule (at most 64 codes, 19 updates). ACQUIRE starts once the data code is there (RESET lasts 17 to 22 words). A power-on input ``por_n`` alone resets the code flops, so a later rst_n or restart leaves them where they are. The model judges the codes across a restart.
-     - Logic bench cases ``reset_run``, ``retrains`` and the new ``retrain_far`` (64 codes from the locked code), with code faults counted over each whole case: 13 cases, 0 failures, 0 code faults (the register of 6819d98 fails all three); ``tests/test_model.py`` (a one-update load across a restart counts in both directions, the walk between the same codes does not); the reset bench with a later rst_n alone (0 unknown outputs); bench ``flow`` by hand on 0d5123a (0 violations, +0.657 ns setup at the slow corner).
+     - RESET sets the phase accumulator to the start code the shorter way round, and the stepper walks there at its usual rate and quadrant rule (at most 64 codes, 19 updates). ACQUIRE starts once the data code is there (RESET lasts 17 to 22 words). A power-on input ``por_n`` alone resets the code flops, so a later rst_n or restart leaves them where they are. The model judges the codes across a restart. The walk first took its distance from the present code, so a walk of exactly 64 codes that began after a step the other way turned back and forth without end (retrain 0 at ss_hot and ss_cold in the whole run of 17a7551, ``latency_retrains`` 9 of 10); the distance is now taken from the code after the load's own step.
+     - Logic bench cases ``reset_run``, ``retrains`` and the new ``retrain_far`` (64 codes from the locked code), with code faults counted over each whole case: 13 cases, 0 failures, 0 code faults (the register of 6819d98 fails all three); ``tests/test_model.py`` (a one-update load across a restart counts in both directions, the walk between the same codes does not); the reset bench with a later rst_n alone (0 unknown outputs); bench ``flow`` by hand on 0d5123a (0 violations, +0.657 ns setup at the slow corner); ``tests/test_logic_walk.py`` (the ten retrains on the ss_hot model of 17a7551, which the walk of 0d5123a fails).
    * - R55
      - The fourth fault, a CTLE capacitor left off its switch, could not move a row of the model, because the boost choice re-equalised with the smaller capacitors. Its replacement, the data interpolator's quadrant-select lines crossed in the lane top, folds the phase table, and bench ``model`` then stopped with an error (a crash is no catch) because the table did not turn once over the codes. The budget's largest step also took only forward steps, so a step back was not counted.
      - a circuit slip that the model's rows would not show

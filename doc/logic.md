@@ -130,9 +130,10 @@ The weight registers take a step by shifting their own contents by up to 4 units
 entering at bit 0 as the weight grows, so no decoder of the position lies behind the step.
 
 On every word of RESET the accumulator is set to START_CODE, the shorter way round the 128
-codes, by loading the remainder with the signed distance from the present code (at most
-64 codes). The step taken on the same edge is kept as the last step, so the next word's sum is
-exactly the distance still to go. The stepper then walks the codes there at its usual rate and
+codes, by loading the remainder with the signed distance from the code after that edge's step
+(at most 64 codes) and clearing the last step, so the next word's sum is exactly the distance
+still to go. A distance taken from the code before the step can change sign at exactly 64 codes,
+and the walk then turns back and forth without end. The stepper then walks the codes there at its usual rate and
 under its quadrant rule, and the code flops themselves have no load. The longest walk, 64
 codes, takes 19 updates (16 steps and 3 quadrant turns), or 20 when the first edge of RESET
 still takes a step of the loop.
