@@ -67,6 +67,25 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
+The whole run of 8c9bee5 (a fresh clone, empty HOME, nothing else on the machine) took 2868 s
+(47.8 minutes) and 353 CPU minutes, and both configurations ended SIGNOFF PASS. That is over the
+45 minutes that a whole run may take. The lane benches took 39.7, 32.5, 32.1 and 33.4 minutes
+(tt, ss_hot, ss_cold, ff_cold), at least 20 minutes inside their 60, and the model benches 12.8
+to 15.4. Bench `flow` again started late, when a place among the configuration's 16 freed, and
+was the last bench to end. The run is about 45 CPU minutes dearer than that of 884715e. The
+larger part is bench `pi`'s twelve runs, which now wait two periods for each code to act before
+the one period they read (about a third more simulated time a run), and the rest is the model
+benches and the logic bench's walks. The silicon second demux rank in the lane bench was left
+out for the same reason (pending `second_rank_clock_loads`), and the fourth fault runs only with
+`--release`, because its four model runs would add about 50 CPU minutes more. Neither
+configuration's CPU was cut to fit this run, so the next work on run time is the duplicate bench
+`pi` corner runs of the two configurations and the flow's late start.
+
+The whole run of 17a7551, with a helper's div2, pairing and hand runs beside it, took 3292 s and
+382 CPU minutes and missed `latency_retrains` at ss_hot and ss_cold (9 of 10): the first walk to
+the start code took its distance from the code before the load's step and, at exactly 64 codes,
+turned back and forth without end. It is not a figure of the design in use.
+
 The whole run of 884715e (the interpolator's AC-coupled core bases, the code lines driven by the
 kit's sg13g2_buf_2, bench `pi`'s stepping run, grid codes held six periods; a fresh clone, empty
 HOME, nothing else on the machine) took 2527 s (42.1 minutes) and 308 CPU minutes, and both

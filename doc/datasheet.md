@@ -103,13 +103,13 @@ best figure and the attempts made.
 | prbs_tt | PRBS7 at 16 GBd through the channel, errors at the four 4 Gb/s outputs, transistors, typical | at most 0 | errors | 0 |  |  |  |  | schematic, extracted interpolator |
 | prbs | PRBS7 at 16 GBd through the channel with the extracted interpolator, errors at the four 4 Gb/s outputs, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic, extracted interpolator |
 | prbs_bits | bits compared at the four 4 Gb/s outputs in one transistor run (a short run proves no low error rate) | at least 500 | bits | 520 | 512 | 512 | 520 |  | schematic, extracted interpolator |
-| eye_height | inner eye height at the sampler input, PRBS7 through the channel, transistors | at least 80 | mVppd | 747 | 724.2 | 826.9 | 735.2 |  | schematic, extracted interpolator |
+| eye_height | inner eye height at the sampler input, PRBS7 through the channel, transistors | at least 80 | mVppd | 746.5 | 724.2 | 827 | 737.7 |  | schematic, extracted interpolator |
 | return_loss | differential return loss at the pad, 10 MHz to 8 GHz, untrimmed termination, transistors | at least 8 | dB | 12.12 | 11.52 | 11.66 | 12.63 |  | schematic |
 | energy | analog blocks, clock buffers and dividers on both supplies: the lane run plus the benched cells times their count | at most 40 | pJ/bit | 23.23 |  |  |  |  | schematic, extracted interpolator |
 | pi_steps | interpolator codes per 8 GHz period, extracted | at least 128, at most 128 | codes | 128 | 128 | 128 | 128 |  | extracted |
 | pi_monotonic | interpolator steps that do not advance the phase, wrap included, extracted | at most 0 | steps | 0 | 0 | 0 | 0 |  | extracted |
-| pi_inl | interpolator INL, untrimmed, extracted | at most 15 | deg | 3.928 | 4.992 | 6.005 | 4.417 |  | extracted |
-| pi_inl_mismatch | interpolator INL with device mismatch, untrimmed, every sample | at most 15 | deg |  |  |  |  | 9.111 (tt sample 1), 12.26 (tt sample 2), 5.982 (tt sample 3), 7.846 (tt sample 4) | extracted |
+| pi_inl | interpolator INL, untrimmed, extracted | at most 15 | deg | 3.43 | 4.674 | 5.435 | 4.341 |  | extracted |
+| pi_inl_mismatch | interpolator INL with device mismatch, untrimmed, every sample | at most 15 | deg |  |  |  |  | 9.935 (tt sample 1), 12.06 (tt sample 2), 5.628 (tt sample 3), 7.536 (tt sample 4) | extracted |
 | sampler_offset | input-referred offset of the CML master-slave sampler, 3 sigma about the mean | at most 10 | mV |  |  |  |  | 7.886 (tt, 3sigma of 8 samples) | schematic |
 | soa | safe-operating-area breaches over the lane run (HBT Vce, Vbe, Vbc against the kit's limits) | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic, extracted interpolator |
 | demux_cell | the remaining CML 1:2 demux cell at its fastest rate, bits through it compared, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic |
@@ -118,22 +118,22 @@ best figure and the attempts made.
 | demux_bits | bits compared through the remaining CML 1:2 demux cell in one run | at least 64 | bits | 72 | 72 | 72 | 72 |  | schematic |
 | decimator_bits | kept edges compared through the CML edge decimator in one run | at least 32 | bits | 32 | 32 | 32 | 32 |  | schematic |
 | cmos_slice_bits | bits compared through the CML-to-CMOS slices in one run | at least 64 | bits | 72 | 72 | 72 | 72 |  | schematic |
-| eye_width | eye width at 1e-12, a model estimate with 1.0 ps rms RJ, parameters from this corner's block runs | at least 0.25 | UI | 0.4086 | 0.3529 | 0.4163 | 0.4735 |  | model |
+| eye_width | eye width at 1e-12, a model estimate with 1.0 ps rms RJ, parameters from this corner's block runs | at least 0.25 | UI | 0.3423 | 0.2713 | 0.3182 | 0.3907 |  | model |
 | latency | pad-to-word latency, transistor delay plus logic cycles, worst of the retrains, model and logic | at most 40 | ns | 20.64 | 20.86 | 20.85 | 20.48 |  | model |
-| latency_repeat | spread of the pad-to-word latency over the retrains from random start phases, model and logic | at most 1 | UI | 0.0869 | 0.3805 | 0.0438 | 0.1024 |  | model |
+| latency_repeat | spread of the pad-to-word latency over the retrains from random start phases, model and logic | at most 1 | UI | 0.06 | 0.3437 | 0.1069 | 0.0533 |  | model |
 | latency_retrains | retrains from random start phases behind the latency rows | at least 10 | retrains | 10 | 10 | 10 | 10 |  | model |
-| eye_agreement | model against transistors on eye height at the sampler input, same corner, same pattern | at most 20 | % | 16.35 | 15.81 | 19.03 | 18.02 |  | schematic, extracted interpolator |
+| eye_agreement | model against transistors on eye height at the sampler input, same corner, same pattern | at most 20 | % | 1.07 | 4.23 | 2.18 | 1.43 |  | schematic, extracted interpolator |
 | logic_bench | failed cases of the self-checking logic bench, loops closed around the model | at most 0 | cases | 0 |  |  |  |  | model and RTL |
-| logic_cases | cases run by the logic bench, a pattern with no transitions and a calibration that cannot succeed among them | at least 8 | cases | 12 |  |  |  |  | model and RTL |
+| logic_cases | cases run by the logic bench, a pattern with no transitions and a calibration that cannot succeed among them | at least 8 | cases | 13 |  |  |  |  | model and RTL |
 | logic_reset | output bits unknown after reset, Icarus | at most 0 | bits | 0 |  |  |  |  | RTL |
 | flow_violations | router and antenna violations after the stock OpenROAD flow | at most 0 | violations | 0 |  |  |  |  | routed logic |
-| setup_slack_slow | worst setup slack at the kit's slow corner with a 5 % derate | at least 0 | ns | 0.578 |  |  |  |  | routed logic |
-| hold_slack_slow | worst hold slack at the kit's slow corner with a 5 % derate | at least 0 | ns | 0.042 |  |  |  |  | routed logic |
-| setup_slack_fast | worst setup slack at the kit's fast corner with a 5 % derate | at least 0 | ns | 2.802 |  |  |  |  | routed logic |
-| hold_slack_fast | worst hold slack at the kit's fast corner with a 5 % derate | at least 0 | ns | 0.047 |  |  |  |  | routed logic |
+| setup_slack_slow | worst setup slack at the kit's slow corner with a 5 % derate | at least 0 | ns | 0.477 |  |  |  |  | routed logic |
+| hold_slack_slow | worst hold slack at the kit's slow corner with a 5 % derate | at least 0 | ns | 0.044 |  |  |  |  | routed logic |
+| setup_slack_fast | worst setup slack at the kit's fast corner with a 5 % derate | at least 0 | ns | 2.783 |  |  |  |  | routed logic |
+| hold_slack_fast | worst hold slack at the kit's fast corner with a 5 % derate | at least 0 | ns | 0.057 |  |  |  |  | routed logic |
 | flow_derate | on-chip-variation derate applied, early and late, in the flow's timing | at least 5 | % | 5 |  |  |  |  | routed logic |
 | ppm_tracking | largest frequency offset tracked with no error, model and logic | at least 300 | ppm | 360 | 360 | 360 | 360 |  | model |
-| jitter_tolerance | sinusoidal jitter tolerated above the CDR bandwidth, model and logic | at least 0.2 | UIpp | 0.7 | 0.7 | 0.7 | 0.7 |  | model |
+| jitter_tolerance | sinusoidal jitter tolerated above the CDR bandwidth, model and logic | at least 0.2 | UIpp | 0.7 | 0.7 | 0.6 | 0.7 |  | model |
 | edge_pairing | kept edges at the slice outputs that differ from the edge sent between d250[P[j]] and d250[P[j] + 1], demux tree, decimator and slices, transistors | at most 0 | edges | 0 |  |  |  |  | schematic |
 | edge_pairing_edges | kept edges compared through the demux tree, decimator and slices in one run | at least 32 | edges | 32 |  |  |  |  | schematic |
 | edge_outputs | wrong e4g bits with the edge code 16 codes early and then 16 codes late, transistors | at most 0 | errors | 0 |  |  |  |  | schematic, extracted interpolator |
@@ -148,10 +148,10 @@ best figure and the attempts made.
 | decim_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in the edge decimator over its run, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
 | demux_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in the demux cell under test over its run, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
 | sampler_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in the sampler over its offset ramp, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
-| pi.pi_inl | interpolator INL over its 128 codes, untrimmed, extracted layout | at most 15 | deg | 3.928 | 4.992 | 6.005 | 4.417 |  | extracted |
+| pi.pi_inl | interpolator INL over its 128 codes, untrimmed, extracted layout | at most 15 | deg | 3.43 | 4.674 | 5.435 | 4.341 |  | extracted |
 | pi.pi_step_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V in the interpolator and its clock buffers while the logic's buffers move its codes, extracted layout | at most 0 | warnings | 0 | 0 | 0 | 0 |  | extracted |
 
-Made by benches/datasheet_figures.py from the values of the whole run of 884715e.
+Made by benches/datasheet_figures.py from the values of the whole run of 8c9bee5.
 <!-- figures: end -->
 
 The sampler of that run has two regeneration instances a side; the whole runs of 5222f11 and
