@@ -182,7 +182,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The first lane's placement from separate characterisation decks landed 7.6 ps from the lane's own eye centre at tt.
      - sampling off centre
      - Every characterisation deck is an excerpt of ``rx_lane`` with its own wire loads and next stages.
-     - ``sampling_offset_ps`` of the lane (2.0 to 3.3 ps at every corner) and ``eye_height_error_pct`` (14.7 to 19.7 %, met at every corner).
+     - ``sampling_offset_ps`` of the lane (-0.6 to 2.8 ps at every corner) and ``eye_height_error_pct`` (1.07 to 4.23 % in the whole run of 8c9bee5, met at every corner).
    * - R27
      - A hand sweep of the interpolator read 8.4 and 11.4 degrees for the step after code 32 at tt and ss_cold, three and four codes' worth, where the jitter budget counted one code. The first code of a quadrant settles over about eight periods, because only the 12 uA keeper moves the idle side.
      - eye width optimistic
@@ -333,17 +333,17 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - Bench ``pi`` read each code one period after its step, while a code acts 140 to 270 ps after it through the logic's buffer, its route and the unit switches, so the first crossing read was often the code before. At tt codes 2 to 31 read 0.5 to 1.7 degrees low, and ``inl_difference_deg`` read 2.95 degrees against 0.51 once settled.
      - INL and step figures partly wrong
      - Each code's settling counts from two periods after its step, and each code is then read over one period (both crossings of a code had agreed within 0.08 degrees).
-     - ``tests/test_pi_bench.py`` (no code is read before three periods after its step); ``make pi-seeds`` on 5f494cd; bench ``pi`` at every corner in the whole run.
+     - ``tests/test_pi_bench.py`` (no code is read before three periods after its step); ``make pi-seeds`` on 5f494cd; bench ``pi`` at every corner in the whole run of 8c9bee5 (INL 3.43 to 5.44 degrees, 0 monotonic violations).
    * - R57
      - Each quadrant change fell on the join of two of bench ``pi``'s runs, where a part's first code is held from the operating point, so the largest step (6.8 and 6.2 degrees from code 31 at ss_cold and ss_hot) could have been a settling error.
      - step figure unproven
      - Each part starts one code below its quadrant, so every quadrant change is stepped inside one run and the code below it is read in two runs; the bench prints ``join_difference_deg`` and the step across each quadrant change.
-     - ``tests/test_pi_bench.py`` (the parts' codes, the join figure with a known answer in both orders, missing and doubled codes failing); bench ``pi`` on 5f494cd at tt and ss_cold (joins 0.32 and 0.31 degrees, quadrant steps 4.67 to 4.72 degrees at ss_cold, both inside one run).
+     - ``tests/test_pi_bench.py`` (the parts' codes, the join figure with a known answer in both orders, missing and doubled codes failing); bench ``pi`` on 5f494cd at tt and ss_cold (joins 0.32 and 0.31 degrees, quadrant steps 4.67 to 4.72 degrees at ss_cold, both inside one run); the whole run of 8c9bee5 (joins 0.26 to 0.36 degrees at every corner).
    * - R58
      - The budget's edge curve was the data curve plus a 20 degree stand-in, while the widest pair of measured mismatch samples differs by 38.20 degrees peak to peak.
      - eye width optimistic by about 0.08 UI at tt
      - ``make pi-seeds`` writes ``model/pi_mismatch_tt.csv`` (generated, with the hash of ``ip/pi.sp`` and ``layout/pi.py``): each interpolator's curve is the corner's own data-clock INL plus one sample's deviation from the mean of 16 samples at tt, data and edge from two different seeds chosen for the widest difference (seeds 2 and 1). Bench ``model`` fails on a missing, garbled or stale file.
-     - ``tests/test_pi_mismatch.py`` (the pair choice in both orders, never a seed with itself, a changed source failing, garbled and missing files), ``tests/test_budget.py``; bench ``model`` at tt on af43a1f (12.39 ps, 0.3267 UI) and at every corner in the whole run.
+     - ``tests/test_pi_mismatch.py`` (the pair choice in both orders, never a seed with itself, a changed source failing, garbled and missing files), ``tests/test_budget.py``; bench ``model`` at tt on af43a1f (12.39 ps, 0.3267 UI) and at every corner in the whole run of 8c9bee5 (12.38 to 12.40 ps, eye width 0.342, 0.271, 0.318 and 0.391 UI).
    * - R59
      - Seed 12 of ``make pi-seeds`` reads 19.70 degrees of INL against 15, a smooth dip over codes 45 to 82, deepest at code 64, with a 68 mV mean offset of the output there against under 6 mV at codes 32 and 96. It points to the mismatch draw of the -I core pair, which was not traced to devices.
      - phase error in about one lane of sixteen
@@ -353,4 +353,4 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The model's eye sat 14 to 20 % below the transistor lane's at every corner, always low. Each CTLE stage was limited by a tanh fitted to its DC sweep with a gain of its own (1.318 at tt against the ac fit's 1.11), and the degenerated pair stays nearly linear up to a sharp knee that no tanh follows, so the model's stages settled about 12 % low at full swing. Step decks at 0.2 V agreed within 0.5 mV and 1.2 ps, so the linear response, the sampling instant and the eye measurement were not the cause.
      - model pessimistic, 0.4 % inside the 20 % row at ss_cold
      - Each stage is limited by its own DC sweep, stored as a table of output against linear output with the small-signal gain at zero taken from the sweep, so no shape is fitted.
-     - ``tests/test_fit.py``, ``tests/test_params.py`` and ``tests/test_model.py`` (the table's ends, its middle, unequal knees, garbled tables); on the saved waveforms of the whole run of 884715e 2.1, 4.2, 3.2 and 1.8 % (offline); bench ``lane`` at tt on 2871ea9 (1.07 %); row ``eye_agreement`` at every corner in the whole run.
+     - ``tests/test_fit.py``, ``tests/test_params.py`` and ``tests/test_model.py`` (the table's ends, its middle, unequal knees, garbled tables); on the saved waveforms of the whole run of 884715e 2.1, 4.2, 3.2 and 1.8 % (offline); bench ``lane`` at tt on 2871ea9 (1.07 %); row ``eye_agreement`` in the whole run of 8c9bee5 (1.07, 4.23, 2.18 and 1.43 % at tt, ss_hot, ss_cold and ff_cold).
