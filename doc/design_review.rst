@@ -207,7 +207,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - With the kit's mismatch, one of four samples at tt gave 23.1 degrees of interpolator INL against 15. The buffer loads' resistor spread, the buffer pair's offset and the clock buffer's duty error reach the core bases through the 200 fF filter at full gain, while the clock itself is shrunk to a near-triangle.
      - phase error
      - The core bases are AC-coupled through 250 fF and biased at each buffer's common mode through 330 ohm, a 0.2 ns network that has taken up the clocks' start before the first code is read (1 pF and 2.3 kohm still held 1.1 mV after 5 ns). The buffer tails run 1.9 mA into 240 ohm to keep the swing at the core base. Bench ``pi`` reads its first code 2.5 ns after the operating point.
-     - Row ``pi_inl_mismatch`` (bench ``pi``, four mismatch samples at tt, extracted) in the whole run of 884715e (9.11, 12.26, 5.98 and 7.85 degrees) (26.5, 26.1, 9.5 and 26.7 in the whole run of f5e2602). Design failures, interpolator mismatch attempts.
+     - Row ``pi_inl_mismatch`` (bench ``pi``, four mismatch samples at tt, extracted) in the whole run of 8c9bee5 (9.94, 12.06, 5.63 and 7.54 degrees; 9.11, 12.26, 5.98 and 7.85 in that of 884715e, before bench pi waited for each code to act) (26.5, 26.1, 9.5 and 26.7 in the whole run of f5e2602). Design failures, interpolator mismatch attempts.
    * - R32
      - The lane with the extracted interpolator ran its transient for 38 minutes at ff_cold against 31 with the schematic, because the extracted netlist writes each finger of a multi-finger MOS as a device of its own (280 thin-oxide devices in each interpolator against 173). With the characterisation, a whole run would pass 45 minutes.
      - run time
