@@ -425,13 +425,7 @@ def model_figures(measured, model, mismatch):
     terms = modelbench.jitter_terms(values, pulse, figures["train_dither_codes"], slew, mismatch)
     print(f"pi_inl_mismatch_data_seed = {mismatch.data_seed}")
     print(f"pi_inl_mismatch_edge_seed = {mismatch.edge_seed}")
-    result = budget.jitter_budget(terms)
-    for term in result.terms:
-        report(f"jitter_{term.name}_ps", term.ps)
-    report("jitter_dj_ps", result.dj_ps)
-    report("jitter_rj_ps", result.rj_ps)
-    report("jitter_tj_ps", result.tj_ps)
-    report("eye_width_ui", result.eye_width_ui, 1, 4)
+    budget_figures(budget.jitter_budget(terms))
 
     for name in ("latency_ns", "latency_spread_ui", "retrains", "ppm_tracked", "sj_tolerance_uipp"):
         if name not in figures:
@@ -447,16 +441,22 @@ def model_figures(measured, model, mismatch):
     stretch_scan_ends(figures)
 
 
+def budget_figures(result):
+    for term in result.terms:
+        report(f"jitter_{term.name}_ps", term.ps)
+    report("jitter_dj_ps", result.dj_ps)
+    report("jitter_rj_ps", result.rj_ps)
+    report("jitter_tj_ps", result.tj_ps)
+    report("eye_width_ui", result.eye_width_ui, 1, 4)
+
+
 def untrained_width(measured, mismatch):
     """The eye width's upper bound where the data clock does not turn once over the codes: the
     clock's own steps, INL and duty error with the equalised pulse, and no dither or noise."""
     fits, boost1, boost2 = choose_boost(measured)
     values = params.parameters(measured, boost1, boost2, sampler_offset=SAMPLER_OFFSET)
     pulse = pda.sampler_pulse(measured["channel"], fits[1][boost1], fits[2][boost2])
-    result = budget.jitter_budget(modelbench.untrained_terms(values, pulse, mismatch))
-    for term in result.terms:
-        report(f"jitter_{term.name}_ps", term.ps)
-    report("eye_width_ui", result.eye_width_ui, 1, 4)
+    budget_figures(budget.jitter_budget(modelbench.untrained_terms(values, pulse, mismatch)))
     print("eye_width_upper_bound = 1")
 
 

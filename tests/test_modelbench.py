@@ -64,11 +64,15 @@ def flat_pair(data_code=None, data_value=0.0, edge_code=None, edge_value=0.0):
     return pimismatch.Mismatch(3, 7, data, edge)
 
 
+def one_ui_pulse():
+    time_axis = np.arange(0, 200e-12, 0.1e-12)
+    return time_axis, np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+
+
 def test_jitter_terms_dcd_and_dither():
     params = linear_params(fall_shift=2e-12)
     params["noise_rms"] = 1e-3
-    time_axis = np.arange(0, 200e-12, 0.1e-12)
-    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    time_axis, pulse = one_ui_pulse()
     terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     assert abs(terms["dcd"] - 2.0) < 1e-6
     assert abs(terms["cdr_dither"] - 3 * 125 / 128) < 1e-9
@@ -83,8 +87,7 @@ def test_pi_step_takes_a_step_back():
     rise = np.asarray(params["clock_rise"])
     rise[40] -= 3e-12
     params["clock_rise"] = list(rise)
-    time_axis = np.arange(0, 200e-12, 0.1e-12)
-    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    time_axis, pulse = one_ui_pulse()
     back = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     # 39 to 40 steps back by 3 - 125/128 ps, 40 to 41 forward by 3 + 125/128 ps
     assert back["pi_step"] == pytest.approx(3 + 125 / 128, rel=1e-6)
@@ -102,8 +105,7 @@ def test_folded_clock_widens_the_budget():
     odd = (codes // 32) % 2 == 1
     rise[odd] = ((codes[odd] + 64) % 128) * PERIOD / 128
     params["clock_rise"] = list(rise)
-    time_axis = np.arange(0, 200e-12, 0.1e-12)
-    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    time_axis, pulse = one_ui_pulse()
     terms = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     # half a period back at each quadrant change
     assert terms["pi_step"] == pytest.approx(125 * (0.5 - 1 / 128), rel=1e-6)
@@ -113,8 +115,7 @@ def test_folded_clock_widens_the_budget():
 def test_jitter_terms_take_the_edge_deviation_32_codes_above():
     params = linear_params()
     params["noise_rms"] = 1e-3
-    time_axis = np.arange(0, 200e-12, 0.1e-12)
-    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    time_axis, pulse = one_ui_pulse()
     pair = flat_pair(40, 10.0, 72, -10.0)
     measured = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, pair)
     assert measured["pi_inl_difference"] == pytest.approx(20 / 360 * 125, rel=1e-6)
@@ -162,8 +163,7 @@ def test_eye_height_at_bit_centres_of_a_clean_nrz_wave():
 def test_untrained_terms_leave_out_dither_and_noise():
     params = linear_params(fall_shift=2e-12)
     params["noise_rms"] = 5e-3
-    time_axis = np.arange(0, 200e-12, 0.1e-12)
-    pulse = np.where((time_axis > 50e-12) & (time_axis < 112.5e-12), 1.0, 0.0)
+    time_axis, pulse = one_ui_pulse()
     trained = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
     untrained = modelbench.untrained_terms(params, (time_axis, pulse), flat_pair())
     assert untrained["cdr_dither"] == 0 and untrained["noise"] == 0
