@@ -1,4 +1,9 @@
-PYTHON ?= python3
+# every target runs the project's own virtual environment, made from whichever python3 is on
+# PATH, because a system Python may be externally managed and refuse pip
+HOST_PYTHON ?= python3
+VENV := $(abspath build/venv)
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
@@ -10,8 +15,7 @@ SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
 .PHONY: setup build test pytest signoff lane slip flow ibis crossed plots sampler-seeds pi-seeds prbs31-long ber clean
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+setup: $(VENV)/.installed
 	@missing=""; \
 	for tool in $(TOOLS); do \
 		command -v $${tool%%:*} >/dev/null || missing="$$missing $${tool##*:}"; \
@@ -21,10 +25,17 @@ setup:
 		$(SUDO) apt-get update -qq && $(SUDO) apt-get install -y -qq $$missing; \
 	fi
 
+$(VENV)/.installed: requirements.txt
+	@[ -x $(PYTHON) ] || $(HOST_PYTHON) -m venv $(VENV) || { \
+		echo "installing python3-venv"; \
+		$(SUDO) apt-get update -qq && $(SUDO) apt-get install -y -qq python3-venv && $(HOST_PYTHON) -m venv $(VENV); }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # the model library and the logic bench, which the model and lane benches call at every corner,
 # and the interpolator's layout, whose extracted netlist every lane run simulates
 build: setup
-	$(MAKE) -C model
+	$(MAKE) -C model PYTHON=$(PYTHON)
 	$(MAKE) -C benches/logic build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pi.py
 

@@ -450,13 +450,15 @@ def budget_figures(result):
     report("eye_width_ui", result.eye_width_ui, 1, 4)
 
 
-def untrained_width(measured, mismatch):
-    """The eye width's upper bound where the data clock does not turn once over the codes: the
-    clock's own steps, INL and duty error with the equalised pulse, and no dither or noise."""
-    fits, boost1, boost2 = choose_boost(measured)
-    values = params.parameters(measured, boost1, boost2, sampler_offset=SAMPLER_OFFSET)
-    pulse = pda.sampler_pulse(measured["channel"], fits[1][boost1], fits[2][boost2])
-    budget_figures(budget.jitter_budget(modelbench.untrained_terms(values, pulse, mismatch)))
+def folded_width(measured, mismatch):
+    """The eye width's upper bound for a data clock that does not turn once over the codes, from
+    its measured clock table alone: the clock's steps, INL and duty error, with no residual ISI,
+    dither or noise, because no loop can be trained on it."""
+    clock = measured["clock"]
+    values = {"clock_period": CLOCK_PERIOD,
+              "clock_rise": params.clock_phases(clock["codes"], clock["rise"]),
+              "clock_fall": params.clock_phases(clock["codes"], clock["fall"])}
+    budget_figures(budget.jitter_budget(modelbench.folded_terms(values, mismatch)))
     print("eye_width_upper_bound = 1")
 
 
@@ -487,22 +489,24 @@ def main():
 
     # the cells outside the transistor lane give the model its latency terms, and the lane its energy at tt
     cell_benches = args.bench == "model" or (args.bench == "lane" and corner.name == "tt")
-    measured = characterise(corner, CHARACTERISED_BOOST, CODES, args.workers, cell_benches)
+    # the model bench measures the data clock first, and stops there when it does not turn once
+    measured = characterise(corner, CHARACTERISED_BOOST, CODES, args.workers, cell_benches,
+                            clock_first=args.bench == "model")
+    turns = measured["clock_turns"]
+    print(f"data_clock_turns = {turns}")
+    if turns != 1:
+        if args.bench != "model":
+            raise RuntimeError(f"the data clock turns {turns} times over the codes, so no loop can be trained on it")
+        folded_width(measured, mismatch)
+        report("run_minutes", (time.time() - started) / 60)
+        return 0
+
     placed, placement_error = place(measured, CHARACTERISED_BOOST)
     print(f"extracted_fingers_merged = {corner.merged_fingers}")
     print(f"placed_data_code = {placed}")
     report("placement_error_ps", placement_error, 1e12)
     characterisation_figures(measured)
     report("characterisation_minutes", (time.time() - started) / 60)
-
-    turns = params.clock_turns(measured["clock"]["codes"], measured["clock"]["rise"])[1]
-    print(f"data_clock_turns = {turns}")
-    if turns != 1:
-        if args.bench != "model":
-            raise RuntimeError(f"the data clock turns {turns} times over the codes, so no loop can be trained on it")
-        untrained_width(measured, mismatch)
-        report("run_minutes", (time.time() - started) / 60)
-        return 0
 
     model = model_step(corner, measured, MODEL_CASES if args.bench == "model" else ["train"])
     if args.bench == "model":

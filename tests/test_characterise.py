@@ -132,6 +132,25 @@ def test_clock_crossings_read_the_end_of_a_long_dwell():
     assert np.allclose(found["rise"], expected, atol=0.05e-12)
 
 
+def test_clock_crossings_take_a_hold_for_each_code():
+    codes = [31, 32, 33, 36]
+    holds = np.array([2, 10, 6, 4]) * PERIOD
+    start = 1e-9
+    time_axis = np.arange(0.0, start + holds.sum(), 0.25e-12)
+    phase = np.full_like(time_axis, codes[0] * PERIOD / 128)
+    for code, change in zip(codes[1:], start + np.cumsum(holds)[:-1]):
+        phase[time_axis >= change] = code * PERIOD / 128
+    clock = np.sin(2 * np.pi * (time_axis - 130e-12 - phase) / PERIOD)
+    found = characterise.clock_crossings(time_axis, clock, codes, start, list(holds), reference=100e-12)
+    expected = np.array([(30e-12 + code * PERIOD / 128) % PERIOD for code in codes])
+    assert np.allclose(found["rise"], expected, atol=0.05e-12)
+    # a uniform hold in place of the real ones reads the wrong codes
+    wrong = characterise.clock_crossings(time_axis, clock, codes, start, 4 * PERIOD, reference=100e-12)
+    assert not np.allclose(wrong["rise"], expected, atol=0.5e-12)
+    with pytest.raises(ValueError):
+        characterise.clock_crossings(time_axis, clock, codes, start, list(holds[:3]), reference=100e-12)
+
+
 def test_clock_crossings_fail_on_a_stopped_clock():
     codes = [0, 4]
     time_axis = np.arange(0.0, 3e-9, 1e-12)
@@ -160,12 +179,20 @@ def test_aperture_flip():
         characterise.aperture_flip(offsets, np.full(offsets.shape, 0.3))
 
 
-def test_split_codes_deals_every_code_once():
-    parts = characterise.split_codes([8, 0, 4, 33, 12, 32], parts=2)
-    assert parts == [[0, 4, 8], [12, 32, 33]]
-    assert characterise.split_codes([0, 4, 8, 12, 16], parts=2) == [[0, 4, 8], [12, 16]]
-    assert sorted(code for part in parts for code in part) == [0, 4, 8, 12, 32, 33]
-    assert characterise.split_codes([5], parts=2) == [[5]]
+def test_quadrant_schedules_walk_into_each_quadrant_one_code_at_a_time():
+    schedules = characterise.quadrant_schedules(range(0, 128, 4))
+    assert len(schedules) == 4
+    read = [code for schedule in schedules for code, _ in schedule]
+    assert set(range(0, 128, 4)) <= set(read) and len(read) == len(set(read))
+    for base, schedule in zip(range(0, 128, 32), schedules):
+        codes = [code for code, _ in schedule]
+        assert codes[:3] == [(base - 1) % 128, base, base + 1]
+        assert all(base < code < base + 32 for code in codes[2:])
+        assert codes[2:] == sorted(codes[2:])
+        holds = dict(schedule)
+        assert holds[base] == characterise.BOUNDARY_HOLD and holds[base + 1] == characterise.AFTER_BOUNDARY_HOLD
+    with pytest.raises(ValueError):
+        characterise.quadrant_schedules([0, 128])
 
 
 def test_merge_clock_restores_code_order():
@@ -240,10 +267,3 @@ def test_cell_latencies_refuse_a_garbled_figure():
         characterise.cell_latencies(delays, {"slice": {"latency_ns": float("nan"), "ck250_delay_ps": 560.0}})
 
 
-def test_each_boundary_deck_walks_one_code_at_a_time_across_one_quadrant_change():
-    from vicinal import characterise
-    quadrants = set()
-    for triple in characterise.BOUNDARY_TRIPLES:
-        assert [(code - triple[0]) % 128 for code in triple] == [0, 1, 2]
-        quadrants.add(triple[1])
-    assert quadrants == {0, 32, 64, 96}

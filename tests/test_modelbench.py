@@ -160,14 +160,17 @@ def test_eye_height_at_bit_centres_of_a_clean_nrz_wave():
     assert abs(modelbench.eye_height_at(time_axis, values, instants, bits[:127]) - 0.5) < 1e-9
 
 
-def test_untrained_terms_leave_out_dither_and_noise():
+def test_folded_terms_leave_out_isi_dither_and_noise():
     params = linear_params(fall_shift=2e-12)
     params["noise_rms"] = 5e-3
     time_axis, pulse = one_ui_pulse()
+    # a post-cursor of a fifth, so the trained budget carries residual ISI
+    pulse = pulse + 0.2 * np.roll(pulse, int(round(62.5e-12 / 0.1e-12)))
     trained = modelbench.jitter_terms(params, (time_axis, pulse), 3, 1e10, flat_pair())
-    untrained = modelbench.untrained_terms(params, (time_axis, pulse), flat_pair())
-    assert untrained["cdr_dither"] == 0 and untrained["noise"] == 0
-    assert trained["noise"] > 0 and trained["cdr_dither"] > 0
-    for name in ("pi_step", "dcd", "residual_isi", "random"):
-        assert untrained[name] == pytest.approx(trained[name])
-    assert budget.jitter_budget(untrained).eye_width_ui > budget.jitter_budget(trained).eye_width_ui
+    folded = modelbench.folded_terms(params, flat_pair())
+    assert folded["cdr_dither"] == 0 and folded["noise"] == 0 and folded["residual_isi"] == 0
+    assert trained["noise"] > 0 and trained["cdr_dither"] > 0 and trained["residual_isi"] > 0
+    assert set(folded) == set(trained)
+    for name in ("pi_step", "pi_inl_difference", "dcd", "random"):
+        assert folded[name] == pytest.approx(trained[name])
+    assert budget.jitter_budget(folded).eye_width_ui > budget.jitter_budget(trained).eye_width_ui

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vicinal import decks, netlist, opguess, raw, spice, tx, wave
+from vicinal import decks, netlist, opguess, params, raw, spice, tx, wave
 from vicinal.decks import CLOCK_PERIOD, CLOCK_START, SETTLE, TX_START, UI
 
 FRONT_END = ["xterm", "xctle1", "xctle2", "xsd0", "xsd1", "xse0", "xse1"]
@@ -13,16 +13,16 @@ AC_SWEEP = "dec 20 10e6 40e9"
 STEP_LENGTH = 3.5e-9
 STEP_DT = 1e-12
 STEP_LEAD = 8
-CLOCK_PARTS = 2
-# codes on both sides of each quadrant change, held long enough to settle: after a change the
-# idle side moves only through its keeper, so the first code of a quadrant still drifts after
-# four periods, and the largest step of the interpolator lies there. Each triple runs as a deck
-# of its own from the operating point at its first code, because a jump of 30 codes inside one
-# quadrant (65 to 95) left that code 2.8 ps early after 1.25 ns and 0.6 ps early after 5 ns at
-# ss_cold, while one code at a time it settles within 0.2 ps in 1.25 ns; the loop moves one code
-# at a time, so the settled phase is the one the lane samples with
-BOUNDARY_TRIPLES = ((127, 0, 1), (31, 32, 33), (63, 64, 65), (95, 96, 97))
-BOUNDARY_PERIODS = 10
+# periods each code is held in the clock decks, whose last period is read. A code acts 140 to
+# 270 ps after its step, through the logic's buffer and the unit switches, and within a quadrant
+# it sits within 0.02 ps of its settled phase by its fourth period (tt). After a quadrant change
+# the idle side moves only through its keeper, so the quadrant's first code still drifts by about
+# 0.05 ps a period after ten periods, and the code after it settles in six.
+GRID_HOLD = 4
+BOUNDARY_HOLD = 10
+AFTER_BOUNDARY_HOLD = 6
+# the quadrant below's last code is the deck's operating point, so it needs only its read period
+START_HOLD = 2
 ROOT = Path(__file__).resolve().parent.parent
 
 # the benches of the cells outside the transistor lane: deck, the cells it needs, figures read
@@ -114,18 +114,24 @@ def dc_transfer(vectors):
     return found
 
 
-def clock_crossings(time_axis, clock, codes, start, dwell, reference=CLOCK_START):
-    """Rising and falling crossings of the data clock after the reference, 0 to T, for each code
-    held dwell seconds from start, from the last two periods of each dwell."""
+def clock_crossings(time_axis, clock, codes, start, holds, reference=CLOCK_START):
+    """Rising and falling crossings of the data clock after the reference, 0 to T, for each code,
+    read over the last clock period before the next code's flop edge.
+
+    The first code holds from the operating point until start plus its hold, and each later code
+    for its own hold (seconds, one for every code or a list)."""
+    if np.ndim(holds) == 0:
+        holds = [float(holds)] * len(codes)
+    if len(holds) != len(codes) or min(holds) < CLOCK_PERIOD + decks.FLOP_EDGE:
+        raise ValueError("every code needs a hold of more than one clock period")
+    ends = start + np.cumsum(holds) - decks.FLOP_EDGE
     found = {}
     for direction, name in ((+1, "rise"), (-1, "fall")):
         crossings = wave.crossings(time_axis, clock, 0.0, direction)
         delays = []
-        for index, code in enumerate(codes):
-            begin = start + (index + 1) * dwell - 2 * CLOCK_PERIOD
-            # the flops' edges start FLOP_EDGE ahead of each step
-            settled = crossings[(crossings > begin) & (crossings < start + (index + 1) * dwell - decks.FLOP_EDGE)]
-            if not 1 <= len(settled) <= 3:
+        for code, end in zip(codes, ends):
+            settled = crossings[(crossings > end - CLOCK_PERIOD) & (crossings <= end)]
+            if not 1 <= len(settled) <= 2:
                 raise RuntimeError(f"code {code}: {len(settled)} data clock {name} crossings in the measuring window")
             delays.append(float(np.angle(np.mean(np.exp(2j * np.pi * (settled - reference) / CLOCK_PERIOD)))
                                 / (2 * np.pi) * CLOCK_PERIOD % CLOCK_PERIOD))
@@ -281,46 +287,52 @@ def noise_deck(corner, boost):
     return Deck(corner, "noise", "integrated noise at the sampler input", body, read)
 
 
-# a code acts about two periods after its step, through the logic's buffer and the unit
-# switches, so a grid code is held six periods and read over its last two
-GRID_PERIODS = 6
+def quadrant_schedules(codes):
+    """The codes of the four clock decks, each with its hold in periods.
+
+    Each deck starts from the operating point at the last code of the quadrant below, steps one
+    code at a time into the quadrant's first two codes, as the loop moves, and then through the
+    codes asked for in that quadrant. Reading the first code of a quadrant after a longer jump
+    gave up to 5.5 ps of error at ss_hot.
+    """
+    codes = sorted(set(int(code) for code in codes))
+    if not codes or codes[0] < 0 or codes[-1] >= 128:
+        raise ValueError("codes must lie in 0..127")
+    schedules = []
+    for base in range(0, 128, 32):
+        schedule = [((base - 1) % 128, START_HOLD), (base, BOUNDARY_HOLD), (base + 1, AFTER_BOUNDARY_HOLD)]
+        schedule += [(code, GRID_HOLD) for code in codes if base + 2 <= code < base + 32]
+        schedules.append(schedule)
+    return schedules
 
 
-def clock_deck(corner, codes, name="clock", periods=GRID_PERIODS):
-    dwell = periods * CLOCK_PERIOD
+def clock_deck(corner, schedule, name):
+    codes = [code for code, _ in schedule]
+    holds = [periods * CLOCK_PERIOD for _, periods in schedule]
     body, _ = lane_part(corner, CLOCK_PATH, ["smp_p", "smp_n"])
     body += decks.bench_clocks()
     body += "vsmp_p smp_sp vcc -0.1\nvsmp_n smp_sn vcc -0.2\nrsmp_p smp_sp smp_p 50\nrsmp_n smp_sn smp_n 50\n"
     start = SETTLE
-    stop = start + len(codes) * dwell
-    body += decks.code_sequences("d", codes, start, dwell, corner.vdd) + decks.code_driver_cell()
+    changes = start + np.cumsum(holds)
+    stop = changes[-1]
+    steps = [(0.0, codes[0])] + [(float(time), code) for time, code in zip(changes[:-1], codes[1:])]
+    body += decks.code_schedule("d", steps, corner.vdd) + decks.code_driver_cell()
     body += opguess.nodesets(corner, body, decks.code_levels("d", codes[0]))
-    body += decks.control(f"tran 1p {stop:.4e} 0 1p", ["v(xlane.ckd_p)", "v(xlane.ckd_n)"], "clock.raw")
+    # a 2 ps step ceiling moved no crossing by more than 0.04 ps against 1 ps. klu moved none
+    # either, but its operating point failed from codes 63 and 95 at tt, so the deck keeps sparse.
+    body += decks.control(f"tran 1p {stop:.4e} 0 2p", ["v(xlane.ckd_p)", "v(xlane.ckd_n)"], "clock.raw")
 
     def read(folder, log):
         data = raw.read_raw(folder / "clock.raw")
         clock = np.real(data["v(xlane.ckd_p)"] - data["v(xlane.ckd_n)"])
-        found = clock_crossings(np.real(data["time"]), clock, codes, start, dwell)
-        return {"clock": {"codes": list(codes), "rise": found["rise"], "fall": found["fall"]}}
+        found = clock_crossings(np.real(data["time"]), clock, codes, start, holds)
+        return {"clock": {"codes": codes, "rise": found["rise"], "fall": found["fall"]}}
     return Deck(corner, name, "data clock against code", body, read)
-
-
-def split_codes(codes, parts=CLOCK_PARTS):
-    """Codes in runs of neighbours for the clock decks, which run side by side.
-
-    Each deck steps through neighbouring codes, as the logic does, because the phase after a
-    quadrant change settles over more than the dwell, and a longer jump into it reads it
-    differently (1.4 ps at code 96 at tt, and up to 5.5 ps at the first code measured in a
-    quadrant at ss_hot).
-    """
-    codes = sorted(set(codes))
-    size = -(-len(codes) // parts)
-    return [codes[start:start + size] for start in range(0, len(codes), size)]
 
 
 def merge_clock(results):
     """One clock table, in code order, from the clock decks' parts. A code measured by more than
-    one deck takes the later deck's reading, so the settled boundary deck goes last."""
+    one deck takes the later deck's reading."""
     table = {}
     for result in results:
         part = result["clock"]
@@ -420,31 +432,46 @@ def delay_deck(corner):
     return Deck(corner, "delays", "clock-to-output delays", body, read)
 
 
-def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WORKERS, cell_benches=False):
+def characterise(corner, boost, codes=tuple(range(0, 128, 4)), workers=spice.WORKERS, cell_benches=False,
+                 clock_first=False):
     """Every block measurement at the corner, its decks run side by side. The data clock is
     measured at the codes given and, one code at a time, across every quadrant change.
 
     The decks are built one after another, because building one runs the operating points
     that its guesses come from and those are shared. With cell_benches, the cells outside the
-    transistor lane are run on their own benches too, for their power and delays.
+    transistor lane are run on their own benches too, for their power and delays. With
+    clock_first, the clock decks run before the rest, and a data clock that does not turn once
+    over the codes ends the characterisation there, with "clock" and "clock_turns" alone.
     """
-    parts = split_codes(codes)
-    clocks = [clock_deck(corner, part, "clock" if index == 0 else f"clock{index}") for index, part in enumerate(parts)]
-    clocks += [clock_deck(corner, list(triple), f"clock_boundary{triple[1]}", BOUNDARY_PERIODS)
-               for triple in BOUNDARY_TRIPLES]
-    jobs = [Aperture(corner), *clocks, step_deck(corner, boost), ac_deck(corner),
-            dc_deck(corner, boost), noise_deck(corner, boost), delay_deck(corner)]
+    clocks = [clock_deck(corner, schedule, f"clock_q{index}") for index, schedule in enumerate(quadrant_schedules(codes))]
+    measured = {"corner": corner.name}
+    if clock_first:
+        measured["clock"] = merge_clock(spice.run_all(clocks, workers))
+        measured["clock_turns"] = clock_turns(measured["clock"])
+        if measured["clock_turns"] != 1:
+            return measured
+        clocks = []
+
     benches = benched_cells(corner) if cell_benches else {}
-    jobs += [CellBench(corner, ROOT / path, figures) for path, _, figures in benches.values()]
-    results = spice.run_all(jobs, workers)
-    measured = {"corner": corner.name, "cells": dict(zip(benches, results[len(results) - len(benches):]))}
-    for result in results[:len(results) - len(benches)]:
-        if "clock" not in result:
-            measured.update(result)
-    measured["clock"] = merge_clock([result for result in results if isinstance(result, dict) and "clock" in result])
+    cells = [CellBench(corner, ROOT / path, figures) for path, _, figures in benches.values()]
+    # the longest decks first, so the last ones to start are short
+    others = [Aperture(corner), step_deck(corner, boost), ac_deck(corner), dc_deck(corner, boost),
+              noise_deck(corner, boost), delay_deck(corner)]
+    results = spice.run_all(clocks + cells + others, workers)
+    if clocks:
+        measured["clock"] = merge_clock(results[:len(clocks)])
+        measured["clock_turns"] = clock_turns(measured["clock"])
+    measured["cells"] = dict(zip(benches, results[len(clocks):len(clocks) + len(cells)]))
+    for result in results[len(clocks) + len(cells):]:
+        measured.update(result)
     measured["power"] = cell_power(measured["cells"])
     measured["delays"].update(cell_latencies(measured["delays"], measured["cells"]))
     return measured
+
+
+def clock_turns(clock):
+    """Whole turns of the data clock over its measured codes."""
+    return params.clock_turns(clock["codes"], clock["rise"])[1]
 
 
 def benched_cells(corner):

@@ -85,34 +85,44 @@ def inl_deg(table, period):
     return error - np.mean(error)
 
 
-def jitter_terms(params, boost_pulse, dither_codes, slew, mismatch):
-    """The jitter budget's terms in ps, each from this corner's runs and the logic bench, and
-    the data-minus-edge INL with the deviations of the mismatch pair (pimismatch.load)."""
+def clock_terms(params, mismatch):
+    """The data clock's own terms in ps: its largest step, the data-minus-edge INL with the
+    deviations of the mismatch pair (pimismatch.load), and its duty error."""
     period = float(params["clock_period"])
-    code_ps = period / 128 * 1e12
     rise = np.asarray(params["clock_rise"], dtype=float)
     steps = np.diff(np.unwrap(np.append(rise, rise[0] + period) / period * 2 * np.pi)) / (2 * np.pi) * period
     inl = inl_deg(rise, period)
     dcd = np.asarray(params["clock_fall"], dtype=float) - rise
     dcd = (dcd % period) - period / 2
     return {
-        "residual_isi": pda.residual_isi(*boost_pulse) * 1e12,
-        "cdr_dither": float(dither_codes) * code_ps,
         "pi_step": float(np.max(np.abs(steps))) * 1e12,
         "pi_inl_difference": budget.mismatch_inl_difference_ps(inl, mismatch.data_deviation_deg,
                                                                mismatch.edge_deviation_deg, period * 1e12),
         "dcd": float(np.max(np.abs(dcd))) * 1e12,
+    }
+
+
+def jitter_terms(params, boost_pulse, dither_codes, slew, mismatch):
+    """The jitter budget's terms in ps, each from this corner's runs and the logic bench."""
+    code_ps = float(params["clock_period"]) / 128 * 1e12
+    clock = clock_terms(params, mismatch)
+    return {
+        "residual_isi": pda.residual_isi(*boost_pulse) * 1e12,
+        "cdr_dither": float(dither_codes) * code_ps,
+        "pi_step": clock["pi_step"],
+        "pi_inl_difference": clock["pi_inl_difference"],
+        "dcd": clock["dcd"],
         "random": RANDOM_JITTER_PS,
         "noise": budget.noise_timing(float(params["noise_rms"]), slew) * 1e12,
     }
 
 
-def untrained_terms(params, boost_pulse, mismatch):
-    """The jitter budget's terms for a data clock that no loop can be trained on, with the CDR
-    dither and the noise at zero, so the eye width that they give is an upper bound."""
-    terms = jitter_terms(params, boost_pulse, 0, 1.0, mismatch)
-    terms["noise"] = 0.0
-    return terms
+def folded_terms(params, mismatch):
+    """The jitter budget's terms for a data clock that no loop can be trained on: the clock's own
+    terms and the assumed RJ, with residual ISI, dither and noise at zero, so the eye width that
+    they give is an upper bound."""
+    return {"residual_isi": 0.0, "cdr_dither": 0.0, **clock_terms(params, mismatch), "random": RANDOM_JITTER_PS,
+            "noise": 0.0}
 
 
 LOGIC_BENCH = ROOT / "build" / "logic" / "bench" / "logic_bench"
