@@ -86,7 +86,7 @@ ibis: setup
 	done
 	$(PYTHON) model/vicinal_rx.py
 
-# each block's shortest bench at the crossed corners and tt, two runs at a time (about 20 CPU
+# each block's shortest bench at the crossed corners and tt, two runs at a time (about 28 CPU
 # minutes, outside CI)
 crossed: build
 	$(PYTHON) benches/crossed_corners.py -j 2

@@ -32,6 +32,8 @@ cw1p q1_p 0 20f ; estimated wire load
 cw1n q1_n 0 20f ; estimated wire load
 
 .option warn=1
+* straight to gmin stepping, because the plain newton pass loses the clock-low point at ss_bcs
+.option noopiter
 .nodeset v(xdut.a_p)={vcc} v(xdut.a_n)={vcc-0.3} v(xdut.b_p)={vcc} v(xdut.b_n)={vcc-0.3} v(q0_p)={vcc} v(q0_n)={vcc-0.3}
 .nodeset v(xdut.m_p)={vcc} v(xdut.m_n)={vcc-0.3} v(q1_p)={vcc} v(q1_n)={vcc-0.3}
 

@@ -37,7 +37,7 @@ is not part of CI, and `--judge-only` judges the logs of an earlier sweep again.
 Because the interpolator has its layout in `signoff/lane.toml`, `pi_op` simulates its extracted
 netlist (capacitance only, with parallel fingers merged into multi-finger calls). Every other
 bench runs on schematics with estimated wire loads. The sampler is the one in `ip/`, with four
-data instances and one regeneration device a side.
+data instances and two regeneration devices a side.
 
 ## Benches and limits
 
@@ -51,19 +51,25 @@ data instances and one regeneration device a side.
 | div2 | `benches/blocks/div2_start.sp` | 4 GHz within 1 % from each of the four latch states and from balance |
 | dmx12 | `benches/blocks/dmx12_op.sp` | Vce below 1.6 V in both clock states |
 
+`clkbuf_tran` has no DC operating point at ss_bcs, so its transient starts from `.ic` on every
+tail, latch and follower node and on the temperature node of every conducting HBT, with the
+values of its tt operating point, and its bias gates take `.nodeset` so that each corner finds
+its own mirror voltage. The clock rests at its crossing for 20 ns while that start settles,
+then runs for 2 ns, and the figures are read over the next nanosecond (22 to 23 ns), as they
+were read from 2 to 3 ns after an operating point. `dmx12_op` sets `.option noopiter`.
+
 The other block decks (`ctle_ac`, `div2_chain`, `div2_range`, `div2_tran`, `dmx12_tran` and
 the `sampler_*` decks) are longer than these and were not run.
 
 ## Results
 
-The results below are from `make crossed` at commit 67dc70e, whose design files are those of
-4946984, except the `pi_op` rows, which are from `python3 benches/crossed_corners.py --bench pi_op
--j 3` on bbef5de (the interpolator with AC-coupled core bases and its codes' larger inverters,
-5.6 CPU minutes). The 49 runs took 19.9 CPU minutes, and the target exits with an error because runs
-failed. A first sweep at 44ac0ca gave the same table. Vce figures
-are the largest of the bench. For `ctle_op` the oxide figure is the boost switch's largest
-transient Vgs, and the tail figure is the smaller Vds less Vdsat of the two tails. A dmx12
-output under 0.25 V of swing is called balanced.
+The results below are from `python3 benches/crossed_corners.py -j 2`, the command of `make
+crossed`, on the working tree on 49217d0 with the two deck changes (`clkbuf_tran` started from
+`.ic`, `dmx12_op` with `.option noopiter`). The 49 runs took 27.8 CPU minutes, of which
+`clkbuf_tran` took 13.6 (about 2 CPU minutes a corner for its 23 ns, against 0.5 from an
+operating point). Vce figures are the largest of the bench. For `ctle_op` the oxide figure is
+the boost switch's largest transient Vgs, and the tail figure is the smaller Vds less Vdsat of
+the two tails. A dmx12 output under 0.25 V of swing is called balanced.
 
 | block | bench | netlist | corner | key figures | result |
 |---|---|---|---|---|---|
@@ -81,13 +87,13 @@ output under 0.25 V of swing is called balanced.
 | clkbuf, pi | pi_op | pi extracted | ff_wcs | oxide 1.200 V, 0 breaches, Vce 1.276 V | pass |
 | clkbuf, pi | pi_op | pi extracted | sf | oxide 1.200 V, 0 breaches, Vce 1.231 V | pass |
 | clkbuf, pi | pi_op | pi extracted | fs | oxide 1.200 V, 0 breaches, Vce 1.233 V | pass |
-| sampler | sampler | schematic | tt | offset 0.41 mV, hysteresis 4.29 mV | pass |
-| sampler | sampler | schematic | ss_cold_hv | offset 0.58 mV, hysteresis 3.78 mV | pass |
-| sampler | sampler | schematic | ff_hot_lv | offset 0.40 mV, hysteresis 5.14 mV | pass |
-| sampler | sampler | schematic | ss_bcs | offset 0.41 mV, hysteresis 4.32 mV | pass |
-| sampler | sampler | schematic | ff_wcs | offset 0.40 mV, hysteresis 4.23 mV | pass |
-| sampler | sampler | schematic | sf | offset 0.41 mV, hysteresis 4.30 mV | pass |
-| sampler | sampler | schematic | fs | offset 0.41 mV, hysteresis 4.29 mV | pass |
+| sampler | sampler | schematic | tt | offset 0.41 mV, hysteresis 3.44 mV | pass |
+| sampler | sampler | schematic | ss_cold_hv | offset 0.41 mV, hysteresis 2.62 mV | pass |
+| sampler | sampler | schematic | ff_hot_lv | offset 0.40 mV, hysteresis 3.51 mV | pass |
+| sampler | sampler | schematic | ss_bcs | offset 0.41 mV, hysteresis 3.48 mV | pass |
+| sampler | sampler | schematic | ff_wcs | offset 0.22 mV, hysteresis 3.01 mV | pass |
+| sampler | sampler | schematic | sf | offset 0.41 mV, hysteresis 3.45 mV | pass |
+| sampler | sampler | schematic | fs | offset 0.22 mV, hysteresis 3.06 mV | pass |
 | ctle | ctle_op | schematic | tt | Vce 1.199 V, switch Vgs 1.225 V, tail margin 0.90 V, 1.21 Vppd out | pass |
 | ctle | ctle_op | schematic | ss_cold_hv | Vce 1.291 V, switch Vgs 1.282 V, tail margin 1.00 V, 1.35 Vppd out | pass |
 | ctle | ctle_op | schematic | ff_hot_lv | Vce 1.091 V, switch Vgs 1.168 V, tail margin 0.80 V, 1.04 Vppd out | pass |
@@ -96,12 +102,12 @@ output under 0.25 V of swing is called balanced.
 | ctle | ctle_op | schematic | sf | Vce 1.199 V, switch Vgs 1.226 V, tail margin 0.90 V, 1.21 Vppd out | pass |
 | ctle | ctle_op | schematic | fs | Vce 1.199 V, switch Vgs 1.225 V, tail margin 0.90 V, 1.21 Vppd out | pass |
 | clkbuf | clkbuf_tran | schematic | tt | ckd 0.583 Vppd, cke 0.585 Vppd, Vce 1.191 V, delay 11.4 ps | pass |
-| clkbuf | clkbuf_tran | schematic | ss_cold_hv | ckd 0.607 Vppd, cke 0.610 Vppd, Vce 1.271 V, delay 12.5 ps | pass |
-| clkbuf | clkbuf_tran | schematic | ff_hot_lv | ckd 0.551 Vppd, cke 0.553 Vppd, Vce 1.096 V, delay 10.6 ps | pass |
-| clkbuf | clkbuf_tran | schematic | ss_bcs | no operating point | fail |
+| clkbuf | clkbuf_tran | schematic | ss_cold_hv | ckd 0.609 Vppd, cke 0.611 Vppd, Vce 1.272 V, delay 12.5 ps | pass |
+| clkbuf | clkbuf_tran | schematic | ff_hot_lv | ckd 0.550 Vppd, cke 0.552 Vppd, Vce 1.095 V, delay 10.6 ps | pass |
+| clkbuf | clkbuf_tran | schematic | ss_bcs | ckd 0.567 Vppd, cke 0.569 Vppd, Vce 1.165 V, delay 9.6 ps | pass |
 | clkbuf | clkbuf_tran | schematic | ff_wcs | ckd 0.596 Vppd, cke 0.599 Vppd, Vce 1.220 V, delay 13.1 ps | pass |
-| clkbuf | clkbuf_tran | schematic | sf | ckd 0.580 Vppd, cke 0.583 Vppd, Vce 1.190 V, delay 11.4 ps | pass |
-| clkbuf | clkbuf_tran | schematic | fs | ckd 0.585 Vppd, cke 0.587 Vppd, Vce 1.192 V, delay 11.4 ps | pass |
+| clkbuf | clkbuf_tran | schematic | sf | ckd 0.581 Vppd, cke 0.583 Vppd, Vce 1.190 V, delay 11.4 ps | pass |
+| clkbuf | clkbuf_tran | schematic | fs | ckd 0.586 Vppd, cke 0.588 Vppd, Vce 1.193 V, delay 11.3 ps | pass |
 | div2 | div2_start | schematic | tt | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
 | div2 | div2_start | schematic | ss_cold_hv | 4 GHz from all five states, 89.69 to 90.35 deg | pass |
 | div2 | div2_start | schematic | ff_hot_lv | 4 GHz from all five states, 89.65 to 90.38 deg | pass |
@@ -112,25 +118,30 @@ output under 0.25 V of swing is called balanced.
 | dmx12 | dmx12_op | schematic | tt | Vce 1.176 V, least tail 0.643 V, outputs latched | pass |
 | dmx12 | dmx12_op | schematic | ss_cold_hv | Vce 1.249 V, least tail 0.630 V, outputs balanced | pass |
 | dmx12 | dmx12_op | schematic | ff_hot_lv | Vce 1.094 V, least tail 0.676 V, outputs latched | pass |
-| dmx12 | dmx12_op | schematic | ss_bcs | clock high: Vce 1.154 V, clock low: no operating point | fail |
+| dmx12 | dmx12_op | schematic | ss_bcs | Vce 1.154 V, least tail 0.678 V, outputs partly balanced | pass |
 | dmx12 | dmx12_op | schematic | ff_wcs | Vce 1.198 V, least tail 0.602 V, outputs balanced | pass |
 | dmx12 | dmx12_op | schematic | sf | Vce 1.176 V, least tail 0.643 V, outputs latched | pass |
 | dmx12 | dmx12_op | schematic | fs | Vce 1.176 V, least tail 0.641 V, outputs partly balanced | pass |
 
-Of the 49 runs, 47 met their limits. `clkbuf_tran` and `dmx12_op` find no operating point at
-ss_bcs. Before the sign switches rested at vlo, every
-run of `pi_op` failed (216 breaches at each corner from the sign switches). Every limit that the other runs reached was met,
-with the most margin lost at ss_cold_hv, where the ctle boost switch reaches 1.282 V in
-transient and the largest HBT Vce in `pi_op` is 1.327 V. The sampler now converges at every
-corner, and `clkbuf_tran` at tt and ff_wcs. The static `pi_op` cannot see ringing at a code
-change, and the lane was not run at any crossed corner.
+Every run met its limits, with the most margin lost at ss_cold_hv, where the ctle boost switch
+reaches 1.282 V in transient and the largest HBT Vce in `pi_op` is 1.327 V. At the six corners
+where `clkbuf_tran` had converged before, a run of the old deck on the same tree read ckd and
+cke within 1.1 mV and delay within 0.01 ps of the rows above (ckd 0.608 and 0.551 Vppd at
+ss_cold_hv and ff_hot_lv). At those corners `dmx12_op` prints the same Vce, tails, supply
+current and input capacitance as without `noopiter`, except that at tt its clock-low outputs
+latch the other way round (0.323 V against 0.324 V). The sampler rows differ from the sweep of 67dc70e because the sampler now has
+two regeneration devices a side. The static `pi_op` cannot see ringing at a code change, and the
+lane was not run at any crossed corner.
 
 ## Failures
 
-| bench | corners | cause |
-|---|---|---|
-| clkbuf_tran | ss_bcs | the operating point of clock buffers loaded by samplers with the clock at its crossing, lost with the bcs HBT card or with four samplers at ss MOS |
-| dmx12_op | ss_bcs, clock low | the first Newton pass of the clock-low operating point with the bcs HBT card, since `.option noopiter` or the typical card cures it |
+No run of the sweep above failed. The two failures of the sweep of 67dc70e were fixed in the
+decks.
+
+| bench | corners | cause | fix |
+|---|---|---|---|
+| clkbuf_tran | ss_bcs | the operating point of clock buffers loaded by samplers with the clock at its crossing, lost with the bcs HBT card or with four samplers at ss MOS | transient from `.ic`, with no operating point of the whole deck |
+| dmx12_op | ss_bcs, clock low | the first Newton pass of the clock-low operating point with the bcs HBT card, since `.option noopiter` or the typical card cures it | `.option noopiter` |
 
 In the sweep of 67dc70e the four sign switches of the extracted interpolator read |Vgs| or
 |Vgd| over 1.32 V in 54 states each at every corner (216 breaches, worst 1.584 to 1.634 V),
@@ -163,14 +174,15 @@ with typical or bcs resistors and the typical HBT card, and fails with the bcs H
 ss or tt MOS. The whole deck fails at ss MOS with bcs resistors and capacitors even with the
 typical HBT card, and with `.option noopiter`. The operating point is therefore fragile and not tied to one block. A
 run with `.nodeset` on the clock and sampler nodes crashed ngspice (segmentation fault) and
-gave no figure. The proposed fix, not tried here, is a transient with `.ic` on every bias, tail
-and latch node, checked at all seven corners before its figures are used.
+gave no figure. The deck now starts its transient from `.ic` as described under Benches and
+limits, and passes at all seven corners.
 
 In `dmx12_op` at ss_bcs the clock-high operating point converges after gmin stepping and the
 clock-low one fails, also when it is run first. The same deck with `.option noopiter`, which
 `pi_op.py` already sets, finds both (largest Vce 1.154 V in either state, least tail 0.678 V),
-and the clock-low point alone converges with the typical HBT card at ss MOS (1.176 V). Note that
-`noopiter` then lands on balanced outputs in both states.
+and the clock-low point alone converges with the typical HBT card at ss MOS (1.176 V). The deck
+now sets `noopiter`, and at ss_bcs it then lands on balanced outputs in three of its four
+readings, with only q1 latched (0.298 V) while the clock is high.
 
 `dmx12_op` also lands on the balanced latch state at ss_cold_hv, ff_wcs and fs despite its
 `.nodeset`. Its Vce figure then misses the latched side's collector at vcc. With 0.35 V of

@@ -682,8 +682,8 @@ six other corners (0.551 to 0.607 Vppd on ckd). Three attempts:
 
 Cause: a fragile operating point of clock buffers loaded by samplers with the clock started at
 its crossing, lost with the bcs HBT card (one sampler) or with four samplers at ss MOS; no single
-block is at fault, and the sampler alone converges. Fix, not tried here: a transient with `.ic`
-on every bias, tail and latch node, checked at all seven corners before its figures are used.
+block is at fault, and the sampler alone converges. Fix: a transient from `.ic` on every bias,
+tail and latch node (see the clock buffer and dmx12 decks at ss_bcs with their fixes, below).
 The lane clocks eight samplers from clock buffers, so its own operating point at a bcs HBT
 corner with nominal supply is at the same risk (not run).
 
@@ -702,7 +702,8 @@ clock low. Three runs:
 Cause: the first Newton pass of the clock-low point with the bcs HBT card. Fix: `.option
 noopiter` in the deck, as `pi_op.py` sets, together with failing a state whose output swing is
 under 0.25 V (the deck lands on balanced outputs at ss_cold_hv, ff_wcs and fs, and with
-`noopiter` at ss_bcs). Not applied yet.
+`noopiter` at ss_bcs). `.option noopiter` is now in the deck (see the clock buffer and dmx12 decks
+at ss_bcs with their fixes, below).
 
 ## The logic's slow-corner setup slack in the stock flow
 
@@ -979,3 +980,48 @@ every data bit at one alignment and 0 kept edges off their place in 32 (`signoff
 signoff/lane.toml pairing`, one corner at a time, schematic, 5.4 to 7.9 minutes). In the tt
 excerpt ck1g crosses 86 ps after the 4 GHz i clock, 9 ps after e4g0 and e4g1 change, where the
 pulses had it 15 ps ahead of them.
+
+## Clock buffer and dmx12 decks at ss_bcs with their fixes
+
+The two decks of the sections "Clock buffer deck without an operating point at ss_bcs" and
+"dmx12 deck without its clock-low operating point at ss_bcs" now pass at ss_bcs. The figures
+below are from `benches/crossed_corners.py` on the working tree on 49217d0 (schematic), against
+runs of the old decks on the same tree.
+
+`clkbuf_tran` no longer solves an operating point of the whole deck. Three attempts:
+
+1. `uic` from `.ic` on every node of the tt operating point: the first time point fails at tt
+   itself (timestep too small at xdut.xq1), because `uic` leaves the internal nodes of the
+   kit's VBIC model at 0 V.
+2. `.ic` without `uic` on the same nodes, bias gates included: the operating point then solves
+   only the device internals with every listed node held, and converges at every corner. After
+   20 ns with the clock at its crossing, ss_bcs read 0.553 Vppd on ckd with its mirror gate ib
+   still at 0.878 V against its own 0.882 V, and ss_cold_hv read 0.588 Vppd against 0.608 Vppd
+   from the old deck, because 100 uA into the bias gates settles with a time constant near 7 ns.
+3. The bias gates on `.nodeset` instead, so that the held operating point puts each at its
+   corner's own level (0.882 V at ss_bcs, 0.907 V at ss_cold_hv), and the HBT temperature
+   nodes on `.ic`. After the same 20 ns the six corners that converged before read ckd and cke
+   within 1.1 mV, Vce within 0.7 mV and delay within 0.01 ps of the old deck, and ss_bcs reads
+   0.567 Vppd on ckd, 0.569 Vppd on cke, Vce 1.165 V and 9.6 ps of delay. This is the deck in
+   use. The `.nodeset` that crashed ngspice in the one-sampler deck holds only the bias gates
+   here and ran at every corner.
+
+Cause: the operating point of the whole deck is fragile at ss_bcs, as recorded above. Fix: a
+transient from `.ic` values of the tt operating point, with the clock at its crossing for 20 ns
+before it starts and the figures read from 2 to 3 ns after the start, as from the old
+operating point. The deck no longer prints `cin_ff` (25.8 to 27.9 fF at the six corners
+before), which had no limit, because its AC analysis needs an operating point.
+
+The figures are therefore those of a clock 2 ns after its start, as before, and a steady clock
+swings less. A scratch run at tt with the clock running from the start read 0.583 Vppd on ckd
+in its third nanosecond and 0.568 Vppd in its thirtieth, still falling by about 0.1 mV a
+nanosecond, while the buffer's supply current fell from 4.99 to 4.88 mA and the switching
+pair's temperature rise from 11.6 to 9.2 K. A like run at ss_cold_hv read 0.593 Vppd in its
+thirtieth nanosecond. Both are well above the 0.4 Vppd limit.
+
+`dmx12_op` now sets `.option noopiter`. At ss_bcs both clock states converge (Vce 1.154 V,
+least tail 0.678 V), with every output balanced except q1 while the clock is high (0.298 V). At
+the six other corners Vce, tails, supply current and input capacitance are unchanged to 0.1 mV
+and 0.01 fF, and at tt the clock-low outputs latch the other way round (0.323 V against
+0.324 V), which the bench does not judge. The whole sweep on the same tree then met every
+limit (49 runs, Crossed corners, section Results).
