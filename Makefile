@@ -91,11 +91,14 @@ ibis: setup
 crossed: build
 	$(PYTHON) benches/crossed_corners.py -j 2
 
+# the plots of the last signoff run in build/signoff, each title naming RUN (the run's commit)
+RUN ?= $(shell git rev-parse --short HEAD)
+
 plots: build
 	$(PYTHON) benches/plot_channel.py
-	$(PYTHON) benches/plot_eye.py $(CORNER)
-	$(PYTHON) benches/plot_bathtub.py build/signoff/lane/spec/model doc/bathtub.png
-	$(PYTHON) benches/plot_training.py benches/logic/params_tt.txt doc/training_tt.png
+	PLOT_RUN=$(RUN) $(PYTHON) benches/plot_eye.py $(CORNER)
+	PLOT_RUN=$(RUN) $(PYTHON) benches/plot_bathtub.py build/signoff/lane/spec/model doc/bathtub.png
+	PLOT_RUN=$(RUN) $(PYTHON) benches/plot_training.py build/signoff/lane/spec/model/tt/model/params.txt doc/training_tt.png
 
 # long sweeps, run by hand and recorded in doc/long_runs.md (no CI target calls them)
 LONG_RUNS := build/long_runs
@@ -111,7 +114,7 @@ sampler-seeds: setup
 
 # the samples' curves give the model's jitter budget its mismatch pair, in a committed file
 pi-seeds: setup
-	signoff sim signoff/lane.toml pi --corner tt --samples $(PI_SEEDS) -j $(PI_SEEDS_JOBS) --out $(LONG_RUNS)/pi_seeds; \
+	signoff sim signoff/pi.toml pi --corner tt --samples $(PI_SEEDS) -j $(PI_SEEDS_JOBS) --out $(LONG_RUNS)/pi_seeds; \
 	$(PYTHON) benches/pi_mismatch.py $(LONG_RUNS)/pi_seeds $(PI_SEEDS) model/pi_mismatch_tt.csv
 
 prbs31-long: setup

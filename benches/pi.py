@@ -20,23 +20,30 @@ PARTS = 4
 # 0.2 ns, and at ss_hot a part's first code still read 3 degrees late at 1.25 ns
 START = 2.5e-9
 # with the kit's mismatch models each pair splits its current unevenly at the operating point,
-# where the clocks sit at their middle level, and the HBTs' self-heating then drifts the phase by
-# up to 10 degrees over a 5 ns time constant, so a sample runs as one part after a long start
-MISMATCH_START = 15e-9
+# where the clocks sit at their middle level, so a sample runs as one part after a long start.
+# its first code moves by several degrees in the first 0.5 ns and then by 0.3 to 0.4 degrees
+# more as the HBTs' self-heating settles over about 5 ns. against a 15 ns start, 10 ns moved
+# that code by up to 0.05 degrees and the INL by up to 0.02 in samples 1 and 2 at tt (extracted)
+MISMATCH_START = 10e-9
 # one period read a code: two periods agreed within 0.08 degrees at every code, and at tt one
 # period moved the INL by 0.04 and the largest step by 0.05 degrees
 HELD = 1
 # a code acts 140 to 270 ps after its step, through the logic's buffer, its route and the unit
 # switches, so each code's settling counts from two periods after its step
 ACTS = 2
-# periods each code settles once it acts: a quadrant's first code waits for the idle side's
-# emitters, which only the 12 uA keeper moves, and the next code for the unit that returns to them
+# periods each code settles once it acts. one period earlier, an ordinary code read up to 0.18
+# degrees and a quadrant's second code, which waits for the unit that returns to the idle
+# emitters, up to 0.07 degrees away (tt, extracted). a quadrant's first code waits for the idle
+# side's emitters, which only the 12 uA keeper moves, and still moves 0.15 degrees a period when
+# it is read
 SETTLE = {0: 7, 1: 3}
 SETTLE_OTHER = 1
+# 6 ps moved the codes' phases by up to 0.25 degrees at tt
 STEP = "4p"
-# the stepping run holds each code for STEP_HOLD, long enough for its units and the idle emitters
-# to settle from the move (a step's charge is spent within about 0.3 ns), after STEP_START
-STEP_HOLD = 0.5e-9
+# the stepping run holds each code for STEP_HOLD after STEP_START. against 0.5 ns at tt
+# (extracted), 0.375 ns moved the largest probe by 0.7 mV and any probe above 1 V by 3.5 mV,
+# and 0.25 ns moved them by 1.5 and 25 mV
+STEP_HOLD = 0.375e-9
 STEP_START = 1.25e-9
 SAVES = ["v(out_p)", "v(out_n)", "v(cki_sp)", "v(cki_sn)"]
 
@@ -120,6 +127,9 @@ def circuit(corner, codes, changes):
     return "\n".join(lines) + "\n"
 
 
+# no .option klu: under it the operating point's gmin stepping reports a singular matrix at ss_hot,
+# at ff_cold and in sample 1 at tt, which spice.run rejects, and each retry runs the whole
+# transient again for a gain of about 8 %
 def control(devices, stop):
     nodes = [f"v({node})" for node in probes.nodes(devices)]
     return (".option warn=1 maxwarns=2\n.control\nset num_threads=1\nset filetype=binary\n"

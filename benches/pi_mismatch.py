@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from vicinal import pimismatch
 
-LIMITS = ROOT / "signoff" / "lane.limits.toml"
+LIMITS = ROOT / "signoff" / "pi.limits.toml"
 ROW = "pi_inl_mismatch"
 
 

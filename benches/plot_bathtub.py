@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -28,6 +29,14 @@ def corner_figures(folder):
     return figures
 
 
+def run_label():
+    # the run whose results the plot shows, named by make plots
+    run = os.environ.get("PLOT_RUN")
+    if not run:
+        raise RuntimeError("PLOT_RUN names no run, so the plot's title could not say where it is from")
+    return f"run of {run}"
+
+
 def main(folder, out):
     figures = corner_figures(folder)
     worst = min(figures, key=lambda corner: figures[corner]["eye_width_ui"])
@@ -43,7 +52,7 @@ def main(folder, out):
     axes.set_ylim(1e-16, 1)
     axes.set_xlabel("sampling instant (UI)")
     axes.set_ylabel("bit error ratio, estimate")
-    axes.set_title("bathtub from the model's timing budget (1.0 ps rms RJ assumed)", fontsize=9)
+    axes.set_title(f"bathtub from the model's timing budget (1.0 ps rms RJ assumed), {run_label()}", fontsize=9)
     axes.legend(fontsize=7, loc="lower center")
     figure.tight_layout()
     figure.savefig(out, dpi=90)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -26,6 +27,14 @@ def lane_raws(corner):
     return sorted(folder.glob("lane[0-9]*/lane[0-9]*.raw"))
 
 
+def run_label():
+    # the run whose results the plot shows, named by make plots
+    run = os.environ.get("PLOT_RUN")
+    if not run:
+        raise RuntimeError("PLOT_RUN names no run, so the plot's title could not say where it is from")
+    return f"run of {run}"
+
+
 def main(corner="tt", *paths):
     paths = [Path(path) for path in paths] or lane_raws(corner)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -35,7 +44,8 @@ def main(corner="tt", *paths):
     axis.axvline(0, color="black", lw=0.6)
     axis.set_xlabel("time from the data clock's rising crossing (ps)")
     axis.set_ylabel("sampler input (mV differential)")
-    axis.set_title(f"eye at the sampler input, schematic, {corner}\n(benches/lane.py, 512 counted bits)", fontsize=9)
+    axis.set_title(f"eye at the sampler input, extracted interpolator, schematic blocks, {corner}\n"
+                   f"(bench lane, 512 counted bits, {run_label()})", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc" / f"eye_{corner}.png"
     figure.savefig(out)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import subprocess
+import os
 import sys
 from pathlib import Path
 
@@ -23,12 +24,20 @@ def trace(params):
     return np.array(rows, dtype=int)
 
 
+def run_label():
+    # the run whose results the plot shows, named by make plots
+    run = os.environ.get("PLOT_RUN")
+    if not run:
+        raise RuntimeError("PLOT_RUN names no run, so the plot's title could not say where it is from")
+    return f"run of {run}"
+
+
 def main(params, out):
     rows = trace(params)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, height_ratios=[1, 2])
     upper.step(rows[:, 0], rows[:, 1], where="post")
     upper.set_yticks(range(len(STATES)), STATES, fontsize=7)
-    upper.set_title(f"training on the model ({Path(params).name}), PRBS7 from reset", fontsize=9)
+    upper.set_title(f"training on the tt model, PRBS7 from reset, {run_label()}", fontsize=9)
     lower.plot(rows[:, 0], rows[:, 2], ".", markersize=1)
     lower.set_ylabel("data code")
     lower.set_xlabel("word (8 ns)")

@@ -199,7 +199,9 @@ def check_ami(folder, timeout=600):
             wanted = IMPULSE_ROWS if key == "Golden_IR_file" else WAVE_BITS * SAMPLES_PER_BIT
             if rows != wanted:
                 raise AmiTestError(f"{value} holds {rows} samples, not {wanted}")
-    tool = shutil.which("check-ami")
+    # the interpreter's own scripts folder first, where a virtual environment puts check-ami
+    tool = shutil.which("check-ami", path=os.pathsep.join([str(Path(sys.executable).parent),
+                                                             os.environ.get("PATH", "")]))
     if tool is None:
         raise AmiTestError("check-ami is not installed (pyibis-ami, requirements.txt)")
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")

@@ -214,3 +214,24 @@ def test_every_net_between_the_cells_carries_its_route():
     assert all(loads.get(net, 0) >= 100 * decks.ROUTE_F_PER_UM for net in between)
     assert loads["ck2g_p"] == loads["ck2g_n"] == pytest.approx(decks.CK2G_TRUNK_UM * 0.18e-15)
     assert loads["ck1g_p"] == loads["ck1g_n"] == pytest.approx(decks.CK1G_TRUNK_UM * 0.18e-15)
+
+
+def test_the_lane_runs_hang_the_clock_input_stages_on_ck1g_once_each():
+    text = decks.second_rank("n", clock_stages=True)
+    leaves = netlist.subcircuits(decks.CLOCK_LOADS.read_text())
+    for name in ("dmx12_2ma", "decim"):
+        leaves.update(netlist.subcircuits((decks.ROOT / "ip" / f"{name}.sp").read_text()))
+    found = {name: dict(zip(leaves[cell]["ports"], nets)) | {"cell": cell}
+             for name, cell, nets in netlist.instances(netlist.top_level(text), leaves)}
+    on_ck1g = sorted(name for name, pins in found.items() if pins.get("ck_p") == "ck1g_p")
+    assert on_ck1g == sorted([f"xn3_{index}{half}" for index in range(4) for half in range(2)] + ["xndecim", "xnclk"])
+    cells = sorted(found[name]["cell"] for name in on_ck1g)
+    assert cells == ["c2c_clk_clock", "decim"] + ["dmx12_2ma_clock"] * 8
+    assert sorted(pins["d_p"] for name, pins in found.items() if pins["cell"] == "dmx12_2ma") == [
+        f"d4g{index}_p" for index in range(4)]
+    # each second-rank output carries a third-rank data pin, and the stand-ins are defined once
+    for index in range(4):
+        for half in range(2):
+            assert f"cd_n2{index}q{half}_p n2{index}q{half}_p 0" in text
+    assert text.count(".subckt dmx12_2ma_clock") == 1 and text.count(".subckt c2c_clk_clock") == 1
+    assert "dmx12_2ma_clock" not in decks.second_rank("n")

@@ -252,4 +252,5 @@ def test_a_mismatch_sample_runs_every_code_in_one_part_after_its_long_start():
     assert module.part_codes(0, 1) == CODES
     _, windows, _ = module.schedule([0, 1], held=2, start=module.MISMATCH_START)
     assert windows[0][1] == pytest.approx(module.MISMATCH_START)
-    assert module.MISMATCH_START > 2 * 5e-9
+    # two time constants of the self-heating tail
+    assert module.MISMATCH_START >= 2 * 5e-9

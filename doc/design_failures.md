@@ -1025,3 +1025,40 @@ the six other corners Vce, tails, supply current and input capacitance are uncha
 and 0.01 fF, and at tt the clock-low outputs latch the other way round (0.323 V against
 0.324 V), which the bench does not judge. The whole sweep on the same tree then met every
 limit (49 runs, Crossed corners, section Results).
+
+## Clock decks on the KLU solver
+
+The four quadrant decks of the characterisation gave the same crossings on KLU as on Sparse 1.3
+(within 0.001 ps at tt, 10 % less CPU), but at tt the operating points from codes 63 and 95 failed
+on KLU and passed only on the second and third remedies, each a whole run lost. Bench pi's decks
+met the same on KLU: gmin stepping reported a singular matrix at a PSP noise node at ss_hot in
+every deck, at ff_cold in two parts and at tt in one mismatch sample, which `vicinal/spice.py`
+rejects. Both keep Sparse 1.3. The step ceiling of the clock decks went from 1 to 2 ps instead
+(every crossing within 0.04 ps at tt, 28 % less CPU).
+
+## Second demux rank on the lane's clocks
+
+The lane deck was given the silicon load behind its outputs: the four second-rank dmx12_2ma on
+d4g0 to d4g3 and the inverted ck2g, the decimator on e4g0 to e4g3 and ck1g, and on ck1g the eight
+third-rank dmx12_2ma and c2c_clk as their clock input stages (`benches/parts/clock_loads.sp`).
+Each stand-in keeps the devices that the clock pins drive, with their bias, and the devices that
+hold their other terminals at the cell's levels. Against the whole cell on a div2-driven 1 GHz
+clock with the rest of ck1g's load (`benches/blocks/clock_loads.sp`) the stand-ins load the
+clock within 0.5 % at tt, ss_hot and ff_cold (23.5 fF differential for dmx12_2ma and 3.1 fF for
+c2c_clk at tt).
+
+The lane bench at tt with that load (`signoff sim signoff/lane.toml lane --corner tt`, by hand
+on the working tree of f07a3fb) met every lane and slip row: 0 errors in 520 bits, 746.51 mVppd
+of eye height, 1.07 % agreement, 23.28 pJ/bit and 0 breaches, with the slip run's 0 wrong edge
+bits in 136 and 0 data errors in 292. It took 45 minutes beside two other jobs. Its operating
+point was the cost: the plain Newton pass and dynamic gmin stepping failed and true gmin stepping
+converged after about 250 s of matrix loads at tt, where the lane with eight dmx12 on ck2g
+converges in 37 s. Short runs of the deck with parts of the load left out also failed or needed
+true gmin stepping, and the guesses of the clocks are balanced (div2's own state), so the latch
+guesses of the second rank point to no clock phase. The operating point was not run at ff_cold,
+where the lane goes to source stepping first.
+
+Cause: the second rank's latches meet a balanced clock guess in the lane's operating point. Fix
+not made: a guess for the dividers' outputs at a decided state, with the latches behind them
+guessed for that phase, checked at every corner before the load goes into CI. The lane bench
+keeps its eight dmx12 on ck2g until then.
