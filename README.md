@@ -34,8 +34,9 @@ edge streams are kept by the decimator (`decim`), and eighteen CML-to-CMOS slice
 (`c2c_slice`) on one clock cell (`c2c_clk`) give 64 data bits and 8 kept edges at 250 MHz.
 These cells have their own benches and a joint run for the edge pairing
 (`doc/edge_pairing.md`), and are not part of the transistor lane. The interpolator is drawn
-(`layout/pi.py`, `doc/pi_layout.png`), judged alone in `signoff/pi.toml`, and every lane run
-and interpolator row of `signoff/lane.toml` simulates its extracted netlist (capacitance only).
+(`layout/pi.py`, `doc/pi_layout.png`), and every interpolator row is judged on its extracted
+netlist (capacitance only) in `signoff/pi.toml`. Every lane run of `signoff/lane.toml` simulates
+the same extracted netlist.
 The benches simulate the extracted fingers that lie in parallel as one multi-finger call each
 (`vicinal/fingers.py`), so the extracted lane runs in about the time of the schematic one.
 
@@ -175,8 +176,8 @@ took 32.1 to 39.7 minutes of their 60 (`doc/cpu_plan.md`).
 
 ## Use
 
-The lane needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Python 3.11 with the packages
-of `requirements.txt`, Verilator, Icarus Verilog, g++ and the sign-off command `signoff`,
+The lane needs the IHP SG13G2 PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`,
+ngspice 45, any Python 3 with its `venv` module, Verilator, Icarus Verilog, g++ and the sign-off command `signoff`,
 which is installed on the design machines and is a tool the project needs. `signoff` judges
 every row of the specification from the project's benches. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -184,22 +185,24 @@ pending list.
 
 | command | what it does |
 |---|---|
-| `make setup` | installs the Python packages, and Verilator, Icarus and g++ from Debian where missing |
+| `make setup` | makes the virtual environment `build/venv` from the `python3` on PATH with the packages of `requirements.txt`, which every target then uses, and installs Verilator, Icarus and g++ from Debian where missing |
 | `make build` | builds the model library, the logic bench and the interpolator's GDS (`build/gds/pi.gds`, with KLayout) |
 | `make lane` | runs the lane bench at tt through `signoff sim` (`CORNER=ss_cold` for another corner) |
 | `make slip` | runs the slip bench at tt by hand (edge outputs early and late, and the word slip) |
 | `make test` | builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make plots` | redraws `doc/channel.png` and the eye of the last lane run |
+| `make plots` | redraws `doc/channel.png`, and the eye, bathtub and training plots of the last `signoff run` in `build/signoff`, each title naming `RUN` (the commit by default) |
 | `make flow` | runs the logic through the OpenROAD flow by hand and prints the figures read from its reports (bench `flow` runs the same in CI) |
 | `make ibis` | runs the receiver pin's IBIS bench at tt, ss_hot and ff_cold and regenerates `model/vicinal_rx.ibs`, `.ami` and `.cpp` |
 | `make crossed` | runs each block's shortest bench at the six crossed corners and tt (`doc/crossed_corners.md`) |
 | `make sampler-seeds`, `make pi-seeds`, `make prbs31-long`, `make ber` | the long sweeps: the sampler's offset and the interpolator's INL over 16 mismatch seeds, 512 million PRBS31 bits on the model, and the model's error-rate estimate (`doc/long_runs.md`) |
 
-Any bench runs by hand with `signoff sim signoff/lane.toml BENCH --corner C`, so hand runs and
-CI share one corner header. `.ci/run` runs `make test` (which sets up what it uses) and prints
+Any bench runs by hand with `signoff sim signoff/lane.toml BENCH --corner C` (bench `pi` with
+`signoff/pi.toml`), with `build/venv/bin` first on PATH, so hand runs and CI share one corner
+header. `.ci/run` runs `make test` (which sets up what it uses) and prints
 the pending list and the time of each bench. The two configurations, `signoff/lane.toml`
-(kind models, every row of the specification) and `signoff/pi.toml` (kind analog, the drawn
-interpolator with DRC, LVS and extraction), run side by side.
+(kind models, every row of the specification but the interpolator's) and `signoff/pi.toml` (kind
+analog, the drawn interpolator with DRC, LVS, extraction and every interpolator row), run side by
+side.
 The crossed corners and the long sweeps are make targets outside CI, and their results are
 recorded in `doc/` with the commit and command that made them.
 
@@ -223,7 +226,7 @@ recorded in `doc/` with the commit and command that made them.
 | `benches/crossed_corners.py`, `benches/sampler_seeds.py`, `benches/prbs31_long.py`, `benches/ber.py` | the crossed-corner sweep and the long sweeps |
 | `benches/blocks/` | the blocks' own benches, run by hand while designing |
 | `benches/oxide.py` | the deck benches' post script, which reads every thin-oxide and HBT limit of the cells under test from the run's saved node voltages |
-| `benches/parts/` | the channel, a bench part, the generators of the decimator's and slices' decks, and `oxide_nodes.py`, which writes each deck's list of saved nodes |
+| `benches/parts/` | the channel, a bench part, the generators of the decimator's and slices' decks, `oxide_nodes.py`, which writes each deck's list of saved nodes, and `clock_loads.sp`, the clock input stages of dmx12_2ma and c2c_clk as ck1g loads (`benches/blocks/clock_loads.sp` compares them with the whole cells) |
 | `vicinal/` | deck building, characterisation and measurement code, the model's analysis (fits, peak distortion, timing budget, parameter file) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
@@ -234,9 +237,12 @@ recorded in `doc/` with the commit and command that made them.
 Both benches are one script, `benches/lane.py`, with every block as a cell. At each corner it
 first characterises the blocks in decks cut from `rx_lane` with their own wire loads and next
 stages, run side by side: the channel's step at the CTLE input, the front end's AC response
-for every boost code, each CTLE stage's DC transfer, the data clock's crossings for every
-fourth interpolator code and for each code next to a quadrant change, the sampler's aperture, the integrated noise at the sampler input
-and the cells' clock-to-output delays. `vicinal/params.py` fits each CTLE stage and code with
+for every boost code, each CTLE stage's DC transfer, the data clock's crossings, the sampler's
+aperture, the integrated noise at the sampler input and the cells' clock-to-output delays. The
+data clock runs as four decks, one a quadrant, each from the operating point at the last code of
+the quadrant below, one code at a time into the quadrant's first two codes and then through every
+fourth code, each code held until it has settled (10 periods for a quadrant's first code, 6 for
+the next and 4 for the others) and read over its last period. `vicinal/params.py` fits each CTLE stage and code with
 one zero, two poles and a delay, takes each stage's large-signal limit from its DC transfer,
 and writes the model's parameter file. The boosts are chosen by peak distortion
 (`vicinal/pda.py`). The logic bench then trains the RTL on that corner's model.
@@ -254,9 +260,11 @@ comparison row. Every large deck gets its initial guesses from each block's own 
 point, the lane deck on its bias nets too, and at ff_cold the lane deck goes from a failed
 Newton step straight to source stepping (`doc/design_failures.md` says why). At tt the lane
 bench also runs the `demux`, `decim` and `slice` decks for the energy row, and the model bench
-runs them at every corner for the latency terms. In a sign-off run the two benches of a
-corner build the same characterisation decks, and each deck runs once, in whichever bench
-reaches it first (`doc/cpu_plan.md`).
+runs them at every corner for the latency terms. Each bench runs its whole characterisation in
+its own folder, and no bench reads another's runs. The model bench runs its four clock decks
+first, and where the data clock does not turn once over the codes it prints the eye width's upper
+bound from the clock's own steps, INL and duty error and ends there, so the fourth fault costs
+each corner only its clock decks.
 
 The slip run is made by the lane bench at tt beside its lane run, with its figures printed
 under names that start with `slip_`, and by the `slip` bench alone (`make slip`). It uses the
