@@ -1,6 +1,7 @@
 dmx12_2ma at 4 Gb/s with a 2 GHz clock, PRBS7 from a dmx12 output, next stages on both outputs and slice inputs behind them
 
 .include $ROOT/ip/dmx12_2ma.sp
+.include $ROOT/benches/parts/div2_clock.sp
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -16,10 +17,10 @@ vl1 l1 0 {vcc-0.15}
 xqf vcc l1 ckcm vss npn13G2 Nx=2
 rcm ckcm vss 330 ; about 4 mA
 
-* 2 GHz clock, 0.4 Vppd, 30 ps edges (20 to 80 %) through 50 ohm a side
-* falling crossings fall in the middle of even bits and rising crossings in the middle of odd bits
-vckp ckp_src ckcm pulse(-0.1 0.1 350p 50p 50p 200p 500p)
-vckn ckcm ckn_src pulse(-0.1 0.1 350p 50p 50p 200p 500p)
+* 2 GHz clock with ck2g's edges and swing at this corner (benches/parts/div2_clock.sp) through
+* 50 ohm a side; falling crossings fall in the middle of even bits and rising crossings in the
+* middle of odd bits
+xck ckp_src ckn_src ckcm ck2g_clock period=500p cross=375p
 rckp ckp_src ck_p 50
 rckn ckn_src ck_n 50
 cwckp ck_p vss 18f ; 2 GHz clock route, 100 um

@@ -22,7 +22,6 @@ LANE_PARTS = 2
 CODES = tuple(range(0, 128, 4))
 # the characterisation's step, noise and dc decks run at this boost, before the model chooses one
 CHARACTERISED_BOOST = 5
-NEXT_STAGES = 8
 # the sampler's offset is benched apart, so the model's 1e-12 figures take the specification's bound
 SAMPLER_OFFSET = 10e-3
 MODEL_CASES = ["train", "retrains", "ppm_sweep", "sj_sweep"]
@@ -75,7 +74,7 @@ def place(measured, boost):
 def lane_deck(corner, sent, boosts, code, schedules=None, name="lane", extra_saves=()):
     edge_code = (code + 32) % 128
     ports = corner.ports("rx_lane")
-    body = corner.channel + corner.lane + decks.supplies(corner, list(ports) + ["vnext"]) + decks.bench_clocks()
+    body = corner.channel + corner.lane + decks.supplies(corner, list(ports) + ["vnext", "vnextd"]) + decks.bench_clocks()
     body += ".option warn=1 maxwarns=20\n"
     if corner.name in SOURCE_STEPPING:
         body += ".option gminsteps=0\n"
@@ -93,13 +92,11 @@ def lane_deck(corner, sent, boosts, code, schedules=None, name="lane", extra_sav
     levels = {**decks.code_levels("d", code), **decks.code_levels("e", edge_code),
               **decks.boost_levels(1, boosts[0]), **decks.boost_levels(2, boosts[1])}
 
-    # next-stage demux cells as the load of every 4 Gb/s output, on a supply of their own; the
-    # silicon second rank (decks.second_rank) costs each transient more than a whole run has room for
+    # the cells behind the 4 Gb/s outputs and on ck2g and ck1g, as in silicon, on a supply of their
+    # own: each as its clock input stage, because the whole second rank's latches took the
+    # operating point from 37 s to about 250 s (Design failures, second demux rank on the lane's clocks)
     outputs = [f"d4g{index}" for index in range(4)] + [f"e4g{index}" for index in range(4)]
-    body += decks.bias([f"ibn{index}" for index in range(NEXT_STAGES)], supply="vnext")
-    for index, output in enumerate(outputs):
-        body += (f"xnext{index} {output}_p {output}_n ck2g_p ck2g_n n{index}a_p n{index}a_n "
-                 f"n{index}b_p n{index}b_n ibn{index} vnext 0 dmx12\n")
+    body += decks.second_rank("r", clock_stages=True)
     body += opguess.nodesets(corner, body, levels, bias=corner.name not in SOURCE_STEPPING)
 
     devices = probes.thin_oxide_devices(corner.netlist + corner.lane, netlist.top_level(body))

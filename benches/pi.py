@@ -45,6 +45,10 @@ STEP = "4p"
 # and 0.25 ns moved them by 1.5 and 25 mV
 STEP_HOLD = 0.375e-9
 STEP_START = 1.25e-9
+# a quadrant's first code leaves one side with no unit, whose common node only the keeper holds;
+# with a 12 uA keeper that node rose for about 8 ns after the code was held, so the first time the
+# run meets each of the four such codes it holds it BOUNDARY_HOLD
+BOUNDARY_HOLD = 10e-9
 SAVES = ["v(out_p)", "v(out_n)", "v(cki_sp)", "v(cki_sn)"]
 
 
@@ -92,6 +96,23 @@ def stepping_codes():
     for boundary in (0, 96, 64, 32):
         codes += [(boundary + 1) % picode.CODES, boundary, (boundary - 1) % picode.CODES]
     return codes + [95, 0]
+
+
+def step_changes(codes):
+    """Time of each code change of the stepping run and its stop: every code held STEP_HOLD, the
+    first from STEP_START, and the first time of each quadrant's first code BOUNDARY_HOLD."""
+    if len(codes) < 2:
+        raise ValueError("the stepping run needs at least two codes")
+    holds, held_long = [], set()
+    for code in codes:
+        boundary = code % picode.UNITS == 0 and code not in held_long
+        if boundary:
+            held_long.add(code)
+        holds.append(BOUNDARY_HOLD if boundary else STEP_HOLD)
+    changes = [max(STEP_START, holds[0])]
+    for hold in holds[1:-1]:
+        changes.append(changes[-1] + hold)
+    return changes, changes[-1] + holds[-1]
 
 
 def code_sources(codes, changes, vdd):
@@ -175,8 +196,8 @@ class Stepping:
         self.corner = corner
         self.codes = codes or stepping_codes()
         self.folder = corner.folder / "stepping"
-        changes = [STEP_START + index * STEP_HOLD for index in range(len(self.codes) - 1)]
-        self.body, self.devices = probed_deck(corner, self.codes, changes, changes[-1] + STEP_HOLD)
+        changes, stop = step_changes(self.codes)
+        self.body, self.devices = probed_deck(corner, self.codes, changes, stop)
 
     def __call__(self):
         log = opguess.simulate(self.corner, "interpolator oxide while its codes move", self.body, self.folder, "pi")

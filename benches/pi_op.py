@@ -17,6 +17,13 @@ HBT = ("npn13g2", "npn13g2l", "npn13g2v")
 CLOCK_STATES = {"high": (0.0, -0.3), "low": (-0.3, 0.0), "crossing": (-0.15, -0.15)}
 QUADRANTS = [(0, 0), (1, 0), (1, 1), (0, 1)]
 WEIGHTS = (0, 16, 32)
+# the specification holds each supply within 5 % from -40 to 105 C, so every corner's process and
+# supplies are judged at both ends of that range as well as at the corner's own temperature
+TEMPERATURE_ENDS = (-40.0, 105.0)
+# the datasheet's supply order brings vdd up before vcc and takes it down after, so the one state
+# with a supply missing is vdd alone: vcc, the bias references and the clocks at 0 V, the codes
+# still driven by the logic
+VDD_ONLY_WEIGHTS = (0, 32)
 
 
 def devices(text, top):
@@ -105,13 +112,40 @@ def node_voltages(vectors):
 
 
 def state_list():
+    """(name, quad0, quad1, weight, i clock, q clock, vcc on) of every state judged at one temperature."""
     states = []
     for quadrant, (quad0, quad1) in enumerate(QUADRANTS):
         for weight in WEIGHTS:
             for level_i in CLOCK_STATES:
                 for level_q in CLOCK_STATES:
-                    states.append((f"q{quadrant}_w{weight}_i{level_i}_q{level_q}", quad0, quad1, weight, level_i, level_q))
+                    states.append((f"q{quadrant}_w{weight}_i{level_i}_q{level_q}", quad0, quad1, weight, level_i, level_q,
+                                   True))
+    for quadrant, (quad0, quad1) in enumerate(QUADRANTS):
+        for weight in VDD_ONLY_WEIGHTS:
+            states.append((f"vdd_only_q{quadrant}_w{weight}", quad0, quad1, weight, None, None, False))
     return states
+
+
+def temperatures(own):
+    """The corner's own temperature and both ends of the specification's range, each once."""
+    return sorted({float(own), *TEMPERATURE_ENDS})
+
+
+def at_temperature(header, temp):
+    """The corner header with its one .temp line set to temp."""
+    lines = header.split("\n")
+    found = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise ValueError(f"the corner header holds {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temp:g}"
+    return "\n".join(lines)
+
+
+def corner_temperature(header):
+    for line in header.split("\n"):
+        if line.strip().lower().startswith(".temp"):
+            return float(line.split()[1])
+    raise ValueError("the corner header holds no .temp line")
 
 
 def deck_body():
@@ -146,13 +180,19 @@ def deck_body():
     return "\n".join(lines)
 
 
-def control(states, vdd):
+def control(states, vdd, vcc):
     # the first newton pass meets a singular matrix at ss_hot before gmin stepping converges, and
     # the run would read as failed, so every operating point starts from gmin stepping
     lines = [".option noopiter", ".control", "set num_threads=1", "set filetype=binary"]
-    for index, (_, quad0, quad1, weight, level_i, level_q) in enumerate(states):
+    powered = True
+    for index, (_, quad0, quad1, weight, level_i, level_q, vcc_on) in enumerate(states):
+        if vcc_on != powered:
+            lines.append(f"alter vcc dc = {vcc if vcc_on else 0}")
+            for name in ("i", "q", "pi", "load"):
+                lines.append(f"alter iref_{name} dc = {100e-6 if vcc_on else 0}")
+            powered = vcc_on
         for name, level in (("i", level_i), ("q", level_q)):
-            plus, minus = CLOCK_STATES[level]
+            plus, minus = CLOCK_STATES[level] if vcc_on else (0.0, 0.0)
             lines.append(f"alter vs_{name}p dc = {plus}")
             lines.append(f"alter vs_{name}n dc = {minus}")
         bits = {"quad0": quad0, "quad1": quad1, "wlow": weight >= 16, "whigh": weight >= 32}
@@ -172,19 +212,21 @@ def main():
 
     states = state_list()
     body = deck_body()
-    text = f"* interpolator operating points\n{header}{cells}\n{body}\n{control(states, vdd)}"
-    spice.run(text, folder, "pi_op")
-
     found = devices(cells, body)
     points = []
-    for index, (name, *_) in enumerate(states):
-        path = folder / f"op{index}.raw"
-        points.append((name, node_voltages(raw.read_raw(path))))
+    for temp in temperatures(corner_temperature(header)):
+        text = (f"* interpolator operating points at {temp:g} C\n{at_temperature(header, temp)}{cells}\n{body}\n"
+                f"{control(states, vdd, corner.vcc)}")
+        run_folder = folder / f"t{temp:g}"
+        spice.run(text, run_folder, "pi_op")
+        for index, (name, *_) in enumerate(states):
+            points.append((f"t{temp:g}_{name}", node_voltages(raw.read_raw(run_folder / f"op{index}.raw"))))
 
     (mos_value, mos_where), breaches, (vce_value, vce_where) = judge(points, found)
     for state, name, probe, value in breaches:
         print(f"breach {state} {name} {probe} {value:.3f}")
     print(f"operating_points = {len(points)}")
+    print(f"temperatures = {len(points) // len(states)}")
     print(f"extracted_fingers_merged = {corner.merged_fingers}")
     print(f"thin_oxide_devices = {sum(1 for _, kind, _ in found if kind == 'mos')}")
     print(f"hbt_devices = {sum(1 for _, kind, _ in found if kind == 'hbt')}")

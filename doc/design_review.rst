@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, the codes that move R53, the codes on a restart R54, the fourth fault R55, bench pi's settling, joins and mismatch pair R56 to R59, and the CTLE's limiting in the model R60. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, the codes that move R53, the codes on a restart R54, the fourth fault R55, bench pi's settling, joins and mismatch pair R56 to R59, the CTLE's limiting in the model R60, the whole run's CPU, the set-up on a fresh machine and the plots R61 to R63, and the interpolator at the hot, fast, high-supply end, the supply order, the cell decks' clocks and a sign switch gate in the stepping run R64 to R67. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -242,8 +242,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R38
      - The clock buffer deck with samplers on its clocks finds no operating point at ss_bcs, and the dmx12 deck none in its clock-low state there, while each block alone converges; the lane's own operating point at such a corner has not been run.
      - a corner not shown
-     - None yet: a transient with ``.ic`` on every bias, tail and latch node for the clock buffer deck, and ``.option noopiter`` with a swing check for the dmx12 deck, are the fixes to try.
-     - ``make crossed`` (``clkbuf_tran`` and ``dmx12_op`` at ss_bcs, schematic); pending ``crossed_clkbuf_tran_ss_bcs`` and ``crossed_dmx12_op_ss_bcs``.
+     - The clock buffer deck starts its transient from ``.ic`` on every tail, latch, collector and follower node (values from its own operating point at tt), with its bias gates guessed by ``.nodeset`` so that each corner solves its own mirrors, and reads its figures 2 to 3 ns after the clock starts, as before. The dmx12 deck has ``.option noopiter``. The lane's own operating point at ss_bcs has still not been run.
+     - ``make crossed`` on the working tree of 49217d0 with the two deck changes: 49 of 49 runs within their limits, ``clkbuf_tran`` 0.567 Vppd on ckd and ``dmx12_op`` Vce 1.154 V in both clock states at ss_bcs, every figure at the six other corners within 1.1 mV of the old deck (``doc/crossed_corners.md``).
    * - R39
      - The div2 block deck found no operating point at ss_hot: each bias pin is fed by an ideal 100 uA source into a diode-connected mirror that starts at 0 V, so the first Newton step overflows the HBT self-heating node to NaN, and gmin stepping, source stepping and the transient operating point all start from it.
      - blocks a corner
@@ -253,7 +253,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The lane top loads ck1g with 100 um of route only, and the lane and div2 benches hung eight dmx12 on ck2g and nothing on ck1g, while in silicon one 0.6 mA div2 follower drives ck2g into div3 and four dmx12_2ma, and ck1g into eight dmx12_2ma, the decimator and c2c_clk. The demux and pairing benches drove both clocks from pulses with 30 to 60 ps edges. With the silicon loads ck1g has 102 to 150 ps edges (ff_cold to ss_cold), and at tt crosses 86 ps after the 4 GHz i clock, 9 ps after e4g0 and e4g1 change, where the pulses gave 62 ps.
      - the second demux rank is timed on clocks faster than it gets
      - The div2 bench hangs the silicon cells behind the lane (``decks.second_rank``: the second rank on the inverted ck2g, and on ck1g the third rank, the decimator and c2c_clk held in reset, with 150 and 300 um clock trunks), and the pairing bench takes ck2g and ck1g from the second and third div2 with all twelve dmx12_2ma, the decimator and c2c_clk on them. div2 is unchanged, because the demux, decimator and slice decks took 150 ps clock edges at ss_cold (the demux deck also at ss_hot) with 0 errors. The lane bench keeps its eight dmx12 on ck2g, because the silicon second rank in each lane transient costs more CPU than a whole run has room for; a lane bench with it ran by hand at ss_hot.
-     - Bench ``div2`` at every corner on 6a1c9ad; bench ``pairing`` on the dividers at tt, ss_hot, ss_cold and ff_cold (0 of 32 each, e102bff) and at tt in the whole run; the lane bench with the silicon loads at ss_hot by hand (0 errors in 512, 724.2 mVppd, 0 breaches); ``tests/test_decks.py`` and ``tests/test_pairing.py`` (each ck2g and ck1g load present once, the pairing clocks from the dividers); pending ``second_rank_clock_loads``.
+     - Bench ``div2`` at every corner on 6a1c9ad; bench ``pairing`` on the dividers at tt, ss_hot, ss_cold and ff_cold (0 of 32 each, e102bff) and at tt in the whole run; the lane bench with the silicon loads at ss_hot by hand (0 errors in 512, 724.2 mVppd, 0 breaches); the lane bench at tt by hand with the second rank and the decimator whole and the ck1g cells as their clock input stages (``benches/parts/clock_loads.sp``, within 0.5 % of the whole cells' clock load at tt, ss_hot and ff_cold): every lane and slip row met, but an operating point of about 250 s against 37 s (design failures, second demux rank on the lane's clocks); ``tests/test_decks.py`` and ``tests/test_pairing.py`` (each ck2g and ck1g load present once, the stand-ins once each, the pairing clocks from the dividers); pending ``second_rank_clock_loads``.
    * - R41
      - The loop filter's move, the code stepper (step, position adder, 32 - s for odd quadrants) and the thermometer decoder ran in one clk125 cycle and missed the kit's slow corner by 0.77 ns after routing.
      - setup_slack_slow
@@ -297,8 +297,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R49
      - The characterisation's settled deck reached each quadrant change by a jump of thirty codes inside one quadrant (1 to 31, 33 to 63, 65 to 95), and the slow settling after such a jump left code 95 2.8 ps early at ss_cold, so the largest step read 5.17 ps and the model's eye width 0.2381 UI against 0.25 in the whole run of 217ced6.
      - eye width pessimistic, a met row lost
-     - Each quadrant change runs as a deck of its own from the operating point at its first code (``BOUNDARY_TRIPLES``), one code at a time, as the loop moves. Hand decks at ss_cold read code 95 at 27.99 ps one code at a time from 92 and 25.18 to 27.37 ps over 5 ns after the jump.
-     - ``tests/test_characterise.py`` (each boundary deck walks one code at a time across one quadrant change); bench ``model`` at every corner in the whole run of 5222f11 (largest step 1.32 to 2.27 ps, eye width 0.344 to 0.468 UI).
+     - Each quadrant runs as a deck of its own from the operating point at the last code of the quadrant below, one code at a time into its first two codes, as the loop moves (``quadrant_schedules``). Hand decks at ss_cold read code 95 at 27.99 ps one code at a time from 92 and 25.18 to 27.37 ps over 5 ns after the jump.
+     - ``tests/test_characterise.py`` (each quadrant deck walks one code at a time into its quadrant, and each code is read after its own hold); bench ``model`` at every corner in the whole run of 5222f11 (largest step 1.32 to 2.27 ps, eye width 0.344 to 0.468 UI).
    * - R50
      - The two lane transients of a bench (and the slip run at tt) ask for the same block operating points from threads of one process, and the cache was checked under a lock that was let go before the run, so two threads ran one state deck into one folder and the lane at ss_hot failed in the whole runs of aff2bec and 217ced6.
      - a lane corner lost
@@ -327,8 +327,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R55
      - The fourth fault, a CTLE capacitor left off its switch, could not move a row of the model, because the boost choice re-equalised with the smaller capacitors. Its replacement, the data interpolator's quadrant-select lines crossed in the lane top, folds the phase table, and bench ``model`` then stopped with an error (a crash is no catch) because the table did not turn once over the codes. The budget's largest step also took only forward steps, so a step back was not counted.
      - a circuit slip that the model's rows would not show
-     - ``tests/faults/pi_quadrant_crossed.patch``. Bench ``model`` counts the data clock's turns, and where the table does not turn once it prints the eye width from the clock's own steps, INL and duty error with no dither or noise, an upper bound, and no loop figures. The largest step takes the magnitude of every step. The fault runs only with ``--release``, because its four model runs would take a whole run past 45 minutes.
-     - ``fault_pi_quadrant_crossed``: a hand run of ``signoff run --only faults`` on a copy of the configuration without the release line caught it by ``eye_width`` at every corner (-4.54 to -4.46 UI); ``tests/test_params.py`` (turns of a working, reversed, doubled and folded table; a folded table kept as measured) and ``tests/test_modelbench.py`` (a step back counted, a folded clock's budget); pending ``fault_pi_quadrant_crossed`` for its place in CI.
+     - ``tests/faults/pi_quadrant_crossed.patch``. Bench ``model`` counts the data clock's turns, and where the table does not turn once it prints the eye width from the clock's own steps, INL and duty error with no dither or noise, an upper bound, and no loop figures. The largest step takes the magnitude of every step. Bench ``model`` runs its four clock decks before the rest of its characterisation and ends after them on a table that does not turn once, so the fault costs each corner its clock decks and runs in every whole run.
+     - ``fault_pi_quadrant_crossed`` in every whole run; bench ``model`` at tt on a patched copy of f07a3fb by hand (``eye_width`` -4.41 UI, 2.05 minutes); ``tests/test_params.py`` (turns of a working, reversed, doubled and folded table; a folded table kept as measured) and ``tests/test_modelbench.py`` (a step back counted, a folded clock's budget with no ISI, dither or noise).
    * - R56
      - Bench ``pi`` read each code one period after its step, while a code acts 140 to 270 ps after it through the logic's buffer, its route and the unit switches, so the first crossing read was often the code before. At tt codes 2 to 31 read 0.5 to 1.7 degrees low, and ``inl_difference_deg`` read 2.95 degrees against 0.51 once settled.
      - INL and step figures partly wrong
@@ -354,3 +354,38 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - model pessimistic, 0.4 % inside the 20 % row at ss_cold
      - Each stage is limited by its own DC sweep, stored as a table of output against linear output with the small-signal gain at zero taken from the sweep, so no shape is fitted.
      - ``tests/test_fit.py``, ``tests/test_params.py`` and ``tests/test_model.py`` (the table's ends, its middle, unequal knees, garbled tables); on the saved waveforms of the whole run of 884715e 2.1, 4.2, 3.2 and 1.8 % (offline); bench ``lane`` at tt on 2871ea9 (1.07 %); row ``eye_agreement`` in the whole run of 8c9bee5 (1.07, 4.23, 2.18 and 1.43 % at tt, ss_hot, ss_cold and ff_cold).
+   * - R61
+     - Three whole runs of 49217d0 alone on 8 cores took 2336 to 2667 s and 288 to 327 CPU minutes, over the 30 minutes and 220 CPU minutes a whole run may take. Bench ``pi`` ran at the same four corners in both configurations (45 and 27.6 CPU minutes), the clock decks of the lane and model benches took 61 CPU minutes, and a limit on running simulators saved less than the machine's spread. The fourth fault and the second demux rank had been kept out of CI for that reason.
+     - CI over its time
+     - Every interpolator row stands in ``signoff/pi.toml`` alone (the locked ``pi.limits.toml`` holds them), so the lane configuration runs no bench ``pi``. The data clock runs as four quadrant decks at a 2 ps step ceiling with each code held to its settling (34 ns a corner against 51 ns, every crossing within 0.04 ps of the 1 ps ceiling), and bench ``model`` runs them first. The demux deck's four slices stand as their input capacitance (15 s against 108 s at tt, every figure the same). Bench ``pi``'s stepping hold and mismatch start were cut to their measured settling. KLU was tried and kept out (design failures, clock decks on the KLU solver).
+     - WHOLE_RUN_FIGURES
+   * - R62
+     - ``make setup`` failed for a new user with ``/usr/local/bin:/usr/bin:/bin`` as PATH, because Debian's own Python 3.13 is externally managed and pip refuses.
+     - set-up fails on a fresh machine
+     - ``make setup`` makes ``build/venv`` from the ``python3`` on PATH (installing ``python3-venv`` where the module is missing) and installs ``requirements.txt`` there; every target and ``.ci/run`` run that environment, and ``check-ami`` is found beside its interpreter.
+     - The whole run of cc90452 from a fresh clone with an empty HOME and ``/usr/local/bin:/usr/bin:/bin`` as PATH (Python 3.13).
+   * - R63
+     - ``doc/bathtub.png`` showed 0.511 UI at tt and 0.465 UI at ss_hot where the run of record gives 0.342 and 0.271, and the eye and training plots also came from earlier runs.
+     - a datasheet figure that disagrees with its table
+     - ``make plots`` draws the eye, bathtub and training plots from the last ``signoff run`` in ``build/signoff`` (the training from that run's tt parameter file), and each title names the run (``RUN``, the commit by default); a plot without a named run fails.
+     - The plots of the whole run of cc90452, each titled with it.
+   * - R64
+     - At the fast process with bcs resistors, capacitors and HBT, 105 C, vcc 2.625 V and vdd 1.26 V (inside the specification's envelope, at none of the four corners), the interpolator side with no units (n_i or n_q at codes 0, 32, 64 and 96) carried only its 12 uA keeper through the two 50 kohm rhigh resistors and settled at 1.34 to 1.35 V, over the oxide limit for the 32 unit switches and the keeper (a hand deck of the review). ``pi_op`` judged each corner at its own temperature only, and the stepping run held a code 0.375 ns.
+     - overstress inside the envelope
+     - Both keepers are 50 uA (w 4 um in two fingers), drawn. ``pi_op`` judges every state at -40 C, the corner's own temperature and 105 C with each corner's process and supplies, and the stepping run holds each quadrant's first code 10 ns the first time it meets it. The lane's blocks take their guesses from each block's own operating point, so the lane's operating point starts from the new idle level.
+     - Row ``pi_op_soa`` (at every corner at both temperature ends, extracted) and row ``pi_step_soa`` in the whole run of RUN_OF_RECORD; by hand on the working tree of cc90452: ``pi_op`` at ff_cold's process and supplies, n_i at 0.941 V at 105 C, worst probe 1.260 V, 0 breaches in 232 states; bench ``pi`` at ff_cold, quadrant steps 3.73 to 3.80 degrees against 2.47 to 2.52, INL 4.06 degrees; the lane bench at tt and ff_cold with every row met (design failures, interpolator idle node at the hot, fast, high-supply end); ``tests/test_pi_op.py`` and ``tests/test_pi_bench.py``.
+   * - R65
+     - With vdd absent and vcc up, the interpolator's select drivers and vlo have no supply and the sign-switch gates sit near 0 V under emitters at 1.39 to 1.62 V (a hand deck of the review), and no supply order was stated.
+     - oxide stress at power-up and power-down
+     - The datasheet states the supply order: vdd up before vcc and vtt, and down after them. ``pi_op`` judges the one state with a supply missing that the order allows, vdd alone (vcc, the reference currents and the clocks at 0 V, each quadrant at weights 0 and 32), at every corner's process and supplies and at each of its temperatures. The state that the order excludes is not benched.
+     - Row ``pi_op_soa`` in the whole run of RUN_OF_RECORD; ``tests/test_pi_op.py`` (the states, the power-down and power-up lines of the deck); the datasheet's pins, supply order.
+   * - R66
+     - The demux, decimator and slice decks clocked their cells with 30 to 50 ps pulse edges, where bench ``div2`` measures 87 to 100 ps on ck2g and 102 to 150 ps on ck1g at the cell pins, so the decimator's hold margin and the cells' timing were judged on clocks sharper than silicon.
+     - hold margin judged on clocks sharper than silicon
+     - Each deck takes its clock from ``benches/parts/div2_clock.sp``: trapezoids with the 20 to 80 % edge and swing that bench ``div2`` measured on ck2g or ck1g at the locked corner nearest in temperature and vdd, crossing at the instants the decks' data expect.
+     - Rows ``demux_cell``, ``demux_bits``, ``demux_soa``, ``decimator``, ``decimator_bits``, ``decim_soa``, ``cmos_slice``, ``cmos_slice_bits`` and ``slice_soa`` at every corner in the whole run of RUN_OF_RECORD (``demux_cell`` and ``demux_bits`` judged by ``benches/demux_rows.py`` from the sign-off's own runs, which the sign-off cannot judge: ``signoff/pending``); by hand at tt and ss_cold on the working tree of cc90452, 0 errors in 72, 32 and 72 bits; ``tests/test_decks.py``.
+   * - R67
+     - The whole run of cc90452 counted one breach in bench ``pi``'s stepping run at ff_cold: |Vgb| of 1.3205 V on a sign switch gate, kicked above vdd when the switch turns on and its source jumps from the idle level.
+     - overstress while the codes move
+     - The 50 uA keeper of R64 holds the idle node nearer its working level, so the jump is smaller.
+     - Row ``pi_step_soa`` in the whole run of RUN_OF_RECORD; by hand at ff_cold on the working tree of cc90452, 1.3109 V and 0 breaches (design failures, sign switch gate in the stepping run at ff_cold).

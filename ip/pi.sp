@@ -72,8 +72,8 @@ xr7 ei_plus n_i vss rhigh w=0.5u l=18.5u    $ 50 kohm keeps the idle pair's emit
 xr8 ei_minus n_i vss rhigh w=0.5u l=18.5u
 xr9 eq_plus n_q vss rhigh w=0.5u l=18.5u
 xr10 eq_minus n_q vss rhigh w=0.5u l=18.5u
-xmk1 n_i ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper holds n_i near its working level when every unit is on q
-xmk2 n_q ib vss vss sg13_lv_nmos w=1u l=0.5u    $ 12 uA keeper for n_q
+xmk1 n_i ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2    $ 50 uA keeper holds the idle n_i at 0.94 V at the fast process, 105 C and high supplies, where 12 uA left it at 1.35 V
+xmk2 n_q ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2    $ 50 uA keeper for n_q
 
 * select drivers between vdd and vlo
 xrl1 vdd vlo vss rhigh w=0.5u l=14.4u    $ 39 kohm over 21 kohm puts vlo near 0.35 vdd at about 20 uA

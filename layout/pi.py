@@ -187,13 +187,11 @@ def quad_inverter(x0, name):
 
 
 def keeper(x0, y_line):
-    mos("nmos", 1, 0.5, 1, x0 + 0.8, 15.0)
-    rect("m1", x0 + 0.87, 16.0, x0 + 1.03, 17.3)
-    rect("m1", x0 + 1.75, y_line - 0.15, x0 + 1.91, 15.0)
+    """50 uA: two 2 um fingers, the drain in the middle down to its line, the sources up to vss"""
+    mos("nmos", 4, 0.5, 2, x0 + 0.8, 14.0)
+    rect("m1", x0 + 1.75, y_line - 0.15, x0 + 1.91, 14.0)
     via(x0 + 1.83, y_line, "m1", "m3")
-    rect("poly", x0 + 1.14, 16.0, x0 + 1.64, 16.6)
-    poly_contact(x0 + 1.39, Y_IB, 0.26, 0.42)
-    via(x0 + 1.39, Y_IB, "m1", "m3")
+    source_gate_top(x0, 16.0)
 
 
 def bias(x0):

@@ -216,22 +216,59 @@ def test_every_net_between_the_cells_carries_its_route():
     assert loads["ck1g_p"] == loads["ck1g_n"] == pytest.approx(decks.CK1G_TRUNK_UM * 0.18e-15)
 
 
-def test_the_lane_runs_hang_the_clock_input_stages_on_ck1g_once_each():
+def test_the_lane_runs_hang_every_cell_as_its_clock_input_stage_once_each():
     text = decks.second_rank("n", clock_stages=True)
     leaves = netlist.subcircuits(decks.CLOCK_LOADS.read_text())
-    for name in ("dmx12_2ma", "decim"):
-        leaves.update(netlist.subcircuits((decks.ROOT / "ip" / f"{name}.sp").read_text()))
     found = {name: dict(zip(leaves[cell]["ports"], nets)) | {"cell": cell}
              for name, cell, nets in netlist.instances(netlist.top_level(text), leaves)}
     on_ck1g = sorted(name for name, pins in found.items() if pins.get("ck_p") == "ck1g_p")
     assert on_ck1g == sorted([f"xn3_{index}{half}" for index in range(4) for half in range(2)] + ["xndecim", "xnclk"])
-    cells = sorted(found[name]["cell"] for name in on_ck1g)
-    assert cells == ["c2c_clk_clock", "decim"] + ["dmx12_2ma_clock"] * 8
-    assert sorted(pins["d_p"] for name, pins in found.items() if pins["cell"] == "dmx12_2ma") == [
-        f"d4g{index}_p" for index in range(4)]
-    # each second-rank output carries a third-rank data pin, and the stand-ins are defined once
+    assert sorted(found[name]["cell"] for name in on_ck1g) == ["c2c_clk_clock", "decim_clock"] + ["dmx12_2ma_clock"] * 8
+    assert all(found[name]["ck_n"] == "ck1g_n" for name in on_ck1g)
+    # the second rank takes the inverted 2 GHz clock
+    on_ck2g = sorted(name for name, pins in found.items() if pins.get("ck_n") == "ck2g_p")
+    assert on_ck2g == [f"xn2_{index}" for index in range(4)]
+    assert all(found[name]["ck_p"] == "ck2g_n" and found[name]["cell"] == "dmx12_2ma_clock" for name in on_ck2g)
+    assert len(found) == 14
+    # each d4g output carries a second-rank data pin, each e4g output the decimator's filter
     for index in range(4):
-        for half in range(2):
-            assert f"cd_n2{index}q{half}_p n2{index}q{half}_p 0" in text
-    assert text.count(".subckt dmx12_2ma_clock") == 1 and text.count(".subckt c2c_clk_clock") == 1
-    assert "dmx12_2ma_clock" not in decks.second_rank("n")
+        for side in "pn":
+            assert f"cd_n2_{index}_{side} d4g{index}_{side} 0 {decks.DMX12_2MA_DATA_INPUT * 1e15:.4g}f" in text
+            assert found["xndecim"][f"e{index}_{side}"] == f"e4g{index}_{side}"
+    # every stand-in is biased from the next stages' supply, and each is defined once
+    for name, pins in found.items():
+        assert pins["vcc"] == "vnext"
+        if "ib" in pins:
+            assert f"iref_{pins['ib']} vnext {pins['ib']} 100u" in text
+    assert found["xnclk"]["vdd"] == "vnextd"
+    for cell in ("dmx12_2ma_clock", "decim_clock", "c2c_clk_clock"):
+        assert text.lower().count(f".subckt {cell} ") == 1
+    assert "_clock" not in decks.second_rank("n")
+
+
+def test_the_decimator_stand_in_keeps_the_cells_clock_devices_and_filters():
+    cell = netlist.subcircuits((decks.ROOT / "ip" / "decim.sp").read_text())["decim"]
+    stand_in = netlist.subcircuits(decks.CLOCK_LOADS.read_text())["decim_clock"]
+
+    def on_clock(lines):
+        return sorted(" ".join(line.split(";")[0].split()[1:]) for line in lines
+                      if line.split()[0].lower().startswith("xq") and set(line.split()[2:3]) & {"ck_p", "ck_n"})
+
+    def filters(lines):
+        return sorted(line.split(";")[0].split() for line in lines if line.split()[0].lower().startswith(("xrf", "xcf")))
+
+    assert len(on_clock(cell["lines"])) == 14
+    assert on_clock(stand_in["lines"]) == on_clock(cell["lines"])
+    assert len(filters(cell["lines"])) == 16
+    assert filters(stand_in["lines"]) == filters(cell["lines"])
+
+
+def test_the_cell_decks_take_the_divided_clocks_measured_at_each_corner():
+    parts = netlist.subcircuits((decks.ROOT / "benches" / "parts" / "div2_clock.sp").read_text())
+    assert sorted(parts) == ["ck1g_clock", "ck2g_clock"]
+    for deck, clock in (("demux", "ck2g_clock"), ("decim", "ck1g_clock"), ("slice", "ck1g_clock")):
+        text = (decks.ROOT / "benches" / f"{deck}.sp").read_text()
+        assert ".include $ROOT/benches/parts/div2_clock.sp" in text
+        calls = [line for line in text.splitlines() if line.startswith("xck ")]
+        assert len(calls) == 1 and calls[0].split()[4] == clock
+        assert not any(line.startswith(("vckp ", "vckn ")) for line in text.splitlines())

@@ -254,3 +254,23 @@ def test_a_mismatch_sample_runs_every_code_in_one_part_after_its_long_start():
     assert windows[0][1] == pytest.approx(module.MISMATCH_START)
     # two time constants of the self-heating tail
     assert module.MISMATCH_START >= 2 * 5e-9
+
+
+def test_the_stepping_run_holds_each_quadrants_first_code_ten_ns_once():
+    module = bench()
+    codes = module.stepping_codes()
+    changes, stop = module.step_changes(codes)
+    assert len(changes) == len(codes) - 1
+    holds = [changes[0]] + [later - earlier for earlier, later in zip(changes, changes[1:])] + [stop - changes[-1]]
+    long_ones = [code for code, hold in zip(codes, holds) if hold >= 10e-9 - 1e-15]
+    assert sorted(long_ones) == [0, 32, 64, 96]
+    assert len(long_ones) == 4
+    assert all(hold == pytest.approx(module.STEP_HOLD) for hold in holds[1:] if hold < 10e-9 - 1e-15)
+    # a short list with the boundary first and last: the first held long, the later one short
+    changes, stop = module.step_changes([32, 33, 32])
+    assert changes == [pytest.approx(10e-9), pytest.approx(10e-9 + module.STEP_HOLD)]
+    assert stop == pytest.approx(10e-9 + 2 * module.STEP_HOLD)
+    changes, stop = module.step_changes([5, 64])
+    assert changes == [pytest.approx(module.STEP_START)] and stop == pytest.approx(module.STEP_START + 10e-9)
+    with pytest.raises(ValueError):
+        module.step_changes([0])

@@ -82,3 +82,46 @@ def test_node_voltages_strip_v_and_drop_branches():
 def test_node_voltages_refuse_a_transient():
     with pytest.raises(ValueError):
         pi_op.node_voltages({"v(a)": np.array([0.1, 0.2])})
+
+
+def test_every_corner_is_judged_at_its_own_temperature_and_both_ends():
+    assert pi_op.temperatures(27) == [-40.0, 27.0, 105.0]
+    assert pi_op.temperatures(105) == [-40.0, 105.0]
+    assert pi_op.temperatures(-40.0) == [-40.0, 105.0]
+
+
+def test_the_header_temperature_is_replaced_once_or_refused():
+    header = "* ss_hot\n.lib models mos_ss\n.temp 105\n.param vdd=1.14\n"
+    assert pi_op.at_temperature(header, -40.0) == "* ss_hot\n.lib models mos_ss\n.temp -40\n.param vdd=1.14\n"
+    assert pi_op.corner_temperature(header) == 105.0
+    with pytest.raises(ValueError):
+        pi_op.at_temperature("* tt\n.param vdd=1.2\n", 27.0)
+    with pytest.raises(ValueError):
+        pi_op.at_temperature(header + ".temp 27\n", 27.0)
+    with pytest.raises(ValueError):
+        pi_op.corner_temperature("* tt\n")
+
+
+def test_the_states_hold_every_powered_state_and_vdd_alone_last():
+    states = pi_op.state_list()
+    powered = [state for state in states if state[-1]]
+    alone = [state for state in states if not state[-1]]
+    assert len(powered) == 4 * 3 * 9 and len(alone) == 4 * 2
+    assert states[-len(alone):] == alone
+    assert len({state[0] for state in states}) == len(states)
+
+
+def test_vdd_alone_takes_vcc_the_references_and_the_clocks_to_zero_and_back():
+    states = [("on", 1, 0, 32, "high", "low", True), ("off", 1, 0, 32, None, None, False),
+              ("again", 0, 0, 0, "crossing", "crossing", True)]
+    lines = pi_op.control(states, 1.2, 2.5).split("\n")
+    first_op = lines.index("op")
+    assert "alter vcc dc = 0" not in lines[:first_op]
+    second = lines[first_op + 1:].index("op") + first_op + 1
+    between = lines[first_op:second]
+    assert "alter vcc dc = 0" in between
+    assert all(f"alter iref_{name} dc = 0" in between for name in ("i", "q", "pi", "load"))
+    assert "alter vs_ip dc = 0.0" in between and "alter vs_in dc = 0.0" in between
+    assert "alter vl_quad0 dc = 1.2" in between
+    after = lines[second:]
+    assert "alter vcc dc = 2.5" in after and "alter iref_pi dc = 0.0001" in after

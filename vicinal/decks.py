@@ -105,7 +105,8 @@ LOGIC_CLOCK_ROOT = 5e-15
 SLICES = 18
 
 
-# the clock input stages that stand in for the third rank and c2c_clk on ck1g in the lane runs
+# the clock input stages that stand in for the second and third ranks, the decimator and c2c_clk
+# on the lane's clocks in the lane runs
 CLOCK_LOADS = ROOT / "benches" / "parts" / "clock_loads.sp"
 # a dmx12_2ma data pin a side, the bases of two latches' data devices with the cell's own data
 # wire: 16.4, 18.3 and 14.8 fF at tt, ss_hot and ff_cold (benches/blocks/clock_loads.sp)
@@ -120,9 +121,13 @@ def second_rank(prefix="r", clock_stages=False):
     decimator's outputs carry the slices' inputs, and c2c_clk's outputs the slices' clock gates,
     as capacitors. c2c_clk is held in reset, so its counter rests in a decided state.
 
-    With clock_stages, the third rank and c2c_clk are their clock input stages alone
-    (CLOCK_LOADS), and each second-rank output carries a third-rank data pin as a capacitor.
+    With clock_stages, every cell is its clock input stage alone (CLOCK_LOADS): the second and
+    third ranks and c2c_clk on the clocks, each d4g output into a second-rank data pin as a
+    capacitor, and the decimator with its whole input filters on e4g0..3. The outputs between
+    the cells then do not exist.
     """
+    if clock_stages:
+        return CLOCK_LOADS.read_text() + _clock_stages(prefix)
     lines = ["* second rank on the inverted 2 GHz clock"]
     names = []
     for index in range(4):
@@ -131,54 +136,67 @@ def second_rank(prefix="r", clock_stages=False):
                      f"{prefix}2{index}q1_p {prefix}2{index}q1_n ib{prefix}2_{index} vnext 0 dmx12_2ma")
     second = [f"{prefix}2{index}q{half}" for index in range(4) for half in range(2)]
     third = []
-    if clock_stages:
-        lines.append("* third rank's clock input stages on the 1 GHz clock, and its data pins")
-        for index in range(4):
-            for half in range(2):
-                names.append(f"ib{prefix}3_{index}{half}")
-                lines.append(f"x{prefix}3_{index}{half} ck1g_p ck1g_n ib{prefix}3_{index}{half} vnext 0 dmx12_2ma_clock")
-        for net in second:
-            for side in "pn":
-                lines.append(f"cd_{net}_{side} {net}_{side} 0 {DMX12_2MA_DATA_INPUT * 1e15:.4g}f")
-    else:
-        lines.append("* third rank on the 1 GHz clock")
-        for index in range(4):
-            for half in range(2):
-                source = f"{prefix}2{index}q{half}"
-                output = f"{prefix}3{index}{half}"
-                names.append(f"ib{prefix}3_{index}{half}")
-                lines.append(f"x{prefix}3_{index}{half} {source}_p {source}_n ck1g_p ck1g_n {output}q0_p {output}q0_n "
-                             f"{output}q1_p {output}q1_n ib{prefix}3_{index}{half} vnext 0 dmx12_2ma")
-                third += [f"{output}q0", f"{output}q1"]
+    lines.append("* third rank on the 1 GHz clock")
+    for index in range(4):
+        for half in range(2):
+            source = f"{prefix}2{index}q{half}"
+            output = f"{prefix}3{index}{half}"
+            names.append(f"ib{prefix}3_{index}{half}")
+            lines.append(f"x{prefix}3_{index}{half} {source}_p {source}_n ck1g_p ck1g_n {output}q0_p {output}q0_n "
+                         f"{output}q1_p {output}q1_n ib{prefix}3_{index}{half} vnext 0 dmx12_2ma")
+            third += [f"{output}q0", f"{output}q1"]
     names.append(f"ib{prefix}decim")
     lines.append(f"x{prefix}decim e4g0_p e4g0_n e4g1_p e4g1_n e4g2_p e4g2_n e4g3_p e4g3_n ck1g_p ck1g_n "
                  f"{prefix}k0_p {prefix}k0_n {prefix}k1_p {prefix}k1_n ib{prefix}decim vnext 0 decim")
-    if clock_stages:
-        lines.append(f"x{prefix}clk ck1g_p ck1g_n vnext vnextd 0 c2c_clk_clock")
-    else:
-        lines.append(f"vl_{prefix}rst {prefix}rst_src 0 0")
-        lines.append(f"rl_{prefix}rst {prefix}rst_src {prefix}rst_n 1k")
-        lines.append(f"x{prefix}clk ck1g_p ck1g_n {prefix}rst_n {prefix}ck1g {prefix}ck250 vnext vnextd 0 c2c_clk")
+    lines.append(f"vl_{prefix}rst {prefix}rst_src 0 0")
+    lines.append(f"rl_{prefix}rst {prefix}rst_src {prefix}rst_n 1k")
+    lines.append(f"x{prefix}clk ck1g_p ck1g_n {prefix}rst_n {prefix}ck1g {prefix}ck250 vnext vnextd 0 c2c_clk")
 
     lines.append("* routes between the cells")
     sliced = third + [f"{prefix}k0", f"{prefix}k1"]
     for net in second + sliced:
         for side in "pn":
             lines.append(f"cw_{net}_{side} {net}_{side} 0 {100 * ROUTE_F_PER_UM * 1e15:.4g}f $ wire, 100 um")
-    lines.append("* clock trunks along the second rank and along the third rank, decimator and c2c_clk")
-    for net, length in (("ck2g", CK2G_TRUNK_UM), ("ck1g", CK1G_TRUNK_UM)):
-        for side in "pn":
-            lines.append(f"cw_{prefix}{net}_{side} {net}_{side} 0 {length * ROUTE_F_PER_UM * 1e15:.4g}f $ wire, {length} um")
+    lines += _trunks(prefix)
 
     lines.append("* slice inputs, one follower base each, and the slices' clock gates")
     for net in sliced:
         for side in "pn":
             lines.append(f"cs_{net}_{side} {net}_{side} 0 {SLICE_INPUT * 1e15:.4g}f")
-    if not clock_stages:
-        lines.append(f"cg_{prefix}ck1g {prefix}ck1g 0 {SLICES * SLICE_CLOCK_GATE * 1e15:.4g}f")
-        lines.append(f"cg_{prefix}ck250 {prefix}ck250 0 {(SLICES * SLICE_CLOCK_GATE + LOGIC_CLOCK_ROOT) * 1e15:.4g}f")
-    text = "\n".join(lines) + "\n" + bias(names, supply="vnext")
-    return (CLOCK_LOADS.read_text() + text) if clock_stages else text
+    lines.append(f"cg_{prefix}ck1g {prefix}ck1g 0 {SLICES * SLICE_CLOCK_GATE * 1e15:.4g}f")
+    lines.append(f"cg_{prefix}ck250 {prefix}ck250 0 {(SLICES * SLICE_CLOCK_GATE + LOGIC_CLOCK_ROOT) * 1e15:.4g}f")
+    return "\n".join(lines) + "\n" + bias(names, supply="vnext")
+
+
+def _trunks(prefix):
+    lines = ["* clock trunks along the second rank and along the third rank, decimator and c2c_clk"]
+    for net, length in (("ck2g", CK2G_TRUNK_UM), ("ck1g", CK1G_TRUNK_UM)):
+        for side in "pn":
+            lines.append(f"cw_{prefix}{net}_{side} {net}_{side} 0 {length * ROUTE_F_PER_UM * 1e15:.4g}f $ wire, {length} um")
+    return lines
+
+
+def _clock_stages(prefix):
+    """Every cell behind the lane's outputs as its clock input stage, on the same pins and routes."""
+    names = []
+    lines = ["* second rank's clock input stages on the inverted 2 GHz clock, and its data pins"]
+    for index in range(4):
+        names.append(f"ib{prefix}2_{index}")
+        lines.append(f"x{prefix}2_{index} ck2g_n ck2g_p ib{prefix}2_{index} vnext 0 dmx12_2ma_clock")
+        for side in "pn":
+            lines.append(f"cd_{prefix}2_{index}_{side} d4g{index}_{side} 0 {DMX12_2MA_DATA_INPUT * 1e15:.4g}f")
+    lines.append("* third rank's clock input stages on the 1 GHz clock")
+    for index in range(4):
+        for half in range(2):
+            names.append(f"ib{prefix}3_{index}{half}")
+            lines.append(f"x{prefix}3_{index}{half} ck1g_p ck1g_n ib{prefix}3_{index}{half} vnext 0 dmx12_2ma_clock")
+    lines.append("* the decimator's clock input stage behind its whole input filters, and c2c_clk's")
+    names.append(f"ib{prefix}decim")
+    lines.append(f"x{prefix}decim e4g0_p e4g0_n e4g1_p e4g1_n e4g2_p e4g2_n e4g3_p e4g3_n ck1g_p ck1g_n "
+                 f"ib{prefix}decim vnext 0 decim_clock")
+    lines.append(f"x{prefix}clk ck1g_p ck1g_n vnext vnextd 0 c2c_clk_clock")
+    lines += _trunks(prefix)
+    return "\n".join(lines) + "\n" + bias(names, supply="vnext")
 
 
 def transmitter(corner, sent, delay=TX_START):

@@ -1,6 +1,7 @@
-clock loads on ck1g, dmx12_2ma and c2c_clk whole and as their clock input stages, and the dmx12_2ma data input
+clock loads on ck1g, dmx12_2ma, decim and c2c_clk whole and as their clock input stages, and the dmx12_2ma data input
 .include $ROOT/ip/div2.sp
 .include $ROOT/ip/dmx12_2ma.sp
+.include $ROOT/ip/decim.sp
 .include $ROOT/ip/c2c_clk.sp
 .include $ROOT/ip/c2c_slice.sp
 .include $ROOT/benches/parts/clock_loads.sp
@@ -70,6 +71,28 @@ cqn_clks qq_n_clks vss 20f
 vsp_clks ckp_clks pinp_clks 0
 vsn_clks ckn_clks pinn_clks 0
 
+iref_dec vcc ib_dec 100u
+rsp_dec src_p in_p_dec 50
+rsn_dec src_n in_n_dec 50
+xdiv_dec in_p_dec in_n_dec ckp_dec ckn_dec qq_p_dec qq_n_dec ib_dec vcc vss div2
+crp_dec ckp_dec vss {crest}
+crn_dec ckn_dec vss {crest}
+cqp_dec qq_p_dec vss 18f
+cqn_dec qq_n_dec vss 20f
+vsp_dec ckp_dec pinp_dec 0
+vsn_dec ckn_dec pinn_dec 0
+
+iref_decs vcc ib_decs 100u
+rsp_decs src_p in_p_decs 50
+rsn_decs src_n in_n_decs 50
+xdiv_decs in_p_decs in_n_decs ckp_decs ckn_decs qq_p_decs qq_n_decs ib_decs vcc vss div2
+crp_decs ckp_decs vss {crest}
+crn_decs ckn_decs vss {crest}
+cqp_decs qq_p_decs vss 18f
+cqn_decs qq_n_decs vss 20f
+vsp_decs ckp_decs pinp_decs 0
+vsn_decs ckn_decs pinn_decs 0
+
 * whole dmx12_2ma, data held at 1 behind the 790 ohm of a second-rank output, outputs into
 * the slices
 iref_cell vcc ib_cell 100u
@@ -90,6 +113,53 @@ xslice1 q1_p q1_n vss vss s10 s11 s12 s13 vcc vdd_supply vss c2c_slice
 * dmx12_2ma clock input stage
 iref_stage vcc ib_stage 100u
 xdmxs pinp_dmxs pinn_dmxs ib_stage vcc vss dmx12_2ma_clock
+
+* whole decim, e0 to e3 held at 1 behind the 300 ohm of a first-rank dmx12 output, its outputs
+* into the slices
+iref_dcell vcc ib_dcell 100u
+vep ep_src vcc 0
+ven en_src vcc -0.3
+re0p ep_src e0_p 300
+cwe0p e0_p vss 18f ; wire, 100 um from the first rank
+re0n en_src e0_n 300
+cwe0n e0_n vss 18f ; wire, 100 um from the first rank
+re1p ep_src e1_p 300
+cwe1p e1_p vss 18f ; wire, 100 um from the first rank
+re1n en_src e1_n 300
+cwe1n e1_n vss 18f ; wire, 100 um from the first rank
+re2p ep_src e2_p 300
+cwe2p e2_p vss 18f ; wire, 100 um from the first rank
+re2n en_src e2_n 300
+cwe2n e2_n vss 18f ; wire, 100 um from the first rank
+re3p ep_src e3_p 300
+cwe3p e3_p vss 18f ; wire, 100 um from the first rank
+re3n en_src e3_n 300
+cwe3n e3_n vss 18f ; wire, 100 um from the first rank
+xdec e0_p e0_n e1_p e1_n e2_p e2_n e3_p e3_n pinp_dec pinn_dec k0_p k0_n k1_p k1_n ib_dcell vcc vss decim
+ck0_p k0_p vss 22f ; wire and slice input
+ck0_n k0_n vss 22f ; wire and slice input
+ck1_p k1_p vss 22f ; wire and slice input
+ck1_n k1_n vss 22f ; wire and slice input
+
+* decim clock input stage, the same inputs held the same way
+iref_dstage vcc ib_dstage 100u
+rse0p ep_src se0_p 300
+cwse0p se0_p vss 18f ; wire, 100 um from the first rank
+rse0n en_src se0_n 300
+cwse0n se0_n vss 18f ; wire, 100 um from the first rank
+rse1p ep_src se1_p 300
+cwse1p se1_p vss 18f ; wire, 100 um from the first rank
+rse1n en_src se1_n 300
+cwse1n se1_n vss 18f ; wire, 100 um from the first rank
+rse2p ep_src se2_p 300
+cwse2p se2_p vss 18f ; wire, 100 um from the first rank
+rse2n en_src se2_n 300
+cwse2n se2_n vss 18f ; wire, 100 um from the first rank
+rse3p ep_src se3_p 300
+cwse3p se3_p vss 18f ; wire, 100 um from the first rank
+rse3n en_src se3_n 300
+cwse3n se3_n vss 18f ; wire, 100 um from the first rank
+xdecs se0_p se0_n se1_p se1_n se2_p se2_n se3_p se3_n pinp_decs pinn_decs ib_dstage vcc vss decim_clock
 
 * whole c2c_clk, held in reset, the slices' clock gates on its outputs
 vl_rst rst_src vss 0
@@ -152,7 +222,7 @@ let si = sin(w * time)
 * differential admittance at 1 GHz from the fundamentals of vd = v_p - v_n and id = (i_p - i_n) / 2,
 * and the charge of each clock edge over the half period about its crossing, less the
 * conductance's share
-foreach cell dmx dmxs clk clks
+foreach cell dmx dmxs dec decs clk clks
   let vd = v(pinp_$cell) - v(pinn_$cell)
   let id = (i(vsp_$cell) - i(vsn_$cell)) / 2
   let vc = mean(vd * co)
@@ -198,7 +268,9 @@ let qedge_ratio_dmx = qedge_fc_dmxs / qedge_fc_dmx
 let ceff_ratio_clk = ceff_ff_clks / ceff_ff_clk
 let qedge_ratio_clk = qedge_fc_clks / qedge_fc_clk
 let rin_ratio_clk = rin_kohm_clks / rin_kohm_clk
-print ceff_ratio_dmx qedge_ratio_dmx ceff_ratio_clk qedge_ratio_clk rin_ratio_clk
+let ceff_ratio_dec = ceff_ff_decs / ceff_ff_dec
+let qedge_ratio_dec = qedge_fc_decs / qedge_fc_dec
+print ceff_ratio_dmx qedge_ratio_dmx ceff_ratio_dec qedge_ratio_dec ceff_ratio_clk qedge_ratio_clk rin_ratio_clk
 
 * data input, clock held high and low
 foreach state hi lo

@@ -43,6 +43,18 @@ The analog lane (`ip/rx_lane.sp`):
 | vtt | supply | termination supply, at vcc |
 | vcc, vdd, vss | supply | 2.5 V CML, 1.2 V CMOS, ground |
 
+### Supply order
+
+vdd comes up before vcc and vtt, and goes down after them. The states that this order allows
+are all supplies off, vdd alone, and all supplies on; vcc or vtt without vdd is not allowed.
+Without vdd, the interpolator's select drivers and the off level of its sign switches (vlo)
+have no supply, and the switch gates settle near 0 V under core emitters at 1.39 to 1.62 V
+(a hand deck of the design review, not one of this project's benches), which puts more than
+1.32 V across the sign switches' gates. Bench `pi_op` judges vdd alone in eight states
+(each quadrant at weights 0 and 32, with vcc, the reference currents and the clocks at 0 V)
+at every corner's process and supplies and at -40, the corner's own and 105 C, beside the
+108 powered states.
+
 The logic (`rtl/rx_logic.sv`, described in `doc/logic.md`):
 
 | port | direction | clock | meaning |

@@ -1062,3 +1062,37 @@ Cause: the second rank's latches meet a balanced clock guess in the lane's opera
 not made: a guess for the dividers' outputs at a decided state, with the latches behind them
 guessed for that phase, checked at every corner before the load goes into CI. The lane bench
 keeps its eight dmx12 on ck2g until then.
+
+## Interpolator idle node at the hot, fast, high-supply end
+
+At the fast process with bcs resistors, capacitors and HBT, 105 C, vcc 2.625 V and vdd 1.26 V,
+inside the specification's envelope but at none of the four corners, the side of the
+interpolator with no units (n_i or n_q at codes 0, 32, 64 and 96) carried only its 12 uA keeper
+through the two 50 kohm rhigh resistors and settled at 1.34 to 1.35 V, over the oxide limit for
+the 32 unit switches and the keeper (the design review's hand deck; not run here). No bench
+looked there: pi_op ran each corner at its own temperature, and the stepping run held each code
+0.375 ns.
+
+Cause: a keeper sized for 12 uA, and benches that judged the corners' temperatures only. Fix:
+both keepers are 50 uA (w 4 um in two fingers, `ip/pi.sp`, drawn in `layout/pi.py`), bench
+`pi_op` judges every state at -40 C, the corner's own temperature and 105 C, and the stepping
+run holds each quadrant's first code 10 ns the first time it meets it. By hand on the working
+tree of cc90452 (extracted): `pi_op` at ff_cold's process and supplies, which at 105 C is that
+end, holds n_i at 0.941 V (0.820 V at -40 C) with 0 probes over 1.32 V in 232 states (worst
+1.260 V, a gate at vdd); bench `pi` at ff_cold reads 4.06 degrees of INL (4.34 in the whole run
+of cc90452), a largest step of 3.79 degrees (3.89) and quadrant steps of 3.73 to 3.80 degrees
+(2.47 to 2.52): the stronger keeper moves the first code of each quadrant by about 1.3 degrees,
+against the review's estimate of 0.7. An earlier 50 uA keeper stalled the lane's operating point
+(interpolator sign switches, above); the lane's leaf blocks take their guesses from each block's
+own operating point, the interpolator's idle node among them, and the lane runs below show how
+the operating point went.
+
+## Sign switch gate in the stepping run at ff_cold
+
+The whole run of cc90452 counted one breach in bench `pi`'s stepping run at ff_cold: |Vgb| of
+1.3205 V on the sign switch xm2 (extracted X13), 0.17 ns after the step from code 92 to 96 turned
+it on, when its source node jumps from the idle level and kicks the gate through the switch's
+gate capacitance above vdd (1.26 V). The whole run of 8c9bee5, at 0.5 ns a code before the hold was cut
+to 0.375 ns, had read 1.319 V there. Fix: none to the gate itself; with the 50 uA keeper the idle node
+starts nearer its working level, and the stepping run on the working tree of cc90452 (ff_cold,
+extracted, by hand) reads 1.3109 V on the same gate with 0 breaches.
