@@ -252,8 +252,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R40
      - The lane top loads ck1g with 100 um of route only, and the lane and div2 benches hung eight dmx12 on ck2g and nothing on ck1g, while in silicon one 0.6 mA div2 follower drives ck2g into div3 and four dmx12_2ma, and ck1g into eight dmx12_2ma, the decimator and c2c_clk. The demux and pairing benches drove both clocks from pulses with 30 to 60 ps edges. With the silicon loads ck1g has 102 to 150 ps edges (ff_cold to ss_cold), and at tt crosses 86 ps after the 4 GHz i clock, 9 ps after e4g0 and e4g1 change, where the pulses gave 62 ps.
      - the second demux rank is timed on clocks faster than it gets
-     - The div2 bench hangs the silicon cells behind the lane (``decks.second_rank``: the second rank on the inverted ck2g, and on ck1g the third rank, the decimator and c2c_clk held in reset, with 150 and 300 um clock trunks), and the pairing bench takes ck2g and ck1g from the second and third div2 with all twelve dmx12_2ma, the decimator and c2c_clk on them. div2 is unchanged, because the demux, decimator and slice decks took 150 ps clock edges at ss_cold (the demux deck also at ss_hot) with 0 errors. The lane bench keeps its eight dmx12 on ck2g, because the silicon second rank in each lane transient costs more CPU than a whole run has room for; a lane bench with it ran by hand at ss_hot.
-     - Bench ``div2`` at every corner on 6a1c9ad; bench ``pairing`` on the dividers at tt, ss_hot, ss_cold and ff_cold (0 of 32 each, e102bff) and at tt in the whole run; the lane bench with the silicon loads at ss_hot by hand (0 errors in 512, 724.2 mVppd, 0 breaches); the lane bench at tt by hand with the second rank and the decimator whole and the ck1g cells as their clock input stages (``benches/parts/clock_loads.sp``, within 0.5 % of the whole cells' clock load at tt, ss_hot and ff_cold): every lane and slip row met, but an operating point of about 250 s against 37 s (design failures, second demux rank on the lane's clocks); ``tests/test_decks.py`` and ``tests/test_pairing.py`` (each ck2g and ck1g load present once, the stand-ins once each, the pairing clocks from the dividers); pending ``second_rank_clock_loads``.
+     - The div2 bench hangs the silicon cells behind the lane (``decks.second_rank``: the second rank on the inverted ck2g, and on ck1g the third rank, the decimator and c2c_clk held in reset, with 150 and 300 um clock trunks), and the pairing bench takes ck2g and ck1g from the second and third div2 with all twelve dmx12_2ma, the decimator and c2c_clk on them. div2 is unchanged, because the demux, decimator and slice decks took 150 ps clock edges at ss_cold (the demux deck also at ss_hot) with 0 errors. The lane bench hangs every one of those cells on its clocks as its clock input stage with its bias (``decks.second_rank(clock_stages=True)``, ``benches/parts/clock_loads.sp``), each d4g output into a second-rank data pin and each e4g output into the decimator's whole input filters, because the whole second rank took the lane's operating point from 37 s to about 250 s.
+     - Bench ``div2`` at every corner on 6a1c9ad; bench ``pairing`` on the dividers at tt, ss_hot, ss_cold and ff_cold (0 of 32 each, e102bff) and at tt in the whole run; the lane bench with the silicon loads at ss_hot by hand (0 errors in 512, 724.2 mVppd, 0 breaches); the lane bench at tt by hand with the second rank and the decimator whole and the ck1g cells as their clock input stages (``benches/parts/clock_loads.sp``, within 0.5 % of the whole cells' clock load at tt, ss_hot and ff_cold): every lane and slip row met, but an operating point of about 250 s against 37 s; every cell as its clock input stage (the decimator's within 0.3 % of the whole cell's clock load at tt, ss_hot and ff_cold): the lane bench by hand at tt and ff_cold with every row met, and every lane row at every corner in the whole run of RUN_OF_RECORD (design failures, second demux rank on the lane's clocks); ``tests/test_decks.py`` and ``tests/test_pairing.py`` (each ck2g and ck1g load present once, the stand-ins once each, the decimator's stand-in with the cell's clock devices and filters, the pairing clocks from the dividers).
    * - R41
      - The loop filter's move, the code stepper (step, position adder, 32 - s for odd quadrants) and the thermometer decoder ran in one clk125 cycle and missed the kit's slow corner by 0.77 ns after routing.
      - setup_slack_slow

@@ -217,7 +217,8 @@ recorded in `doc/` with the commit and command that made them.
 | `model/` | the receiver model in C++: the lane model with its DPI face, and the IBIS-AMI receiver with its `.ami`, `.ibs` and pyibis-ami configurator (`doc/model.md`) |
 | `benches/lane.py` | the `lane`, `model` and `slip` benches: characterisation, the model's parameters, training, the transistor runs |
 | `benches/pi.py`, `benches/pairing.py` | the interpolator over its 128 codes, and the joint run of the demux cells, decimator and slices |
-| `benches/demux.sp`, `benches/decim.sp`, `benches/slice.sp` | the 2 mA demux cell, the decimator, and two slices on one clock cell |
+| `benches/demux.sp`, `benches/decim.sp`, `benches/slice.sp` | the 2 mA demux cell, the decimator, and two slices on one clock cell, each clocked with the edges and swing that bench `div2` measures on ck2g or ck1g at the corner (`benches/parts/div2_clock.sp`) |
+| `benches/demux_rows.py` | judges the locked demux rows from the sign-off's own demux runs while the sign-off refuses them (`signoff/pending`, tool:) |
 | `benches/logic/`, `benches/reset/` | the Verilator bench around the model, and the Icarus reset test |
 | `benches/rl.sp`, `benches/sampler.sp`, `benches/pi_op.py` | return loss, sampler offset, and the interpolator's operating points |
 | `benches/flow.py` | the logic's OpenROAD flow run and the figures read from its reports |
@@ -255,8 +256,12 @@ with 512 counted bits in two transients of 256 side by side, each with the chann
 time as pre-roll, whose bits and errors add. The four data outputs are
 decided at every edge of the 2 GHz clock `ck2g` that the next demux stage captures on,
 interleaved in the order d4g0, d4g2, d4g1, d4g3, and compared with the sent pattern at its
-best cyclic offset. The model's eye is evaluated at the lane's own sampling instants for the
-comparison row. Every large deck gets its initial guesses from each block's own operating
+best cyclic offset. Behind the outputs and on ck2g and ck1g hang the cells that silicon puts
+there, each as its clock input stage with its own bias (`benches/parts/clock_loads.sp`): the
+four second-rank `dmx12_2ma` on the inverted ck2g with their data pins on d4g0..3, and on ck1g
+the eight third-rank `dmx12_2ma`, `c2c_clk` and the decimator with its whole input filters on
+e4g0..3; each loads its clock within 0.4 % of the whole cell (`benches/blocks/clock_loads.sp`).
+The model's eye is evaluated at the lane's own sampling instants for the comparison row. Every large deck gets its initial guesses from each block's own operating
 point, the lane deck on its bias nets too, and at ff_cold the lane deck goes from a failed
 Newton step straight to source stepping (`doc/design_failures.md` says why). At tt the lane
 bench also runs the `demux`, `decim` and `slice` decks for the energy row, and the model bench

@@ -1058,10 +1058,25 @@ true gmin stepping, and the guesses of the clocks are balanced (div2's own state
 guesses of the second rank point to no clock phase. The operating point was not run at ff_cold,
 where the lane goes to source stepping first.
 
-Cause: the second rank's latches meet a balanced clock guess in the lane's operating point. Fix
-not made: a guess for the dividers' outputs at a decided state, with the latches behind them
-guessed for that phase, checked at every corner before the load goes into CI. The lane bench
-keeps its eight dmx12 on ck2g until then.
+Cause: the second rank's latches meet a balanced clock guess in the lane's operating point.
+
+Second attempt, taken: every cell behind the lane's outputs is its clock input stage
+(`decks.second_rank(clock_stages=True)`): the four second-rank dmx12_2ma on the inverted ck2g,
+each d4g output into a second-rank data pin of 16 fF a side, the eight third-rank dmx12_2ma,
+c2c_clk, and the decimator as `decim_clock`, which keeps the cell's 14 clock devices with their
+tails and its four input filters whole on e4g0 to e4g3. Against the whole decimator on the
+div2-driven clock (`benches/blocks/clock_loads.sp`, by hand on the working tree of cc90452) it
+loads ck1g within 0.3 % at tt, ss_hot and ff_cold (28.4 fF differential at tt against 28.5), and
+the dmx12_2ma and c2c_clk stand-ins stay within 0.4 %. With no latch left to decide, the lane's
+operating point converged by dynamic gmin stepping at tt and by source stepping at ff_cold. The
+lane bench by hand with the 50 uA interpolator keepers (working tree of cc90452, the machine
+otherwise running hand benches) met every row: at tt 0 errors in 520 bits, 746.85 mVppd,
+1.2 % agreement, 23.3 pJ/bit, 0 breaches, and the slip run's 0 wrong edge bits in 136 and 0
+data errors in 292, in 22.1 minutes; at ff_cold 0 errors in 520 bits, 735.27 mVppd, 1.81 %
+and 0 breaches in 11.9 minutes. Each lane transient at tt took about 10.5 CPU minutes against
+7.8 inside the whole run of cc90452 with eight dmx12 on ck2g. One stand-in with m=8 in place of
+eight identical ones, which would load the clock the same way, stopped at the first time point
+on the kit's HBT, and was not pursued.
 
 ## Interpolator idle node at the hot, fast, high-supply end
 

@@ -108,15 +108,16 @@ seed misses the 15 degrees of row `pi_inl_mismatch`.
 | `signoff sim` by hand | c102e17 | one period after an ordinary code's step | 8, 10.5 min, 59 CPU min | seed 12 over the limit |
 | `signoff sim` by hand | 3e2e931 | one period after an ordinary code's step | 4, 16.8 min, 58 CPU min | seed 12 over the limit |
 | `make pi-seeds PI_SEEDS_JOBS=4` | 5f494cd | from two periods after each step | 4, 33.2 min, 92 CPU min | seed 12 over the limit, file written |
+| `make pi-seeds PI_SEEDS_JOBS=6` | 353ea03 (50 uA keepers) | from two periods after each step | 6, 13 min, beside two hand lane benches | seed 12 over the limit, file written |
 
 INL in degrees on each seed:
 
-| seeds | c102e17 | 3e2e931 | 5f494cd |
-|---|---|---|---|
-| 1 to 4 | 9.11, 12.26, 5.98, 7.85 | 9.11, 12.26, 5.98, 7.85 | 9.94, 12.07, 5.61, 7.56 |
-| 5 to 8 | 9.77, 9.45, 8.59, 7.85 | 9.77, 9.45, 8.59, 7.85 | 9.73, 8.78, 8.51, 6.34 |
-| 9 to 12 | 11.66, 7.58, 7.59, 19.66 | 11.66, 7.58, 7.59, 19.66 | 10.97, 7.52, 7.59, 19.70 |
-| 13 to 16 | 6.52, 13.19, 7.30, 8.79 | 6.52, 13.19, 7.30, 8.79 | 6.47, 11.19, 7.28, 8.57 |
+| seeds | c102e17 | 3e2e931 | 5f494cd | 353ea03 |
+|---|---|---|---|---|
+| 1 to 4 | 9.11, 12.26, 5.98, 7.85 | 9.11, 12.26, 5.98, 7.85 | 9.94, 12.07, 5.61, 7.56 | 10.77, 12.70, 6.47, 7.93 |
+| 5 to 8 | 9.77, 9.45, 8.59, 7.85 | 9.77, 9.45, 8.59, 7.85 | 9.73, 8.78, 8.51, 6.34 | 10.69, 9.59, 9.54, 7.34 |
+| 9 to 12 | 11.66, 7.58, 7.59, 19.66 | 11.66, 7.58, 7.59, 19.66 | 10.97, 7.52, 7.59, 19.70 | 11.87, 8.50, 8.61, 20.56 |
+| 13 to 16 | 6.52, 13.19, 7.30, 8.79 | 6.52, 13.19, 7.30, 8.79 | 6.47, 11.19, 7.28, 8.57 | 7.32, 12.22, 8.01, 9.47 |
 
 The two runs with the old settling read a code over one crossing of the code before wherever
 the output crosses early in the period (see the interpolator codes read before they settled, in
@@ -146,6 +147,15 @@ peak of INL_d(c) - INL_e(c + 32) (18.29 degrees at data code 65, -19.91 at data 
 next pairs give 37.80 (12 and 6) and 37.00 degrees (14 and 12). Over a flat corner curve the
 pair's deviations from the seeds' mean give 12.36 ps. The pair of the 3e2e931 run would have
 been data seed 14 and edge seed 12 at 39.68 degrees.
+
+On 353ea03, with both keepers at 50 uA (design failures, interpolator idle node at the hot,
+fast, high-supply end), every seed again gave 128 codes a period and no monotonic violation; the
+largest step was 5.45 to 7.21 degrees and the steps from codes 31, 63 and 95 were 4.82 to 6.48,
+4.10 to 7.21 and 4.57 to 6.76 degrees, about 1.4 degrees larger than on 5f494cd, because the
+keeper's current now passes the idle side's pair at a quadrant's first code. The nominal tt run
+read 4.32 degrees of INL, a largest step of 5.58 degrees from code 31 and a join difference of
+0.35 degree. Seed 12 reads 20.56 degrees, so the keeper did not reach its cause; the file
+written holds data seed 2 and edge seed 1 again, at 38.61 degrees peak to peak.
 
 ## PRBS31 on the model
 
