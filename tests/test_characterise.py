@@ -227,6 +227,26 @@ def test_plain_deck_body_drops_title_includes_and_end():
     assert body == "vcc vcc 0 {vcc}\n.control\nprint x\n.endc\n"
 
 
+def test_plain_deck_body_writes_a_bench_part_in_place_of_its_include(tmp_path):
+    (tmp_path / "benches" / "parts").mkdir(parents=True)
+    (tmp_path / "benches" / "parts" / "clock.sp").write_text(".subckt clock p n\nbp p n v = 1\n.ends clock\n")
+    text = ("demux\n.include $ROOT/ip/dmx12_2ma.sp\n.include $ROOT/benches/parts/clock.sp\nxck a b clock\n"
+            ".control\nprint x\n.endc\n.end\n")
+    body = characterise.plain_deck_body(text, root=tmp_path)
+    assert body == ".subckt clock p n\nbp p n v = 1\n.ends clock\nxck a b clock\n.control\nprint x\n.endc\n"
+    with pytest.raises(ValueError):
+        characterise.plain_deck_body(text.replace("clock.sp", "missing.sp"), root=tmp_path)
+    with pytest.raises(ValueError):
+        characterise.plain_deck_body(text.replace("$ROOT/benches", "/elsewhere/benches"), root=tmp_path)
+
+
+def test_the_cell_decks_bodies_hold_their_clock_sources():
+    for deck in ("demux", "decim", "slice"):
+        body = characterise.plain_deck_body((characterise.ROOT / "benches" / f"{deck}.sp").read_text())
+        assert ".subckt ck1g_clock" in body and ".subckt ck2g_clock" in body
+        assert ".include" not in body
+
+
 def test_plain_deck_body_refuses_a_deck_without_title_or_control():
     with pytest.raises(ValueError):
         characterise.plain_deck_body(".include x.sp\n.control\n.endc\n")

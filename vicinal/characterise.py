@@ -513,15 +513,33 @@ def cell_power(cells):
             power[cell] = value
     return power
 
-def plain_deck_body(text):
-    """A plain bench deck without its title line, its own includes and its .end, as signoff runs it."""
+def plain_deck_body(text, root=None):
+    """A plain bench deck without its title line, its cells' includes and its .end, as signoff runs it.
+
+    The cells come from the corner's netlist, so an include of a cell file (under ip/) and a
+    model library are dropped, and an include of a bench part under $ROOT (a clock source, say)
+    is written in its place, as signoff does.
+    """
+    root = Path(root) if root is not None else Path(__file__).resolve().parent.parent
     lines = text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise ValueError("a plain deck starts with its title line")
     body = []
     for line in lines[1:]:
         word = line.split()[0].lower() if line.split() else ""
-        if word in (".include", ".inc", ".lib"):
+        if word == ".lib":
+            continue
+        if word in (".include", ".inc"):
+            target = line.split()[1] if len(line.split()) > 1 else ""
+            if not target.startswith("$ROOT/"):
+                raise ValueError(f"the deck includes {target!r}, which is not under $ROOT")
+            relative = target[len("$ROOT/"):]
+            if relative.startswith("ip/"):
+                continue
+            part = root / relative
+            if not part.is_file():
+                raise ValueError(f"the deck includes {relative}, which does not exist")
+            body.append(part.read_text().rstrip("\n"))
             continue
         if word == ".end":
             break
