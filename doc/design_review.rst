@@ -382,8 +382,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R66
      - The demux, decimator and slice decks clocked their cells with 30 to 50 ps pulse edges, where bench ``div2`` measures 87 to 100 ps on ck2g and 102 to 150 ps on ck1g at the cell pins, so the decimator's hold margin and the cells' timing were judged on clocks sharper than silicon.
      - hold margin judged on clocks sharper than silicon
-     - Each deck takes its clock from ``benches/parts/div2_clock.sp``: trapezoids with the 20 to 80 % edge and swing that bench ``div2`` measured on ck2g or ck1g at the locked corner nearest in temperature and vdd, crossing at the instants the decks' data expect.
-     - Rows ``demux_cell``, ``demux_bits``, ``demux_soa``, ``decimator``, ``decimator_bits``, ``decim_soa``, ``cmos_slice``, ``cmos_slice_bits`` and ``slice_soa`` at every corner in the whole run of RUN_OF_RECORD (``demux_cell`` and ``demux_bits`` judged by ``benches/demux_rows.py`` from the sign-off's own runs, which the sign-off cannot judge: ``signoff/pending``); by hand at tt and ss_cold on the working tree of cc90452, 0 errors in 72, 32 and 72 bits; ``tests/test_decks.py``.
+     - Each deck takes its clock from ``benches/parts/div2_clock.sp``: a smooth wave (tanh of a sine) with the 20 to 80 % edge and swing that bench ``div2`` measured on ck2g or ck1g at the locked corner nearest in temperature and vdd, crossing at the instants the decks' data expect; the lane and model benches run the same decks for their cell figures.
+     - Rows ``demux_cell``, ``demux_bits``, ``demux_soa``, ``decimator``, ``decimator_bits``, ``decim_soa``, ``cmos_slice``, ``cmos_slice_bits`` and ``slice_soa`` at every corner in the whole run of RUN_OF_RECORD (``demux_cell`` and ``demux_bits`` judged by ``benches/demux_rows.py`` from the sign-off's own runs, which the sign-off cannot judge: ``signoff/pending``); by hand at tt and ss_cold with trapezoid clocks, and at ss_hot with the smooth wave, 0 errors in 72, 32 and 72 bits (design failures, cell decks on the divided clocks); ``tests/test_decks.py`` (each shape's edge against the table) and ``tests/test_characterise.py``.
    * - R67
      - The whole run of cc90452 counted one breach in bench ``pi``'s stepping run at ff_cold: |Vgb| of 1.3205 V on a sign switch gate, kicked above vdd when the switch turns on and its source jumps from the idle level.
      - overstress while the codes move

@@ -72,6 +72,7 @@ xmj1_17 j1_g q1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper nand
 xmj1_18 j1_g rn vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; clear leg of the keeper nand
 xmj1_19 j1_c rn0 j1_g vss sg13_lv_nmos w=0.15u l=0.13u ; keeper gate, minimum
 xmj1_20 j1_c rp j1_g vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper gate, minimum
+xcj1_g j1_g vss cap_cmim w=1.2u l=1.2u ; 2 fF holds the keeper nand's output against the keeper gates' clock kick, which took it 60 mV under vss at ff_cold on the divided clock's slower edges
 
 xmj2_1 j2_a rn0 q1 vss sg13_lv_nmos w=0.15u l=0.13u ; pass gate, minimum so its clock kick on a stays small
 xmj2_2 j2_a rp q1 vdd sg13_lv_pmos w=0.15u l=0.13u ; pass gate, equal to the nmos so the kicks cancel
@@ -93,6 +94,7 @@ xmj2_17 j2_g q2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper nand
 xmj2_18 j2_g rn vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; clear leg of the keeper nand
 xmj2_19 j2_c rn0 j2_g vss sg13_lv_nmos w=0.15u l=0.13u ; keeper gate, minimum
 xmj2_20 j2_c rp j2_g vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper gate, minimum
+xcj2_g j2_g vss cap_cmim w=1.2u l=1.2u ; 2 fF holds the keeper nand's output against the keeper gates' clock kick, which took it 60 mV under vss at ff_cold on the divided clock's slower edges
 
 * ck250 driver, and the counter's feedback through a weak inverter of its own, whose soft edges
 * keep the first stage's nodes within the rails

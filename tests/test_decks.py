@@ -272,3 +272,22 @@ def test_the_cell_decks_take_the_divided_clocks_measured_at_each_corner():
         calls = [line for line in text.splitlines() if line.startswith("xck ")]
         assert len(calls) == 1 and calls[0].split()[4] == clock
         assert not any(line.startswith(("vckp ", "vckn ")) for line in text.splitlines())
+
+
+def test_each_clock_shape_gives_its_tables_edge():
+    import math
+    import re
+
+    text = (decks.ROOT / "benches" / "parts" / "div2_clock.sp").read_text()
+    # the table's edges, ps, in the order tt, ss_hot, ss_cold, ff_cold
+    edges = {"ck2g": (95.3, 96.3, 99.8, 87.4), "ck1g": (126.7, 140.6, 150.0, 102.0)}
+    periods = {"ck2g": 500.0, "ck1g": 1000.0}
+    for name in edges:
+        cell = text[text.index(f".subckt {name}_clock"):text.index(f".ends {name}_clock")]
+        hot, cold_ss, cold_ff, typical = map(float, re.search(
+            r"bshape a 0 v = \{temper > 66 \? ([\d.]+) : temper < -6.5 \? \(vdd < 1.2 \? ([\d.]+) : ([\d.]+)\) : ([\d.]+)\}",
+            cell).groups())
+        for shape, edge in zip((typical, hot, cold_ss, cold_ff), edges[name]):
+            # the 20 to 80 % points of tanh(a sin(x)) / tanh(a) lie at +-asin(atanh(0.6 tanh(a)) / a)
+            found = 2 * math.asin(math.atanh(0.6 * math.tanh(shape)) / shape) * periods[name] / (2 * math.pi)
+            assert found == pytest.approx(edge, abs=0.5)

@@ -1111,3 +1111,28 @@ gate capacitance above vdd (1.26 V). The whole run of 8c9bee5, at 0.5 ns a code 
 to 0.375 ns, had read 1.319 V there. Fix: none to the gate itself; with the 50 uA keeper the idle node
 starts nearer its working level, and the stepping run on the working tree of cc90452 (ff_cold,
 extracted, by hand) reads 1.3109 V on the same gate with 0 breaches.
+
+## Cell decks on the divided clocks
+
+The demux, decimator and slice decks clocked their cells with 30 to 50 ps pulse edges, while
+bench `div2` measures 87 to 100 ps on ck2g and 102 to 150 ps on ck1g at the cell pins. The decks
+now take their clocks from `benches/parts/div2_clock.sp`, with the measured edge and swing of the
+locked corner nearest in temperature and vdd. The first version was a trapezoid built from the
+time in behavioural sources, a clamped linear ramp at the measured slope: it met every row by
+hand at tt and ss_cold, but in the whole run of ca46f52 the time step fell to 1e-23 s at the
+clock's emitter follower at ss_hot in the demux and decimator decks (999 and 20 errors), because
+a behavioural source's corners set no breakpoint as a pulse's do. The same run showed that the
+lane and model benches, which run these decks for the cells' power and delays, had dropped the
+clock's include with the decks' cell includes (the run of 8eb52d1 stopped on it). The clock is now
+tanh(a sin(x)) / tanh(a), with a chosen for the measured edge, which has no corner, and the
+benches write a bench part in place of its include as signoff does. By hand at tt on the
+working tree of ca46f52 the cell decks inside the lane bench's characterisation gave 33.5 ps of
+demux delay (31.5 ps on the 30 ps pulses), 24.5 ps of decimator delay (22.7) and 4.43 ns of
+slice latency (4.41), with the trapezoid clock.
+
+On the divided clock, bench `slice` at ff_cold counted 3 breaches in c2c_clk's divide-by-4
+(|Vds| and |Vgd| of 1.3204 to 1.3206 V on the keeper nand xmj1_17 and xmj1_18): the keeper
+gates' clock kick took the nand's output j1_g about 60 mV under vss, where the 30 ps pulse clock
+had left 1.3181 V. Each keeper nand output (j1_g, j2_g) now has a 2 fF MIM capacitor to vss. By
+hand on the working tree of ca46f52 bench `slice` then met every row at every corner with 0
+breaches; its worst probe is 1.3174 V at ff_cold, |Vgs| of a slice device.
