@@ -253,7 +253,7 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - The lane top loads ck1g with 100 um of route only, and the lane and div2 benches hung eight dmx12 on ck2g and nothing on ck1g, while in silicon one 0.6 mA div2 follower drives ck2g into div3 and four dmx12_2ma, and ck1g into eight dmx12_2ma, the decimator and c2c_clk. The demux and pairing benches drove both clocks from pulses with 30 to 60 ps edges. With the silicon loads ck1g has 102 to 150 ps edges (ff_cold to ss_cold), and at tt crosses 86 ps after the 4 GHz i clock, 9 ps after e4g0 and e4g1 change, where the pulses gave 62 ps.
      - the second demux rank is timed on clocks faster than it gets
      - The div2 bench hangs the silicon cells behind the lane (``decks.second_rank``: the second rank on the inverted ck2g, and on ck1g the third rank, the decimator and c2c_clk held in reset, with 150 and 300 um clock trunks), and the pairing bench takes ck2g and ck1g from the second and third div2 with all twelve dmx12_2ma, the decimator and c2c_clk on them. div2 is unchanged, because the demux, decimator and slice decks took 150 ps clock edges at ss_cold (the demux deck also at ss_hot) with 0 errors. The lane bench hangs every one of those cells on its clocks as its clock input stage with its bias (``decks.second_rank(clock_stages=True)``, ``benches/parts/clock_loads.sp``), each d4g output into a second-rank data pin and each e4g output into the decimator's whole input filters, because the whole second rank took the lane's operating point from 37 s to about 250 s.
-     - Bench ``div2`` at every corner on 6a1c9ad; bench ``pairing`` on the dividers at tt, ss_hot, ss_cold and ff_cold (0 of 32 each, e102bff) and at tt in the whole run; the lane bench with the silicon loads at ss_hot by hand (0 errors in 512, 724.2 mVppd, 0 breaches); the lane bench at tt by hand with the second rank and the decimator whole and the ck1g cells as their clock input stages (``benches/parts/clock_loads.sp``, within 0.5 % of the whole cells' clock load at tt, ss_hot and ff_cold): every lane and slip row met, but an operating point of about 250 s against 37 s; every cell as its clock input stage (the decimator's within 0.3 % of the whole cell's clock load at tt, ss_hot and ff_cold): the lane bench by hand at tt and ff_cold with every row met, and every lane row at every corner in the whole run of RUN_OF_RECORD (design failures, second demux rank on the lane's clocks); ``tests/test_decks.py`` and ``tests/test_pairing.py`` (each ck2g and ck1g load present once, the stand-ins once each, the decimator's stand-in with the cell's clock devices and filters, the pairing clocks from the dividers).
+     - Bench ``div2`` at every corner on 6a1c9ad; bench ``pairing`` on the dividers at tt, ss_hot, ss_cold and ff_cold (0 of 32 each, e102bff) and at tt in the whole run; the lane bench with the silicon loads at ss_hot by hand (0 errors in 512, 724.2 mVppd, 0 breaches); the lane bench at tt by hand with the second rank and the decimator whole and the ck1g cells as their clock input stages (``benches/parts/clock_loads.sp``, within 0.5 % of the whole cells' clock load at tt, ss_hot and ff_cold): every lane and slip row met, but an operating point of about 250 s against 37 s; every cell as its clock input stage (the decimator's within 0.3 % of the whole cell's clock load at tt, ss_hot and ff_cold): the lane bench by hand at tt and ff_cold with every row met, and every lane row at every corner in the whole run of 599969e (design failures, second demux rank on the lane's clocks); ``tests/test_decks.py`` and ``tests/test_pairing.py`` (each ck2g and ck1g load present once, the stand-ins once each, the decimator's stand-in with the cell's clock devices and filters, the pairing clocks from the dividers).
    * - R41
      - The loop filter's move, the code stepper (step, position adder, 32 - s for odd quadrants) and the thermometer decoder ran in one clk125 cycle and missed the kit's slow corner by 0.77 ns after routing.
      - setup_slack_slow
@@ -358,34 +358,34 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - Three whole runs of 49217d0 alone on 8 cores took 2336 to 2667 s and 288 to 327 CPU minutes, over the 30 minutes and 220 CPU minutes a whole run may take. Bench ``pi`` ran at the same four corners in both configurations (45 and 27.6 CPU minutes), the clock decks of the lane and model benches took 61 CPU minutes, and a limit on running simulators saved less than the machine's spread. The fourth fault and the second demux rank had been kept out of CI for that reason.
      - CI over its time
      - Every interpolator row stands in ``signoff/pi.toml`` alone (the locked ``pi.limits.toml`` holds them), so the lane configuration runs no bench ``pi``. The data clock runs as four quadrant decks at a 2 ps step ceiling with each code held to its settling (34 ns a corner against 51 ns, every crossing within 0.04 ps of the 1 ps ceiling), and bench ``model`` runs them first. The demux deck's four slices stand as their input capacitance (15 s against 108 s at tt, every figure the same). Bench ``pi``'s stepping hold and mismatch start were cut to their measured settling. KLU was tried and kept out (design failures, clock decks on the KLU solver).
-     - WHOLE_RUN_FIGURES
+     - The whole run of 599969e alone on 8 cores: 3086 s and 379 CPU minutes (``times`` in ``.ci/run``), still over both bounds with the fourth fault, the second rank's clock stages on the lane's clocks and the interpolator's rows at three temperatures in it; pending ``ci_run_time`` keeps the best figure and the attempts (``doc/cpu_plan.md``).
    * - R62
      - ``make setup`` failed for a new user with ``/usr/local/bin:/usr/bin:/bin`` as PATH, because Debian's own Python 3.13 is externally managed and pip refuses.
      - set-up fails on a fresh machine
      - ``make setup`` makes ``build/venv`` from the ``python3`` on PATH (installing ``python3-venv`` where the module is missing) and installs ``requirements.txt`` there; every target and ``.ci/run`` run that environment, and ``check-ami`` is found beside its interpreter.
-     - The whole run of cc90452 from a fresh clone with an empty HOME and ``/usr/local/bin:/usr/bin:/bin`` as PATH (Python 3.13).
+     - The whole runs of cc90452 and 599969e from fresh clones with an empty HOME and ``/usr/local/bin:/usr/bin:/bin`` as PATH (Python 3.13).
    * - R63
      - ``doc/bathtub.png`` showed 0.511 UI at tt and 0.465 UI at ss_hot where the run of record gives 0.342 and 0.271, and the eye and training plots also came from earlier runs.
      - a datasheet figure that disagrees with its table
      - ``make plots`` draws the eye, bathtub and training plots from the last ``signoff run`` in ``build/signoff`` (the training from that run's tt parameter file), and each title names the run (``RUN``, the commit by default); a plot without a named run fails.
-     - The plots of the whole run of cc90452, each titled with it.
+     - The plots of the whole run of 599969e, each titled with it.
    * - R64
      - At the fast process with bcs resistors, capacitors and HBT, 105 C, vcc 2.625 V and vdd 1.26 V (inside the specification's envelope, at none of the four corners), the interpolator side with no units (n_i or n_q at codes 0, 32, 64 and 96) carried only its 12 uA keeper through the two 50 kohm rhigh resistors and settled at 1.34 to 1.35 V, over the oxide limit for the 32 unit switches and the keeper (a hand deck of the review). ``pi_op`` judged each corner at its own temperature only, and the stepping run held a code 0.375 ns.
      - overstress inside the envelope
      - Both keepers are 50 uA (w 4 um in two fingers), drawn. ``pi_op`` judges every state at -40 C, the corner's own temperature and 105 C with each corner's process and supplies, and the stepping run holds each quadrant's first code 10 ns the first time it meets it. The lane's blocks take their guesses from each block's own operating point, so the lane's operating point starts from the new idle level.
-     - Row ``pi_op_soa`` (at every corner at both temperature ends, extracted) and row ``pi_step_soa`` in the whole run of RUN_OF_RECORD; by hand on the working tree of cc90452: ``pi_op`` at ff_cold's process and supplies, n_i at 0.941 V at 105 C, worst probe 1.260 V, 0 breaches in 232 states; bench ``pi`` at ff_cold, quadrant steps 3.73 to 3.80 degrees against 2.47 to 2.52, INL 4.06 degrees; the lane bench at tt and ff_cold with every row met (design failures, interpolator idle node at the hot, fast, high-supply end); ``tests/test_pi_op.py`` and ``tests/test_pi_bench.py``.
+     - Row ``pi_op_soa`` (at every corner at both temperature ends, extracted) and row ``pi_step_soa`` in the whole run of 599969e; by hand on the working tree of cc90452: ``pi_op`` at ff_cold's process and supplies, n_i at 0.941 V at 105 C, worst probe 1.260 V, 0 breaches in 232 states; bench ``pi`` at ff_cold, quadrant steps 3.73 to 3.80 degrees against 2.47 to 2.52, INL 4.06 degrees; the lane bench at tt and ff_cold with every row met (design failures, interpolator idle node at the hot, fast, high-supply end); ``tests/test_pi_op.py`` and ``tests/test_pi_bench.py``.
    * - R65
      - With vdd absent and vcc up, the interpolator's select drivers and vlo have no supply and the sign-switch gates sit near 0 V under emitters at 1.39 to 1.62 V (a hand deck of the review), and no supply order was stated.
      - oxide stress at power-up and power-down
      - The datasheet states the supply order: vdd up before vcc and vtt, and down after them. ``pi_op`` judges the one state with a supply missing that the order allows, vdd alone (vcc, the reference currents and the clocks at 0 V, each quadrant at weights 0 and 32), at every corner's process and supplies and at each of its temperatures. The state that the order excludes is not benched.
-     - Row ``pi_op_soa`` in the whole run of RUN_OF_RECORD; ``tests/test_pi_op.py`` (the states, the power-down and power-up lines of the deck); the datasheet's pins, supply order.
+     - Row ``pi_op_soa`` in the whole run of 599969e; ``tests/test_pi_op.py`` (the states, the power-down and power-up lines of the deck); the datasheet's pins, supply order.
    * - R66
      - The demux, decimator and slice decks clocked their cells with 30 to 50 ps pulse edges, where bench ``div2`` measures 87 to 100 ps on ck2g and 102 to 150 ps on ck1g at the cell pins, so the decimator's hold margin and the cells' timing were judged on clocks sharper than silicon.
      - hold margin judged on clocks sharper than silicon
      - Each deck takes its clock from ``benches/parts/div2_clock.sp``: a smooth wave (tanh of a sine) with the 20 to 80 % edge and swing that bench ``div2`` measured on ck2g or ck1g at the locked corner nearest in temperature and vdd, crossing at the instants the decks' data expect; the lane and model benches run the same decks for their cell figures.
-     - Rows ``demux_cell``, ``demux_bits``, ``demux_soa``, ``decimator``, ``decimator_bits``, ``decim_soa``, ``cmos_slice``, ``cmos_slice_bits`` and ``slice_soa`` at every corner in the whole run of RUN_OF_RECORD (``demux_cell`` and ``demux_bits`` judged by ``benches/demux_rows.py`` from the sign-off's own runs, which the sign-off cannot judge: ``signoff/pending``); by hand at tt and ss_cold with trapezoid clocks, and at ss_hot with the smooth wave, 0 errors in 72, 32 and 72 bits (design failures, cell decks on the divided clocks); ``tests/test_decks.py`` (each shape's edge against the table) and ``tests/test_characterise.py``.
+     - Rows ``demux_cell``, ``demux_bits``, ``demux_soa``, ``decimator``, ``decimator_bits``, ``decim_soa``, ``cmos_slice``, ``cmos_slice_bits`` and ``slice_soa`` at every corner in the whole run of 599969e (``demux_cell`` and ``demux_bits`` judged by ``benches/demux_rows.py`` from the sign-off's own runs, which the sign-off cannot judge: ``signoff/pending``); by hand at tt and ss_cold with trapezoid clocks, and at ss_hot with the smooth wave, 0 errors in 72, 32 and 72 bits (design failures, cell decks on the divided clocks); ``tests/test_decks.py`` (each shape's edge against the table) and ``tests/test_characterise.py``.
    * - R67
      - The whole run of cc90452 counted one breach in bench ``pi``'s stepping run at ff_cold: |Vgb| of 1.3205 V on a sign switch gate, kicked above vdd when the switch turns on and its source jumps from the idle level.
      - overstress while the codes move
      - The 50 uA keeper of R64 holds the idle node nearer its working level, so the jump is smaller.
-     - Row ``pi_step_soa`` in the whole run of RUN_OF_RECORD; by hand at ff_cold on the working tree of cc90452, 1.3109 V and 0 breaches (design failures, sign switch gate in the stepping run at ff_cold).
+     - Row ``pi_step_soa`` in the whole run of 599969e; by hand at ff_cold on the working tree of cc90452, 1.3109 V and 0 breaches (design failures, sign switch gate in the stepping run at ff_cold).

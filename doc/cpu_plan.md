@@ -19,19 +19,18 @@ model bench's figures are the ones that its rows judge.
 | run | what it simulates | seconds at tt |
 |---|---|---|
 | block operating points | each leaf block once for each code it is used with, one after another | 5 |
-| clock, clock1 | data clock path, 16 codes each held 500 ps after 2 ns, 10 ns each | 90 each |
-| clock_boundary0, 32, 64, 96 | the same, each from the operating point at the first of the three codes about one quadrant change, held 1.25 ns each, 5.75 ns each | about 50 each |
+| clock_q0 to clock_q3 | data clock path, one deck a quadrant from the operating point at the last code below it: the quadrant's first two codes one at a time, then every fourth code, each held to its settling, at a 2 ps step ceiling | about 65 each (1.0 to 1.1 CPU minutes inside the whole run of cc90452) |
 | step | channel, rx_term, both CTLE stages and four clocked samplers, 4.2 ns | 19 |
 | ctle_ac | the same front end, ac at each of the 8 boost codes | 24 |
 | ctle_dc | the same front end, one dc sweep of 61 points | 5 |
 | noise | the same front end, .noise on the sparse solver | 3 |
 | delays | sampler, dmx12 and two dividers with their lane loads, 6.1 ns | 27 |
 | aperture | 17 samplers, then 19 samplers around the flip, 2.06 ns each | 75 |
-| demux, decim, slice | the cells' own decks, at tt for the lane bench and at every corner for the model bench | 120, 50, 60 |
+| demux, decim, slice | the cells' own decks on the divided clocks' measured edges, at tt for the lane bench and at every corner for the model bench | about 25, 40, 40 |
 
-The clock and aperture figures were read from one characterisation at tt on a shared machine
-before the cell decks were added; the cell decks' figures are their own benches' run times.
-The boundary decks' seconds are scaled from the one 17 ns deck that they replace, not measured.
+The aperture figures were read from one characterisation at tt on a shared machine before the
+cell decks were added. The quadrant decks' seconds are from the /proc sampling of the whole run
+of cc90452, and the cell decks' from that of the whole run of 29f730e, both on a busy machine.
 
 ## Lane transient
 
@@ -66,6 +65,52 @@ vdd inverters ring to 1.321 to 1.325 V against the 1.32 V limit. A coarser step 
 a peak and read a breach as met.
 
 ## Measured in CI
+
+The whole run of 599969e (a fresh clone, empty HOME, PATH `/usr/local/bin:/usr/bin:/bin`,
+nothing else on the machine, 8 cores) took 3086 s (51.4 minutes) and 379 CPU minutes
+(`times` in `.ci/run`), with `signoff/pi.toml` SIGNOFF PASS and `signoff/lane.toml` SIGNOFF OPEN
+(the two demux rows that the sign-off refuses, judged by `benches/demux_rows.py`). It carries the
+fourth fault in every run, every cell behind the lane's outputs as its clock input stage in each
+lane transient, bench `pi_op` at three temperatures and the stepping run's 10 ns holds, so it is
+still over the 30 minutes and 220 CPU minutes that a whole run may take (pending `ci_run_time`).
+A script outside the project read each process's CPU time and working folder from /proc every
+second; it misses the flow's processes, which run outside the clone, and short processes, and it
+counted 346.4 CPU minutes:
+
+| benches | CPU minutes |
+|---|---|
+| lane, four corners (characterisation, two lane transients each, the slip run at tt) | 179.0 |
+| pi (interpolator's configuration): four corners | 52.2 |
+| model, four corners (characterisation with the cell decks, the logic bench) | 40.6 |
+| pi: four mismatch samples at tt | 22.6 |
+| faults (the fourth fault's model runs, the others) | 18.3 |
+| pi_op, four corners at three temperatures | 12.3 |
+| pairing | 7.1 |
+| sampler | 5.5 |
+| decim, demux, rl, slice | 3.4, 0.9, 0.1, 3.1 |
+| the rest (the build, the unit tests, logic, reset, the layout checks) | 1.3 |
+
+The lane benches took 43.9, 35.2, 33.0, 33.5 minutes of their 60 (tt, ss_hot, ss_cold, ff_cold), so every
+lane corner stands at least 16 minutes inside its limit, and the model benches
+12.1 to 15.4. Against the whole run of cc90452 (2322 s and 283 CPU minutes, the best of the
+recent runs, without the changes above): each lane transient now hangs fourteen clock input
+stages on ck2g and ck1g in place of eight dmx12, about 10.5 CPU minutes a 256-bit transient at
+tt by hand against 7.8 inside the run, and the stepping run of bench `pi` holds each quadrant's
+first code 10 ns once, about three times its simulated time.
+
+On a machine with 2 cores the same work takes at least 379 / 2, about 190 minutes,
+against the 120 minutes that CI allows there, with the lane benches' own 60-minute limits met
+only if each lane transient gets a core to itself for most of the run; the lane configuration's
+16 simultaneous benches would then share two cores, so `SIGNOFF_JOBS=2` would be the setting to
+try there. This has not been run on 2 cores.
+
+Attempts recorded against the run's time, each in a whole run or by hand: the interpolator's
+rows in their own configuration (bench `pi` no longer in the lane configuration, about 37 CPU
+minutes), the data clock as four quadrant decks at a 2 ps step ceiling with each code held to
+its settling, the demux deck's slices as their input capacitance, KLU for the clock decks and bench `pi`
+(kept out: operating points that failed or needed the later remedies, design failures, clock
+decks on the KLU solver), and one clock stage with m=8 for eight identical
+ones (kept out: the kit's HBT stopped at the first time point).
 
 The whole run of 8c9bee5 (a fresh clone, empty HOME, nothing else on the machine) took 2868 s
 (47.8 minutes) and 353 CPU minutes, and both configurations ended SIGNOFF PASS. That is over the

@@ -115,26 +115,22 @@ best figure and the attempts made.
 | prbs_tt | PRBS7 at 16 GBd through the channel, errors at the four 4 Gb/s outputs, transistors, typical | at most 0 | errors | 0 |  |  |  |  | schematic, extracted interpolator |
 | prbs | PRBS7 at 16 GBd through the channel with the extracted interpolator, errors at the four 4 Gb/s outputs, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic, extracted interpolator |
 | prbs_bits | bits compared at the four 4 Gb/s outputs in one transistor run (a short run proves no low error rate) | at least 500 | bits | 520 | 512 | 512 | 520 |  | schematic, extracted interpolator |
-| eye_height | inner eye height at the sampler input, PRBS7 through the channel, transistors | at least 80 | mVppd | 746.5 | 724.2 | 827 | 737.7 |  | schematic, extracted interpolator |
+| eye_height | inner eye height at the sampler input, PRBS7 through the channel, transistors | at least 80 | mVppd | 746.9 | 722.9 | 827.2 | 735.3 |  | schematic, extracted interpolator |
 | return_loss | differential return loss at the pad, 10 MHz to 8 GHz, untrimmed termination, transistors | at least 8 | dB | 12.12 | 11.52 | 11.66 | 12.63 |  | schematic |
-| energy | analog blocks, clock buffers and dividers on both supplies: the lane run plus the benched cells times their count | at most 40 | pJ/bit | 23.23 |  |  |  |  | schematic, extracted interpolator |
-| pi_steps | interpolator codes per 8 GHz period, extracted | at least 128, at most 128 | codes | 128 | 128 | 128 | 128 |  | extracted |
-| pi_monotonic | interpolator steps that do not advance the phase, wrap included, extracted | at most 0 | steps | 0 | 0 | 0 | 0 |  | extracted |
-| pi_inl | interpolator INL, untrimmed, extracted | at most 15 | deg | 3.43 | 4.674 | 5.435 | 4.341 |  | extracted |
-| pi_inl_mismatch | interpolator INL with device mismatch, untrimmed, every sample | at most 15 | deg |  |  |  |  | 9.935 (tt sample 1), 12.06 (tt sample 2), 5.628 (tt sample 3), 7.536 (tt sample 4) | extracted |
+| energy | analog blocks, clock buffers and dividers on both supplies: the lane run plus the benched cells times their count | at most 40 | pJ/bit | 23.32 |  |  |  |  | schematic, extracted interpolator |
 | sampler_offset | input-referred offset of the CML master-slave sampler, 3 sigma about the mean | at most 10 | mV |  |  |  |  | 7.886 (tt, 3sigma of 8 samples) | schematic |
 | soa | safe-operating-area breaches over the lane run (HBT Vce, Vbe, Vbc against the kit's limits) | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic, extracted interpolator |
-| demux_cell | the remaining CML 1:2 demux cell at its fastest rate, bits through it compared, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic |
+| demux_cell | the remaining CML 1:2 demux cell at its fastest rate, bits through it compared, transistors | at most 0 | errors | not measured |  |  |  |  | schematic |
 | decimator | the CML edge decimator, kept edges compared, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic |
 | cmos_slice | one CML-to-CMOS 1:4 slice, 1 Gb/s in, four 250 Mb/s outputs compared, transistors | at most 0 | errors | 0 | 0 | 0 | 0 |  | schematic |
-| demux_bits | bits compared through the remaining CML 1:2 demux cell in one run | at least 64 | bits | 72 | 72 | 72 | 72 |  | schematic |
+| demux_bits | bits compared through the remaining CML 1:2 demux cell in one run | at least 64 | bits | not measured |  |  |  |  | schematic |
 | decimator_bits | kept edges compared through the CML edge decimator in one run | at least 32 | bits | 32 | 32 | 32 | 32 |  | schematic |
 | cmos_slice_bits | bits compared through the CML-to-CMOS slices in one run | at least 64 | bits | 72 | 72 | 72 | 72 |  | schematic |
-| eye_width | eye width at 1e-12, a model estimate with 1.0 ps rms RJ, parameters from this corner's block runs | at least 0.25 | UI | 0.3423 | 0.2713 | 0.3182 | 0.3907 |  | model |
-| latency | pad-to-word latency, transistor delay plus logic cycles, worst of the retrains, model and logic | at most 40 | ns | 20.64 | 20.86 | 20.85 | 20.48 |  | model |
-| latency_repeat | spread of the pad-to-word latency over the retrains from random start phases, model and logic | at most 1 | UI | 0.06 | 0.3437 | 0.1069 | 0.0533 |  | model |
+| eye_width | eye width at 1e-12, a model estimate with 1.0 ps rms RJ, parameters from this corner's block runs | at least 0.25 | UI | 0.3284 | 0.2746 | 0.2894 | 0.3689 |  | model |
+| latency | pad-to-word latency, transistor delay plus logic cycles, worst of the retrains, model and logic | at most 40 | ns | 20.66 | 20.89 | 20.87 | 20.5 |  | model |
+| latency_repeat | spread of the pad-to-word latency over the retrains from random start phases, model and logic | at most 1 | UI | 0.0365 | 0.3499 | 0.1846 | 0.0876 |  | model |
 | latency_retrains | retrains from random start phases behind the latency rows | at least 10 | retrains | 10 | 10 | 10 | 10 |  | model |
-| eye_agreement | model against transistors on eye height at the sampler input, same corner, same pattern | at most 20 | % | 1.07 | 4.23 | 2.18 | 1.43 |  | schematic, extracted interpolator |
+| eye_agreement | model against transistors on eye height at the sampler input, same corner, same pattern | at most 20 | % | 1.2 | 4.32 | 2.36 | 1.81 |  | schematic, extracted interpolator |
 | logic_bench | failed cases of the self-checking logic bench, loops closed around the model | at most 0 | cases | 0 |  |  |  |  | model and RTL |
 | logic_cases | cases run by the logic bench, a pattern with no transitions and a calibration that cannot succeed among them | at least 8 | cases | 13 |  |  |  |  | model and RTL |
 | logic_reset | output bits unknown after reset, Icarus | at most 0 | bits | 0 |  |  |  |  | RTL |
@@ -154,17 +150,25 @@ best figure and the attempts made.
 | word_slip_bits | data bits compared before and after the slip in one run | at least 256 | bits | 292 |  |  |  |  | schematic, extracted interpolator |
 | slip_clocks | missing or extra edges of the 4, 2 and 1 GHz clocks while both interpolators turn | at most 0 | edges | 0 |  |  |  |  | schematic, extracted interpolator |
 | slip_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V and the kit's HBT warnings in the lane while both interpolators turn, codes from the logic's buffers, extracted interpolator | at most 0 | warnings | 0 |  |  |  |  | schematic, extracted interpolator |
-| pi_op_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V in the interpolator and its clock buffers at 108 operating points, every quadrant, weight and clock level, extracted | at most 0 | probes | 0 | 0 | 0 | 0 |  | extracted |
-| pi_step_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V in the interpolator and its clock buffers while the logic's buffers move its codes: steps of 4 round the circle, steps of 1 across each quadrant change, and a reset's jump, extracted | at most 0 | warnings | 0 | 0 | 0 | 0 |  | extracted |
+| pi_op_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V in the interpolator and its clock buffers at 116 operating points (every quadrant, weight and clock level, and vdd alone) at -40 C, the corner's own temperature and 105 C, extracted | at most 0 | probes | 0 | 0 | 0 | 0 |  | extracted |
 | slice_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in c2c_clk and both slices over the slice run, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
 | decim_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in the edge decimator over its run, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
 | demux_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in the demux cell under test over its run, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
 | sampler_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V, HBT Vce and Vbe over 1.6 V and the kit's HBT warnings in the sampler over its offset ramp, transistors | at most 0 | warnings | 0 | 0 | 0 | 0 |  | schematic |
-| pi.pi_inl | interpolator INL over its 128 codes, untrimmed, extracted layout | at most 15 | deg | 3.43 | 4.674 | 5.435 | 4.341 |  | extracted |
-| pi.pi_step_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V in the interpolator and its clock buffers while the logic's buffers move its codes, extracted layout | at most 0 | warnings | 0 | 0 | 0 | 0 |  | extracted |
+| pi.pi_inl | interpolator INL over its 128 codes, untrimmed, extracted layout | at most 15 | deg | 4.324 | 5.5 | 6.302 | 4.061 |  | extracted |
+| pi.pi_steps | interpolator codes per 8 GHz period, extracted | at least 128, at most 128 | codes | 128 | 128 | 128 | 128 |  | extracted |
+| pi.pi_monotonic | interpolator steps that do not advance the phase, wrap included, extracted | at most 0 | steps | 0 | 0 | 0 | 0 |  | extracted |
+| pi.pi_inl_mismatch | interpolator INL with device mismatch, untrimmed, every sample | at most 15 | deg |  |  |  |  | 10.77 (tt sample 1), 12.7 (tt sample 2), 6.47 (tt sample 3), 7.929 (tt sample 4) | extracted |
+| pi.pi_step_soa | thin-oxide \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| over 1.32 V in the interpolator and its clock buffers while the logic's buffers move its codes (steps of 4 round the circle, steps of 1 across each quadrant change, a reset's jump, each quadrant's first code held 10 ns once), extracted layout | at most 0 | warnings | 0 | 0 | 0 | 0 |  | extracted |
 
-Made by benches/datasheet_figures.py from the values of the whole run of 8c9bee5.
+Made by benches/datasheet_figures.py from the values of 599969e.
 <!-- figures: end -->
+
+demux_cell and demux_bits read "not measured" because the sign-off (version 1.6c) refuses to
+judge them: the demux deck never uses {vdd}, and the locked rows cannot carry the reason that
+the cell has no vdd supply (`signoff/pending`, tool:). The sign-off still runs the deck at every
+corner for demux_soa, and `benches/demux_rows.py` read from those runs of 599969e 0 errors in 72
+bits at tt, ss_hot, ss_cold and ff_cold (schematic).
 
 The sampler of that run has two regeneration instances a side; the whole runs of 5222f11 and
 e859cf6, with one, gave 10.24 mV for the sampler's offset and the figures recorded in the
