@@ -520,7 +520,7 @@ def plain_deck_body(text, root=None):
     model library are dropped, and an include of a bench part under $ROOT (a clock source, say)
     is written in its place, as signoff does.
     """
-    root = Path(root) if root is not None else Path(__file__).resolve().parent.parent
+    root = Path(root) if root is not None else ROOT
     lines = text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise ValueError("a plain deck starts with its title line")
