@@ -389,3 +389,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - overstress while the codes move
      - The 50 uA keeper of R64 holds the idle node nearer its working level, so the jump is smaller.
      - Row ``pi_step_soa`` in the whole run of 599969e; by hand at ff_cold on the working tree of cc90452, 1.3109 V and 0 breaches (design failures, sign switch gate in the stepping run at ff_cold).
+   * - R68
+     - The link partner's training schedule appeared only as the logic testbench's, and the generator read like a partner.
+     - lane does not train
+     - Lane logic, Word alignment, states the schedule and the two streams that fail.
+     - Case ``no_align``.

@@ -8,7 +8,8 @@ samplers, two on the data clock and two on the edge clock, half rate. Two phase 
 of 128 codes a period make the data and edge clocks from an 8 GHz I and Q pair, and the data
 interpolator also clocks the CML divider chain, so a rotation of 64 codes (one UI) slips the
 word by exactly one bit. The logic runs a bang-bang clock recovery from the kept edges, trains
-itself to RUN, aligns the word by rotating the clock and checks PRBS7 or PRBS31 payloads.
+itself to RUN on the link partner's training schedule (Lane logic, Word alignment), aligns the
+word by rotating the clock and checks PRBS7 or PRBS31 payloads.
 
 ## Block diagram
 

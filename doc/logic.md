@@ -224,6 +224,14 @@ eye are meaningless. This check waits two words after the slip is issued, the ti
 takes through the move register to the remainder. After 32 words of settling the word must equal the alignment word for
 four words in a row. A mismatch starts the search again.
 
+The link partner must send a training schedule, and must start it again at every reset and
+every restart of the receiver. It sends PRBS7 while the receiver locks, then repeats the
+alignment word until the receiver is in RUN, and then sends its payload. The logic testbench
+sends PRBS7 for 2900 words and the alignment word for 3200. A stream without the repeated
+alignment word, such as continuous PRBS7 or the generator's output, ends in FAIL 3. An
+alignment word repeated from the start breaks the PRBS7 sequence at every word boundary, so it
+never passes a lock window and ends in FAIL 1.
+
 ## PRBS generator and checker
 
 The checker predicts every bit from the bits received before it, across the word boundary:
@@ -234,7 +242,8 @@ word, so that the prediction of every counted bit comes from payload bits only. 
 WORDS count from there, saturating, and are cleared on entry to RUN and by CONTROL bit 1.
 
 The generator runs while CONTROL bit 3 is set. It starts from all ones, so its first PRBS7
-word is the alignment word.
+word is the alignment word. That word comes back once every 127 words and never in two words
+running, so the generator's output is no training schedule.
 
 ## Registers
 
@@ -282,7 +291,7 @@ the model at the edge where the logic drives them. `bench.cpp` runs the cases by
 word in RUN. It takes the parameter file and a case list (`PARAMS=... CASES="retrains
 ppm_sweep"`; by default `benches/logic/params_tt.txt`, the typical corner's parameters as the
 model bench wrote them), writes the file's boost1 and boost2 into BOOST and hands the register outputs to
-`model_boost`. The link partner trains for 2900 words and sends the alignment word for 3200.
+`model_boost`. The link partner sends the training schedule of Word alignment.
 The bench starts with a power-on (por_n and rst_n together). Every case that reaches RUN
 checks 1500 payload words with the bench's own checker and the logic's counter, requires no
 error and a toggling pattern, and fails on a bring-up longer than 9000 words. Every case that
