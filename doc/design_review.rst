@@ -7,7 +7,7 @@ added two cases (R10 and R11). The first transistor lane was then read with shor
 single-block runs, and the plan for the logic and the model was worked through with a
 word-by-word model of the loop (R12 to R26). The drawn interpolator, the cells past the first
 demux stage and the runs that join them added R27 to R32, and the IBIS file, the long sweeps, the
-crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, the codes that move R53, the codes on a restart R54, the fourth fault R55, bench pi's settling, joins and mismatch pair R56 to R59, the CTLE's limiting in the model R60, the whole run's CPU, the set-up on a fresh machine and the plots R61 to R63, and the interpolator at the hot, fast, high-supply end, the supply order, the cell decks' clocks and a sign switch gate in the stepping run R64 to R67. Each finding below states the failing case, its severity, the
+crossed corners, the divider's outputs and the logic's flow added R33 to R42, the deck benches' oxide probes R43 and R44, and the AMI receiver as shipped, the budget's interpolator curves and the logic bench's code timing R45 to R47, the sign switches' vlo R48, and the quadrant-change decks, the lane transients' block states and the benches' shared decks R49 to R51, the stretch scans' ends R52, the codes that move R53, the codes on a restart R54, the fourth fault R55, bench pi's settling, joins and mismatch pair R56 to R59, the CTLE's limiting in the model R60, the whole run's CPU, the set-up on a fresh machine and the plots R61 to R63, and the interpolator at the hot, fast, high-supply end, the supply order, the cell decks' clocks and a sign switch gate in the stepping run R64 to R67, the link partner's training schedule R68, and the benches' time-outs on a slower machine R69. Each finding below states the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. A finding whose part is not
 built yet says so, and its row or part stands in ``signoff/pending``.
 
@@ -394,3 +394,8 @@ built yet says so, and its row or part stands in ``signoff/pending``.
      - lane does not train
      - Lane logic, Word alignment, states the schedule and the two streams that fail.
      - Case ``no_align``.
+   * - R69
+     - The two whole runs of a5082a7, with the benches of 599969e, took about 1.4 times as long on their machine, and bench lane, pi, flow and pairing met their wall-clock time-outs, which had held 1.4 times a lane bench's run of 599969e.
+     - CI fails with no figure missed
+     - Each configuration sets ``patience = 2``, which doubles every time-out. The run's cost stays unmet in ``signoff/pending`` (``ci_run_time``).
+     - The whole run recorded in ``doc/cpu_plan.md``, Measured in CI.

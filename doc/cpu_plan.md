@@ -66,6 +66,28 @@ a peak and read a breach as met.
 
 ## Measured in CI
 
+The two whole runs of a5082a7, whose benches are those of 599969e, failed on time-outs and not on
+a figure. One by hand (`.ci/run` on a fresh clone, empty HOME, alone on an 8-core machine with
+35.8 MB of L3 cache) took 4046 s and 327 CPU minutes; one by the project's CI took 4052 s and 430
+CPU minutes. In the run by hand the lane's characterisation took 20 to 27 minutes of wall time
+(its four clock decks 9 to 20 minutes each, against about 65 s each in the table above), its transients 37.5 to 39
+minutes where they ended, and bench lane met its 60 minutes at tt and ss_hot, bench pi at every
+corner and sample, bench flow its 50 and bench pairing its 30; the model benches took 20 to 27
+minutes. In CI the lane benches took 53.0 to 58.5 minutes where they ended and the model benches
+17.9 to 23.6. Both configurations start every bench they may at once (`SIGNOFF_JOBS`), by the
+benches' own worker counts about 40 processes at niceness 0 on 8 cores for the first 20 minutes
+(not read off the machine), so a bench's wall time is its share of the machine and not its own
+work, and the benches at niceness 10 (bench pi, bench flow) wait for the lanes. Each
+configuration now sets `patience = 2`, which doubles every bench's time-out; the time-outs guard
+against a run that hangs, and the run's cost is judged against 30 minutes and 220 CPU minutes in
+`signoff/pending` (`ci_run_time`).
+
+KLU for the lane transient was timed by hand on the same machine, alone, on the ss_cold lane
+deck of that run cut to its first 1.5 ns: 110 s against 181 s on the sparse solver, of which the
+transient took 44 s against 74 s and the operating point the rest. Its operating point printed
+two singular-matrix warnings during gmin stepping, which the benches' log check reads as a failed
+run, and the waveforms of the two were not compared, so the lane keeps the sparse solver.
+
 The whole run of 599969e (a fresh clone, empty HOME, PATH `/usr/local/bin:/usr/bin:/bin`,
 nothing else on the machine, 8 cores) took 3086 s (51.4 minutes) and 379 CPU minutes
 (`times` in `.ci/run`), with `signoff/pi.toml` SIGNOFF PASS and `signoff/lane.toml` SIGNOFF OPEN
