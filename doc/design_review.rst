@@ -397,5 +397,5 @@ built yet says so, and its row or part stands in ``signoff/pending``.
    * - R69
      - The two whole runs of a5082a7, with the benches of 599969e, took about 1.4 times as long on their machine, and bench lane, pi, flow and pairing met their wall-clock time-outs, which had held 1.4 times a lane bench's run of 599969e.
      - CI fails with no figure missed
-     - Each configuration sets ``patience = 2``, which doubles every time-out. The run's cost stays unmet in ``signoff/pending`` (``ci_run_time``).
+     - Each configuration sets ``patience = 2``, which doubles every time-out, and the benches' ngspice runs have no fixed time-out of their own, which had stopped the slip run and bench pi's runs after an hour in the run of cf326b0. The run's cost stays unmet in ``signoff/pending`` (``ci_run_time``).
      - The whole run recorded in ``doc/cpu_plan.md``, Measured in CI.

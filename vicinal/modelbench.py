@@ -140,7 +140,7 @@ def run_logic(params_path, cases, folder, binary=LOGIC_BENCH):
     if not binary.is_file():
         raise FileNotFoundError(f"{binary} is missing; build it with make -C benches/logic build")
     result = subprocess.run([str(binary), str(params_path), *cases], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1800)
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     Path(folder, "logic.log").write_text(result.stdout)
     if result.returncode != 0:
         raise RuntimeError(f"the logic bench exited {result.returncode}: {result.stdout[-400:]}")

@@ -29,14 +29,18 @@ def spiceinit():
     return "".join(f"osdi '{osdi / name}'\n" for name in names)
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
+def run(deck_text, folder, name="deck", timeout=None):
     """Run one deck in its own folder, as run_deck does. Benches share no runs: each bench
     simulates every deck it reads in its own folder."""
     return run_deck(deck_text, folder, name, timeout)
 
 
-def run_deck(deck_text, folder, name="deck", timeout=3600):
+def run_deck(deck_text, folder, name="deck", timeout=None):
     """Run one ngspice deck in batch mode in its own folder and return its log.
+
+    By default a run has no time-out of its own: the bench's time-out in the sign-off's
+    configuration guards the whole bench and scales with its patience, where a fixed guard here
+    stopped the slip run and the interpolator's stepping runs after an hour on a loaded machine.
 
     Raises SpiceError on a non-zero exit, a time-out or an error line, because a
     simulation that did not finish must never read as a result.

@@ -82,6 +82,20 @@ configuration now sets `patience = 2`, which doubles every bench's time-out; the
 against a run that hangs, and the run's cost is judged against 30 minutes and 220 CPU minutes in
 `signoff/pending` (`ci_run_time`).
 
+The whole run of cf326b0 (`patience = 2`, a fresh clone, empty HOME, alone on the same machine)
+took 5296 s and 647 CPU minutes and failed on the project's own guard: every ngspice run of the
+benches had a fixed time-out of 3600 s, which stopped the slip run at tt after an hour (the lane
+runs beside it had given 0 errors and 23.32 pJ/bit) and bench pi's stepping runs and mismatch
+samples, which wait at niceness 10 until the lanes end. Every other row passed. The lane benches
+took 60.0 to 64.5 minutes at ss_hot, ss_cold and ff_cold and the model benches 20.6 to 27.3. The
+/proc sampling outside the project counted 647 CPU minutes: 335 for the four lane benches (69 to
+74 a corner without the slip run, 124 at tt with it), 82 for bench pi, 70 for the model benches,
+50 for the flow, 39 for the fourth fault, 23 for pi_op and 12 for pairing. A lane transient of
+294 bits took about 27 CPU minutes inside the run against about 10.5 by hand alone on an earlier
+machine, so on this machine (8 virtual cores under KVM) a loaded core does about half the work of
+an idle one, which was not measured further. The ngspice runs now have no time-out of their own,
+and the bench's time-out in the configuration, which patience scales, is the one guard.
+
 KLU for the lane transient was timed by hand on the same machine, alone, on the ss_cold lane
 deck of that run cut to its first 1.5 ns: 110 s against 181 s on the sparse solver, of which the
 transient took 44 s against 74 s and the operating point the rest. Its operating point printed
