@@ -39,8 +39,7 @@ def run_deck(deck_text, folder, name="deck", timeout=None):
     """Run one ngspice deck in batch mode in its own folder and return its log.
 
     By default a run has no time-out of its own: the bench's time-out in the sign-off's
-    configuration guards the whole bench and scales with its patience, where a fixed guard here
-    stopped the slip run and the interpolator's stepping runs after an hour on a loaded machine.
+    configuration guards the whole bench and scales with its patience.
 
     Raises SpiceError on a non-zero exit, a time-out or an error line, because a
     simulation that did not finish must never read as a result.
